@@ -1,0 +1,1 @@
+"""Sizing, netlists and layouts for low-current SKY130 5 V analog blocks."""

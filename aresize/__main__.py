@@ -1,0 +1,5 @@
+import sys
+
+from aresize.cli import main
+
+sys.exit(main())
