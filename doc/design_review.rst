@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan was read against the specification before the first layout, and seven findings changed it. The table keeps each finding with its fix and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - high
+     - gmbs read from the tables at VSB = 0 is 0.40 gm (tt: gm 37.5 uS, gmbs 15.4 uS), so the tied follower would be predicted at Av 0.71 against 0.998 in simulation.
+     - The factor k comes from the netlist's topology (0 where the body net is the source net, 1 otherwise) and is never inferred from VSB. The design file records each device's body net.
+     - tests/test_netlist.py checks the body nets written for follower and follower_gb. The unit test of k and the prediction on both cells belong to `aresize predict`, which is not built yet.
+   * - R2
+     - high
+     - Halving a shared mirror unit keeps the 1:2 ratio and the 2 uA sink, so Rout stays at 20.9 to 31.6 kOhm and the sink_half_width fault is not caught.
+     - Mr and Mb have their own unit width, length and count. The fault patch sets Mb's count from 2 to 1, and its build regenerates the netlist and layout without sizing.
+     - The [[fault]] sink_half_width in signoff/follower.toml must fail spec:rout. tests/test_netlist.py checks that the patched design gives Mb:Mr = 1:1.
+   * - R3
+     - medium
+     - A pattern repeated in two rows would draw Mr 8/4 and Mb 16/4 against a netlist of 4/4 and 8/4, a 100% LVS size error.
+     - One row, D B R B D. The array generator and the netlist writer read the same pattern and unit counts, and the design loader refuses a file where they disagree.
+     - tests/test_netlist.py and tests/test_layout.py check unit counts in the pattern, the netlist and the drawn array. LVS runs in signoff.
+   * - R4
+     - medium
+     - follower_gb was never drawn or extracted, so the extracted gmb check and its stretch row had no input.
+     - follower_gb is drawn from the same primitives and listed as a signoff cell.
+     - signoff extracts and simulates both cells. The prediction on both extracted netlists and the test that a missing extraction fails belong to `aresize predict`, which is not built yet.
+   * - R5
+     - medium
+     - Av is within 0.3% of one, so dropping or doubling 1/ro1 + 1/rob passes a 1% gain tolerance, and a "factor two" fault that removed 2 pi changed the bandwidth 6.28 times.
+     - Compare the gain loss 1 - Av within 10%. bandwidth_factor_two doubles RCL. A dropped_ro fault is added.
+     - Not built yet: the predictions, their tolerances and the three faults come with `aresize predict`.
+   * - R6
+     - medium
+     - A shift predicted with Vov = vdsat misses by 75 to 121 mV, because M1 runs in weak inversion (VGS - VTH = -31 to -62 mV, vdsat +44 to +68 mV).
+     - Vov = VGS - VTH, signed, from the tables. vdsat is used only for the sink's floor.
+     - Not built yet: the shift prediction within 10 mV at every corner belongs to `aresize predict`.
+   * - R7
+     - medium
+     - Fitting VTH against VSB over 0 to 3.0 V at L = 4 um leaves a 2.16 to 2.36 mV residual, over the 2 mV limit, at every process corner.
+     - The fit covers only the VSB range that the cells use, 0 to 1.8 V, recorded as fit_vsb in the design file. The 2 mV limit stays.
+     - Not built yet: the fit tests at L = 1 and 4 um and the case past 2 mV belong to `aresize fit`.

@@ -1,0 +1,3 @@
+cell = "follower
+ports = ["in", "out"
+[device.m1

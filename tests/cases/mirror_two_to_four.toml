@@ -1,0 +1,48 @@
+cell = "mirror_case"
+ports = ["in", "out", "bn", "vdd", "vss"]
+pattern = "DBBRRBBD"
+fit_vsb = [0.0, 1.8]
+
+[device.m1]
+model = "sky130_fd_pr__nfet_g5v0d10v5"
+finger_w = 2.5
+l = 0.5
+fingers = 3
+drain = "vdd"
+gate = "in"
+source = "out"
+body = "out"
+well = "isolated"
+
+[device.mr]
+model = "sky130_fd_pr__nfet_g5v0d10v5"
+letter = "R"
+unit_w = 3.0
+unit_l = 2.0
+units = 2
+drain = "bn"
+gate = "bn"
+source = "vss"
+body = "vss"
+
+[device.mb]
+model = "sky130_fd_pr__nfet_g5v0d10v5"
+letter = "B"
+unit_w = 3.0
+unit_l = 2.0
+units = 4
+drain = "out"
+gate = "bn"
+source = "vss"
+body = "vss"
+
+[device.dummy]
+model = "sky130_fd_pr__nfet_g5v0d10v5"
+letter = "D"
+unit_w = 3.0
+unit_l = 2.0
+units = 2
+drain = "vss"
+gate = "vss"
+source = "vss"
+body = "vss"

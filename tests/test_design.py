@@ -1,0 +1,78 @@
+import pytest
+
+from aresize import design
+from aresize.cli import main
+from conftest import CASES, ROOT
+
+
+def rewrite(tmp_path, old, new):
+    text = (ROOT / "designs" / "follower.toml").read_text()
+    assert old in text
+    path = tmp_path / "follower.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# BAD INPUT
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="not found"):
+        design.load(tmp_path / "absent.toml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(design.DesignError, match="not a readable design file"):
+        design.load(CASES / "garbled.toml")
+
+
+def test_cli_reports_garbled_file(capsys, tmp_path):
+    assert main(["netlist", "--out", str(tmp_path), str(CASES / "garbled.toml")]) == 2
+    assert "not a readable design file" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_pattern_count_disagreement_fails(tmp_path):
+    path = rewrite(tmp_path, 'pattern = "DBRBD"', 'pattern = "DBRBBD"')
+    with pytest.raises(design.DesignError, match="3 'B' units"):
+        design.load(path)
+
+
+def test_unknown_pattern_letter_fails(tmp_path):
+    path = rewrite(tmp_path, 'pattern = "DBRBD"', 'pattern = "DBRBDX"')
+    with pytest.raises(design.DesignError, match="'X' names no device"):
+        design.load(path)
+
+
+def test_net_outside_ports_fails(tmp_path):
+    path = rewrite(tmp_path, 'drain = "bn"', 'drain = "bias"')
+    with pytest.raises(design.DesignError, match="'bias' is not a port"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("value", ["0", "-4.0", '"4"', "true"])
+def test_bad_unit_width_fails(tmp_path, value):
+    path = rewrite(tmp_path, "unit_w = 4.0", f"unit_w = {value}")
+    with pytest.raises(design.DesignError, match="unit_w"):
+        design.load(path)
+
+
+def test_fractional_unit_count_fails(tmp_path):
+    path = rewrite(tmp_path, "units = 1", "units = 1.5")
+    with pytest.raises(design.DesignError, match="positive integer"):
+        design.load(path)
+
+
+def test_isolated_well_needs_body_on_source(tmp_path):
+    path = rewrite(tmp_path, 'body = "out"', 'body = "vss"')
+    with pytest.raises(design.DesignError, match="isolated well"):
+        design.load(path)
+
+
+# SEPARATE MIRROR FIELDS
+def test_mirror_devices_are_independent():
+    loaded = design.load(ROOT / "designs" / "follower.toml")
+    mr, mb = loaded.devices["mr"], loaded.devices["mb"]
+
+    assert (mr.count, mb.count) == (1, 2)
+    assert (mr.width, mr.length) == (mb.width, mb.length) == (4.0, 4.0)
+    assert loaded.devices["m1"].well == "isolated"
+    assert design.load(ROOT / "designs" / "follower_gb.toml").devices["m1"].well == "substrate"

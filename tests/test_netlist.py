@@ -1,0 +1,79 @@
+import re
+from collections import defaultdict
+
+import pytest
+
+from aresize import design, netlist
+from conftest import CASES, ROOT
+
+INSTANCE = re.compile(r"^X(\w+?)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$")
+
+
+def parse(text):
+    widths = defaultdict(float)
+    counts = defaultdict(int)
+    nets = {}
+    for line in text.splitlines():
+        match = INSTANCE.match(line)
+        if match:
+            name = match.group(1)
+            widths[name] += float(match.group(8))
+            counts[name] += 1
+            nets[name] = match.group(3, 4, 5, 6)
+    return widths, counts, nets
+
+
+# WRITER AGAINST HAND CALCULATION
+def test_total_widths_by_hand():
+    text = netlist.subcircuit(design.load(CASES / "mirror_two_to_four.toml"))
+    widths, counts, _ = parse(text)
+
+    assert widths == {"m1": pytest.approx(7.5), "mr": pytest.approx(6.0),
+                      "mb": pytest.approx(12.0), "dummy": pytest.approx(6.0)}
+    assert counts == {"m1": 3, "mr": 2, "mb": 4, "dummy": 2}
+    assert text.splitlines()[1] == ".subckt mirror_case in out bn vdd vss"
+
+
+def test_no_multiplier_on_instances():
+    for name in ("follower", "follower_gb"):
+        text = netlist.subcircuit(design.load(ROOT / "designs" / f"{name}.toml"))
+        assert not re.search(r"\bm\s*=", text)
+        assert " nf=" not in text
+
+
+def test_body_nets():
+    _, _, follower = parse(netlist.subcircuit(design.load(ROOT / "designs" / "follower.toml")))
+    _, _, grounded = parse(netlist.subcircuit(design.load(ROOT / "designs" / "follower_gb.toml")))
+
+    assert follower["m1"] == ("vdd", "in", "out", "out")
+    assert grounded["m1"] == ("vdd", "in", "out", "vss")
+    assert follower["dummy"] == ("vss",) * 4
+
+
+def test_committed_netlists_match_designs():
+    for name in ("follower", "follower_gb"):
+        written = netlist.subcircuit(design.load(ROOT / "designs" / f"{name}.toml"))
+        committed = (ROOT / "cells" / f"{name}.spice").read_text()
+        # The header names the design path as given, so compare from the second line on
+        assert committed.splitlines()[1:] == written.splitlines()[1:]
+
+
+# PATTERN AGAINST NETLIST
+@pytest.mark.parametrize("name", ["follower", "follower_gb"])
+def test_pattern_units_equal_netlist_counts(name):
+    loaded = design.load(ROOT / "designs" / f"{name}.toml")
+    _, counts, _ = parse(netlist.subcircuit(loaded))
+
+    for device in loaded.mirror:
+        assert loaded.pattern.count(device.letter) == counts[device.name]
+    assert loaded.pattern == "DBRBD"
+
+
+def test_sink_half_width_fault_gives_one_to_one(patched):
+    root = patched("sink_half_width")
+    widths, counts, _ = parse(netlist.subcircuit(design.load(root / "designs" / "follower.toml")))
+
+    assert counts["mb"] == counts["mr"] == 1
+    assert widths["mb"] == pytest.approx(widths["mr"])
+    clean, _, _ = parse(netlist.subcircuit(design.load(ROOT / "designs" / "follower.toml")))
+    assert clean["mb"] == pytest.approx(2 * clean["mr"])
