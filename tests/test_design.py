@@ -30,9 +30,10 @@ def test_cli_reports_garbled_file(capsys, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-def test_pattern_count_disagreement_fails(tmp_path):
-    path = rewrite(tmp_path, 'pattern = "DBRBD"', 'pattern = "DBRBBD"')
-    with pytest.raises(design.DesignError, match="3 'B' units"):
+@pytest.mark.parametrize("pattern, held", [("DBRBBD", 3), ("DBRD", 1)])
+def test_pattern_count_disagreement_fails(tmp_path, pattern, held):
+    path = rewrite(tmp_path, 'pattern = "DBRBD"', f'pattern = "{pattern}"')
+    with pytest.raises(design.DesignError, match=f"{held} 'B' units"):
         design.load(path)
 
 

@@ -1,0 +1,292 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from aresize.layout import rules as r
+
+# DRAWN DIMENSIONS
+CONTACT_PITCH = max(r.LICON + r.LICON_SPACE, r.MCON + r.MCON_SPACE)
+SOURCE_DRAIN = 400                  # diffusion between gates, one contact column wide
+COLUMN_INSET = 2 * r.LICON_IN_DIFF  # contact column to the diffusion's ends
+GATE_BAR_GAP = 200                  # diffusion to the poly bar that joins the fingers
+GATE_BAR = r.LICON + 2 * (r.LICON_IN_POLY + 10)
+ENDCAP = 200                        # poly past the diffusion at the open end
+TAP = r.LICON + 2 * r.LICON_IN_TAP  # width of a contacted tap strip
+STRIP_LI = r.LICON + 2 * r.LI_OVER_LICON
+STRIP_MET1 = r.MCON + 2 * r.MET1_OVER_MCON_ONE_WAY
+UNIT_GAP = 500                      # diffusion to diffusion in the mirror row
+NWELL_RING_INSIDE = r.NWELL_OVER_DNWELL_INSIDE + 100
+NWELL_RING_OUTSIDE = r.NWELL_OVER_DNWELL_OUTSIDE + 100
+
+
+def clearances():
+    """{name: (drawn, least allowed)} for the dimensions above."""
+    poly_cut = GATE_BAR_GAP + (GATE_BAR - r.LICON) // 2       # diffusion to the poly contacts
+    ntap_inset = (NWELL_RING_INSIDE + NWELL_RING_OUTSIDE - TAP) // 2
+    return {
+        "column contact to gate": ((SOURCE_DRAIN - r.LICON) // 2, r.LICON_TO_GATE),
+        "diffusion past the gate": (SOURCE_DRAIN, r.DIFF_PAST_GATE),
+        "diffusion around a column contact": (min((SOURCE_DRAIN - r.LICON) // 2, COLUMN_INSET), r.LICON_IN_DIFF),
+        "poly past the diffusion": (ENDCAP, r.POLY_ENDCAP),
+        "poly bar to diffusion": (GATE_BAR_GAP, r.POLY_TO_DIFF),
+        "poly around its contact": ((GATE_BAR - r.LICON) // 2, r.LICON_IN_POLY),
+        "poly contact to diffusion": (poly_cut, r.POLY_LICON_TO_DIFF),
+        "npc width": (r.LICON + 2 * r.NPC_OVER_POLY_LICON, r.NPC_WIDTH),
+        "npc to a column contact": (poly_cut - r.NPC_OVER_POLY_LICON + COLUMN_INSET, r.NPC_TO_DIFF_LICON),
+        "column li to the gate li": (poly_cut + COLUMN_INSET - 2 * r.LI_OVER_LICON, r.LI_SPACE),
+        "column met1 to the gate met1": (poly_cut + COLUMN_INSET - 2 * r.MET1_OVER_MCON_ONE_WAY, r.MET1_SPACE),
+        "li between columns": (r.GATE_LENGTH_MV + SOURCE_DRAIN - STRIP_LI, r.LI_SPACE),
+        "met1 between columns": (r.GATE_LENGTH_MV + SOURCE_DRAIN - STRIP_MET1, r.MET1_SPACE),
+        "licon pitch": (CONTACT_PITCH - r.LICON, r.LICON_SPACE),
+        "mcon pitch": (CONTACT_PITCH - r.MCON, r.MCON_SPACE),
+        "tap around its contact": ((TAP - r.LICON) // 2, r.LICON_IN_TAP),
+        "implant over a tap strip": (TAP + 2 * r.IMPLANT_OVER_DIFF, r.IMPLANT_WIDTH),
+        "contacts at a ring corner": (TAP + r.LICON_SPACE + r.LICON_IN_TAP - (TAP + r.LICON) // 2, r.LICON_SPACE),
+        "units in the mirror row": (UNIT_GAP, r.DIFF_SPACE_MV),
+        "hvntm over the narrowest unit": (r.GATE_WIDTH_MIN + 2 * r.HVNTM_OVER_DIFF, r.HVNTM_WIDTH),
+        "n-well inside the deep n-well": (NWELL_RING_INSIDE, r.NWELL_OVER_DNWELL_INSIDE),
+        "n-well outside the deep n-well": (NWELL_RING_OUTSIDE, r.NWELL_OVER_DNWELL_OUTSIDE),
+        "n-well ring width": (NWELL_RING_INSIDE + NWELL_RING_OUTSIDE, r.NWELL_WIDTH),
+        "n-well around the n+ ring": (ntap_inset, r.NWELL_OVER_NTAP_MV),
+        "n+ ring to the p+ ring": (r.PTAP_TO_NWELL_MV + ntap_inset, r.NTAP_TO_PTAP_MV),
+    }
+
+
+class Canvas:
+    """One cell of a layout, drawn in integer nm on the manufacturing grid."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.layers = {name: layout.layer(*number) for name, number in r.LAYERS.items()}
+
+    def rect(self, layer, left, bottom, right, top):
+        corners = (left, bottom, right, top)
+        if any(value % r.GRID for value in corners):
+            raise ValueError(f"{layer} box {corners} is off the {r.GRID} nm grid")
+        if right <= left or top <= bottom:
+            raise ValueError(f"{layer} box {corners} is empty")
+        box = db.Box(*corners)
+        self.cell.shapes(self.layers[layer]).insert(box)
+        return box
+
+    def box(self, layer, box):
+        return self.rect(layer, box.left, box.bottom, box.right, box.top)
+
+    def squares(self, layer, size, xs, ys):
+        for x in xs:
+            for y in ys:
+                self.rect(layer, x, y, x + size, y + size)
+
+    def label(self, metal, x, y, text, half=100):
+        if x % r.GRID or y % r.GRID:
+            raise ValueError(f"label {text} at {(x, y)} is off the {r.GRID} nm grid")
+        pin = db.Box(x - half, y - half, x + half, y + half)
+        self.cell.shapes(self.layout.layer(*r.PINS[metal])).insert(pin)
+        self.cell.shapes(self.layout.layer(*r.LABELS[metal])).insert(db.Text(text, db.Trans(db.Vector(x, y))))
+
+    def bbox(self, *layers):
+        region = db.Region()
+        for layer in layers:
+            region.insert(self.cell.begin_shapes_rec(self.layers[layer]))
+        return region.bbox()
+
+
+def grown(box, dx, dy=None):
+    return box.enlarged(dx, dx if dy is None else dy)
+
+
+def spread(low, high, size, pitch=CONTACT_PITCH):
+    """Lower edges of as many squares as fit in [low, high] at the pitch, centred on the grid."""
+    if high - low < size:
+        raise ValueError(f"no room for a {size} nm contact in {high - low} nm")
+    count = (high - low - size) // pitch + 1
+    span = (count - 1) * pitch + size
+    first = r.snap(low + (high - low - span) // 2)
+    return [first + index * pitch for index in range(count)]
+
+
+def contact_row(canvas, xs, ys, cut="licon"):
+    canvas.squares(cut, r.LICON, xs, ys)
+    canvas.squares("mcon", r.MCON, xs, ys)
+    return db.Box(min(xs), min(ys), max(xs) + r.LICON, max(ys) + r.LICON)
+
+
+# TRANSISTOR
+@dataclass
+class Mos:
+    diff: db.Box
+    gates: list                     # poly over diffusion, one box a finger
+    columns: list                   # (terminal, met1 strip), left to right
+    gate_bar: db.Box                # met1 over the poly contacts
+    outline: db.Box
+
+    def strips(self, terminal):
+        return [strip for kind, strip in self.columns if kind == terminal]
+
+
+def nmos(canvas, x, y, width, length, fingers, first="source"):
+    """Thick-oxide NMOS with shared diffusion and its poly contacts above the diffusion."""
+    if width < r.GATE_WIDTH_MIN or length < r.GATE_LENGTH_MV:
+        raise ValueError(f"an {width}/{length} nm gate is below the kit's minimum")
+    pitch = length + SOURCE_DRAIN
+    diff = canvas.rect("diff", x, y, x + fingers * pitch + SOURCE_DRAIN, y + width)
+
+    # GATES AND POLY BAR
+    bar_bottom = diff.top + GATE_BAR_GAP
+    bar_top = bar_bottom + GATE_BAR
+    gates = []
+    for index in range(fingers):
+        left = x + SOURCE_DRAIN + index * pitch
+        canvas.rect("poly", left, diff.bottom - ENDCAP, left + length, bar_bottom)
+        gates.append(db.Box(left, diff.bottom, left + length, diff.top))
+    bar = canvas.rect("poly", gates[0].left, bar_bottom, gates[-1].right, bar_top)
+
+    # POLY CONTACTS
+    xs = spread(bar.left + r.LICON_IN_POLY, bar.right - r.LICON_IN_POLY, r.LICON)
+    cuts = contact_row(canvas, xs, [bar_bottom + (GATE_BAR - r.LICON) // 2])
+    canvas.box("li", grown(cuts, r.LI_OVER_LICON))
+    canvas.box("npc", grown(cuts, r.NPC_OVER_POLY_LICON))
+    gate_bar = canvas.box("met1", grown(cuts, r.MET1_OVER_MCON_ONE_WAY))
+
+    # SOURCE AND DRAIN COLUMNS
+    ys = spread(diff.bottom + COLUMN_INSET, diff.top - COLUMN_INSET, r.LICON)
+    kinds = (first, "drain" if first == "source" else "source")
+    columns = []
+    for index in range(fingers + 1):
+        left = x + index * pitch + (SOURCE_DRAIN - r.LICON) // 2
+        cuts = contact_row(canvas, [left], ys)
+        canvas.box("li", grown(cuts, r.LI_OVER_LICON))
+        columns.append((kinds[index % 2], canvas.box("met1", grown(cuts, r.MET1_OVER_MCON_ONE_WAY))))
+
+    # IMPLANTS
+    canvas.box("nsdm", grown(diff, r.IMPLANT_OVER_DIFF))
+    canvas.box("hvntm", grown(diff, r.HVNTM_OVER_DIFF))
+    outline = db.Box(diff.left, diff.bottom - ENDCAP, diff.right, bar_top)
+    canvas.box("hvi", grown(outline, r.HVI_OVER_DIFF))
+    return Mos(diff, gates, columns, gate_bar, outline)
+
+
+# TAPS
+@dataclass
+class Strip:
+    tap: db.Box
+    met1: db.Box
+
+
+def tap_strip(canvas, tap, kind, contacts=None):
+    """A contacted p+ ('p') or n+ ('n') tap, with its cuts between contacts = (low, high) if given."""
+    canvas.box("tap", tap)
+    canvas.box("psdm" if kind == "p" else "nsdm", grown(tap, r.IMPLANT_OVER_DIFF))
+    canvas.box("hvi", grown(tap, r.HVI_OVER_DIFF))
+    across = (tap.bottom, tap.top) if tap.width() >= tap.height() else (tap.left, tap.right)
+    along = (tap.left, tap.right) if tap.width() >= tap.height() else (tap.bottom, tap.top)
+    low, high = contacts or along
+    run = spread(low + r.LICON_IN_TAP, high - r.LICON_IN_TAP, r.LICON)
+    row = [across[0] + (across[1] - across[0] - r.LICON) // 2]
+    contact_row(canvas, *((run, row) if along == (tap.left, tap.right) else (row, run)))
+    canvas.box("li", grown(tap, -(TAP - STRIP_LI) // 2))
+    return Strip(tap, canvas.box("met1", grown(tap, -(TAP - STRIP_MET1) // 2)))
+
+
+@dataclass
+class Ring:
+    inner: db.Box
+    outer: db.Box
+    strips: dict                    # side: Strip
+
+    def met1(self, side):
+        return self.strips[side].met1
+
+
+def ring(canvas, inner, kind):
+    """Four tap strips around inner. The side strips overlap the corners but carry no cuts there."""
+    outer = grown(inner, TAP)
+    clear = TAP + r.LICON_SPACE
+    strips = {
+        "bottom": tap_strip(canvas, db.Box(outer.left, outer.bottom, outer.right, inner.bottom), kind),
+        "top": tap_strip(canvas, db.Box(outer.left, inner.top, outer.right, outer.top), kind),
+        "left": tap_strip(canvas, db.Box(outer.left, outer.bottom, inner.left, outer.top), kind,
+                          (outer.bottom + clear, outer.top - clear)),
+        "right": tap_strip(canvas, db.Box(inner.right, outer.bottom, outer.right, outer.top), kind,
+                           (outer.bottom + clear, outer.top - clear)),
+    }
+    return Ring(inner, outer, strips)
+
+
+# DEEP N-WELL ISLAND
+@dataclass
+class Island:
+    body: Ring                      # p+ ring in the isolated p-well
+    well: Ring                      # n+ ring in the n-well over the deep n-well's edge
+    dnwell: db.Box
+    outline: db.Box
+
+
+def island(canvas, content):
+    """Deep n-well around content, with its n-well ring and an inner p+ ring for the isolated p-well."""
+    body = ring(canvas, content, "p")
+    nwell_inner = grown(body.outer, r.PTAP_TO_NWELL_MV)
+    dnwell = canvas.box("dnwell", grown(nwell_inner, NWELL_RING_INSIDE))
+    nwell_outer = grown(dnwell, NWELL_RING_OUTSIDE)
+    for part in frame(nwell_outer, nwell_inner):
+        canvas.box("nwell", part)
+    canvas.box("hvi", nwell_outer)
+
+    inset = (NWELL_RING_INSIDE + NWELL_RING_OUTSIDE - TAP) // 2
+    well = ring(canvas, grown(nwell_inner, inset), "n")
+    return Island(body, well, dnwell, nwell_outer)
+
+
+def frame(outer, inner):
+    return [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            db.Box(outer.left, inner.top, outer.right, outer.top),
+            db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            db.Box(inner.right, inner.bottom, outer.right, inner.top)]
+
+
+# COMMON-CENTROID MIRROR ROW
+@dataclass
+class Unit:
+    letter: str
+    device: object                  # aresize.design.Device
+    mos: Mos
+
+
+@dataclass
+class Array:
+    units: list = field(default_factory=list)
+    outline: db.Box = None
+
+    def of(self, letter):
+        return [unit for unit in self.units if unit.letter == letter]
+
+
+def mirror_array(canvas, x, top, design):
+    """One row of single-finger units in the order of design.pattern, diffusion tops aligned at top."""
+    devices = {device.letter: device for device in design.mirror}
+    array, cursor = Array(), x
+    for letter in design.pattern:
+        device = devices[letter]
+        width = r.nm(device.width)
+        mos = nmos(canvas, cursor, top - width, width, r.nm(device.length), 1)
+        array.units.append(Unit(letter, device, mos))
+        cursor = mos.diff.right + UNIT_GAP
+
+    # The units sit closer than the implant and hvntm spacing rules allow, so one shape covers the row.
+    diffs = db.Box()
+    for unit in array.units:
+        diffs += unit.mos.diff
+    canvas.box("nsdm", grown(diffs, r.IMPLANT_OVER_DIFF))
+    canvas.box("hvntm", grown(diffs, r.HVNTM_OVER_DIFF))
+    array.outline = db.Box()
+    for unit in array.units:
+        array.outline += unit.mos.outline
+    canvas.box("hvi", grown(array.outline, r.HVI_OVER_DIFF))
+    return array
+
+
+def guard_ring(canvas, array, side=600, top=400):
+    """p+ ring around the mirror row, side from the diffusion and top from the poly bar."""
+    inner = db.Box(array.outline.left - side, array.outline.bottom + ENDCAP - side,
+                   array.outline.right + side, array.outline.top + top)
+    return ring(canvas, inner, "p")
