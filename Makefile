@@ -1,7 +1,7 @@
 PYTHON ?= python3
 DESIGNS := designs/follower.toml designs/follower_gb.toml
 
-.PHONY: all netlist rebuilt layout signoff test clean
+.PHONY: all netlist rebuilt layout tables fit plots bench-tables signoff test clean
 
 all: netlist layout
 
@@ -14,6 +14,18 @@ rebuilt:
 
 layout:
 	$(PYTHON) -m aresize layout $(DESIGNS)
+
+tables:
+	$(PYTHON) -m aresize tables
+
+fit:
+	$(PYTHON) -m aresize fit
+
+plots:
+	$(PYTHON) -m aresize plots
+
+bench-tables:
+	$(PYTHON) -m aresize bench-tables
 
 signoff: rebuilt layout
 	signoff run signoff/follower.toml

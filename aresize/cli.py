@@ -1,9 +1,14 @@
 import argparse
+import datetime
+import shlex
 import sys
 from pathlib import Path
 
+from aresize import corners
 from aresize import design as design_file
 from aresize import netlist
+
+TABLES = Path("build/tables")
 
 
 def _netlist(arguments):
@@ -20,7 +25,60 @@ def _layout(arguments):
         print(f"wrote {written}")
 
 
+def _tables(arguments):
+    from aresize import tables
+
+    names = arguments.corners or [corner.name for corner in corners.all_corners()]
+    tables.build(names, arguments.out, kit=arguments.kit, jobs=arguments.jobs)
+    print(f"wrote {len(names) * len(tables.Grid().devices)} tables for {len(names)} corners in {arguments.out}")
+
+
+def _fit(arguments):
+    from aresize import fit, tables
+
+    vsb_range = design_file.load(arguments.design).fit_vsb
+    names = arguments.corners or [corner.name for corner in corners.all_corners()]
+    fits, failures = {}, []
+    for device in tables.Grid().devices:
+        for name in names:
+            table = tables.load(arguments.tables, device, name)
+            for length in table.axes["length"]:
+                try:
+                    fits[(device, name, float(length))] = fit.fit_table(table, float(length), vsb_range)
+                except fit.FitError as error:
+                    failures.append(str(error))
+    if failures:
+        raise fit.FitError("body-effect fit refused:\n  " + "\n  ".join(failures))
+
+    command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
+    text = fit.report(fits, command, datetime.date.today().isoformat(), vsb_range)
+    arguments.report.parent.mkdir(parents=True, exist_ok=True)
+    arguments.report.write_text(text)
+    print(f"fitted {len(fits)} device, corner and L combinations over VSB {vsb_range[0]:g} to {vsb_range[1]:g} V; "
+          f"wrote {arguments.report}")
+
+
+def _plots(arguments):
+    from aresize import plots, tables
+
+    vsb_range = design_file.load(arguments.design).fit_vsb
+    for device in tables.Grid().devices:
+        print(f"wrote {plots.device_plot(tables.load(arguments.tables, device, arguments.corner), vsb_range, arguments.out)}")
+
+
+def _bench_tables(arguments):
+    from aresize import benchmark
+
+    result = benchmark.compare(arguments.corner, arguments.points, arguments.out)
+    print(f"table deck, corner {result['corner']}: {result['table_seconds']:.1f} s for "
+          f"{result['table_points']} bias points in one ngspice process")
+    print(f"one process a point: {result['loop_seconds']:.1f} s for {result['loop_points']} bias points")
+    print(f"ratio, loop over table: {result['ratio']:.2f} for the whole times, "
+          f"{result['per_point_ratio']:.0f} for the time of one bias point")
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="aresize")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -34,10 +92,42 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=Path("build/gds"))
     command.set_defaults(run=_layout)
 
+    command = commands.add_parser("tables", help="build device tables, one ngspice process a corner")
+    command.add_argument("--corners", nargs="+", help="default: all fifteen")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--jobs", type=int, help="corners at once (default: one a core)")
+    command.add_argument("--out", type=Path, default=TABLES)
+    command.set_defaults(run=_tables)
+
+    command = commands.add_parser("fit", help="fit gamma and 2phiF from the tables")
+    command.add_argument("--corners", nargs="+", help="default: all fifteen")
+    command.add_argument("--design", type=Path, default=Path("designs/follower.toml"), help="gives the VSB range")
+    command.add_argument("--tables", type=Path, default=TABLES)
+    command.add_argument("--report", type=Path, default=Path("doc/device_fit.md"))
+    command.set_defaults(run=_fit)
+
+    command = commands.add_parser("plots", help="gm/ID and VTH plots of each device")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--design", type=Path, default=Path("designs/follower.toml"), help="gives the VSB range")
+    command.add_argument("--tables", type=Path, default=TABLES)
+    command.add_argument("--out", type=Path, default=Path("build/plots"))
+    command.set_defaults(run=_plots)
+
+    command = commands.add_parser("bench-tables", help="time a table deck against one process a bias point")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--points", type=int, default=20)
+    command.add_argument("--out", type=Path, default=Path("build/bench_tables"))
+    command.set_defaults(run=_bench_tables)
+
     arguments = parser.parse_args(argv)
+    arguments.argv = argv
+    from aresize.fit import FitError
+    from aresize.spice import SpiceError
+    from aresize.tables import TableError
+
     try:
         arguments.run(arguments)
-    except design_file.DesignError as error:
+    except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError) as error:
         print(f"aresize: {error}", file=sys.stderr)
         return 2
     return 0

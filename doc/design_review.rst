@@ -46,4 +46,4 @@ The plan was read against the specification before the first layout, and seven f
      - medium
      - Fitting VTH against VSB over 0 to 3.0 V at L = 4 um leaves a 2.16 to 2.36 mV residual, over the 2 mV limit, at every process corner.
      - The fit covers only the VSB range that the cells use, 0 to 1.8 V, recorded as fit_vsb in the design file. The 2 mV limit stays.
-     - Not built yet: the fit tests at L = 1 and 4 um and the case past 2 mV belong to `aresize fit`.
+     - tests/test_tables.py fits the tables at L = 1 and 4 um over the recorded range. tests/test_fit.py holds cases just past 2 mV and just outside each end of the 2phiF range, which must fail. `aresize fit` runs in CI on all fifteen corners.

@@ -1,0 +1,52 @@
+import os
+import re
+import shutil
+from pathlib import Path
+
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+# Lines of an ngspice log that void a run
+FATAL = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|unknown subckt|unable to find definition",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def simulator(executable=None):
+    """An ngspice class for spicelib, on the given executable or the one on PATH."""
+    name = executable or os.environ.get("ARESIZE_NGSPICE", "ngspice")
+    path = shutil.which(name)
+    if path is None:
+        raise SpiceError(f"ngspice not found: '{name}' is neither a file nor on PATH")
+
+    # No ngbehavior switch, so the kit's library is read as ngspice reads it by default
+    class Ngspice(NGspiceSimulator):
+        spice_exe = [path]
+        _compatibility_mode = None
+
+    return Ngspice
+
+
+def run(deck, folder, name, executable=None):
+    """Runs one deck in batch ngspice, on one thread, and returns the path of its raw file."""
+    engine = simulator(executable)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{name}.sp"
+    netlist.write_text(deck)
+    raw, log = netlist.with_suffix(".raw"), netlist.with_suffix(".log")
+    for stale in (raw, log):
+        stale.unlink(missing_ok=True)
+
+    # ngspice is built with OpenMP, and every run must keep to one thread
+    os.environ["OMP_NUM_THREADS"] = "1"
+    code = engine.run(netlist, exe_log=True, cwd=folder)
+
+    text = log.read_text(errors="replace") if log.exists() else ""
+    fatal = [line.strip()[:160] for line in text.splitlines() if FATAL.search(line)]
+    if code != 0 or fatal or not raw.exists():
+        reason = "; ".join(fatal) or (f"exit code {code}" if code else "no raw file written")
+        raise SpiceError(f"ngspice failed on {netlist}: {reason} (log {log})")
+    return raw

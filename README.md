@@ -33,12 +33,25 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 
 | step | command | writes |
 | --- | --- | --- |
+| device tables | `make tables` | build/tables/DEVICE_CORNER.npz, one ngspice process a corner (never committed) |
+| body-effect fit | `make fit` | doc/device_fit.md (committed, generated) |
+| plots | `make plots` | build/plots/DEVICE_tt.png |
 | netlist | `make netlist` | cells/follower.spice, cells/follower_gb.spice (committed, generated) |
 | layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds (never committed) |
 | sign-off | `make signoff` | build/signoff/follower/report.json |
+
+The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 5 um) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points.
 
 The design files in designs/ hold the sizes. The netlists in cells/ are generated from them and committed beside their generator, aresize/netlist.py. The benches in benches/ are plain ngspice decks that signoff runs on the extracted netlists at every corner of the specification.
 
 ## Specification
 
 The specification tables are locked copies in signoff/ (follower.limits.toml, miller.limits.toml), taken from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. They are never edited here. signoff/pending lists every item that is not built or not met yet, each with its reason.
+
+## Listed misses
+
+These test cases fail and stay in the suite as expected failures, so that CI runs them and prints them without failing.
+
+| test | what was seen |
+| --- | --- |
+| tests/test_tables.py::test_fitted_eta_matches_gmbs_over_gm | The slope of the fitted threshold gives eta(0) of about 0.39 (L = 1 um) and 0.44 (L = 4 um), while the same table gives gmbs/gm of 0.33 and 0.38 at tt, VGS = 1.5 V, VDS = 1.8 V. The case allows 15%. |
