@@ -1,7 +1,7 @@
 PYTHON ?= python3
 DESIGNS := designs/follower.toml designs/follower_gb.toml
 
-.PHONY: all netlist rebuilt layout tables fit plots bench-tables signoff test clean
+.PHONY: all netlist rebuilt layout tables fit plots bench-tables size extract predict signoff test clean
 
 all: netlist layout
 
@@ -26,6 +26,15 @@ plots:
 
 bench-tables:
 	$(PYTHON) -m aresize bench-tables
+
+size:
+	$(PYTHON) -m aresize size follower
+
+extract:
+	signoff extract signoff/follower.toml follower follower_gb
+
+predict:
+	$(PYTHON) -m aresize predict follower
 
 signoff: rebuilt layout
 	signoff run signoff/follower.toml

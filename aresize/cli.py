@@ -77,6 +77,41 @@ def _bench_tables(arguments):
           f"{result['per_point_ratio']:.0f} for the time of one bias point")
 
 
+def _size(arguments):
+    from aresize import sizing
+
+    if arguments.block != "follower":
+        raise sizing.SizingError(f"no sizing for block '{arguments.block}'")
+    chosen, verdicts, evaluator, tried = sizing.size(arguments.tables, arguments.limits)
+    for design, k in ((chosen, 0), (sizing.grounded(chosen), 1)):
+        path = arguments.out / f"{design.cell}.toml"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(sizing.design_text(design, evaluator, k))
+        print(f"wrote {path}")
+    print(f"chose the least gate area of {sizing.area(chosen):g} um^2 after {tried} candidates")
+    for name, (value, place, slack) in verdicts.items():
+        print(f"  {name}: {value:.4g} at {place}, {slack * 100:+.1f}% beyond its margin")
+
+
+def _predict(arguments):
+    from aresize import predict
+
+    if arguments.block != "follower":
+        raise predict.PredictError(f"no predictions for block '{arguments.block}'")
+    rows = predict.run(corner_names=arguments.corners or predict.CORNERS)
+    command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
+    text = predict.report(rows, command, datetime.date.today().isoformat())
+    arguments.report.parent.mkdir(parents=True, exist_ok=True)
+    arguments.report.write_text(text)
+    print(predict.table_text(rows), end="")
+    misses = [row for row in rows if not row["met"]]
+    for row in misses:
+        print(f"miss: {row['cell']} {row['netlist']} {row['corner']} {predict.NAMES[row['figure']]}")
+    print(f"predict: {len(rows)} comparisons, {len(misses)} misses; wrote {arguments.report}")
+    if misses:
+        raise predict.PredictError(f"predict: {len(misses)} predictions miss ngspice beyond their tolerance")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="aresize")
@@ -119,15 +154,32 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=Path("build/bench_tables"))
     command.set_defaults(run=_bench_tables)
 
+    command = commands.add_parser("size", help="size a block from the tables and write its design files")
+    command.add_argument("block", help="follower")
+    command.add_argument("--tables", type=Path, default=TABLES)
+    command.add_argument("--limits", type=Path, default=Path("signoff/follower.limits.toml"))
+    command.add_argument("--out", type=Path, default=Path("designs"))
+    command.set_defaults(run=_size)
+
+    command = commands.add_parser("predict", help="compare predictions with ngspice on both netlists of each cell")
+    command.add_argument("block", help="follower")
+    command.add_argument("--corners", nargs="+", help="default: tt and four extremes")
+    command.add_argument("--report", type=Path, default=Path("doc/predictions.md"))
+    command.set_defaults(run=_predict)
+
     arguments = parser.parse_args(argv)
     arguments.argv = argv
     from aresize.fit import FitError
+    from aresize.follower import FollowerError
+    from aresize.predict import PredictError
+    from aresize.sizing import SizingError
     from aresize.spice import SpiceError
     from aresize.tables import TableError
 
     try:
         arguments.run(arguments)
-    except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError) as error:
+    except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError, FollowerError,
+            PredictError, SizingError) as error:
         print(f"aresize: {error}", file=sys.stderr)
         return 2
     return 0

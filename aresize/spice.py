@@ -29,8 +29,8 @@ def simulator(executable=None):
     return Ngspice
 
 
-def run(deck, folder, name, executable=None):
-    """Runs one deck in batch ngspice, on one thread, and returns the path of its raw file."""
+def run(deck, folder, name, executable=None, raw_file=True):
+    """Runs one deck in batch ngspice, on one thread, and returns the path of its raw file (or of its log)."""
     engine = simulator(executable)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -46,7 +46,7 @@ def run(deck, folder, name, executable=None):
 
     text = log.read_text(errors="replace") if log.exists() else ""
     fatal = [line.strip()[:160] for line in text.splitlines() if FATAL.search(line)]
-    if code != 0 or fatal or not raw.exists():
-        reason = "; ".join(fatal) or (f"exit code {code}" if code else "no raw file written")
+    if code != 0 or fatal or (raw_file and not raw.exists()) or not text:
+        reason = "; ".join(fatal) or (f"exit code {code}" if code else "no raw file or log written")
         raise SpiceError(f"ngspice failed on {netlist}: {reason} (log {log})")
-    return raw
+    return raw if raw_file else log

@@ -33,7 +33,7 @@ def _sweep(start, stop, step):
 @dataclass(frozen=True)
 class Grid:
     lengths: tuple = (0.5, 1.0, 2.0, 4.0, 8.0)   # um
-    width: float = 5.0                           # um, reference width
+    width: float = 4.0                           # um, reference width of every finger and unit
     vsb: tuple = _sweep(0.0, 1.8, 0.15)
     vgs: tuple = (0.0, 3.6, 0.05)                # start, stop, step
     vds: tuple = (0.0, 3.6, 0.1)

@@ -16,7 +16,7 @@ The plan was read against the specification before the first layout, and seven f
      - high
      - gmbs read from the tables at VSB = 0 is 0.40 gm (tt: gm 37.5 uS, gmbs 15.4 uS), so the tied follower would be predicted at Av 0.71 against 0.998 in simulation.
      - The factor k comes from the netlist's topology (0 where the body net is the source net, 1 otherwise) and is never inferred from VSB. The design file records each device's body net.
-     - tests/test_netlist.py checks the body nets written for follower and follower_gb. The unit test of k and the prediction on both cells belong to `aresize predict`, which is not built yet.
+     - tests/test_follower.py takes k from netlists with the body on the source, on ground, on another net and in Magic's naming. `aresize predict` runs on both cells in CI, and the dropped_gmb fault must fail it on follower_gb.
    * - R2
      - high
      - Halving a shared mirror unit keeps the 1:2 ratio and the 2 uA sink, so Rout stays at 20.9 to 31.6 kOhm and the sink_half_width fault is not caught.
@@ -31,17 +31,17 @@ The plan was read against the specification before the first layout, and seven f
      - medium
      - follower_gb was never drawn or extracted, so the extracted gmb check and its stretch row had no input.
      - follower_gb is drawn from the same primitives and listed as a signoff cell.
-     - signoff extracts and simulates both cells. The prediction on both extracted netlists and the test that a missing extraction fails belong to `aresize predict`, which is not built yet.
+     - CI extracts both cells before `aresize predict`, which compares both extracted netlists. tests/test_predict.py holds a missing, a stale and several garbled extractions, which must fail.
    * - R5
      - medium
      - Av is within 0.3% of one, so dropping or doubling 1/ro1 + 1/rob passes a 1% gain tolerance, and a "factor two" fault that removed 2 pi changed the bandwidth 6.28 times.
      - Compare the gain loss 1 - Av within 10%. bandwidth_factor_two doubles RCL. A dropped_ro fault is added.
-     - Not built yet: the predictions, their tolerances and the three faults come with `aresize predict`.
+     - `aresize predict` holds the gain loss to 10%. The faults dropped_gmb, dropped_ro and bandwidth_factor_two must fail it. tests/test_predict.py holds cases just past each tolerance in both directions.
    * - R6
      - medium
      - A shift predicted with Vov = vdsat misses by 75 to 121 mV, because M1 runs in weak inversion (VGS - VTH = -31 to -62 mV, vdsat +44 to +68 mV).
      - Vov = VGS - VTH, signed, from the tables. vdsat is used only for the sink's floor.
-     - Not built yet: the shift prediction within 10 mV at every corner belongs to `aresize predict`.
+     - `aresize predict` holds the shift to 10 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot on both cells. tests/test_follower.py checks the signed overdrive on a table of known laws.
    * - R7
      - medium
      - Fitting VTH against VSB over 0 to 3.0 V at L = 4 um leaves a 2.16 to 2.36 mV residual, over the 2 mV limit, at every process corner.

@@ -6,7 +6,7 @@ from conftest import CASES, ROOT
 
 
 def rewrite(tmp_path, old, new):
-    text = (ROOT / "designs" / "follower.toml").read_text()
+    text = (CASES / "follower_start.toml").read_text()
     assert old in text
     path = tmp_path / "follower.toml"
     path.write_text(text.replace(old, new, 1))
@@ -70,10 +70,20 @@ def test_isolated_well_needs_body_on_source(tmp_path):
 
 # SEPARATE MIRROR FIELDS
 def test_mirror_devices_are_independent():
-    loaded = design.load(ROOT / "designs" / "follower.toml")
+    loaded = design.load(CASES / "follower_start.toml")
     mr, mb = loaded.devices["mr"], loaded.devices["mb"]
 
     assert (mr.count, mb.count) == (1, 2)
     assert (mr.width, mr.length) == (mb.width, mb.length) == (4.0, 4.0)
     assert loaded.devices["m1"].well == "isolated"
-    assert design.load(ROOT / "designs" / "follower_gb.toml").devices["m1"].well == "substrate"
+
+
+def test_committed_designs_differ_only_in_m1_body():
+    tied = design.load(ROOT / "designs" / "follower.toml")
+    grounded = design.load(ROOT / "designs" / "follower_gb.toml")
+
+    assert (tied.devices["m1"].well, grounded.devices["m1"].well) == ("isolated", "substrate")
+    assert (tied.devices["m1"].nets["body"], grounded.devices["m1"].nets["body"]) == ("out", "vss")
+    for name in ("mr", "mb", "dummy"):
+        assert tied.devices[name] == grounded.devices[name]
+    assert tied.pattern == grounded.pattern

@@ -66,14 +66,13 @@ def test_pattern_units_equal_netlist_counts(name):
 
     for device in loaded.mirror:
         assert loaded.pattern.count(device.letter) == counts[device.name]
-    assert loaded.pattern == "DBRBD"
 
 
 def test_sink_half_width_fault_gives_one_to_one(patched):
     root = patched("sink_half_width")
     widths, counts, _ = parse(netlist.subcircuit(design.load(root / "designs" / "follower.toml")))
 
-    assert counts["mb"] == counts["mr"] == 1
+    assert counts["mb"] == counts["mr"]
     assert widths["mb"] == pytest.approx(widths["mr"])
     clean, _, _ = parse(netlist.subcircuit(design.load(ROOT / "designs" / "follower.toml")))
     assert clean["mb"] == pytest.approx(2 * clean["mr"])

@@ -36,11 +36,44 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | device tables | `make tables` | build/tables/DEVICE_CORNER.npz, one ngspice process a corner (never committed) |
 | body-effect fit | `make fit` | doc/device_fit.md (committed, generated) |
 | plots | `make plots` | build/plots/DEVICE_tt.png |
+| sizing | `make size` | designs/follower.toml, designs/follower_gb.toml (committed, generated) |
 | netlist | `make netlist` | cells/follower.spice, cells/follower_gb.spice (committed, generated) |
 | layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds (never committed) |
+| extraction | `make extract` | build/extracted/follower.spice, build/extracted/follower_gb.spice |
+| predictions | `make predict` | doc/predictions.md (committed, generated) |
 | sign-off | `make signoff` | build/signoff/follower/report.json |
 
-The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 5 um) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points.
+The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points.
+
+## Sizing
+
+`aresize size follower` reads the binding rows of the locked table and predicts each of them at every corner and supply that the row names, from the tables and the body-effect fit. It walks the candidates in order of gate area (M1 with L of 0.5, 1 or 2 um and 2 to 10 fingers, mirror units with L of 2, 4 or 8 um, one or two reference units and one to three sink units for each) and keeps the smallest that meets every row with its margin. Every finger and unit is drawn at the tables' 4 um width, and every L is one of the tables' lengths, because the kit's models are binned in both.
+
+| row | margin aimed at | why |
+| --- | --- | --- |
+| supply_current | 5% | leakage, which the relation leaves out |
+| gain, incremental_gain | 15% of the allowed loss | predict's 10% on the gain loss, plus 5% for parasitics |
+| rout | 15% | predict's 10%, plus 5% for parasitics |
+| bandwidth | 25% | predict's 20%, plus 5% for parasitics |
+| shift_sigma | 25% | a first-order Pelgrom estimate from the kit's threshold mismatch alone, whose 40-sample measure scatters by about 11% |
+
+The gain is held on its loss 1 - Av, because Av lies within 0.3% of one. The shift sigma is predicted as the hypotenuse of M1's own threshold spread and the mirror's current error referred to the input through (gm/ID)b / (gm/ID)1, with the threshold coefficient of 8.2 mV um that the kit's mismatch parameter gives. The design file records the margins, and the predicted figures at every point.
+
+## Predictions
+
+`aresize predict follower` runs ngspice .op and .ac at tt, ss_cold, ff_hot, sf_cold and fs_hot, one process a corner, on the schematic and the extracted netlist of both cells. It compares them with the relations below, each evaluated at the bias point that the tables give, and exits non-zero on any miss, or when an extracted netlist is missing, garbled or older than its layout.
+
+| figure | relation | tolerance |
+| --- | --- | --- |
+| gain loss | 1 - gm1 / (gm1 + k gmb1 + 1/ro1 + 1/rob) | 10% |
+| shift | Vin - Vout = VTH(VSB) + Vov, with VTH from the fit and Vov = VGS - VTH signed | 10 mV |
+| Rout | 1 / (gm1 + k gmb1 + 1/ro1 + 1/rob) | 10% |
+| bandwidth | 1 / (2 pi (Cgs Rgs + Cgd Rgd + CL RCL)) | 20% |
+| VTH of M1 (follower_gb only) | the fit at the bias point's VSB | 5 mV |
+
+The factor k is 0 where M1's body net is one of its channel nets in the netlist and 1 otherwise. It is never inferred from VSB. The resistances are those of the open-circuit time-constant method for a source follower (lecture notes 'Source Followers (Common Drain)', frequency response), with the bench's source resistance of zero. For the extracted netlists the wiring capacitance on out is added to CL, and that between in and out to Cgs.
+
+## Design files
 
 The design files in designs/ hold the sizes. The netlists in cells/ are generated from them and committed beside their generator, aresize/netlist.py. The benches in benches/ are plain ngspice decks that signoff runs on the extracted netlists at every corner of the specification.
 
