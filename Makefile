@@ -1,16 +1,17 @@
 PYTHON ?= python3
 DESIGNS := designs/follower.toml designs/follower_gb.toml
 
-.PHONY: all netlist rebuilt layout tables fit plots bench-tables size extract predict signoff test clean
+.PHONY: all netlist rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings check-ring signoff test clean
 
 all: netlist layout
 
 netlist:
 	$(PYTHON) -m aresize netlist $(DESIGNS)
 
-# Netlists written apart for the [[rebuilt]] comparison with the committed ones
-rebuilt:
+# Netlists and views written apart for the [[rebuilt]] comparison with the committed ones
+rebuilt: layout
 	$(PYTHON) -m aresize netlist --out build/cells $(DESIGNS)
+	$(PYTHON) -m aresize views follower --cells build/cells --lef build/lef
 
 layout:
 	$(PYTHON) -m aresize layout $(DESIGNS)
@@ -35,6 +36,20 @@ extract:
 
 predict:
 	$(PYTHON) -m aresize predict follower
+
+views: layout
+	$(PYTHON) -m aresize views follower
+
+datasheet:
+	$(PYTHON) -m aresize datasheet follower
+
+check-ring: layout
+	$(PYTHON) -m aresize check-ring follower follower_gb
+
+# Outside CI: the corner crossings of the shortest bench
+crossings:
+	signoff sim benches/crossings/follower.toml op
+	signoff sim benches/crossings/follower.toml ac
 
 signoff: rebuilt layout
 	signoff run signoff/follower.toml

@@ -93,6 +93,38 @@ def _size(arguments):
         print(f"  {name}: {value:.4g} at {place}, {slack * 100:+.1f}% beyond its margin")
 
 
+def _check_ring(arguments):
+    from aresize import ring
+
+    if ring.main([*arguments.cells, "--gds", str(arguments.gds)]):
+        raise ring.RingError("check-ring: the guard ring check failed")
+
+
+def _views(arguments):
+    from aresize.views import lef, symbol, verilog_a
+
+    if arguments.block != "follower":
+        raise verilog_a.ModelError(f"no views for block '{arguments.block}'")
+    print(f"wrote {verilog_a.write(Path('designs/follower.toml'), arguments.cells / 'follower.va')}")
+    for cell in ("follower", "follower_gb"):
+        ports = design_file.load(Path("designs") / f"{cell}.toml").ports
+        print(f"wrote {symbol.write_symbol(Path('cells') / f'{cell}.spice', cell, arguments.cells / f'{cell}.sym')}")
+        print(f"wrote {lef.write_lef(arguments.gds / f'{cell}.gds', cell, ports, arguments.lef / f'{cell}.lef')}")
+
+
+def _datasheet(arguments):
+    from aresize.views import datasheet
+
+    if arguments.block != "follower":
+        raise datasheet.DatasheetError(f"no datasheet for block '{arguments.block}'")
+    command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
+    text = datasheet.text("follower", Path("signoff/follower.limits.toml"), arguments.run_folder,
+                          Path("designs/follower.toml"), Path("doc/predictions.md"), command)
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(text)
+    print(f"wrote {arguments.out} from {arguments.run_folder}")
+
+
 def _predict(arguments):
     from aresize import predict
 
@@ -167,19 +199,42 @@ def main(argv=None):
     command.add_argument("--report", type=Path, default=Path("doc/predictions.md"))
     command.set_defaults(run=_predict)
 
+    command = commands.add_parser("check-ring", help="check the p+ guard ring around the mirror row of each cell")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder that holds CELL.gds")
+    command.set_defaults(run=_check_ring)
+
+    command = commands.add_parser("views", help="write the hand-over views of a block")
+    command.add_argument("block", help="follower")
+    command.add_argument("--cells", type=Path, default=Path("cells"), help="for the model and the symbols")
+    command.add_argument("--gds", type=Path, default=Path("build/gds"))
+    command.add_argument("--lef", type=Path, default=Path("lef"))
+    command.set_defaults(run=_views)
+
+    command = commands.add_parser("datasheet", help="write a block's datasheet from its last sign-off run")
+    command.add_argument("block", help="follower")
+    command.add_argument("--run", dest="run_folder", type=Path, default=Path("build/signoff/follower"))
+    command.add_argument("--out", type=Path, default=Path("doc/datasheet_follower.md"))
+    command.set_defaults(run=_datasheet)
+
     arguments = parser.parse_args(argv)
     arguments.argv = argv
     from aresize.fit import FitError
     from aresize.follower import FollowerError
     from aresize.predict import PredictError
+    from aresize.ring import RingError
     from aresize.sizing import SizingError
+    from aresize.views.datasheet import DatasheetError
+    from aresize.views.lef import LefError
+    from aresize.views.symbol import SymbolError
+    from aresize.views.verilog_a import ModelError
     from aresize.spice import SpiceError
     from aresize.tables import TableError
 
     try:
         arguments.run(arguments)
     except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError, FollowerError,
-            PredictError, SizingError) as error:
+            PredictError, SizingError, ModelError, DatasheetError, LefError, SymbolError, RingError) as error:
         print(f"aresize: {error}", file=sys.stderr)
         return 2
     return 0

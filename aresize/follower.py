@@ -170,6 +170,7 @@ class Follower:
             "rout_kohm": self.output_resistance(gm1, gmb1, self.k, ro1, rob) / 1e3,
             "bw_mhz": self.bandwidth(cgs, rgs, m1["cgd"], rgd, cl, rcl) / 1e6,
             "floor_v": vdsat_sink,
+            "vbn": vgs_ref,
             "gm1_us": gm1 * 1e6,
             "gm_id": gm1 / m1["id"],
         }

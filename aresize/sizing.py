@@ -239,7 +239,7 @@ def design_text(design, evaluator, k):
     for (corner, vdd), figures in points.items():
         lines += ["[[predicted]]", f'corner = "{corner}"', f"vdd = {vdd:g}"]
         lines += [f"{key} = {figures[key]:.5g}" for key in
-                  ("idd_ua", "gain", "rout_kohm", "bw_mhz", "incr_gain_min", "shift_mv", "vout", "floor_v")]
+                  ("idd_ua", "gain", "rout_kohm", "bw_mhz", "incr_gain_min", "shift_mv", "vout", "vbn", "floor_v")]
         lines.append("")
     return "\n".join(lines)
 

@@ -1,0 +1,176 @@
+import csv
+import datetime
+import json
+import re
+import tomllib
+from pathlib import Path
+
+PORTS = {
+    "in": ("input", "gate of M1"),
+    "out": ("output", "source of M1, drain of the sink Mb, and M1's isolated p-well"),
+    "bn": ("input", "1 uA reference current into the diode-connected Mr"),
+    "vdd": ("supply", "drain of M1 and the deep n-well around it"),
+    "vss": ("ground", "sources of Mr and Mb, guard ring and substrate"),
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def _limits(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"limits file {path} not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not a readable limits file ({error})") from None
+
+
+def read_values(path):
+    """{row: [(place, value, unit)]} from signoff's spec/values.csv."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} not found; run `signoff run signoff/follower.toml` first")
+    rows = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: expected the columns row, where, value and unit")
+        for line, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}, line {line}: value {record['value']!r} is not a number") from None
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    if not rows:
+        raise DatasheetError(f"{path}: holds no values")
+    return rows
+
+
+def read_table(path):
+    """{row description: worst as printed} from signoff's spec/table.md."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} not found; run `signoff run signoff/follower.toml` first")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3 or [cell.strip() for cell in lines[0].strip("|").split("|")][:3] != ["Row", "Limit", "Worst"]:
+        raise DatasheetError(f"{path}: not a specification table")
+    table = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) < 8:
+            raise DatasheetError(f"{path}: cannot read the line '{line}'")
+        table[cells[0]] = cells[2]
+    return table
+
+
+def worst(spec, values):
+    """The (place, value) that comes nearest the limit or beyond: the greatest of a max row, the least of a min row."""
+    if not values:
+        raise DatasheetError(f"row {spec['name']} has no values")
+    pick = max if "max" in spec else min
+    place, value, _ = pick(values, key=lambda entry: entry[1])
+    return place, value
+
+
+def margin(spec, value):
+    """Share of the limit left over, negative where the row is missed."""
+    if "max" in spec:
+        return (spec["max"] - value) / abs(spec["max"])
+    return (value - spec["min"]) / abs(spec["min"])
+
+
+def rows(limits, values, table):
+    found = []
+    for spec in limits.get("spec", []):
+        if spec["name"] not in values:
+            raise DatasheetError(f"row {spec['name']} has no values in spec/values.csv")
+        place, value = worst(spec, values[spec["name"]])
+        printed = table.get(spec.get("about", spec["name"]))
+        if printed is None:
+            raise DatasheetError(f"row {spec['name']} is missing from spec/table.md")
+        if abs(float(printed) - value) > 1e-4 * max(abs(value), 1e-12):
+            raise DatasheetError(f"row {spec['name']}: worst {value:.5g} from values.csv against {printed} "
+                                 "in table.md")
+        found.append({"spec": spec, "place": place, "value": value, "unit": values[spec["name"]][0][2],
+                      "margin": margin(spec, value)})
+    return found
+
+
+def _limit_text(spec):
+    return f"at most {spec['max']:g}" if "max" in spec else f"at least {spec['min']:g}"
+
+
+def _table(entries):
+    lines = ["| row | figure | limit | worst | unit | where | margin | status |",
+             "| --- | --- | --- | ---: | --- | --- | ---: | --- |"]
+    for entry in entries:
+        spec = entry["spec"]
+        lines.append(f"| {spec['name']} | {spec.get('about', spec['figure'])} | {_limit_text(spec)} | {entry['value']:.4g} | "
+                     f"{entry['unit']} | {entry['place']} | {entry['margin'] * 100:+.1f}% | "
+                     f"{'met' if entry['margin'] >= 0 else 'missed'} |")
+    return lines
+
+
+def text(cell, limits_path, run_folder, design_path, predictions_path=None, command="aresize datasheet follower"):
+    run_folder = Path(run_folder)
+    report_path = run_folder / "report.json"
+    try:
+        report = json.loads(report_path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{report_path} not found; run `signoff run signoff/follower.toml` first") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{report_path}: not readable ({error})") from None
+    stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
+
+    limits = _limits(limits_path)
+    entries = rows(limits, read_values(run_folder / "spec" / "values.csv"), read_table(run_folder / "spec" / "table.md"))
+    binding = [entry for entry in entries if not entry["spec"].get("stretch")]
+    stretch = [entry for entry in entries if entry["spec"].get("stretch")]
+
+    design = tomllib.loads(Path(design_path).read_text())
+    devices = design["device"]
+    m1, mr, mb = devices["m1"], devices["mr"], devices["mb"]
+    lines = [
+        f"<!-- Generated by `{command}` from {run_folder.as_posix()} and {Path(design_path).as_posix()}; "
+        "rerun it rather than edit. -->",
+        f"# {cell}",
+        "",
+        f"The {cell} is an NMOS source follower on the 5 V devices for 3.0 to 3.6 V. M1 "
+        f"({m1['fingers']} fingers of {m1['finger_w']:g}/{m1['l']:g} um) sits in its own isolated p-well, tied to "
+        f"its source, so the body effect drops out. Mr takes the 1 uA reference on bn, and Mb copies it as the "
+        f"{mb['units'] // mr['units']} uA sink ({mr['units']} and {mb['units']} units of "
+        f"{mb['unit_w']:g}/{mb['unit_l']:g} um).",
+        "",
+        f"The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff "
+        f"{report.get('version', '?')}, verdict {report.get('verdict', '?')}), whose report was written on "
+        f"{stamp:%Y-%m-%d at %H:%M} UTC. They hold on the extracted netlist at every corner of the specification.",
+        "",
+        "## Ports",
+        "",
+        "| port | direction | function |",
+        "| --- | --- | --- |",
+        *[f"| {port} | {PORTS[port][0]} | {PORTS[port][1]} |" for port in design["ports"]],
+        "",
+        "## Specification",
+        "",
+        "The margin is the share of the limit left between it and the worst figure.",
+        "",
+        *_table(binding),
+        "",
+        "## Stretch rows",
+        "",
+        "These rows gate nothing. The grounded-bulk variant shows what the isolated p-well buys.",
+        "",
+        *_table(stretch),
+    ]
+    if predictions_path and Path(predictions_path).exists():
+        summary = [line for line in Path(predictions_path).read_text().splitlines()
+                   if line.startswith("- ") or re.match(r"^\d+ comparisons", line)]
+        lines += ["", "## Predictions", "",
+                  "aresize predicts gain loss, shift, Rout and bandwidth from its own tables, and compares them "
+                  "with ngspice on the schematic and extracted netlists (doc/predictions.md).", ""]
+        for line in summary:
+            lines += [line, ""] if not line.startswith("- ") else [line]
+    return "\n".join(lines) + "\n"

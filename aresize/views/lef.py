@@ -1,0 +1,170 @@
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from aresize.layout import rules as r
+
+LEF_VERSION = "5.8"
+
+# ROUTING LAYERS AND THEIR CUTS
+METALS = {"li1": r.LAYERS["li"], "met1": r.LAYERS["met1"], "met2": r.LAYERS["met2"]}
+CUTS = {"mcon": (r.LAYERS["mcon"], "li1", "met1"), "via": (r.LAYERS["via"], "met1", "met2")}
+LABELS = {"met1": r.LABELS["met1"], "met2": r.LABELS["met2"]}
+PIN_METALS = ("met1", "met2")
+
+# PORT DIRECTIONS
+DIRECTIONS = {
+    "in": ("INPUT", "SIGNAL"),
+    "bn": ("INPUT", "SIGNAL"),
+    "out": ("OUTPUT", "SIGNAL"),
+    "vdd": ("INOUT", "POWER"),
+    "vss": ("INOUT", "GROUND"),
+}
+
+
+class LefError(Exception):
+    pass
+
+
+def write_lef(gds_path, cell, ports, out_path=None):
+    """Writes the LEF abstract of a cell in a GDS and returns its path."""
+    gds_path = Path(gds_path)
+    out_path = Path(out_path) if out_path else Path("build/lef") / f"{cell}.lef"
+    layout, top = _read(gds_path, cell)
+    unknown = [port for port in ports if port not in DIRECTIONS]
+    if unknown:
+        raise LefError(f"{cell}: no pin direction known for port {', '.join(unknown)}")
+
+    metal = _net_metal(layout, top)
+    for name in {name for nets in metal.values() for name in nets if "," in name}:
+        shorted = [port for port in name.split(",") if port in ports]
+        if shorted:
+            raise LefError(f"{gds_path}: ports {', '.join(shorted)} of {cell} are shorted (labels {name})")
+
+    pins = {}
+    for port in ports:
+        shapes = {layer: metal[layer].pop(port, db.Region()) for layer in PIN_METALS}
+        if all(region.is_empty() for region in shapes.values()):
+            raise LefError(f"{gds_path}: port {port} has no {' or '.join(PIN_METALS)} label on metal in cell {cell}")
+        pins[port] = shapes
+
+    # EVERYTHING ELSE IS AN OBSTRUCTION
+    obstructions = {}
+    for layer, nets in metal.items():
+        region = db.Region()
+        for shapes in nets.values():
+            region += shapes
+        obstructions[layer] = region
+
+    text = _text(cell, top.bbox(), layout.dbu, ports, pins, obstructions)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path
+
+
+def _read(gds_path, cell):
+    if not gds_path.is_file():
+        raise LefError(f"{gds_path}: no such layout; draw it first with 'aresize layout'")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{gds_path}: not a readable layout ({error})") from None
+    if not layout.has_cell(cell):
+        names = ", ".join(sorted(each.name for each in layout.each_cell())) or "none"
+        raise LefError(f"{gds_path}: no cell {cell} (cells: {names})")
+    top = layout.cell(cell)
+    if top.bbox().empty():
+        raise LefError(f"{gds_path}: cell {cell} is empty")
+    return layout, top
+
+
+def _net_metal(layout, top):
+    """{layer: {net name: region}} of the cell's metal, flattened and joined through mcon and via."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name, (number, datatype) in METALS.items():
+        layers[name] = extractor.make_layer(layout.layer(number, datatype), name)
+        extractor.connect(layers[name])
+    for name, ((number, datatype), below, above) in CUTS.items():
+        cut = extractor.make_layer(layout.layer(number, datatype), name)
+        extractor.connect(cut)
+        extractor.connect(layers[below], cut)
+        extractor.connect(cut, layers[above])
+    for name, (number, datatype) in LABELS.items():
+        labels = extractor.make_text_layer(layout.layer(number, datatype), f"{name}_labels")
+        extractor.connect(layers[name], labels)
+    extractor.extract_netlist()
+
+    # Unlabelled nets get names like $12 and the labels of one net are joined with commas, so neither matches a port.
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    metal = {name: {} for name in METALS}
+    for net in circuit.each_net():
+        for name, layer in layers.items():
+            region = extractor.shapes_of_net(net, layer, True)
+            if not region.is_empty():
+                key = net.expanded_name()
+                metal[name][key] = metal[name].get(key, db.Region()) + region
+    return metal
+
+
+def _text(cell, bbox, dbu, ports, pins, obstructions):
+    places = max(0, math.ceil(-math.log10(dbu) - 1e-9))
+
+    def um(value):
+        return f"{value * dbu:.{places}f}"
+
+    lines = [
+        f"VERSION {LEF_VERSION} ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "UNITS",
+        f"  DATABASE MICRONS {round(1 / dbu)} ;",
+        "END UNITS",
+        "",
+        f"MACRO {cell}",
+        "  CLASS BLOCK ;",
+        f"  FOREIGN {cell} ;",
+        f"  ORIGIN {um(-bbox.left)} {um(-bbox.bottom)} ;",
+        f"  SIZE {um(bbox.width())} BY {um(bbox.height())} ;",
+        "  SYMMETRY X Y ;",
+    ]
+
+    # PINS
+    for port in ports:
+        direction, use = DIRECTIONS[port]
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        lines += _geometry(pins[port], um, "      ")
+        lines += ["    END", f"  END {port}"]
+
+    # OBSTRUCTIONS
+    if any(not region.is_empty() for region in obstructions.values()):
+        lines += ["  OBS"] + _geometry(obstructions, um, "    ") + ["  END"]
+
+    lines += [f"END {cell}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def _geometry(regions, um, indent):
+    lines = []
+    for layer in METALS:
+        region = regions.get(layer)
+        if region is None or region.is_empty():
+            continue
+        lines.append(f"{indent}LAYER {layer} ;")
+
+        # Drawn boxes are kept as drawn, overlaps and all, because merging and cutting again leaves slivers.
+        boxes, polygons = set(), []
+        for polygon in region.each():
+            pieces = [polygon] if polygon.is_box() else polygon.decompose_convex(db.Polygon.PO_any)
+            for piece in pieces:
+                if piece.is_box():
+                    box = piece.bbox()
+                    boxes.add((box.bottom, box.left, box.top, box.right))
+                else:
+                    polygons.append(" ".join(f"{um(point.x)} {um(point.y)}" for point in piece.each_point_hull()))
+        for bottom, left, top, right in sorted(boxes):
+            lines.append(f"{indent}  RECT {um(left)} {um(bottom)} {um(right)} {um(top)} ;")
+        lines += [f"{indent}  POLYGON {points} ;" for points in sorted(polygons)]
+    return lines

@@ -1,0 +1,105 @@
+import json
+import shutil
+
+import pytest
+
+from aresize.views import datasheet
+from conftest import CASES, ROOT
+
+CASE = CASES / "datasheet"
+
+
+def run_folder(tmp_path, values="values.csv", table="table.md"):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"version": "test", "verdict": "PASS"}))
+    if values:
+        shutil.copy(CASE / values, folder / "spec" / "values.csv")
+    if table:
+        shutil.copy(CASE / table, folder / "spec" / "table.md")
+    return folder
+
+
+def limits():
+    return datasheet._limits(CASE / "limits.toml")
+
+
+# WORST FIGURE
+@pytest.mark.parametrize("values", ["values.csv", "values_reversed.csv"])
+def test_worst_of_each_row_in_either_order(tmp_path, values):
+    folder = run_folder(tmp_path, values)
+    entries = datasheet.rows(limits(), datasheet.read_values(folder / "spec" / "values.csv"),
+                             datasheet.read_table(folder / "spec" / "table.md"))
+    found = {entry["spec"]["name"]: (entry["place"], entry["value"]) for entry in entries}
+
+    assert found == {"rout": ("fs_hot vdd=3.6", 32.5), "bandwidth": ("fs_hot vdd=3.6", 4.5)}
+
+
+def test_margins_by_hand(tmp_path):
+    folder = run_folder(tmp_path)
+    entries = datasheet.rows(limits(), datasheet.read_values(folder / "spec" / "values.csv"),
+                             datasheet.read_table(folder / "spec" / "table.md"))
+    margins = {entry["spec"]["name"]: entry["margin"] for entry in entries}
+
+    assert margins["rout"] == pytest.approx((40 - 32.5) / 40)
+    assert margins["bandwidth"] == pytest.approx((4.5 - 2) / 2)
+
+
+def test_missed_row_has_a_negative_margin():
+    assert datasheet.margin({"max": 40}, 41.0) == pytest.approx(-0.025)
+    assert datasheet.margin({"min": 0.95}, 0.79) < 0
+
+
+# BAD INPUT
+def test_missing_values_fail(tmp_path):
+    folder = run_folder(tmp_path, values=None)
+    with pytest.raises(datasheet.DatasheetError, match="values.csv not found"):
+        datasheet.read_values(folder / "spec" / "values.csv")
+
+
+def test_missing_table_fails(tmp_path):
+    folder = run_folder(tmp_path, table=None)
+    with pytest.raises(datasheet.DatasheetError, match="table.md not found"):
+        datasheet.read_table(folder / "spec" / "table.md")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value,unit\nrout,tt,twenty,kOhm\n", "is not a number"),
+    ("name,place\nrout,tt\n", "expected the columns"),
+    ("row,where,value,unit\n", "holds no values"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Name | Value |\n|---|---|\n| rout | 3 |\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a specification table"):
+        datasheet.read_table(path)
+
+
+def test_table_and_values_that_disagree_fail(tmp_path):
+    folder = run_folder(tmp_path)
+    table = folder / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| 32.5 | kOhm", "| 30.1 | kOhm"))
+    with pytest.raises(datasheet.DatasheetError, match="worst 32.5 from values.csv against 30.1"):
+        datasheet.rows(limits(), datasheet.read_values(folder / "spec" / "values.csv"), datasheet.read_table(table))
+
+
+def test_row_without_values_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("band")))
+    with pytest.raises(datasheet.DatasheetError, match="bandwidth has no values"):
+        datasheet.rows(limits(), datasheet.read_values(values), datasheet.read_table(folder / "spec" / "table.md"))
+
+
+def test_missing_report_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="report.json not found"):
+        datasheet.text("follower", CASE / "limits.toml", folder, ROOT / "designs" / "follower.toml")

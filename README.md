@@ -41,7 +41,9 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds (never committed) |
 | extraction | `make extract` | build/extracted/follower.spice, build/extracted/follower_gb.spice |
 | predictions | `make predict` | doc/predictions.md (committed, generated) |
+| views | `make views` | cells/follower.va, cells/NAME.sym, lef/NAME.lef (committed, generated) |
 | sign-off | `make signoff` | build/signoff/follower/report.json |
+| datasheet | `make datasheet` | doc/datasheet_follower.md (committed, generated from the last sign-off run) |
 
 The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points.
 
@@ -72,6 +74,21 @@ The gain is held on its loss 1 - Av, because Av lies within 0.3% of one. The shi
 | VTH of M1 (follower_gb only) | the fit at the bias point's VSB | 5 mV |
 
 The factor k is 0 where M1's body net is one of its channel nets in the netlist and 1 otherwise. It is never inferred from VSB. The resistances are those of the open-circuit time-constant method for a source follower (lecture notes 'Source Followers (Common Drain)', frequency response), with the bench's source resistance of zero. For the extracted netlists the wiring capacitance on out is added to CL, and that between in and out to Cgs.
+
+## Guard-ring check
+
+Extraction cannot show a missing guard ring, so `aresize check-ring follower follower_gb` reads each GDS with klayout.db and traces its nets from the metal labels. M1 is every gate on the `in` net, and the mirror is every other gate. The check passes only where a closed loop of p+ tap (tap under psdm) holds every mirror gate inside its hole, carries licon on each of its four sides, reaches li, mcon and met1, and lies on the net labelled vss. A loop that also holds an M1 gate is M1's own ring and does not count. A miss names what is missing and where, in um. A missing, garbled or truncated GDS, a missing cell or a cell without mirror gates cannot be judged, and fails.
+
+## Hand-over views
+
+| view | file | judged by |
+| --- | --- | --- |
+| xschem symbol | cells/NAME.sym | a testbench schematic netlisted by xschem in batch mode, whose instance must list the pins in the order of the .subckt |
+| LEF abstract | lef/NAME.lef | signoff's lef check, and [[rebuilt]] against the one drawn from the current layout |
+| Verilog-A model | cells/follower.va | OpenVAF compiles it, and ngspice runs it through OSDI beside the transistor-level follower at tt and 3.0 V |
+| datasheet | doc/datasheet_follower.md | generated from signoff's spec/table.md and spec/values.csv, which it cross-checks |
+
+The symbols are primitives that netlist as `x1 in out bn vdd vss follower`, so a testbench includes cells/NAME.spice for the subcircuit. The Verilog-A model holds the level shift, gain, Rout, one pole (set by an output capacitance that places it with the 1 pF load) and the supply current, taken from the sizer's predictions at tt and 3.0 V. Its bias follows the voltage on bn, so the sink scales with the reference. It must agree with the transistors within 5 mV of shift, 0.5% of gain, 10% of bandwidth and 2% of supply current.
 
 ## Design files
 
