@@ -31,10 +31,10 @@ bench-tables:
 size:
 	$(PYTHON) -m aresize size follower
 
-extract:
+extract: layout
 	signoff extract signoff/follower.toml follower follower_gb
 
-predict:
+predict: extract
 	$(PYTHON) -m aresize predict follower
 
 views: layout
@@ -51,11 +51,12 @@ crossings:
 	signoff sim benches/crossings/follower.toml op
 	signoff sim benches/crossings/follower.toml ac
 
-signoff: rebuilt layout
+# The predict faults read the tables and the extracted netlists, so both come first
+signoff: tables layout rebuilt extract
 	signoff run signoff/follower.toml
 
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 clean:
 	rm -rf build

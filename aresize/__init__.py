@@ -1,1 +1,0 @@
-"""Sizing, netlists and layouts for low-current SKY130 5 V analog blocks."""

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before the first layout, and seven findings changed it. The table keeps each finding with its fix and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so.
+The plan was read against the specification before the first layout, and seven findings changed it. The table keeps each finding with its fix and the test or run that covers it. The failing cases quote the figures of the reviewers' own ngspice 45 runs at the plan's starting sizes, as the design review of the architecture gives them, and we did not rerun those cases. Where a test belongs to a part that is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +20,12 @@ The plan was read against the specification before the first layout, and seven f
    * - R2
      - high
      - Halving a shared mirror unit keeps the 1:2 ratio and the 2 uA sink, so Rout stays at 20.9 to 31.6 kOhm and the sink_half_width fault is not caught.
-     - Mr and Mb have their own unit width, length and count. The fault patch sets Mb's count from 2 to 1, and its build regenerates the netlist and layout without sizing.
+     - Mr and Mb have their own unit width, length and count. The fault patch halves Mb's unit count (4 to 2 at the sized design, against Mr's 2), and its build regenerates the netlist and layout without sizing.
      - The [[fault]] sink_half_width in signoff/follower.toml must fail spec:rout. tests/test_netlist.py checks that the patched design gives Mb:Mr = 1:1.
    * - R3
      - medium
      - A pattern repeated in two rows would draw Mr 8/4 and Mb 16/4 against a netlist of 4/4 and 8/4, a 100% LVS size error.
-     - One row, D B R B D. The array generator and the netlist writer read the same pattern and unit counts, and the design loader refuses a file where they disagree.
+     - One row, with Mr in the middle and Mb split evenly on both sides (D B R B D at the starting sizes, D B B R R B B D as sized). The array generator and the netlist writer read the same pattern and unit counts, and the design loader refuses a file where they disagree.
      - tests/test_netlist.py and tests/test_layout.py check unit counts in the pattern, the netlist and the drawn array. LVS runs in signoff.
    * - R4
      - medium

@@ -79,8 +79,8 @@ def test_body_fit_over_the_recorded_range(table, length):
 
 
 @pytest.mark.xfail(strict=False, reason="listed miss: at tt, VGS = 1.5 V, VDS = 1.8 V the fitted VTH slope gives "
-                   "eta(0) of about 0.39 (L = 1 um) and 0.44 (L = 4 um) against gmbs/gm of 0.33 and 0.38 from the "
-                   "same table, 15 to 18% apart against 15% allowed")
+                   "eta(0) of about 0.39 (L = 1 um) and 0.44 (L = 4 um) against gmbs/gm of 0.34 and 0.38 from the "
+                   "same table, about 17% apart against 15% allowed")
 @pytest.mark.parametrize("length", [1.0, 4.0])
 def test_fitted_eta_matches_gmbs_over_gm(table, length):
     vsb_range = design.load(ROOT / "designs" / "follower.toml").fit_vsb

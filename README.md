@@ -49,7 +49,7 @@ The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs 
 
 ## Sizing
 
-`aresize size follower` reads the binding rows of the locked table and predicts each of them at every corner and supply that the row names, from the tables and the body-effect fit. It walks the candidates in order of gate area (M1 with L of 0.5, 1 or 2 um and 2 to 10 fingers, mirror units with L of 2, 4 or 8 um, one or two reference units and one to three sink units for each) and keeps the smallest that meets every row with its margin. Every finger and unit is drawn at the tables' 4 um width, and every L is one of the tables' lengths, because the kit's models are binned in both.
+`aresize size follower` reads the binding rows of the locked table and predicts each of them at every corner and supply that the row names, from the tables and the body-effect fit. It walks the candidates in order of gate area (M1 with L of 0.5, 1 or 2 um and 2 to 10 fingers, mirror units with L of 2, 4 or 8 um, one or two reference units and one to three sink units for each, wherever the sink units split evenly around the reference) and keeps the smallest that meets every row with its margin. Every finger and unit is drawn at the tables' 4 um width, and every L is one of the tables' lengths, because the kit's models are binned in both.
 
 | row | margin aimed at | why |
 | --- | --- | --- |
@@ -98,10 +98,12 @@ The design files in designs/ hold the sizes. The netlists in cells/ are generate
 
 The specification tables are locked copies in signoff/ (follower.limits.toml, miller.limits.toml), taken from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. They are never edited here. signoff/pending lists every item that is not built or not met yet, each with its reason.
 
+The stretch row gain_grounded_bulk is missed, as the plan expects of a follower with its bulk on ground: the sign-off run of 2026-12-25 gave 0.788 at fs_hot against 0.95. signoff prints the miss as a note on every run. It cannot stand in signoff/pending, because a stretch row gates nothing and signoff refuses a pending row under which nothing fails.
+
 ## Listed misses
 
 These test cases fail and stay in the suite as expected failures, so that CI runs them and prints them without failing.
 
 | test | what was seen |
 | --- | --- |
-| tests/test_tables.py::test_fitted_eta_matches_gmbs_over_gm | The slope of the fitted threshold gives eta(0) of about 0.39 (L = 1 um) and 0.44 (L = 4 um), while the same table gives gmbs/gm of 0.33 and 0.38 at tt, VGS = 1.5 V, VDS = 1.8 V. The case allows 15%. |
+| tests/test_tables.py::test_fitted_eta_matches_gmbs_over_gm | In the tables that `make tables` built on 2026-12-25, the slope of the fitted threshold gives eta(0) of about 0.39 (L = 1 um) and 0.44 (L = 4 um), while the same tables give gmbs/gm of 0.34 and 0.38 at tt, VGS = 1.5 V, VDS = 1.8 V, about 17% apart. The case allows 15%. |
