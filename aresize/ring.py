@@ -84,8 +84,18 @@ def check_ring(gds_path, cell):
         if not problems:
             return RingResult(cell, [], outline)
         judged.append((len(inside), -len(problems), problems, outline))
-    _, _, problems, outline = max(judged, key=lambda item: item[:2])
+    _, _, problems, outline = _closest(judged)
     return RingResult(cell, problems, outline)
+
+
+def _closest(judged):
+    """The judged loop nearest a pass: the most mirror gates inside, then the fewest problems."""
+    return max(judged, key=lambda item: item[:2])
+
+
+def _fullest(loops):
+    """The loop that holds the most mirror gates."""
+    return max(loops, key=lambda item: len(item[1]))
 
 
 # INPUT
@@ -208,7 +218,7 @@ def _inside(gate, holes):
 def _no_loop(um, loops, mirror, ptap, tap):
     head = "no closed p+ tap loop around the mirror"
     if loops:
-        loop, inside, around_m1 = max(loops, key=lambda item: len(item[1]))
+        loop, inside, around_m1 = _fullest(loops)
         return (f"{head} alone: the loop from {um.box(loop.polygon.bbox())} encloses M1 too "
                 f"(gate at {um.gates(around_m1)}), so it is not the mirror's guard ring")
 

@@ -110,6 +110,35 @@ def test_incremental_gain_by_hand():
     assert linear_follower(0).incremental_gain_min(3.0) == pytest.approx(50 / 50.007, rel=1e-9)
 
 
+class SlopedTable(LinearTable):
+    """As LinearTable, with gds = 1 nS (1 + 20 VDS) on the devices of one length only."""
+
+    def __init__(self, sloped_length):
+        self.sloped_length = sloped_length
+
+    def lookup(self, quantity, length, vgs, vds, vsb):
+        if quantity == "gds" and length == self.sloped_length:
+            return 1e-9 * (1 + 20 * vds)
+        return super().lookup(quantity, length, vgs, vds, vsb)
+
+
+@pytest.mark.parametrize("sloped_length, least_at", [(1.0, 0.4), (2.0, 1.8)])
+def test_least_incremental_gain_at_either_end(sloped_length, least_at):
+    # M1's VDS (3.0 V - Vout) falls along the sweep while the sink's VDS (Vout) rises, so the least gain
+    # lies at the first point when M1's gds slopes and at the last when the sink's does
+    relation = follower.Follower(SlopedTable(sloped_length), fit.BodyFit(0.8, 0.5, 0.7, 0.0, (0.0, 1.8)),
+                                 20.0, 1.0, 4.0, 2.0, 8.0, 2.0, 0)
+
+    def gain(vout):
+        m1_gds = 5e-9 * ((1 + 20 * (3.0 - vout)) if sloped_length == 1.0 else 1)
+        sink_gds = 2e-9 * ((1 + 20 * vout) if sloped_length == 2.0 else 1)
+        return 50e-6 / (50e-6 + m1_gds + sink_gds)
+
+    points = [0.4 + 1.4 * index / 7 for index in range(8)]
+    assert min(points, key=gain) == pytest.approx(least_at)
+    assert relation.incremental_gain_min(3.0) == pytest.approx(gain(least_at), rel=1e-9)
+
+
 def test_shift_sigma_by_hand():
     # M1: 8.2 mV um / sqrt(20 um^2); unit: 8.2 / sqrt(8); mirror referred by (gm/ID)b / (gm/ID)1 = 10 / 25
     sigma_m1 = 8.2 / math.sqrt(20)

@@ -11,8 +11,8 @@ from aresize import ring
 from aresize.layout import cells
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
+from conftest import ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
 DESIGNS = ROOT / "designs"
 CELLS = ["follower", "follower_gb"]
 MISSING = "no closed p+ tap loop around the mirror"
@@ -283,3 +283,17 @@ def test_the_guard_ring_fault_is_caught(tmp_path):
     for cell in CELLS:
         result = ring.check_ring(tmp_path / "build" / "gds" / f"{cell}.gds", cell)
         assert MISSING in problems(result)
+
+
+# PICKS AMONG LOOPS
+@pytest.mark.parametrize("order", [1, -1])
+def test_closest_loop_in_either_order(order):
+    # (gates inside, -problems, problems, outline): more gates first, then fewer problems
+    judged = [(8, -2, ["a", "b"], "whole row"), (3, -1, ["c"], "one end"), (8, -1, ["d"], "whole row, one miss")]
+    assert ring._closest(judged[::order])[3] == "whole row, one miss"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fullest_loop_in_either_order(order):
+    loops = [("small", ["g1"], []), ("large", ["g1", "g2", "g3"], []), ("middle", ["g1", "g2"], [])]
+    assert ring._fullest(loops[::order])[0] == "large"

@@ -11,8 +11,8 @@ from aresize import design as design_file
 from aresize.layout import cells
 from aresize.views.lef import LefError, write_lef
 from aresize.views.symbol import SymbolError, subckt_ports, write_symbol
+from conftest import ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["follower", "follower_gb"]
 DIRECTIONS = {"in": "INPUT", "bn": "INPUT", "out": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
 TESTBENCH_NETS = {"in": "vin", "out": "vout", "bn": "vbn", "vdd": "vdd", "vss": "GND"}  # as labelled in tb_follower.sch
@@ -113,7 +113,7 @@ def test_testbench_netlists_with_the_subckt_port_order(tmp_path):
     out.mkdir()
     command = ["xschem", "--rcfile", str(rcfile), "-n", "-s", "-q", "-x", "--tcl", "set undo_type memory",
                "-o", str(out), str(ROOT / "tests" / "cases" / "tb_follower.sch")]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=tmp_path,
+    result = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path,
                             env=os.environ | {"HOME": str(home)})
 
     netlist = out / "tb_follower.spice"
