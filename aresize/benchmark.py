@@ -1,4 +1,4 @@
-import shutil
+import re
 import time
 from pathlib import Path
 
@@ -25,13 +25,49 @@ def point_deck(corner, library, device, length, vgs, vds, vsb, width):
     ]) + "\n"
 
 
+# Files that a run writes, relative to its folder; a folder holding anything else is refused
+WRITTEN = re.compile(r"table/run/\w+/tables\.(sp|raw|log|exe\.log)|table/(nfet|pfet)_\w+?(\.partial)?\.npz"
+                     r"|points/\d+/point\.(sp|raw|log|exe\.log)")
+
+
+class BenchmarkError(Exception):
+    pass
+
+
+def clear(folder):
+    """Removes what an earlier run wrote into folder, once every file in it is known to be such."""
+    folder = Path(folder)
+    if folder.is_symlink() or (folder.exists() and not folder.is_dir()):
+        raise BenchmarkError(f"{folder} is not a folder")
+    if not folder.exists():
+        return
+    files, folders = [], []
+    for path in sorted(folder.rglob("*")):
+        relative = path.relative_to(folder).as_posix()
+        if path.is_dir() and not path.is_symlink():
+            folders.append(path)
+        elif path.is_file() and not path.is_symlink() and WRITTEN.fullmatch(relative):
+            files.append(path)
+        else:
+            raise BenchmarkError(f"{folder} holds {relative}, which bench-tables did not write; "
+                                 "give an empty or new folder")
+    for path in files:
+        path.unlink()
+    for path in sorted(folders, key=lambda found: len(found.parts), reverse=True):
+        if any(path.iterdir()):
+            raise BenchmarkError(f"{path} still holds files after clearing")
+        path.rmdir()
+
+
 def compare(corner_name, points, folder, seed=1):
     """Times one corner's table deck against one ngspice process for each of a few bias points."""
+    if isinstance(points, bool) or not isinstance(points, int) or points < 1:
+        raise BenchmarkError(f"points must be a whole number of at least 1, got {points!r}")
     corner = corners.corner(corner_name)
     library = corners.library()
     grid = tables.Grid()
     folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
+    clear(folder)
 
     start = time.perf_counter()
     tables.build_corner(corner.name, folder / "table", grid)

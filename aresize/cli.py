@@ -11,6 +11,16 @@ from aresize import netlist
 TABLES = Path("build/tables")
 
 
+def positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
+
 def _netlist(arguments):
     for path in arguments.designs:
         written = netlist.write(design_file.load(path), arguments.out)
@@ -36,8 +46,10 @@ def _tables(arguments):
 def _fit(arguments):
     from aresize import fit, tables
 
-    vsb_range = design_file.load(arguments.design).fit_vsb
     names = arguments.corners or [corner.name for corner in corners.all_corners()]
+    for name in names:
+        corners.corner(name)
+    vsb_range = design_file.load(arguments.design).fit_vsb
     fits, failures = {}, []
     for device in tables.Grid().devices:
         for name in names:
@@ -61,6 +73,7 @@ def _fit(arguments):
 def _plots(arguments):
     from aresize import plots, tables
 
+    corners.corner(arguments.corner)
     vsb_range = design_file.load(arguments.design).fit_vsb
     for device in tables.Grid().devices:
         print(f"wrote {plots.device_plot(tables.load(arguments.tables, device, arguments.corner), vsb_range, arguments.out)}")
@@ -105,11 +118,16 @@ def _views(arguments):
 
     if arguments.block != "follower":
         raise verilog_a.ModelError(f"no views for block '{arguments.block}'")
-    print(f"wrote {verilog_a.write(Path('designs/follower.toml'), arguments.cells / 'follower.va')}")
+    # Every view is built before any is written, so a failure leaves the committed views as they were
+    views = {arguments.cells / "follower.va": verilog_a.model_text(Path("designs/follower.toml"))}
     for cell in ("follower", "follower_gb"):
         ports = design_file.load(Path("designs") / f"{cell}.toml").ports
-        print(f"wrote {symbol.write_symbol(Path('cells') / f'{cell}.spice', cell, arguments.cells / f'{cell}.sym')}")
-        print(f"wrote {lef.write_lef(arguments.gds / f'{cell}.gds', cell, ports, arguments.lef / f'{cell}.lef')}")
+        views[arguments.cells / f"{cell}.sym"] = symbol.symbol_text(Path("cells") / f"{cell}.spice", cell)
+        views[arguments.lef / f"{cell}.lef"] = lef.lef_text(arguments.gds / f"{cell}.gds", cell, ports)
+    for path, text in views.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
 
 
 def _datasheet(arguments):
@@ -130,7 +148,7 @@ def _predict(arguments):
 
     if arguments.block != "follower":
         raise predict.PredictError(f"no predictions for block '{arguments.block}'")
-    rows = predict.run(corner_names=arguments.corners or predict.CORNERS)
+    rows = predict.run(corner_names=arguments.corners or predict.CORNERS, jobs=arguments.jobs)
     command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
     text = predict.report(rows, command, datetime.date.today().isoformat())
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
@@ -162,7 +180,7 @@ def main(argv=None):
     command = commands.add_parser("tables", help="build device tables, one ngspice process a corner")
     command.add_argument("--corners", nargs="+", help="default: all fifteen")
     command.add_argument("--kit", default="sky130")
-    command.add_argument("--jobs", type=int, help="corners at once (default: one a core)")
+    command.add_argument("--jobs", type=positive, help="corners at once (default: one a core)")
     command.add_argument("--out", type=Path, default=TABLES)
     command.set_defaults(run=_tables)
 
@@ -182,7 +200,7 @@ def main(argv=None):
 
     command = commands.add_parser("bench-tables", help="time a table deck against one process a bias point")
     command.add_argument("--corner", default="tt")
-    command.add_argument("--points", type=int, default=20)
+    command.add_argument("--points", type=positive, default=20)
     command.add_argument("--out", type=Path, default=Path("build/bench_tables"))
     command.set_defaults(run=_bench_tables)
 
@@ -196,6 +214,7 @@ def main(argv=None):
     command = commands.add_parser("predict", help="compare predictions with ngspice on both netlists of each cell")
     command.add_argument("block", help="follower")
     command.add_argument("--corners", nargs="+", help="default: tt and four extremes")
+    command.add_argument("--jobs", type=positive, help="corners at once (default: one a corner)")
     command.add_argument("--report", type=Path, default=Path("doc/predictions.md"))
     command.set_defaults(run=_predict)
 
@@ -219,6 +238,7 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     arguments.argv = argv
+    from aresize.benchmark import BenchmarkError
     from aresize.fit import FitError
     from aresize.follower import FollowerError
     from aresize.predict import PredictError
@@ -234,7 +254,8 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError, FollowerError,
-            PredictError, SizingError, ModelError, DatasheetError, LefError, SymbolError, RingError) as error:
+            PredictError, SizingError, ModelError, DatasheetError, LefError, SymbolError, RingError,
+            BenchmarkError) as error:
         print(f"aresize: {error}", file=sys.stderr)
         return 2
     return 0

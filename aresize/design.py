@@ -116,4 +116,37 @@ def load(path):
         if pattern.count(letter) != device.count:
             raise DesignError(f"{where}: pattern holds {pattern.count(letter)} '{letter}' units, "
                               f"[device.{device.name}] has units = {device.count}")
+    _check_mirror(letters, pattern, where)
     return Design(cell, tuple(ports), pattern, tuple(fit_vsb), devices, path)
+
+
+# MIRROR ROW
+def centroids(pattern):
+    """{letter: mean offset of its units from the row's centre}, in unit pitches."""
+    centre = (len(pattern) - 1) / 2
+    return {letter: sum(index - centre for index, found in enumerate(pattern) if found == letter)
+            / pattern.count(letter) for letter in sorted(set(pattern))}
+
+
+def second_moments(pattern):
+    """{letter: mean squared distance of its units from the row's centre}, in unit pitches squared."""
+    centre = (len(pattern) - 1) / 2
+    return {letter: sum((index - centre) ** 2 for index, found in enumerate(pattern) if found == letter)
+            / pattern.count(letter) for letter in sorted(set(pattern))}
+
+
+def _check_mirror(letters, pattern, where):
+    """Sinks in whole multiples of the reference, and every device's centroid on the row's centre."""
+    references = [device for device in letters.values()
+                  if device.nets["drain"] == device.nets["gate"] != device.nets["source"]]
+    for reference in references:
+        for device in letters.values():
+            if device is reference or device.nets["gate"] != reference.nets["gate"]:
+                continue
+            if device.count % reference.count:
+                raise DesignError(f"{where}: [device.{device.name}] has {device.count} units, not a whole multiple "
+                                  f"of the {reference.count} units of the reference [device.{reference.name}]")
+    if pattern != pattern[::-1]:
+        offsets = ", ".join(f"{letter} {offset:+.2f}" for letter, offset in centroids(pattern).items())
+        raise DesignError(f"{where}: pattern {pattern} is not mirror-symmetric, so the centroids leave the row's "
+                          f"centre ({offsets} unit pitches)")

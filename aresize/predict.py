@@ -204,7 +204,9 @@ def corner_vdd(limits_path):
 
 
 def run(root=".", corner_names=CORNERS, tables_folder="build/tables", limits="signoff/follower.limits.toml",
-        folder="build/predict", executable=None):
+        folder="build/predict", executable=None, jobs=None):
+    if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
+        raise PredictError(f"jobs must be a whole number of at least 1, got {jobs!r}")
     root = Path(root)
     items = netlists(root)
     designs = {cell: design_file.load(root / "designs" / f"{cell}.toml") for cell in CELLS}
@@ -226,7 +228,7 @@ def run(root=".", corner_names=CORNERS, tables_folder="build/tables", limits="si
                              "met": within(figure, prediction[figure], simulation[figure])})
         return rows
 
-    with ThreadPoolExecutor(max_workers=len(corner_names)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(corner_names)) as pool:
         return [row for rows in pool.map(one, corner_names) for row in rows]
 
 

@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from aresize import corners, fit, follower, tables
+from aresize import corners, design as design_file, fit, follower, tables
 from aresize.design import Design, Device
 
 MODEL = tables.DEVICES["nfet"]
@@ -46,20 +46,29 @@ class Row:
 
 
 def binding_rows(limits_path):
-    data = tomllib.loads(Path(limits_path).read_text())
+    try:
+        data = tomllib.loads(Path(limits_path).read_text())
+    except FileNotFoundError:
+        raise SizingError(f"limits file {limits_path} not found") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{limits_path}: not a readable limits file ({error})") from None
+
     rows = []
-    for spec in data.get("spec", []):
-        if spec.get("stretch"):
-            continue
-        if spec["figure"] not in MARGINS:
-            raise SizingError(f"binding row {spec['name']} has figure {spec['figure']}, which the sizer cannot "
-                              "predict")
-        supplies = spec.get("at", {}).get("vdd", [])
-        supplies = tuple(float(vdd) for vdd in (supplies if isinstance(supplies, list) else [supplies]))
-        upper = "max" in spec
-        rows.append(Row(spec["name"], spec["figure"], float(spec["max"] if upper else spec["min"]), upper,
-                        supplies, int(spec.get("samples", 0))))
-    corner_list = [(entry["name"], float(entry["vdd"])) for entry in data.get("corner", [])]
+    try:
+        for spec in data.get("spec", []):
+            if spec.get("stretch"):
+                continue
+            if spec["figure"] not in MARGINS:
+                raise SizingError(f"binding row {spec['name']} has figure {spec['figure']}, which the sizer cannot "
+                                  "predict")
+            supplies = spec.get("at", {}).get("vdd", [])
+            supplies = tuple(float(vdd) for vdd in (supplies if isinstance(supplies, list) else [supplies]))
+            upper = "max" in spec
+            rows.append(Row(spec["name"], spec["figure"], float(spec["max"] if upper else spec["min"]), upper,
+                            supplies, int(spec.get("samples", 0))))
+        corner_list = [(entry["name"], float(entry["vdd"])) for entry in data.get("corner", [])]
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise SizingError(f"{limits_path}: a [[spec]] or [[corner]] entry is incomplete ({error!r})") from None
     return rows, corner_list
 
 
@@ -85,12 +94,39 @@ def worst_point(row, found):
     return min(found, key=lambda pair: slack(row, pair[0]))
 
 
+def symmetric_orders(reference_units, sink_units):
+    """Every mirror-symmetric order of the reference (R) and sink (B) units, without the dummies."""
+    if reference_units % 2 and sink_units % 2:
+        return []
+    middle = "R" if reference_units % 2 else "B" if sink_units % 2 else ""
+    half = (reference_units + sink_units) // 2
+    orders = []
+    for places in itertools.combinations(range(half), reference_units // 2):
+        left = "".join("R" if index in places else "B" for index in range(half))
+        orders.append(left + middle + left[::-1])
+    return orders
+
+
+def moment_spread(order):
+    """Difference of the R and B units' second moments about the row's centre, in unit pitches squared."""
+    moments = design_file.second_moments(order)
+    return abs(moments["B"] - moments["R"])
+
+
+def least_spread(orders):
+    """The order whose R and B units see a quadratic gradient most alike; ties go to the first in sort order."""
+    if not orders:
+        raise SizingError("no order to choose from")
+    return min(orders, key=lambda order: (moment_spread(order), order))
+
+
 def pattern(reference_units, sink_units):
-    """Mr in the middle and Mb split evenly on both sides, so both share a centroid."""
-    if sink_units % 2:
-        raise SizingError(f"{sink_units} sink units cannot be split evenly around the reference")
-    half = "B" * (sink_units // 2)
-    return "D" * (DUMMIES // 2) + half + "R" * reference_units + half + "D" * (DUMMIES // 2)
+    """Mirror row with a dummy at each end, symmetric, and the least spread of second moments."""
+    orders = symmetric_orders(reference_units, sink_units)
+    if not orders:
+        raise SizingError(f"{reference_units} reference and {sink_units} sink units have no mirror-symmetric order")
+    ends = "D" * (DUMMIES // 2)
+    return ends + least_spread(orders) + ends
 
 
 def candidate_design(cell, m1_length, fingers, sink_length, reference_units, ratio, width, well, body):
@@ -116,6 +152,8 @@ def area(design):
 class Evaluator:
     def __init__(self, tables_folder, limits_path, avt):
         self.rows, self.corners = binding_rows(limits_path)
+        if not self.rows or not self.corners:
+            raise SizingError(f"{limits_path} holds no binding row or no corner to size for")
         self.tables = {name: tables.load(tables_folder, "nfet", name) for name, _ in self.corners}
         self.avt = avt
         self._fits = {}
@@ -180,23 +218,46 @@ def size(tables_folder="build/tables", limits_path="signoff/follower.limits.toml
 
     options = [candidate_design(cell, *choice, width, "isolated", "out")
                for choice in itertools.product(M1_LENGTHS, M1_FINGERS, SINK_LENGTHS, REFERENCE_UNITS, RATIOS)
-               if choice[3] * choice[4] % 2 == 0]
-    options.sort(key=area)
-    tried = 0
-    for size_area, group in itertools.groupby(options, key=area):
+               if symmetric_orders(choice[3], choice[3] * choice[4])]
+    design, verdicts, tried = choose(options, lambda candidate: evaluator.judge(candidate, 0))
+    return design, verdicts, evaluator, tried
+
+
+def choose(options, judge):
+    """(design, verdicts, candidates tried) of the least gate area that passes, in the order of gate area.
+
+    judge gives (worst slack, verdicts) for one candidate. Among passing candidates of equal area, the one with
+    the most slack wins. A candidate whose bias point leaves the tables cannot be judged and is passed over.
+    """
+    tried, closest = 0, None
+    for _, group in itertools.groupby(sorted(options, key=area), key=area):
         passing = []
         for design in group:
             tried += 1
             try:
-                worst, verdicts = evaluator.judge(design, 0)
+                worst, verdicts = judge(design)
             except (follower.FollowerError, tables.TableError, ValueError):
                 continue
             if worst >= 0:
                 passing.append((worst, design, verdicts))
+            elif closest is None or worst > closest[0]:
+                closest = (worst, design, verdicts)
         if passing:
             worst, design, verdicts = max(passing, key=lambda entry: entry[0])
-            return design, verdicts, evaluator, tried
-    raise SizingError(f"no candidate of {len(options)} meets every binding row with its margin")
+            return design, verdicts, tried
+    message = f"no candidate of {len(options)} meets every binding row with its margin"
+    if closest:
+        worst, design, verdicts = closest
+        row = min(verdicts, key=lambda name: verdicts[name][2])
+        value, place, _ = verdicts[row]
+        message += (f"; the closest, {describe(design)}, misses {row} with {value:.4g} at {place}, "
+                    f"{-worst * 100:.1f}% of the limit short of its margin")
+    raise SizingError(message)
+
+
+def describe(design):
+    return ", ".join(f"{name} {device.count} x {device.width:g}/{device.length:g} um"
+                     for name, device in design.devices.items())
 
 
 # DESIGN FILES

@@ -9,6 +9,8 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 FATAL = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|unknown subckt|unable to find definition",
                    re.IGNORECASE | re.MULTILINE)
 
+COMPATIBILITY = "hsa"               # ngbehavior of the kit's spinit
+
 
 class SpiceError(Exception):
     pass
@@ -21,10 +23,11 @@ def simulator(executable=None):
     if path is None:
         raise SpiceError(f"ngspice not found: '{name}' is neither a file nor on PATH")
 
-    # No ngbehavior switch, so the kit's library is read as ngspice reads it by default
+    # The kit's own spinit sets ngbehavior=hsa, and signoff runs in that mode too. M1 at L = 1 um and the mirror at
+    # L = 2 um sit on bin edges, where the plain mode picks the bin below.
     class Ngspice(NGspiceSimulator):
         spice_exe = [path]
-        _compatibility_mode = None
+        _compatibility_mode = COMPATIBILITY
 
     return Ngspice
 

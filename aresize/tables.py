@@ -155,6 +155,8 @@ def build(corner_names, folder, grid=Grid(), kit="sky130", jobs=None, executable
     for name in corner_names:
         corners.corner(name)
     corners.library(kit)
+    if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
+        raise TableError(f"jobs must be a whole number of at least 1, got {jobs!r}")
     jobs = jobs or min(len(corner_names), os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(build_corner, name, folder, grid, kit, executable) for name in corner_names}

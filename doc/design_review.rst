@@ -25,8 +25,8 @@ The plan was read against the specification before the first layout, and seven f
    * - R3
      - medium
      - A pattern repeated in two rows would draw Mr 8/4 and Mb 16/4 against a netlist of 4/4 and 8/4, a 100% LVS size error.
-     - One row, with Mr in the middle and Mb split evenly on both sides (D B R B D at the starting sizes, D B B R R B B D as sized). The array generator and the netlist writer read the same pattern and unit counts, and the design loader refuses a file where they disagree.
-     - tests/test_netlist.py and tests/test_layout.py check unit counts in the pattern, the netlist and the drawn array. LVS runs in signoff.
+     - One mirror-symmetric row with a dummy at each end (D B R B D at the starting sizes, D B R B B R B D as sized), chosen for the least difference of second moments between Mr and Mb. The array generator and the netlist writer read the same pattern and unit counts. The design loader refuses a file where they disagree, a sink count that is not a whole multiple of the reference count, and a pattern that is not mirror-symmetric.
+     - tests/test_netlist.py and tests/test_layout.py check unit counts in the pattern, the netlist and the drawn array. tests/test_design.py refuses a 3:2 and a 2:3 mirror and patterns off the centre in either direction, and tests/test_sizing.py picks the order of least spread given both ways round. LVS runs in signoff.
    * - R4
      - medium
      - follower_gb was never drawn or extracted, so the extracted gmb check and its stretch row had no input.

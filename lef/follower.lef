@@ -14,6 +14,7 @@ MACRO follower
   PIN in
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 20.000000 ;
     PORT
       LAYER met1 ;
         RECT 3.540 4.215 3.860 4.535 ;
@@ -26,6 +27,7 @@ MACRO follower
   PIN out
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 11.200000 ;
     PORT
       LAYER met1 ;
         RECT -0.950 -1.350 8.350 -1.060 ;
@@ -41,12 +43,12 @@ MACRO follower
         RECT 2.855 0.235 3.145 3.765 ;
         RECT 5.655 0.235 5.945 3.765 ;
         RECT 18.235 0.235 18.525 3.765 ;
-        RECT 21.535 0.235 21.825 3.765 ;
-        RECT 31.435 0.235 31.725 3.765 ;
+        RECT 24.835 0.235 25.125 3.765 ;
+        RECT 28.135 0.235 28.425 3.765 ;
         RECT 34.735 0.235 35.025 3.765 ;
         RECT 18.220 1.840 18.540 2.160 ;
-        RECT 21.520 1.840 21.840 2.160 ;
-        RECT 31.420 1.840 31.740 2.160 ;
+        RECT 24.820 1.840 25.140 2.160 ;
+        RECT 28.120 1.840 28.440 2.160 ;
         RECT 34.720 1.840 35.040 2.160 ;
         RECT -0.950 5.010 8.350 5.300 ;
       LAYER met2 ;
@@ -54,8 +56,8 @@ MACRO follower
         RECT 5.650 -0.595 11.120 -0.295 ;
         RECT 10.820 -0.595 11.120 2.150 ;
         RECT 18.220 1.840 18.540 2.160 ;
-        RECT 21.520 1.840 21.840 2.160 ;
-        RECT 31.420 1.840 31.740 2.160 ;
+        RECT 24.820 1.840 25.140 2.160 ;
+        RECT 28.120 1.840 28.440 2.160 ;
         RECT 34.720 1.840 35.040 2.160 ;
         RECT 10.820 1.850 18.530 2.150 ;
         RECT 18.230 1.850 35.030 2.150 ;
@@ -64,12 +66,14 @@ MACRO follower
   PIN bn
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 48.000000 ;
+    ANTENNADIFFAREA 3.200000 ;
     PORT
       LAYER met1 ;
-        RECT 24.835 0.235 25.125 3.765 ;
-        RECT 28.135 0.235 28.425 3.765 ;
-        RECT 24.835 3.620 25.125 4.520 ;
-        RECT 28.135 3.620 28.425 4.520 ;
+        RECT 21.535 0.235 21.825 3.765 ;
+        RECT 31.435 0.235 31.725 3.765 ;
+        RECT 21.535 3.620 21.825 4.520 ;
+        RECT 31.435 3.620 31.725 4.520 ;
         RECT 17.020 4.215 17.340 4.535 ;
         RECT 20.320 4.215 20.640 4.535 ;
         RECT 23.620 4.215 23.940 4.535 ;
@@ -78,11 +82,11 @@ MACRO follower
         RECT 33.520 4.215 33.840 4.535 ;
         RECT 16.315 4.230 18.045 4.520 ;
         RECT 19.615 4.230 21.345 4.520 ;
+        RECT 21.200 4.230 21.825 4.520 ;
         RECT 22.915 4.230 24.645 4.520 ;
-        RECT 24.500 4.230 25.125 4.520 ;
         RECT 26.215 4.230 27.945 4.520 ;
-        RECT 27.800 4.230 28.425 4.520 ;
         RECT 29.515 4.230 31.245 4.520 ;
+        RECT 31.100 4.230 31.725 4.520 ;
         RECT 32.815 4.230 34.545 4.520 ;
       LAYER met2 ;
         RECT 17.020 4.215 17.340 4.535 ;
@@ -98,6 +102,7 @@ MACRO follower
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
+    ANTENNADIFFAREA 4.800000 ;
     PORT
       LAYER met1 ;
         RECT -2.400 -2.800 9.800 -2.510 ;
@@ -122,6 +127,8 @@ MACRO follower
   PIN vss
     DIRECTION INOUT ;
     USE GROUND ;
+    ANTENNAGATEAREA 16.000000 ;
+    ANTENNADIFFAREA 16.000000 ;
     PORT
       LAYER met1 ;
         RECT 11.530 -0.950 39.330 -0.660 ;

@@ -14,6 +14,7 @@ MACRO follower_gb
   PIN in
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 20.000000 ;
     PORT
       LAYER met1 ;
         RECT 3.540 4.215 3.860 4.535 ;
@@ -26,6 +27,7 @@ MACRO follower_gb
   PIN out
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 11.200000 ;
     PORT
       LAYER met1 ;
         RECT 5.640 -0.605 5.960 -0.285 ;
@@ -37,20 +39,20 @@ MACRO follower_gb
         RECT 2.855 0.235 3.145 3.765 ;
         RECT 5.655 0.235 5.945 3.765 ;
         RECT 16.175 0.235 16.465 3.765 ;
-        RECT 19.475 0.235 19.765 3.765 ;
-        RECT 29.375 0.235 29.665 3.765 ;
+        RECT 22.775 0.235 23.065 3.765 ;
+        RECT 26.075 0.235 26.365 3.765 ;
         RECT 32.675 0.235 32.965 3.765 ;
         RECT 16.160 1.840 16.480 2.160 ;
-        RECT 19.460 1.840 19.780 2.160 ;
-        RECT 29.360 1.840 29.680 2.160 ;
+        RECT 22.760 1.840 23.080 2.160 ;
+        RECT 26.060 1.840 26.380 2.160 ;
         RECT 32.660 1.840 32.980 2.160 ;
       LAYER met2 ;
         RECT 5.640 -0.605 5.960 -0.285 ;
         RECT 5.650 -0.595 9.060 -0.295 ;
         RECT 8.760 -0.595 9.060 2.150 ;
         RECT 16.160 1.840 16.480 2.160 ;
-        RECT 19.460 1.840 19.780 2.160 ;
-        RECT 29.360 1.840 29.680 2.160 ;
+        RECT 22.760 1.840 23.080 2.160 ;
+        RECT 26.060 1.840 26.380 2.160 ;
         RECT 32.660 1.840 32.980 2.160 ;
         RECT 8.760 1.850 16.470 2.150 ;
         RECT 16.170 1.850 32.970 2.150 ;
@@ -59,12 +61,14 @@ MACRO follower_gb
   PIN bn
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 48.000000 ;
+    ANTENNADIFFAREA 3.200000 ;
     PORT
       LAYER met1 ;
-        RECT 22.775 0.235 23.065 3.765 ;
-        RECT 26.075 0.235 26.365 3.765 ;
-        RECT 22.775 3.620 23.065 4.520 ;
-        RECT 26.075 3.620 26.365 4.520 ;
+        RECT 19.475 0.235 19.765 3.765 ;
+        RECT 29.375 0.235 29.665 3.765 ;
+        RECT 19.475 3.620 19.765 4.520 ;
+        RECT 29.375 3.620 29.665 4.520 ;
         RECT 14.960 4.215 15.280 4.535 ;
         RECT 18.260 4.215 18.580 4.535 ;
         RECT 21.560 4.215 21.880 4.535 ;
@@ -73,11 +77,11 @@ MACRO follower_gb
         RECT 31.460 4.215 31.780 4.535 ;
         RECT 14.255 4.230 15.985 4.520 ;
         RECT 17.555 4.230 19.285 4.520 ;
+        RECT 19.140 4.230 19.765 4.520 ;
         RECT 20.855 4.230 22.585 4.520 ;
-        RECT 22.440 4.230 23.065 4.520 ;
         RECT 24.155 4.230 25.885 4.520 ;
-        RECT 25.740 4.230 26.365 4.520 ;
         RECT 27.455 4.230 29.185 4.520 ;
+        RECT 29.040 4.230 29.665 4.520 ;
         RECT 30.755 4.230 32.485 4.520 ;
       LAYER met2 ;
         RECT 14.960 4.215 15.280 4.535 ;
@@ -93,6 +97,7 @@ MACRO follower_gb
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
+    ANTENNADIFFAREA 4.800000 ;
     PORT
       LAYER met1 ;
         RECT 1.455 0.235 1.745 3.765 ;
@@ -111,6 +116,8 @@ MACRO follower_gb
   PIN vss
     DIRECTION INOUT ;
     USE GROUND ;
+    ANTENNAGATEAREA 16.000000 ;
+    ANTENNADIFFAREA 16.000000 ;
     PORT
       LAYER met1 ;
         RECT -0.950 -1.350 8.350 -1.060 ;

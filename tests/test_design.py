@@ -87,3 +87,33 @@ def test_committed_designs_differ_only_in_m1_body():
     for name in ("mr", "mb", "dummy"):
         assert tied.devices[name] == grounded.devices[name]
     assert tied.pattern == grounded.pattern
+
+
+# MIRROR RATIO AND SYMMETRY
+@pytest.mark.parametrize("case, sink, reference", [("mirror_three_to_two", 3, 2), ("mirror_two_to_three", 2, 3)])
+def test_sink_not_a_whole_multiple_of_the_reference_fails(case, sink, reference):
+    with pytest.raises(design.DesignError, match=f"{sink} units, not a whole multiple of the {reference} units"):
+        design.load(CASES / f"{case}.toml")
+
+
+def test_cli_refuses_a_three_to_two_mirror(capsys, tmp_path):
+    assert main(["netlist", "--out", str(tmp_path), str(CASES / "mirror_three_to_two.toml")]) == 2
+    assert "not a whole multiple" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("pattern, offsets", [("DRBBD", "B \\+0.50, D \\+0.00, R -1.00"),
+                                              ("DBBRD", "B -0.50, D \\+0.00, R \\+1.00")])
+def test_pattern_off_the_centre_fails_in_either_direction(tmp_path, pattern, offsets):
+    path = rewrite(tmp_path, 'pattern = "DBRBD"', f'pattern = "{pattern}"')
+    with pytest.raises(design.DesignError, match=f"not mirror-symmetric.*\\({offsets} unit pitches\\)"):
+        design.load(path)
+
+
+def test_second_moments_by_hand():
+    # Units at 0 to 7 about a centre of 3.5: B at 1, 2, 5, 6 and R at 3, 4 in the first order
+    assert design.second_moments("DBBRRBBD") == {"B": pytest.approx(4.25), "D": pytest.approx(12.25),
+                                                 "R": pytest.approx(0.25)}
+    assert design.second_moments("DBRBBRBD")["B"] == pytest.approx(3.25)
+    assert design.second_moments("DBRBBRBD")["R"] == pytest.approx(2.25)
+    assert design.centroids("DBRBBRBD") == {"B": 0.0, "D": 0.0, "R": 0.0}

@@ -72,7 +72,8 @@ def test_worst_point_of_nothing_fails():
 
 
 # MIRROR PATTERN
-@pytest.mark.parametrize("reference, sink, expected", [(1, 2, "DBRBD"), (2, 4, "DBBRRBBD"), (1, 4, "DBBRBBD")])
+@pytest.mark.parametrize("reference, sink, expected", [(1, 2, "DBRBD"), (2, 4, "DBRBBRBD"), (1, 4, "DBBRBBD"),
+                                                        (2, 2, "DBRRBD")])
 def test_pattern_shares_the_centroid(reference, sink, expected):
     pattern = sizing.pattern(reference, sink)
     assert pattern == expected
@@ -81,9 +82,85 @@ def test_pattern_shares_the_centroid(reference, sink, expected):
     assert centre["R"] == centre["B"]
 
 
-def test_odd_sink_units_fail():
-    with pytest.raises(sizing.SizingError, match="cannot be split evenly"):
-        sizing.pattern(1, 3)
+def test_symmetric_orders_of_two_and_four():
+    assert sorted(sizing.symmetric_orders(2, 4)) == ["BBRRBB", "BRBBRB", "RBBBBR"]
+    assert [sizing.moment_spread(order) for order in ("BBRRBB", "BRBBRB", "RBBBBR")] == \
+        [pytest.approx(4.0), pytest.approx(1.0), pytest.approx(5.0)]
+
+
+@pytest.mark.parametrize("orders", [["BBRRBB", "BRBBRB"], ["BRBBRB", "BBRRBB"]])
+def test_least_spread_in_either_order(orders):
+    assert sizing.least_spread(orders) == "BRBBRB"
+
+
+def test_least_spread_of_nothing_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.least_spread([])
+
+
+@pytest.mark.parametrize("reference, sink", [(1, 3), (1, 1), (3, 3)])
+def test_odd_reference_and_sink_units_fail(reference, sink):
+    with pytest.raises(sizing.SizingError, match="no mirror-symmetric order"):
+        sizing.pattern(reference, sink)
+
+
+# CHOICE AMONG CANDIDATES
+def stub_judge(passing):
+    """A judge that passes the named M1 finger counts, with a miss of 5% on rout for the rest."""
+    def judge(design):
+        fingers = design.devices["m1"].count
+        slack = 0.1 if fingers in passing else -0.05 * fingers
+        return slack, {"rout": (30.0 + fingers, "fs_hot vdd=3.6", slack)}
+    return judge
+
+
+def candidate(fingers):
+    return sizing.candidate_design("follower", 1.0, fingers, 2.0, 2, 2, 4.0, "isolated", "out")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smaller_of_two_passing_candidates_wins_in_either_order(order):
+    options = [candidate(4), candidate(7)][::order]
+    chosen, verdicts, tried = sizing.choose(options, stub_judge({4, 7}))
+    assert chosen.devices["m1"].count == 4 and tried == 1
+    assert sizing.area(chosen) < sizing.area(candidate(7))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_no_passing_candidate_fails_naming_the_closest(order):
+    options = [candidate(4), candidate(7)][::order]
+    with pytest.raises(sizing.SizingError, match="no candidate of 2 .*the closest, m1 4 x 4/1 um.*misses rout "
+                                                 "with 34 at fs_hot vdd=3.6"):
+        sizing.choose(options, stub_judge(set()))
+
+
+def test_candidate_outside_the_tables_is_passed_over():
+    def judge(design):
+        if design.devices["m1"].count == 4:
+            raise sizing.tables.TableError("outside the table")
+        return 0.1, {}
+    chosen, _, tried = sizing.choose([candidate(4), candidate(7)], judge)
+    assert chosen.devices["m1"].count == 7 and tried == 2
+
+
+# LIMITS FILE
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="not found"):
+        sizing.binding_rows(tmp_path / "absent.toml")
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "rout\nfigure = \n')
+    with pytest.raises(sizing.SizingError, match="not a readable limits file"):
+        sizing.binding_rows(path)
+
+
+def test_incomplete_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "rout"\nmax = 40\n')
+    with pytest.raises(sizing.SizingError, match="incomplete"):
+        sizing.binding_rows(path)
 
 
 def test_grounded_variant_moves_only_m1():

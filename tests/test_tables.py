@@ -57,14 +57,30 @@ def test_gmbs_is_positive_and_below_gm(table):
     assert 0.2 * gm < gmbs < 0.6 * gm
 
 
-# THRESHOLD AGAINST A SEPARATE RUN
-def test_vth_matches_a_separate_operating_point(table, tmp_path):
+# TABLE AGAINST A SEPARATE RUN
+@pytest.fixture(scope="module")
+def separate_point(tmp_path_factory):
+    """vth, id, gm and gds of one .op at L = 1 um, VGS 1.5 V, VDS 1 V, VSB 0.6 V, all on the small grid."""
     corner = corners.corner("tt")
     deck = benchmark.point_deck(corner, corners.library(), "nfet", 1.0, 1.5, 1.0, 0.6, SMALL.width)
-    raw = RawRead(str(spice.run(deck, tmp_path, "point")), traces_to_read="*", verbose=False)
-    vth = abs(float(np.real(raw.get_trace(f"v(@m.x1.m{tables.DEVICES['nfet']}[vth])").get_wave(0)[0])))
-    assert table.lookup("vth", 1.0, 1.5, 1.0, 0.6) == pytest.approx(vth, abs=0.5e-3)
-    assert 0.8 < vth < 1.3
+    raw = RawRead(str(spice.run(deck, tmp_path_factory.mktemp("point"), "point")), traces_to_read="*",
+                  verbose=False)
+    probe, present = f"@m.x1.m{tables.DEVICES['nfet']}", set(raw.get_trace_names())
+    return {quantity: abs(float(tables._trace(raw, present, probe, quantity)[0]))
+            for quantity in ("vth", "id", "gm", "gds")}
+
+
+def test_vth_matches_a_separate_operating_point(table, separate_point):
+    assert table.lookup("vth", 1.0, 1.5, 1.0, 0.6) == pytest.approx(separate_point["vth"], abs=0.5e-3)
+    assert 0.8 < separate_point["vth"] < 1.3
+
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "gds"])
+def test_currents_match_a_separate_operating_point(table, separate_point, quantity):
+    # A VGS axis one step off moves id by about 17% here, far past 0.5%
+    assert table.lookup(quantity, 1.0, 1.5, 1.0, 0.6) == pytest.approx(separate_point[quantity], rel=0.005)
+    shifted = table.lookup(quantity, 1.0, 1.55, 1.0, 0.6)
+    assert shifted != pytest.approx(separate_point[quantity], rel=0.005)
 
 
 # BODY-EFFECT FIT ON THE TABLES

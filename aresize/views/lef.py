@@ -13,6 +13,11 @@ CUTS = {"mcon": (r.LAYERS["mcon"], "li1", "met1"), "via": (r.LAYERS["via"], "met
 LABELS = {"met1": r.LABELS["met1"], "met2": r.LABELS["met2"]}
 PIN_METALS = ("met1", "met2")
 
+# ANTENNA TRACE, FROM THE PIN METAL DOWN TO POLY AND DIFFUSION
+DEVICE_LAYERS = ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via", "met2")
+DEVICE_CONNECTIONS = [("licon", "poly"), ("licon", "source_drain"), ("licon", "tap"), ("licon", "li"),
+                      ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+
 # PORT DIRECTIONS
 DIRECTIONS = {
     "in": ("INPUT", "SIGNAL"),
@@ -29,8 +34,16 @@ class LefError(Exception):
 
 def write_lef(gds_path, cell, ports, out_path=None):
     """Writes the LEF abstract of a cell in a GDS and returns its path."""
-    gds_path = Path(gds_path)
     out_path = Path(out_path) if out_path else Path("build/lef") / f"{cell}.lef"
+    text = lef_text(gds_path, cell, ports)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path
+
+
+def lef_text(gds_path, cell, ports):
+    """The LEF abstract of a cell in a GDS."""
+    gds_path = Path(gds_path)
     layout, top = _read(gds_path, cell)
     unknown = [port for port in ports if port not in DIRECTIONS]
     if unknown:
@@ -49,6 +62,8 @@ def write_lef(gds_path, cell, ports, out_path=None):
             raise LefError(f"{gds_path}: port {port} has no {' or '.join(PIN_METALS)} label on metal in cell {cell}")
         pins[port] = shapes
 
+    antennas = _antennas(gds_path, layout, top, ports)
+
     # EVERYTHING ELSE IS AN OBSTRUCTION
     obstructions = {}
     for layer, nets in metal.items():
@@ -57,10 +72,7 @@ def write_lef(gds_path, cell, ports, out_path=None):
             region += shapes
         obstructions[layer] = region
 
-    text = _text(cell, top.bbox(), layout.dbu, ports, pins, obstructions)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
-    return out_path
+    return _text(cell, top.bbox(), layout.dbu, ports, pins, antennas, obstructions)
 
 
 def _read(gds_path, cell):
@@ -109,11 +121,54 @@ def _net_metal(layout, top):
     return metal
 
 
-def _text(cell, bbox, dbu, ports, pins, obstructions):
+def _antennas(gds_path, layout, top, ports):
+    """{port: (gate area, source and drain area)} in database units squared, traced from each port's labels."""
+    indices = {name: layout.find_layer(*r.LAYERS[name]) for name in DEVICE_LAYERS}
+    missing = [f"{name} ({'/'.join(map(str, r.LAYERS[name]))})" for name, index in indices.items()
+               if index is None or top.begin_shapes_rec(index).at_end()]
+    if missing:
+        raise LefError(f"{gds_path}: cell {top.name} has no {', '.join(missing)} to trace the antenna areas through")
+
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extractor.make_layer(index, name) for name, index in indices.items()}
+
+    # A gate splits its diffusion, so that the source and the drain are nets of their own.
+    layers["source_drain"] = layers["diff"] - layers["poly"]
+    extractor.register(layers["source_drain"], "source_drain")
+    for name, layer in layers.items():
+        if name != "diff":
+            extractor.connect(layer)
+    for lower, upper in DEVICE_CONNECTIONS:
+        extractor.connect(layers[lower], layers[upper])
+    for name, (number, datatype) in LABELS.items():
+        labels = extractor.make_text_layer(layout.layer(number, datatype), f"{name}_labels")
+        extractor.connect(layers[name], labels)
+    extractor.extract_netlist()
+
+    # Tap diffusion is left out of the diffusion area. Counting only sources and drains under-states the path that
+    # discharges a pin, which can only make the router's antenna check stricter.
+    diff = db.Region(top.begin_shapes_rec(indices["diff"]))
+    antennas = {port: (0, 0) for port in ports}
+    for net in extractor.netlist().circuit_by_name(top.name).each_net():
+        named = sorted({name for name in net.expanded_name().split(",") if name in antennas})
+        if len(named) > 1:
+            raise LefError(f"{gds_path}: ports {', '.join(named)} of {top.name} are joined through poly or diffusion")
+        if named:
+            gate, source_drain = antennas[named[0]]
+            gate += (extractor.shapes_of_net(net, layers["poly"], True) & diff).area()
+            source_drain += extractor.shapes_of_net(net, layers["source_drain"], True).area()
+            antennas[named[0]] = (gate, source_drain)
+    return antennas
+
+
+def _text(cell, bbox, dbu, ports, pins, antennas, obstructions):
     places = max(0, math.ceil(-math.log10(dbu) - 1e-9))
 
     def um(value):
         return f"{value * dbu:.{places}f}"
+
+    def um2(value):
+        return f"{value * dbu * dbu:.{2 * places}f}"
 
     lines = [
         f"VERSION {LEF_VERSION} ;",
@@ -134,7 +189,13 @@ def _text(cell, bbox, dbu, ports, pins, obstructions):
     # PINS
     for port in ports:
         direction, use = DIRECTIONS[port]
-        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        gate, source_drain = antennas[port]
+        if gate:
+            lines.append(f"    ANTENNAGATEAREA {um2(gate)} ;")
+        if source_drain:
+            lines.append(f"    ANTENNADIFFAREA {um2(source_drain)} ;")
+        lines.append("    PORT")
         lines += _geometry(pins[port], um, "      ")
         lines += ["    END", f"  END {port}"]
 

@@ -51,18 +51,23 @@ def subckt_ports(netlist_path, cell):
 
 def write_symbol(netlist_path, cell, out_path=None):
     """Writes an xschem symbol for .subckt CELL, pins in the .subckt order, and returns its path."""
-    netlist_path = Path(netlist_path)
     out_path = Path(out_path) if out_path else Path("cells") / f"{cell}.sym"
+    text = symbol_text(netlist_path, cell)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path
+
+
+def symbol_text(netlist_path, cell):
+    """The xschem symbol of .subckt CELL."""
+    netlist_path = Path(netlist_path)
     ports = subckt_ports(netlist_path, cell)
     unknown = [port for port in ports if port not in DIRECTIONS]
     if unknown:
         raise SymbolError(f"{netlist_path}: no pin direction known for port {', '.join(unknown)} of {cell}")
     if len(set(ports)) != len(ports):
         raise SymbolError(f"{netlist_path}: .subckt {cell} repeats a port")
-
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(_text(netlist_path.as_posix(), ports))
-    return out_path
+    return _text(netlist_path.as_posix(), ports)
 
 
 def _sides(ports):

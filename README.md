@@ -45,11 +45,15 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | sign-off | `make signoff` | build/signoff/follower/report.json |
 | datasheet | `make datasheet` | doc/datasheet_follower.md (committed, generated from the last sign-off run) |
 
-The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points.
+The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points. It writes into build/bench_tables (or `--out DIR`), clears only the files that an earlier run of its own left there, and refuses a folder that holds anything else. `aresize tables` and `aresize predict` take `--jobs N`, the number of ngspice processes at once, by default one a core and one a corner.
+
+### ngspice mode
+
+Every deck that aresize runs (tables, predictions, the Verilog-A comparison and the bin test) is run with `-D ngbehavior=hsa`, the compatibility mode that the kit's own spinit sets and that signoff uses. The mode decides which model bin a device on a bin edge gets. M1 at L = 1 um and the mirror at L = 2 um sit on such edges, and the plain mode puts them into the bin below, which moved PSRR at ff_hot 3.0 V from 51.29 to 51.03 dB and gds of M1 at ss_cold by 2.4%. tests/test_spice.py runs one device at L = 1 um through aresize and through `signoff sim` and requires the same bin (lmin = 1 um) and the same gds.
 
 ## Sizing
 
-`aresize size follower` reads the binding rows of the locked table and predicts each of them at every corner and supply that the row names, from the tables and the body-effect fit. It walks the candidates in order of gate area (M1 with L of 0.5, 1 or 2 um and 2 to 10 fingers, mirror units with L of 2, 4 or 8 um, one or two reference units and one to three sink units for each, wherever the sink units split evenly around the reference) and keeps the smallest that meets every row with its margin. Every finger and unit is drawn at the tables' 4 um width, and every L is one of the tables' lengths, because the kit's models are binned in both.
+`aresize size follower` reads the binding rows of the locked table and predicts each of them at every corner and supply that the row names, from the tables and the body-effect fit. It walks the candidates in order of gate area (M1 with L of 0.5, 1 or 2 um and 2 to 10 fingers, mirror units with L of 2, 4 or 8 um, one or two reference units and one to three sink units for each, wherever the units can be placed in a mirror-symmetric row) and keeps the smallest that meets every row with its margin. Every finger and unit is drawn at the tables' 4 um width, and every L is one of the tables' lengths, because the kit's models are binned in both.
 
 | row | margin aimed at | why |
 | --- | --- | --- |
@@ -60,6 +64,8 @@ The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs 
 | shift_sigma | 25% | a first-order Pelgrom estimate from the kit's threshold mismatch alone, whose 40-sample measure scatters by about 11% |
 
 The gain is held on its loss 1 - Av, because Av lies within 0.3% of one. The shift sigma is predicted as the hypotenuse of M1's own threshold spread and the mirror's current error referred to the input through (gm/ID)b / (gm/ID)1, with the threshold coefficient of 8.2 mV um that the kit's mismatch parameter gives. The design file records the margins, and the predicted figures at every point.
+
+The mirror row has a dummy at each end. Among the mirror-symmetric orders of the reference (R) and sink (B) units, the sizer takes the one whose mean second moments about the row's centre differ least, so that a quadratic gradient moves the two as little apart as the counts allow. A linear gradient cancels in every symmetric order. For two and four units that is D B R B B R B D (3.25 and 2.25 unit pitches squared for B and R), where D B B R R B B D gives 4.25 and 0.25. The design loader refuses a sink count that is not a whole multiple of the reference count, and a pattern that is not mirror-symmetric, whose centroids would leave the row's centre.
 
 ## Predictions
 
@@ -89,6 +95,10 @@ Extraction cannot show a missing guard ring, so `aresize check-ring follower fol
 | datasheet | doc/datasheet_follower.md | generated from signoff's spec/table.md and spec/values.csv, which it cross-checks |
 
 The symbols are primitives that netlist as `x1 in out bn vdd vss follower`, so a testbench includes cells/NAME.spice for the subcircuit. The Verilog-A model holds the level shift, gain, Rout, one pole (set by an output capacitance that places it with the 1 pF load) and the supply current, taken from the sizer's predictions at tt and 3.0 V. Its bias follows the voltage on bn, so the sink scales with the reference. It must agree with the transistors within 5 mV of shift, 0.5% of gain, 10% of bandwidth and 2% of supply current.
+
+Each LEF pin that reaches a gate carries ANTENNAGATEAREA, and each that reaches source or drain diffusion carries ANTENNADIFFAREA, both traced from the pin's metal label down to poly and diffusion in the drawn GDS. Tap diffusion is left out, which can only make a router's antenna check stricter. signoff's lef check does not judge these figures, so tests/test_lef_antenna.py compares them with hand sums from the design files (20 um^2 of gate on in and 48 um^2 on bn).
+
+`aresize views` builds every view before it writes any, so a failure leaves the committed views as they were.
 
 ## Design files
 
