@@ -1,7 +1,7 @@
 PYTHON ?= python3
 DESIGNS := designs/follower.toml designs/follower_gb.toml
 
-.PHONY: all netlist rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings check-ring signoff test clean
+.PHONY: all netlist rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction check-ring signoff test clean
 
 all: netlist layout
 
@@ -50,6 +50,10 @@ check-ring: layout
 crossings:
 	signoff sim benches/crossings/follower.toml op
 	signoff sim benches/crossings/follower.toml ac
+
+# Outside CI: the isolated p-well junction with the kit's diode model, on the extracted netlist
+junction: extract
+	$(PYTHON) -m aresize.junction
 
 # The predict faults read the tables and the extracted netlists, so both come first
 signoff: tables layout rebuilt extract

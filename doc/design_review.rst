@@ -47,3 +47,40 @@ The plan was read against the specification before the first layout, and seven f
      - Fitting VTH against VSB over 0 to 3.0 V at L = 4 um leaves a 2.16 to 2.36 mV residual, over the 2 mV limit, at every process corner.
      - The fit covers only the VSB range that the cells use, 0 to 1.8 V, recorded as fit_vsb in the design file. The 2 mV limit stays.
      - tests/test_tables.py fits the tables at L = 1 and 4 um over the recorded range. tests/test_fit.py holds cases just past 2 mV and just outside each end of the 2phiF range, which must fail. `aresize fit` runs in CI on all fifteen corners.
+
+Repairs after the first sign-off
+--------------------------------
+
+The signed-off follower was read again, its figures were simulated with separate decks, bugs were planted in copies of the code, and the command line was tried with bad input. Each repair below came with its test. The figures quote the runs of 2026-12-25 named in doc/datasheet_follower.md, doc/junction.md and doc/crossings.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - finding
+     - repair
+     - test or run
+   * - aresize ran ngspice in its plain mode while signoff uses the kit's hsa mode, and M1 at L = 1 um and the mirror at L = 2 um sit on bin edges where the two modes pick different bins.
+     - Every aresize deck runs with ngbehavior=hsa. Tables, fit, design files and predictions were rebuilt. The sizes did not change.
+     - tests/test_spice.py runs one device at L = 1 um through aresize and through `signoff sim` and requires the same bin and gds, and shows that the plain mode picks the bin below.
+   * - D B B R R B B D cancels a linear gradient only (second moments 4.25 and 0.25 unit pitches squared).
+     - The sizer takes the mirror-symmetric order of least spread, D B R B B R B D (3.25 and 2.25). The follower was redrawn and signed off again.
+     - tests/test_sizing.py picks between two orders given both ways round. DRC, LVS and the guard-ring check pass on the redrawn cells.
+   * - A 3:2 mirror and an asymmetric pattern passed the design loader.
+     - The loader refuses a sink count that is not a whole multiple of the reference count and a pattern that is not mirror-symmetric.
+     - tests/test_design.py with a 3:2 and a 2:3 mirror, and patterns off the centre in either direction.
+   * - No test held the sizer's choice of the least area.
+     - The choice is a function that takes the candidates and a judge, and names the closest candidate when none passes.
+     - tests/test_sizing.py with a stub judge: two passing candidates of unequal area in both orders, none passing, and one that leaves the tables.
+   * - Only VTH of the tables was compared with a separate operating point.
+     - None needed in the product.
+     - tests/test_tables.py compares id, gm and gds within 0.5% at L = 1 um, VGS 1.5 V, VDS 1 V, VSB 0.6 V, and shows that one VGS step off misses.
+   * - The LEF had no antenna data.
+     - ANTENNAGATEAREA and ANTENNADIFFAREA are traced from each pin's label in the drawn GDS.
+     - tests/test_lef_antenna.py against hand sums of the drawn gates (20 um^2 on in, 48 um^2 on bn) and diffusion.
+   * - Extraction holds 9.4 fF of area capacitance for the p-well to deep n-well junction, against 17.8 to 37.3 fF in the kit's diode model.
+     - Measured outside CI with a capacitor at the diode's bias-point value on the extracted netlist. The least bandwidth falls from 4.561 to 4.457 MHz at fs_hot, 3.6 V, and the datasheet states it beside the bandwidth row.
+     - `make junction`. tests/test_junction.py compares the diode's capacitance with a hand calculation from the kit's model parameters.
+   * - bench-tables deleted its output folder whole, and several commands ended in a traceback on bad input.
+     - bench-tables clears only its own files and refuses a folder with others. Counts below one, unknown corners, a missing or garbled limits file and an empty netlist end with a message and exit 2, and views are written only once all are built.
+     - tests/test_cli.py, one case each.

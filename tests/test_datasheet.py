@@ -3,6 +3,7 @@ import shutil
 
 import pytest
 
+from aresize import junction
 from aresize.views import datasheet
 from conftest import CASES, ROOT
 
@@ -103,3 +104,39 @@ def test_missing_report_fails(tmp_path):
     (folder / "report.json").unlink()
     with pytest.raises(datasheet.DatasheetError, match="report.json not found"):
         datasheet.text("follower", CASE / "limits.toml", folder, ROOT / "designs" / "follower.toml")
+
+
+# JUNCTION RECORD
+def junction_record(tmp_path):
+    rows = [junction.Row("fs_hot", 3.6, 1.2383, 2.3617, 34.69, 25.28, 4.5607, 4.4197),
+            junction.Row("tt", 3.0, 1.2500, 1.7500, 27.31, 17.90, 5.4321, 5.2765)]
+    path = tmp_path / "junction.md"
+    path.write_text(junction.record_text(rows, 78.44, 35.82, 14.4e-15, "python3 -m aresize.junction", "2026-12-25"))
+    return path
+
+
+def test_junction_line_gives_the_range_and_the_least_bandwidth(tmp_path):
+    line = datasheet.junction_line(junction_record(tmp_path))
+    assert "27.3 to 34.7 fF" in line
+    assert "4.420 MHz at fs_hot vdd=3.6" in line
+    assert "`python3 -m aresize.junction` on 2026-12-25" in line
+
+
+def test_datasheet_carries_the_junction_line(tmp_path):
+    text = datasheet.text("follower", CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
+                          junction_path=junction_record(tmp_path))
+    assert "least bandwidth is 4.420 MHz" in text
+
+
+def test_missing_junction_record_fails_the_datasheet(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="junction.md not found"):
+        datasheet.text("follower", CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
+                       junction_path=tmp_path / "junction.md")
+
+
+def test_garbled_junction_record_fails_the_datasheet(tmp_path):
+    path = junction_record(tmp_path)
+    path.write_text(path.read_text().replace("| 34.69 |", "| n/a |"))
+    with pytest.raises(datasheet.DatasheetError, match="is not a number"):
+        datasheet.text("follower", CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
+                       junction_path=path)

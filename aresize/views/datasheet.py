@@ -5,6 +5,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from aresize import design as design_file, junction
+
 PORTS = {
     "in": ("input", "gate of M1"),
     "out": ("output", "source of M1, drain of the sink Mb, and M1's isolated p-well"),
@@ -12,6 +14,17 @@ PORTS = {
     "vdd": ("supply", "drain of M1 and the deep n-well around it"),
     "vss": ("ground", "sources of Mr and Mb, guard ring and substrate"),
 }
+
+
+# REVISION NOTES, NEWEST FIRST
+REVISIONS = [
+    "The mirror row was D B B R R B B D, whose second moments about the centre differ by 4.0 unit pitches squared "
+    "(4.25 for Mb against 0.25 for Mr). It is now placed in the symmetric order of least difference, which cancels "
+    "a quadratic gradient better with the same area and wiring.",
+    "Every ngspice run of aresize now uses the kit's compatibility mode (ngbehavior=hsa), as sign-off does, so "
+    "that M1 at L = 1 um and the mirror at L = 2 um get the same model bins in the predictions as in sign-off.",
+    "The LEF pins carry ANTENNAGATEAREA and ANTENNADIFFAREA from the drawn layout.",
+]
 
 
 class DatasheetError(Exception):
@@ -113,7 +126,29 @@ def _table(entries):
     return lines
 
 
-def text(cell, limits_path, run_folder, design_path, predictions_path=None, command="aresize datasheet follower"):
+def junction_line(path):
+    """The junction capacitance range and the least bandwidth with it, from the junction record."""
+    try:
+        record = junction.read_record(path)
+        low = junction.worst(record.rows)
+    except junction.JunctionError as error:
+        raise DatasheetError(str(error)) from None
+    capacitances = [row.junction_ff for row in record.rows]
+    return (f"The junction of M1's isolated p-well to the deep n-well is {min(capacitances):.1f} to "
+            f"{max(capacitances):.1f} fF on out in the kit's diode model, where the extraction holds only its area "
+            f"term. With the kit's value the least bandwidth is {low.with_mhz:.3f} MHz at {low.place}, against "
+            f"{low.without_mhz:.3f} MHz extracted ({Path(path).as_posix()}, run {record.run}).")
+
+
+def _mirror_line(pattern):
+    moments = design_file.second_moments(pattern)
+    return (f"The mirror row is placed as {' '.join(pattern)}, with a dummy (D) at each end. It is mirror-symmetric, "
+            f"so both centroids lie on the row's centre, and the second moments about that centre are "
+            f"{moments['B']:.2f} unit pitches squared for Mb (B) and {moments['R']:.2f} for Mr (R).")
+
+
+def text(cell, limits_path, run_folder, design_path, predictions_path=None, command="aresize datasheet follower",
+         junction_path=Path("doc/junction.md")):
     run_folder = Path(run_folder)
     report_path = run_folder / "report.json"
     try:
@@ -143,6 +178,8 @@ def text(cell, limits_path, run_folder, design_path, predictions_path=None, comm
         f"{mb['units'] // mr['units']} uA sink ({mr['units']} and {mb['units']} units of "
         f"{mb['unit_w']:g}/{mb['unit_l']:g} um).",
         "",
+        _mirror_line(design["pattern"]),
+        "",
         f"The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff "
         f"{report.get('version', '?')}, verdict {report.get('verdict', '?')}), whose report was written on "
         f"{stamp:%Y-%m-%d at %H:%M} UTC. They hold on the extracted netlist at every corner of the specification.",
@@ -159,12 +196,15 @@ def text(cell, limits_path, run_folder, design_path, predictions_path=None, comm
         "",
         *_table(binding),
         "",
+        junction_line(junction_path),
+        "",
         "## Stretch rows",
         "",
         "These rows gate nothing. The grounded-bulk variant shows what the isolated p-well buys.",
         "",
         *_table(stretch),
     ]
+    lines += ["", "## Revision notes", "", *[f"- {note}" for note in REVISIONS]]
     if predictions_path and Path(predictions_path).exists():
         summary = [line for line in Path(predictions_path).read_text().splitlines()
                    if line.startswith("- ") or re.match(r"^\d+ comparisons", line)]
