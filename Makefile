@@ -1,16 +1,17 @@
 PYTHON ?= python3
 DESIGNS := designs/follower.toml designs/follower_gb.toml
+NETLISTS := $(DESIGNS) designs/miller.toml
 
-.PHONY: all netlist rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction check-ring signoff test clean
+.PHONY: all netlist rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction miller-study check-ring signoff signoff-miller test clean
 
 all: netlist layout
 
 netlist:
-	$(PYTHON) -m aresize netlist $(DESIGNS)
+	$(PYTHON) -m aresize netlist $(NETLISTS)
 
 # Netlists and views written apart for the [[rebuilt]] comparison with the committed ones
 rebuilt: layout
-	$(PYTHON) -m aresize netlist --out build/cells $(DESIGNS)
+	$(PYTHON) -m aresize netlist --out build/cells $(NETLISTS)
 	$(PYTHON) -m aresize views follower --cells build/cells --lef build/lef
 
 layout:
@@ -55,9 +56,19 @@ crossings:
 junction: extract
 	$(PYTHON) -m aresize.junction
 
+# Outside CI: the Miller op-amp's loop, step and input sweep at its crossings
+miller-study:
+	signoff sim benches/miller/study.toml loop --schematic
+	signoff sim benches/miller/study.toml step --schematic
+	signoff sim benches/miller/study.toml range --schematic
+
 # The predict faults read the tables and the extracted netlists, so both come first
 signoff: tables layout rebuilt extract
 	signoff run signoff/follower.toml
+
+# Schematic level, against stretch rows held by goals
+signoff-miller: rebuilt
+	signoff run signoff/miller.toml
 
 test:
 	$(PYTHON) -m pytest -q -rx

@@ -1,32 +1,66 @@
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 TERMINALS = ("drain", "gate", "source", "body")
 WELLS = ("isolated", "substrate")
+SUPPLY, GROUND = "vdd", "vss"
+
+# MODELS OF THE KIT THAT A DESIGN FILE MAY NAME
+NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+XHIGH_PO = re.compile(r"sky130_fd_pr__res_xhigh_po_(0p35|0p69|1p41|2p85|5p73)")
+KIND_TERMINALS = {
+    "nmos": TERMINALS,
+    "pmos": TERMINALS,
+    "capacitor": ("c0", "c1"),      # c0 is the top plate
+    "resistor": ("r0", "r1", "sub"),
+}
 
 
 class DesignError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Follower:
-    m1_w: float
-    m1_l: float
-    fingers: int
+def kind(model):
+    if model == NMOS:
+        return "nmos"
+    if model == PMOS:
+        return "pmos"
+    if model == MIM:
+        return "capacitor"
+    if XHIGH_PO.fullmatch(model):
+        return "resistor"
+    raise DesignError(f"unknown model '{model}' (known: {NMOS}, {PMOS}, {MIM}, "
+                      "sky130_fd_pr__res_xhigh_po_0p35, _0p69, _1p41, _2p85 and _5p73)")
 
 
 @dataclass(frozen=True)
 class Device:
     name: str
     model: str
-    width: float     # one unit or one finger, um
+    width: float     # one unit or one finger, um; a resistor's is fixed by its model
     length: float
-    count: int       # units or fingers
+    count: int       # units or fingers; one for a passive
     nets: dict
     letter: str = ""
     well: str = "substrate"
+
+    @property
+    def kind(self):
+        return kind(self.model)
+
+    @property
+    def terminals(self):
+        return KIND_TERMINALS[self.kind]
+
+    def sizes(self):
+        """Instance parameters as the netlist writes them."""
+        if self.kind == "resistor":
+            return f"l={self.length:g}"
+        return f"w={self.width:g} l={self.length:g}"
 
 
 @dataclass(frozen=True)
@@ -37,13 +71,11 @@ class Design:
     fit_vsb: tuple
     devices: dict
     path: Path
+    nets: tuple = ()                # internal nets, beside the ports
 
     @property
     def mirror(self):
         return [device for device in self.devices.values() if device.letter]
-
-    def pattern_counts(self):
-        return {letter: self.pattern.count(letter) for letter in set(self.pattern)}
 
 
 def _number(table, key, where, integer=False):
@@ -63,25 +95,60 @@ def _text(table, key, where):
     return value
 
 
-def _device(name, table, ports, where):
-    nets = {terminal: _text(table, terminal, where) for terminal in TERMINALS}
-    for terminal, net in nets.items():
-        if net not in ports:
-            raise DesignError(f"{where}: {terminal} net '{net}' is not a port")
+def _names(data, key, where, required):
+    names = data.get(key, [] if not required else None)
+    if not isinstance(names, list) or (required and not names) or not all(isinstance(name, str) and name
+                                                                             for name in names):
+        raise DesignError(f"{where}: '{key}' must be a list of names")
+    if len(set(names)) != len(names):
+        raise DesignError(f"{where}: '{key}' names a net twice")
+    return tuple(names)
+
+
+def _device(name, table, nets, where):
     model = _text(table, "model", where)
+    try:
+        device_kind = kind(model)
+    except DesignError as error:
+        raise DesignError(f"{where}: {error}") from None
+    terminals = {terminal: _text(table, terminal, where) for terminal in KIND_TERMINALS[device_kind]}
+    for terminal, net in terminals.items():
+        if net not in nets:
+            raise DesignError(f"{where}: {terminal} net '{net}' is not a port or a declared net")
+
+    # PASSIVES
+    if device_kind == "capacitor":
+        return Device(name, model, _number(table, "w", where), _number(table, "l", where), 1, terminals, well="")
+    if device_kind == "resistor":
+        width = float(XHIGH_PO.fullmatch(model).group(1).replace("p", "."))
+        return Device(name, model, width, _number(table, "l", where), 1, terminals, well="")
+
+    # TRANSISTORS
+    body = terminals["body"]
+    if device_kind == "nmos" and body == SUPPLY or device_kind == "pmos" and body == GROUND:
+        raise DesignError(f"{where}: the body of {'an NMOS' if device_kind == 'nmos' else 'a PMOS'} on '{body}' "
+                          "reverse-biases no junction")
     if "letter" in table:
         letter = _text(table, "letter", where)
         if len(letter) != 1:
             raise DesignError(f"{where}: 'letter' must be one character")
         return Device(name, model, _number(table, "unit_w", where), _number(table, "unit_l", where),
-                      _number(table, "units", where, integer=True), nets, letter=letter)
+                      _number(table, "units", where, integer=True), terminals, letter=letter)
+    width, length = _number(table, "finger_w", where), _number(table, "l", where)
+    fingers = _number(table, "fingers", where, integer=True)
+    if device_kind == "pmos":
+        well = table.get("well", "nwell")
+        if well != "nwell":
+            raise DesignError(f"{where}: a PMOS sits in an n-well ('nwell'), not '{well}'")
+        return Device(name, model, width, length, fingers, terminals, well=well)
     well = _text(table, "well", where)
     if well not in WELLS:
         raise DesignError(f"{where}: well '{well}' is not one of {', '.join(WELLS)}")
-    if (well == "isolated") != (nets["body"] == nets["source"]):
-        raise DesignError(f"{where}: an isolated well must carry the body on the source, a substrate device must not")
-    return Device(name, model, _number(table, "finger_w", where), _number(table, "l", where),
-                  _number(table, "fingers", where, integer=True), nets, well=well)
+    if well == "isolated" and body != terminals["source"]:
+        raise DesignError(f"{where}: an isolated well must carry the body on the source")
+    if well == "substrate" and body != GROUND:
+        raise DesignError(f"{where}: a device in the substrate has its body on '{GROUND}', the net that taps it")
+    return Device(name, model, width, length, fingers, terminals, well=well)
 
 
 def load(path):
@@ -95,29 +162,38 @@ def load(path):
 
     where = str(path)
     cell = _text(data, "cell", where)
-    ports = data.get("ports")
-    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
-        raise DesignError(f"{where}: 'ports' must be a list of names")
-    pattern = _text(data, "pattern", where)
+    ports = _names(data, "ports", where, required=True)
+    nets = _names(data, "nets", where, required=False)
+    for net in set(ports) & set(nets):
+        raise DesignError(f"{where}: net '{net}' is declared as a port and as an internal net")
+    pattern = data.get("pattern", "")
+    if not isinstance(pattern, str):
+        raise DesignError(f"{where}: 'pattern' must be a string")
     fit_vsb = data.get("fit_vsb")
-    if not (isinstance(fit_vsb, list) and len(fit_vsb) == 2 and fit_vsb[0] < fit_vsb[1]):
+    if fit_vsb is not None and not (isinstance(fit_vsb, list) and len(fit_vsb) == 2
+                                    and all(isinstance(value, (int, float)) for value in fit_vsb)
+                                    and fit_vsb[0] < fit_vsb[1]):
         raise DesignError(f"{where}: 'fit_vsb' must be [low, high] in V")
 
     tables = data.get("device")
-    if not isinstance(tables, dict) or "m1" not in tables:
-        raise DesignError(f"{where}: no [device.m1] section")
-    devices = {name: _device(name, table, ports, f"{where} [device.{name}]") for name, table in tables.items()}
+    if not isinstance(tables, dict) or not tables or not all(isinstance(table, dict) for table in tables.values()):
+        raise DesignError(f"{where}: no [device.NAME] sections")
+    devices = {name: _device(name, table, set(ports) | set(nets), f"{where} [device.{name}]")
+               for name, table in tables.items()}
 
     # PATTERN AGAINST UNIT COUNTS
     letters = {device.letter: device for device in devices.values() if device.letter}
+    if letters and not pattern:
+        raise DesignError(f"{where}: devices with a letter need a 'pattern'")
     for letter in set(pattern) - set(letters):
         raise DesignError(f"{where}: pattern letter '{letter}' names no device")
     for letter, device in letters.items():
         if pattern.count(letter) != device.count:
             raise DesignError(f"{where}: pattern holds {pattern.count(letter)} '{letter}' units, "
                               f"[device.{device.name}] has units = {device.count}")
-    _check_mirror(letters, pattern, where)
-    return Design(cell, tuple(ports), pattern, tuple(fit_vsb), devices, path)
+    if letters:
+        _check_mirror(letters, pattern, where)
+    return Design(cell, ports, pattern, tuple(fit_vsb) if fit_vsb else None, devices, path, nets)
 
 
 # MIRROR ROW

@@ -1,18 +1,11 @@
 from pathlib import Path
 
-from aresize.design import TERMINALS
-
-
-def _value(number):
-    return f"{number:g}"
-
 
 def instances(design):
     for device in design.devices.values():
-        nets = " ".join(device.nets[terminal] for terminal in TERMINALS)
+        nets = " ".join(device.nets[terminal] for terminal in device.terminals)
         for index in range(1, device.count + 1):
-            yield (f"X{device.name}_{index}", nets, device.model,
-                   f"w={_value(device.width)} l={_value(device.length)}")
+            yield f"X{device.name}_{index}", nets, device.model, device.sizes()
 
 
 def subcircuit(design):

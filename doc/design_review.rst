@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before the first layout, and seven findings changed it. The table keeps each finding with its fix and the test or run that covers it. The failing cases quote the figures of the reviewers' own ngspice 45 runs at the plan's starting sizes, as the design review of the architecture gives them, and we did not rerun those cases. Where a test belongs to a part that is not built yet, the row says so.
+The plan was read against the specification before the first layout, and seven findings changed it. The Miller op-amp and folded-cascode sections were read later, and three more findings (R8 to R10) changed them. The table keeps each finding with its fix and the test or run that covers it. The failing cases quote the figures of the reviewers' own ngspice 45 runs at the plan's starting sizes, as the design review of the architecture gives them, and we did not rerun those cases. Where a test belongs to a part that is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -47,11 +47,26 @@ The plan was read against the specification before the first layout, and seven f
      - Fitting VTH against VSB over 0 to 3.0 V at L = 4 um leaves a 2.16 to 2.36 mV residual, over the 2 mV limit, at every process corner.
      - The fit covers only the VSB range that the cells use, 0 to 1.8 V, recorded as fit_vsb in the design file. The 2 mV limit stays.
      - tests/test_tables.py fits the tables at L = 1 and 4 um over the recorded range. tests/test_fit.py holds cases just past 2 mV and just outside each end of the 2phiF range, which must fail. `aresize fit` runs in CI on all fifteen corners.
+   * - R8
+     - medium
+     - The budget Iref + Itail + I6 = 1 + 1 + 2 uA is the whole 4 uA of the Miller op-amp's supply row, and channel-length modulation in the tail and M7 gave 4.002 uA at tt 3.3 V and up to 4.034 uA at 3.6 V.
+     - The starting design takes a 0.5 uA tail (a reference diode of two 4/4 units, a tail of one and M7 of four) and the mirror at 2/4. The sizer keeps a 3% margin on the current.
+     - signoff/miller.toml holds the locked supply row and our own row at 3.6 V, each with a [[goal]], at every corner. The run of 2026-12-25 gave 3.508 uA at worst on the table's corners and 3.538 uA at 3.6 V (doc/miller.md).
+   * - R9
+     - high
+     - p2 = gm6 / (2 pi C2) leaves out C1, the Rz C1 pole and Rz's temperature coefficient, so the phase margin is 5 to 9 degrees optimistic and Cc = 0.5 pF passes at 63.4 degrees where ngspice gives 55.6.
+     - p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) with C1 from Cgg6 and the drains of M2 and M4, the Rz C1 pole added, and Rz and the MIM characterised at every corner and temperature.
+     - Planned for the relations and the sizer of the Miller op-amp: a relation test against ngspice at Cc = 0.5 and 1.0 pF at ss 85 C and ff -40 C, and `aresize predict miller` at five corners within 5 degrees. Not built yet.
+   * - R10
+     - medium
+     - The folded cascode's 1 + 1 + 1 + 1 uA has no bias branch for the NMOS sinks and cascodes, and a self-biased PMOS cascode mirror stops its output at 1.61 V at sf -40 C, 3.0 V, where the follower's gate needs about 2.0 V.
+     - A wide-swing cascode mirror with its own bias branch, and every bias branch counted in a budget under 4 uA with margin.
+     - Planned for the folded-cascode op-amp: a headroom row (output at 2.1 V with every device saturated at sf -40 C and ss -40 C, 3.0 V) and a supply row at 3.6 V in its table. Not built yet.
 
 Repairs after the first sign-off
 --------------------------------
 
-The signed-off follower was read again, its figures were simulated with separate decks, bugs were planted in copies of the code, and the command line was tried with bad input. Each repair below came with its test. The figures quote the runs of 2026-12-25 named in doc/datasheet_follower.md, doc/junction.md and doc/crossings.md.
+A review of the signed-off follower, which reached us with its findings, simulated its figures with separate decks, planted bugs in copies of the code and tried the command line with bad input. We did not repeat that review. Each repair below came with its test. The figures quote the runs of 2026-12-25 named in doc/datasheet_follower.md, doc/junction.md and doc/crossings.md.
 
 .. list-table::
    :header-rows: 1

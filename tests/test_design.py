@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from aresize import design
@@ -117,3 +119,53 @@ def test_second_moments_by_hand():
     assert design.second_moments("DBRBBRBD")["B"] == pytest.approx(3.25)
     assert design.second_moments("DBRBBRBD")["R"] == pytest.approx(2.25)
     assert design.centroids("DBRBBRBD") == {"B": 0.0, "D": 0.0, "R": 0.0}
+
+
+# DESIGN FILES OF ANY BLOCK
+@pytest.mark.parametrize("case, message", [
+    ("miller_unknown_net", r"\[device.m1\]: drain net 'mirrors' is not a port or a declared net"),
+    ("miller_unknown_model", r"\[device.cc\]: unknown model 'sky130_fd_pr__cap_mim_m9_9'"),
+    ("miller_missing_size", r"\[device.rz\]: missing 'l'"),
+    ("miller_zero_size", r"\[device.cc\]: 'w' must be a positive number, got 0"),
+    ("miller_negative_size", r"\[device.m2\]: 'l' must be a positive number, got -2"),
+    ("miller_nmos_body_on_vdd", r"\[device.m3\]: the body of an NMOS on 'vdd' reverse-biases no junction"),
+    ("miller_pmos_body_on_vss", r"\[device.m5\]: the body of a PMOS on 'vss' reverse-biases no junction"),
+])
+def test_bad_miller_design_exits_2(capsys, tmp_path, case, message):
+    assert main(["netlist", "--out", str(tmp_path), str(CASES / f"{case}.toml")]) == 2
+    assert re.search(message, capsys.readouterr().err)
+    assert not list(tmp_path.iterdir())
+
+
+def test_miller_devices_by_kind():
+    loaded = design.load(ROOT / "designs" / "miller.toml")
+    kinds = {name: device.kind for name, device in loaded.devices.items()}
+    assert kinds == {"m1": "pmos", "m2": "pmos", "m3": "nmos", "m4": "nmos", "m5": "pmos", "m6": "nmos",
+                     "m7": "pmos", "m8": "pmos", "rz": "resistor", "cc": "capacitor"}
+    assert loaded.nets == ("tail", "mirror", "first", "zero")
+    assert loaded.devices["m1"].nets["body"] == "tail" and loaded.devices["m1"].well == "nwell"
+    assert loaded.devices["rz"].width == pytest.approx(0.69) and loaded.devices["rz"].nets["sub"] == "vss"
+    assert loaded.pattern == "" and loaded.fit_vsb is None
+
+
+def test_net_declared_twice_fails(tmp_path):
+    text = (ROOT / "designs" / "miller.toml").read_text().replace('nets = ["tail",', 'nets = ["out", "tail",')
+    path = tmp_path / "miller.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match="'out' is declared as a port and as an internal net"):
+        design.load(path)
+
+
+def test_pmos_outside_an_nwell_fails(tmp_path):
+    text = (ROOT / "designs" / "miller.toml").read_text().replace('body = "tail"\n', 'body = "tail"\nwell = "isolated"\n', 1)
+    path = tmp_path / "miller.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match="a PMOS sits in an n-well"):
+        design.load(path)
+
+
+def test_nmos_in_the_substrate_needs_its_body_on_ground(tmp_path):
+    path = rewrite(tmp_path, 'well = "isolated"      # p-well in deep n-well, tied to source',
+                   'well = "substrate"')
+    with pytest.raises(design.DesignError, match="in the substrate has its body on 'vss'"):
+        design.load(path)

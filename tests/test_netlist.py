@@ -35,7 +35,7 @@ def test_total_widths_by_hand():
 
 
 def test_no_multiplier_on_instances():
-    for name in ("follower", "follower_gb"):
+    for name in ("follower", "follower_gb", "miller"):
         text = netlist.subcircuit(design.load(ROOT / "designs" / f"{name}.toml"))
         assert not re.search(r"\bm\s*=", text)
         assert " nf=" not in text
@@ -51,7 +51,7 @@ def test_body_nets():
 
 
 def test_committed_netlists_match_designs():
-    for name in ("follower", "follower_gb"):
+    for name in ("follower", "follower_gb", "miller"):
         written = netlist.subcircuit(design.load(ROOT / "designs" / f"{name}.toml"))
         committed = (ROOT / "cells" / f"{name}.spice").read_text()
         # The header names the design path as given, so compare from the second line on
@@ -76,3 +76,20 @@ def test_sink_half_width_fault_gives_one_to_one(patched):
     assert widths["mb"] == pytest.approx(widths["mr"])
     clean, _, _ = parse(netlist.subcircuit(design.load(ROOT / "designs" / "follower.toml")))
     assert clean["mb"] == pytest.approx(2 * clean["mr"])
+
+
+# MILLER OP-AMP
+def test_miller_passives_by_hand():
+    lines = netlist.subcircuit(design.load(ROOT / "designs" / "miller.toml")).splitlines()
+    assert lines[1] == ".subckt miller inp inn out bp vdd vss"
+    assert "Xrz_1 first zero vss sky130_fd_pr__res_xhigh_po_0p69 l=14" in lines
+    assert "Xcc_1 zero out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2" in lines
+
+
+def test_miller_transistors_by_hand():
+    text = netlist.subcircuit(design.load(ROOT / "designs" / "miller.toml"))
+    widths, counts, nets = parse(text)
+    assert counts == {"m1": 4, "m2": 4, "m3": 1, "m4": 1, "m5": 1, "m6": 4, "m7": 4, "m8": 2}
+    assert widths["m7"] == pytest.approx(2 * widths["m8"]) and widths["m5"] == pytest.approx(widths["m8"] / 2)
+    assert nets["m1"] == ("mirror", "inn", "tail", "tail") and nets["m2"] == ("first", "inp", "tail", "tail")
+    assert nets["m6"] == ("out", "first", "vss", "vss") and nets["m8"] == ("bp", "bp", "vdd", "vdd")

@@ -43,7 +43,9 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | predictions | `make predict` | doc/predictions.md (committed, generated) |
 | views | `make views` | cells/follower.va, cells/NAME.sym, lef/NAME.lef (committed, generated) |
 | sign-off | `make signoff` | build/signoff/follower/report.json |
+| Miller sign-off | `make signoff-miller` | build/signoff/miller/report.json, at schematic level |
 | datasheet | `make datasheet` | doc/datasheet_follower.md (committed, generated from the last sign-off run) |
+| Miller study, outside CI | `make miller-study` | the loop, step and input-sweep benches at the op-amp's crossings (doc/miller.md) |
 | junction, outside CI | `make junction` | doc/junction.md (committed, generated): the p-well to deep n-well junction from the kit's diode model and the bandwidth with it |
 
 The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points. It writes into build/bench_tables (or `--out DIR`), clears only the files that an earlier run of its own left there, and refuses a folder that holds anything else. `aresize tables` and `aresize predict` take `--jobs N`, the number of ngspice processes at once, by default one a core and one a corner.
@@ -101,9 +103,13 @@ Each LEF pin that reaches a gate carries ANTENNAGATEAREA, and each that reaches 
 
 `aresize views` builds every view before it writes any, so a failure leaves the committed views as they were.
 
+## Miller op-amp
+
+The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is its hand-written starting design, and cells/miller.spice is generated from it. benches/miller/loop.sp breaks the loop at inn for AC with a 1 TH inductor and a 1 F capacitor and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. Its post, `python3 -m aresize.rails`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground. signoff/miller.toml holds the stretch rows of the locked table and our own supply-current row at 3.6 V, each with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings.
+
 ## Design files
 
-The design files in designs/ hold the sizes. The netlists in cells/ are generated from them and committed beside their generator, aresize/netlist.py. The benches in benches/ are plain ngspice decks that signoff runs on the extracted netlists at every corner of the specification.
+The design files in designs/ hold the sizes. A design file lists its ports and, under `nets`, its internal nets, and each device names its model and a net for every terminal: the 5 V NMOS and PMOS (drain, gate, source, body), the MIM capacitor sky130_fd_pr__cap_mim_m3_1 (c0, the top plate, then c1, with w and l) and the xhigh_po resistors sky130_fd_pr__res_xhigh_po_0p35 to _5p73 (r0, r1 and sub, with l). The loader refuses a net that is neither a port nor declared, an unknown model, a missing, zero or negative size, an NMOS body on vdd, a PMOS body on vss, and an NMOS in the substrate whose body is not on vss. The netlists in cells/ are generated from the design files and committed beside their generator, aresize/netlist.py. The benches in benches/ are plain ngspice decks that signoff runs at every corner of the specification, on the follower's extracted netlists and on the Miller op-amp's schematic.
 
 ## Specification
 
