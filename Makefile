@@ -2,16 +2,22 @@ PYTHON ?= python3
 DESIGNS := designs/follower.toml designs/follower_gb.toml
 NETLISTS := $(DESIGNS) designs/miller.toml
 
-.PHONY: all netlist rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction miller-study check-ring signoff signoff-miller test clean
+.PHONY: all netlist benches rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction miller-study check-ring signoff signoff-miller test clean
 
 all: netlist layout
 
 netlist:
 	$(PYTHON) -m aresize netlist $(NETLISTS)
 
-# Netlists and views written apart for the [[rebuilt]] comparison with the committed ones
+benches:
+	$(PYTHON) -m aresize benches follower
+	$(PYTHON) -m aresize benches miller
+
+# Netlists, bench decks and views written apart for the [[rebuilt]] comparison with the committed ones
 rebuilt: layout
 	$(PYTHON) -m aresize netlist --out build/cells $(NETLISTS)
+	$(PYTHON) -m aresize benches follower --out build/benches
+	$(PYTHON) -m aresize benches miller --out build/benches
 	$(PYTHON) -m aresize views follower --cells build/cells --lef build/lef
 
 layout:

@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from aresize import corners
+from aresize import blocks, corners
 from aresize import design as design_file
 from aresize import netlist
 
@@ -49,7 +49,7 @@ def _fit(arguments):
     names = arguments.corners or [corner.name for corner in corners.all_corners()]
     for name in names:
         corners.corner(name)
-    vsb_range = design_file.load(arguments.design).fit_vsb
+    vsb_range = design_file.load(arguments.design).fit_vsb if arguments.design else blocks.fit_vsb()
     fits, failures = {}, []
     for device in tables.Grid().devices:
         for name in names:
@@ -74,7 +74,7 @@ def _plots(arguments):
     from aresize import plots, tables
 
     corners.corner(arguments.corner)
-    vsb_range = design_file.load(arguments.design).fit_vsb
+    vsb_range = design_file.load(arguments.design).fit_vsb if arguments.design else blocks.fit_vsb()
     for device in tables.Grid().devices:
         print(f"wrote {plots.device_plot(tables.load(arguments.tables, device, arguments.corner), vsb_range, arguments.out)}")
 
@@ -93,17 +93,32 @@ def _bench_tables(arguments):
 def _size(arguments):
     from aresize import sizing
 
-    if arguments.block != "follower":
-        raise sizing.SizingError(f"no sizing for block '{arguments.block}'")
-    chosen, verdicts, evaluator, tried = sizing.size(arguments.tables, arguments.limits)
-    for design, k in ((chosen, 0), (sizing.grounded(chosen), 1)):
-        path = arguments.out / f"{design.cell}.toml"
+    block = blocks.load(arguments.block)
+    if not hasattr(block, "candidates"):
+        raise sizing.SizingError(f"the block {block.NAME} has no candidates to size from yet")
+    chosen, verdicts, evaluator, tried = sizing.size(block, arguments.tables, arguments.limits or block.LIMITS)
+    for cell, text in block.outputs(chosen, evaluator).items():
+        path = arguments.out / f"{cell}.toml"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(sizing.design_text(design, evaluator, k))
+        path.write_text(text)
         print(f"wrote {path}")
     print(f"chose the least gate area of {sizing.area(chosen):g} um^2 after {tried} candidates")
     for name, (value, place, slack) in verdicts.items():
         print(f"  {name}: {value:.4g} at {place}, {slack * 100:+.1f}% beyond its margin")
+
+
+def _benches(arguments):
+    from aresize import benches
+
+    block = blocks.load(arguments.block)
+    if not hasattr(block, "BENCH_DECKS"):
+        raise benches.BenchError(f"the block {block.NAME} has no bench templates")
+    decks = benches.build(block)
+    for name, text in decks.items():
+        path = arguments.out / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
 
 
 def _check_ring(arguments):
@@ -114,17 +129,13 @@ def _check_ring(arguments):
 
 
 def _views(arguments):
-    from aresize.views import lef, symbol, verilog_a
+    block = blocks.load(arguments.block)
+    if not hasattr(block, "views"):
+        raise blocks.BlockError(f"the block {block.NAME} has no hand-over views yet")
 
-    if arguments.block != "follower":
-        raise verilog_a.ModelError(f"no views for block '{arguments.block}'")
     # Every view is built before any is written, so a failure leaves the committed views as they were
-    views = {arguments.cells / "follower.va": verilog_a.model_text(Path("designs/follower.toml"))}
-    for cell in ("follower", "follower_gb"):
-        ports = design_file.load(Path("designs") / f"{cell}.toml").ports
-        views[arguments.cells / f"{cell}.sym"] = symbol.symbol_text(Path("cells") / f"{cell}.spice", cell)
-        views[arguments.lef / f"{cell}.lef"] = lef.lef_text(arguments.gds / f"{cell}.gds", cell, ports)
-    for path, text in views.items():
+    built = block.views(arguments.cells, arguments.lef, arguments.gds)
+    for path, text in built.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         print(f"wrote {path}")
@@ -133,31 +144,36 @@ def _views(arguments):
 def _datasheet(arguments):
     from aresize.views import datasheet
 
-    if arguments.block != "follower":
-        raise datasheet.DatasheetError(f"no datasheet for block '{arguments.block}'")
+    block = blocks.load(arguments.block)
+    if not hasattr(block, "datasheet_intro"):
+        raise datasheet.DatasheetError(f"the block {block.NAME} has no datasheet yet")
+    run_folder = arguments.run_folder or Path("build/signoff") / block.NAME
+    out = arguments.out or Path("doc") / f"datasheet_{block.NAME}.md"
     command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
-    text = datasheet.text("follower", Path("signoff/follower.limits.toml"), arguments.run_folder,
-                          Path("designs/follower.toml"), Path("doc/predictions.md"), command)
-    arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text(text)
-    print(f"wrote {arguments.out} from {arguments.run_folder}")
+    text = datasheet.text(block, block.LIMITS, run_folder, Path("designs") / f"{block.CELLS[0]}.toml",
+                          block.PREDICTIONS, command)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out} from {run_folder}")
 
 
 def _predict(arguments):
     from aresize import predict
 
-    if arguments.block != "follower":
-        raise predict.PredictError(f"no predictions for block '{arguments.block}'")
-    rows = predict.run(corner_names=arguments.corners or predict.CORNERS, jobs=arguments.jobs)
+    block = blocks.load(arguments.block)
+    if not hasattr(block, "predict_items"):
+        raise predict.PredictError(f"the block {block.NAME} has no predictions yet")
+    rows = predict.run(block, corner_names=arguments.corners, jobs=arguments.jobs)
+    report = arguments.report or block.PREDICTIONS
     command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
-    text = predict.report(rows, command, datetime.date.today().isoformat())
-    arguments.report.parent.mkdir(parents=True, exist_ok=True)
-    arguments.report.write_text(text)
-    print(predict.table_text(rows), end="")
+    text = predict.report(block, rows, command, datetime.date.today().isoformat())
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    print(predict.table_text(block, rows), end="")
     misses = [row for row in rows if not row["met"]]
     for row in misses:
-        print(f"miss: {row['cell']} {row['netlist']} {row['corner']} {predict.NAMES[row['figure']]}")
-    print(f"predict: {len(rows)} comparisons, {len(misses)} misses; wrote {arguments.report}")
+        print(f"miss: {row['cell']} {row['netlist']} {row['corner']} {block.FIGURE_NAMES[row['figure']]}")
+    print(f"predict: {len(rows)} comparisons, {len(misses)} misses; wrote {report}")
     if misses:
         raise predict.PredictError(f"predict: {len(misses)} predictions miss ngspice beyond their tolerance")
 
@@ -186,14 +202,14 @@ def main(argv=None):
 
     command = commands.add_parser("fit", help="fit gamma and 2phiF from the tables")
     command.add_argument("--corners", nargs="+", help="default: all fifteen")
-    command.add_argument("--design", type=Path, default=Path("designs/follower.toml"), help="gives the VSB range")
+    command.add_argument("--design", type=Path, help="gives the VSB range (default: that of the block designs)")
     command.add_argument("--tables", type=Path, default=TABLES)
     command.add_argument("--report", type=Path, default=Path("doc/device_fit.md"))
     command.set_defaults(run=_fit)
 
     command = commands.add_parser("plots", help="gm/ID and VTH plots of each device")
     command.add_argument("--corner", default="tt")
-    command.add_argument("--design", type=Path, default=Path("designs/follower.toml"), help="gives the VSB range")
+    command.add_argument("--design", type=Path, help="gives the VSB range (default: that of the block designs)")
     command.add_argument("--tables", type=Path, default=TABLES)
     command.add_argument("--out", type=Path, default=Path("build/plots"))
     command.set_defaults(run=_plots)
@@ -205,18 +221,23 @@ def main(argv=None):
     command.set_defaults(run=_bench_tables)
 
     command = commands.add_parser("size", help="size a block from the tables and write its design files")
-    command.add_argument("block", help="follower")
+    command.add_argument("block", help=", ".join(blocks.NAMES))
     command.add_argument("--tables", type=Path, default=TABLES)
-    command.add_argument("--limits", type=Path, default=Path("signoff/follower.limits.toml"))
+    command.add_argument("--limits", type=Path, help="default: the block's locked limits")
     command.add_argument("--out", type=Path, default=Path("designs"))
     command.set_defaults(run=_size)
 
     command = commands.add_parser("predict", help="compare predictions with ngspice on both netlists of each cell")
-    command.add_argument("block", help="follower")
+    command.add_argument("block", help=", ".join(blocks.NAMES))
     command.add_argument("--corners", nargs="+", help="default: tt and four extremes")
     command.add_argument("--jobs", type=positive, help="corners at once (default: one a corner)")
-    command.add_argument("--report", type=Path, default=Path("doc/predictions.md"))
+    command.add_argument("--report", type=Path, help="default: the block's committed report")
     command.set_defaults(run=_predict)
+
+    command = commands.add_parser("benches", help="write a block's bench decks from their templates")
+    command.add_argument("block", help=", ".join(blocks.NAMES))
+    command.add_argument("--out", type=Path, default=Path("benches"))
+    command.set_defaults(run=_benches)
 
     command = commands.add_parser("check-ring", help="check the p+ guard ring around the mirror row of each cell")
     command.add_argument("cells", nargs="+")
@@ -224,23 +245,23 @@ def main(argv=None):
     command.set_defaults(run=_check_ring)
 
     command = commands.add_parser("views", help="write the hand-over views of a block")
-    command.add_argument("block", help="follower")
+    command.add_argument("block", help=", ".join(blocks.NAMES))
     command.add_argument("--cells", type=Path, default=Path("cells"), help="for the model and the symbols")
     command.add_argument("--gds", type=Path, default=Path("build/gds"))
     command.add_argument("--lef", type=Path, default=Path("lef"))
     command.set_defaults(run=_views)
 
     command = commands.add_parser("datasheet", help="write a block's datasheet from its last sign-off run")
-    command.add_argument("block", help="follower")
-    command.add_argument("--run", dest="run_folder", type=Path, default=Path("build/signoff/follower"))
-    command.add_argument("--out", type=Path, default=Path("doc/datasheet_follower.md"))
+    command.add_argument("block", help=", ".join(blocks.NAMES))
+    command.add_argument("--run", dest="run_folder", type=Path, help="default: build/signoff/BLOCK")
+    command.add_argument("--out", type=Path, help="default: doc/datasheet_BLOCK.md")
     command.set_defaults(run=_datasheet)
 
     arguments = parser.parse_args(argv)
     arguments.argv = argv
+    from aresize.benches import BenchError
     from aresize.benchmark import BenchmarkError
     from aresize.fit import FitError
-    from aresize.follower import FollowerError
     from aresize.predict import PredictError
     from aresize.ring import RingError
     from aresize.sizing import SizingError
@@ -253,9 +274,9 @@ def main(argv=None):
 
     try:
         arguments.run(arguments)
-    except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError, FollowerError,
+    except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError, blocks.BlockError,
             PredictError, SizingError, ModelError, DatasheetError, LefError, SymbolError, RingError,
-            BenchmarkError) as error:
+            BenchmarkError, BenchError) as error:
         print(f"aresize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,6 +1,6 @@
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 TERMINALS = ("drain", "gate", "source", "body")
@@ -72,6 +72,7 @@ class Design:
     devices: dict
     path: Path
     nets: tuple = ()                # internal nets, beside the ports
+    bench: dict = field(default_factory=dict, compare=False)    # the [bench] table, read by the block
 
     @property
     def mirror(self):
@@ -193,7 +194,10 @@ def load(path):
                               f"[device.{device.name}] has units = {device.count}")
     if letters:
         _check_mirror(letters, pattern, where)
-    return Design(cell, ports, pattern, tuple(fit_vsb) if fit_vsb else None, devices, path, nets)
+    conditions = data.get("bench", {})
+    if not isinstance(conditions, dict):
+        raise DesignError(f"{where}: 'bench' must be a table of bench conditions")
+    return Design(cell, ports, pattern, tuple(fit_vsb) if fit_vsb else None, devices, path, nets, conditions)
 
 
 # MIRROR ROW

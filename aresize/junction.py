@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from aresize import corners, spice
-from aresize.follower import _net
+from aresize.predict import net as _net
 from aresize.layout import rules
 
 CELL = "follower"

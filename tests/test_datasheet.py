@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from aresize import junction
+from aresize.blocks import follower
 from aresize.views import datasheet
 from conftest import CASES, ROOT
 
@@ -103,7 +104,7 @@ def test_missing_report_fails(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "report.json").unlink()
     with pytest.raises(datasheet.DatasheetError, match="report.json not found"):
-        datasheet.text("follower", CASE / "limits.toml", folder, ROOT / "designs" / "follower.toml")
+        datasheet.text(follower, CASE / "limits.toml", folder, ROOT / "designs" / "follower.toml")
 
 
 # JUNCTION RECORD
@@ -116,21 +117,21 @@ def junction_record(tmp_path):
 
 
 def test_junction_line_gives_the_range_and_the_least_bandwidth(tmp_path):
-    line = datasheet.junction_line(junction_record(tmp_path))
+    line = " ".join(follower.datasheet_notes(junction_record(tmp_path)))
     assert "27.3 to 34.7 fF" in line
     assert "4.420 MHz at fs_hot vdd=3.6" in line
     assert "`python3 -m aresize.junction` on 2026-12-25" in line
 
 
 def test_datasheet_carries_the_junction_line(tmp_path):
-    text = datasheet.text("follower", CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
+    text = datasheet.text(follower, CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
                           junction_path=junction_record(tmp_path))
     assert "least bandwidth is 4.420 MHz" in text
 
 
 def test_missing_junction_record_fails_the_datasheet(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="junction.md not found"):
-        datasheet.text("follower", CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
+        datasheet.text(follower, CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
                        junction_path=tmp_path / "junction.md")
 
 
@@ -138,5 +139,5 @@ def test_garbled_junction_record_fails_the_datasheet(tmp_path):
     path = junction_record(tmp_path)
     path.write_text(path.read_text().replace("| 34.69 |", "| n/a |"))
     with pytest.raises(datasheet.DatasheetError, match="is not a number"):
-        datasheet.text("follower", CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
+        datasheet.text(follower, CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
                        junction_path=path)

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from aresize import fit, follower
+from aresize import fit
+from aresize.blocks import follower
 
 # BODY FACTOR FROM THE NETLIST
 @pytest.mark.parametrize("line, k", [
@@ -74,7 +75,7 @@ class LinearTable:
 def linear_follower(k):
     # M1 five fingers (20 um), Mr one unit, Mb two units: Mr sits at VGS 0.9 V, the sink carries 2 uA
     return follower.Follower(LinearTable(), fit.BodyFit(0.8, 0.5, 0.7, 0.0, (0.0, 1.8)),
-                             20.0, 1.0, 4.0, 2.0, 8.0, 2.0, k)
+                             20.0, 1.0, 4.0, 2.0, 8.0, 2.0, k, follower.BENCH)
 
 
 def test_operating_point_by_hand_with_the_body_on_the_source():
@@ -127,7 +128,7 @@ def test_least_incremental_gain_at_either_end(sloped_length, least_at):
     # M1's VDS (3.0 V - Vout) falls along the sweep while the sink's VDS (Vout) rises, so the least gain
     # lies at the first point when M1's gds slopes and at the last when the sink's does
     relation = follower.Follower(SlopedTable(sloped_length), fit.BodyFit(0.8, 0.5, 0.7, 0.0, (0.0, 1.8)),
-                                 20.0, 1.0, 4.0, 2.0, 8.0, 2.0, 0)
+                                 20.0, 1.0, 4.0, 2.0, 8.0, 2.0, 0, follower.BENCH)
 
     def gain(vout):
         m1_gds = 5e-9 * ((1 + 20 * (3.0 - vout)) if sloped_length == 1.0 else 1)

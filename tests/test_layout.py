@@ -6,6 +6,7 @@ import pytest
 
 from aresize import design as design_file
 from aresize import netlist
+from aresize.blocks import follower
 from aresize.layout import cells
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
@@ -52,7 +53,7 @@ def one_sink_unit():
 
 # RULES AND GRID
 def test_drawn_dimensions_meet_the_rules():
-    short = {name: pair for name, pair in cells.clearances().items() if pair[0] < pair[1]}
+    short = {name: pair for name, pair in follower.clearances().items() if pair[0] < pair[1]}
     assert short == {}
 
 
@@ -102,7 +103,7 @@ def test_every_port_is_labelled_on_its_metal(path, tmp_path):
 @pytest.mark.parametrize("path", FOLLOWERS, ids=lambda path: path.stem)
 def test_reference_and_sink_share_a_centroid(path):
     design = design_file.load(path)
-    array = cells.draw(design, canvas(design.cell)).array
+    array = follower.draw(design, canvas(design.cell)).array
     reference = centroid(array.of(design.devices["mr"].letter))
     sink = centroid(array.of(design.devices["mb"].letter))
     assert reference == pytest.approx(sink, abs=r.GRID)
@@ -111,7 +112,7 @@ def test_reference_and_sink_share_a_centroid(path):
 @pytest.mark.parametrize("path", FOLLOWERS, ids=lambda path: path.stem)
 def test_units_drawn_match_the_design_and_the_netlist(path, tmp_path):
     design = design_file.load(path)
-    array = cells.draw(design, canvas(design.cell)).array
+    array = follower.draw(design, canvas(design.cell)).array
     names = [name for name, *_ in netlist.instances(design)]
     for device in design.mirror:
         listed = sum(name.startswith(f"X{device.name}_") for name in names)
@@ -127,6 +128,6 @@ def test_units_drawn_match_the_design_and_the_netlist(path, tmp_path):
 
 def test_a_sink_of_one_unit_draws_one_unit():
     design = one_sink_unit()
-    array = cells.draw(design, canvas(design.cell)).array
+    array = follower.draw(design, canvas(design.cell)).array
     assert [unit.letter for unit in array.units] == list("DBRD")
     assert len(array.of("B")) == 1 == sum(name.startswith("Xmb_") for name, *_ in netlist.instances(design))

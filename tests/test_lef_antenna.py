@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from aresize import design as design_file
+from aresize.blocks import follower
 from aresize.layout import cells
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
@@ -12,6 +13,7 @@ from aresize.views.lef import LefError, write_lef
 from conftest import ROOT
 
 CELLS = ["follower", "follower_gb"]
+DIRECTIONS = {port: entry[:2] for port, entry in follower.PORTS.items()}
 SOURCE_DRAIN_UM = p.SOURCE_DRAIN / 1000     # width of one drawn source or drain column
 
 
@@ -35,7 +37,7 @@ def drawn(request, tmp_path_factory):
     path = ROOT / "designs" / f"{request.param}.toml"
     design = design_file.load(path)
     gds = cells.write(design, folder)
-    text = write_lef(gds, design.cell, design.ports, folder / f"{design.cell}.lef").read_text()
+    text = write_lef(gds, design.cell, design.ports, DIRECTIONS, folder / f"{design.cell}.lef").read_text()
     return design, tomllib.loads(path.read_text()), gds, text
 
 
@@ -117,7 +119,8 @@ def test_figures_have_fixed_places(drawn):
 def test_m1_cut_from_its_poly_bar_gives_in_no_gate_area(drawn, tmp_path):
     design, _, gds, _ = drawn
     stripped = without_poly(gds, design.cell, tmp_path / gds.name, m1_bar)
-    found = antennas(write_lef(stripped, design.cell, design.ports, tmp_path / "stripped.lef").read_text())
+    lef = write_lef(stripped, design.cell, design.ports, DIRECTIONS, tmp_path / "stripped.lef")
+    found = antennas(lef.read_text())
     assert "ANTENNAGATEAREA" not in found["in"]
     assert found["bn"]["ANTENNAGATEAREA"] == pytest.approx(48, abs=0.01)
 
@@ -126,14 +129,14 @@ def test_m1_without_gates_joins_out_and_vdd(drawn, tmp_path):
     design, _, gds, _ = drawn
     stripped = without_poly(gds, design.cell, tmp_path / gds.name, m1_fingers)
     with pytest.raises(LefError, match="ports out, vdd .* joined through poly or diffusion"):
-        write_lef(stripped, design.cell, design.ports, tmp_path / "stripped.lef")
+        write_lef(stripped, design.cell, design.ports, DIRECTIONS, tmp_path / "stripped.lef")
 
 
 def test_layout_without_poly_fails(drawn, tmp_path):
     design, _, gds, _ = drawn
     stripped = without_poly(gds, design.cell, tmp_path / gds.name)
     with pytest.raises(LefError, match=r"no poly \(66/20\)"):
-        write_lef(stripped, design.cell, design.ports, tmp_path / "stripped.lef")
+        write_lef(stripped, design.cell, design.ports, DIRECTIONS, tmp_path / "stripped.lef")
     assert not (tmp_path / "stripped.lef").exists()
 
 
@@ -144,5 +147,5 @@ def test_garbled_layout_fails(drawn, tmp_path):
     garbled = tmp_path / gds.name
     garbled.write_bytes(data[:middle] + bytes(2000) + data[middle + 2000:])
     with pytest.raises(LefError, match="not a readable layout"):
-        write_lef(garbled, design.cell, design.ports, tmp_path / "garbled.lef")
+        write_lef(garbled, design.cell, design.ports, DIRECTIONS, tmp_path / "garbled.lef")
     assert not (tmp_path / "garbled.lef").exists()

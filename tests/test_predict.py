@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from aresize import predict
+from aresize.blocks import follower
 from conftest import CASES
 
 PORTS = ["in", "out", "bn", "vdd", "vss"]
@@ -22,7 +23,7 @@ def extracted(tmp_path, text=None, layout=True):
 # EXTRACTED NETLISTS
 def test_extracted_netlist_is_read(tmp_path):
     path, gds = extracted(tmp_path)
-    item = predict.read_netlist("follower", "extracted", path, gds=gds, ports=PORTS)
+    item = follower.read_netlist("follower", "extracted", path, gds=gds, ports=PORTS)
 
     assert item.k == 0
     assert item.m1 == "X1"
@@ -32,20 +33,20 @@ def test_extracted_netlist_is_read(tmp_path):
 
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(predict.PredictError, match="extracted netlist .* is missing; run `signoff extract"):
-        predict.read_netlist("follower", "extracted", tmp_path / "absent.spice", gds=tmp_path / "x.gds")
+        follower.read_netlist("follower", "extracted", tmp_path / "absent.spice", gds=tmp_path / "x.gds")
 
 
 def test_stale_extraction_fails(tmp_path):
     path, gds = extracted(tmp_path)
     os.utime(path, (900_000, 900_000))
     with pytest.raises(predict.PredictError, match="older than its layout"):
-        predict.read_netlist("follower", "extracted", path, gds=gds, ports=PORTS)
+        follower.read_netlist("follower", "extracted", path, gds=gds, ports=PORTS)
 
 
 def test_extraction_without_its_layout_fails(tmp_path):
     path, gds = extracted(tmp_path, layout=False)
     with pytest.raises(predict.PredictError, match="layout .* is missing"):
-        predict.read_netlist("follower", "extracted", path, gds=gds, ports=PORTS)
+        follower.read_netlist("follower", "extracted", path, gds=gds, ports=PORTS)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -58,33 +59,33 @@ def test_extraction_without_its_layout_fails(tmp_path):
 def test_garbled_extraction_fails(tmp_path, text, message):
     path, gds = extracted(tmp_path, text)
     with pytest.raises(predict.PredictError, match=message):
-        predict.read_netlist("follower", "extracted", path, gds=gds, ports=PORTS)
+        follower.read_netlist("follower", "extracted", path, gds=gds, ports=PORTS)
 
 
 # TOLERANCES
 @pytest.mark.parametrize("figure", ["gain_loss", "rout_kohm", "bw_mhz"])
 def test_relative_tolerance_just_past_in_both_directions(figure):
-    limit = predict.TOLERANCES[figure][1]
+    limit = follower.TOLERANCES[figure][1]
     for sign in (1, -1):
-        assert predict.within(figure, 100 * (1 + sign * (limit - 0.001)), 100)
-        assert not predict.within(figure, 100 * (1 + sign * (limit + 0.001)), 100)
+        assert predict.within(follower.TOLERANCES, figure, 100 * (1 + sign * (limit - 0.001)), 100)
+        assert not predict.within(follower.TOLERANCES, figure, 100 * (1 + sign * (limit + 0.001)), 100)
 
 
 @pytest.mark.parametrize("figure", ["shift_mv", "vth_mv"])
 def test_absolute_tolerance_just_past_in_both_directions(figure):
-    limit = predict.TOLERANCES[figure][1]
+    limit = follower.TOLERANCES[figure][1]
     for sign in (1, -1):
-        assert predict.within(figure, 800 + sign * (limit - 0.01), 800)
-        assert not predict.within(figure, 800 + sign * (limit + 0.01), 800)
+        assert predict.within(follower.TOLERANCES, figure, 800 + sign * (limit - 0.01), 800)
+        assert not predict.within(follower.TOLERANCES, figure, 800 + sign * (limit + 0.01), 800)
 
 
 def test_relative_error_of_zero_fails():
     with pytest.raises(predict.PredictError, match="zero"):
-        predict.error("rout_kohm", 20.0, 0.0)
+        predict.error(follower.TOLERANCES, "rout_kohm", 20.0, 0.0)
 
 
 def test_tolerances_are_the_plan_s():
-    assert predict.TOLERANCES == {"gain_loss": ("relative", 0.10), "shift_mv": ("absolute", 10.0),
+    assert follower.TOLERANCES == {"gain_loss": ("relative", 0.10), "shift_mv": ("absolute", 10.0),
                                   "rout_kohm": ("relative", 0.10), "bw_mhz": ("relative", 0.20),
                                   "vth_mv": ("absolute", 5.0)}
 
@@ -99,17 +100,17 @@ def rows(*errors):
 def test_worst_is_ranked_against_each_tolerance_in_either_order(order):
     # 4 mV of 10 against 6% of 10%: the bandwidth's 6% of 20% ranks below both
     entries = rows(("shift_mv", 4.0), ("rout_kohm", -0.06), ("bw_mhz", 0.06))[::order]
-    assert predict.worst(entries)["figure"] == "rout_kohm"
+    assert predict.worst(follower.TOLERANCES, entries)["figure"] == "rout_kohm"
 
 
 def test_worst_of_nothing_fails():
     with pytest.raises(predict.PredictError):
-        predict.worst([])
+        predict.worst(follower.TOLERANCES, [])
 
 
 def test_vth_is_compared_only_with_the_body_on_ground():
     class Item:
         k = 0
-    assert "vth_mv" not in predict.figures_for(Item)
+    assert "vth_mv" not in follower.figures_for(Item)
     Item.k = 1
-    assert "vth_mv" in predict.figures_for(Item)
+    assert "vth_mv" in follower.figures_for(Item)

@@ -8,6 +8,7 @@ import pytest
 
 from aresize import design as design_file
 from aresize import ring
+from aresize.blocks import follower
 from aresize.layout import cells
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
@@ -26,7 +27,7 @@ class Drawn:
         layout = db.Layout()
         layout.dbu = r.DBU
         self.canvas = p.Canvas(layout, layout.create_cell(self.design.cell))
-        self.drawing = cells.draw(self.design, self.canvas)
+        self.drawing = follower.draw(self.design, self.canvas)
         self.guard = self.drawing.guard
 
     def cut(self, layer, area):

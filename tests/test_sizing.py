@@ -1,18 +1,19 @@
 import pytest
 
 from aresize import sizing
+from aresize.blocks import follower
 from conftest import ROOT
 
 LIMITS = ROOT / "signoff" / "follower.limits.toml"
 
 
 def row(name):
-    return next(found for found in sizing.binding_rows(LIMITS)[0] if found.name == name)
+    return next(found for found in sizing.binding_rows(LIMITS, follower.MARGINS)[0] if found.name == name)
 
 
 # LOCKED LIMITS
 def test_binding_rows_of_the_locked_table():
-    rows, corners = sizing.binding_rows(LIMITS)
+    rows, corners = sizing.binding_rows(LIMITS, follower.MARGINS)
     assert [found.name for found in rows] == ["supply_current", "gain", "rout", "bandwidth", "incremental_gain",
                                               "shift_sigma"]
     assert row("rout").supplies == (3.0, 3.6) and row("incremental_gain").supplies == (3.0,)
@@ -24,13 +25,13 @@ def test_unknown_binding_figure_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "noise"\nfigure = "noise.vn_uv"\nmax = 3\n')
     with pytest.raises(sizing.SizingError, match="noise.vn_uv, which the sizer cannot predict"):
-        sizing.binding_rows(path)
+        sizing.binding_rows(path, follower.MARGINS)
 
 
 def test_stretch_rows_are_left_out(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "noise"\nfigure = "noise.vn_uv"\nmax = 3\nstretch = true\n')
-    assert sizing.binding_rows(path)[0] == []
+    assert sizing.binding_rows(path, follower.MARGINS)[0] == []
 
 
 # MARGINS
@@ -115,7 +116,7 @@ def stub_judge(passing):
 
 
 def candidate(fingers):
-    return sizing.candidate_design("follower", 1.0, fingers, 2.0, 2, 2, 4.0, "isolated", "out")
+    return follower.candidate_design("follower", 1.0, fingers, 2.0, 2, 2, 4.0, "isolated", "out")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -146,26 +147,26 @@ def test_candidate_outside_the_tables_is_passed_over():
 # LIMITS FILE
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="not found"):
-        sizing.binding_rows(tmp_path / "absent.toml")
+        sizing.binding_rows(tmp_path / "absent.toml", follower.MARGINS)
 
 
 def test_garbled_limits_file_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "rout\nfigure = \n')
     with pytest.raises(sizing.SizingError, match="not a readable limits file"):
-        sizing.binding_rows(path)
+        sizing.binding_rows(path, follower.MARGINS)
 
 
 def test_incomplete_row_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "rout"\nmax = 40\n')
     with pytest.raises(sizing.SizingError, match="incomplete"):
-        sizing.binding_rows(path)
+        sizing.binding_rows(path, follower.MARGINS)
 
 
 def test_grounded_variant_moves_only_m1():
-    chosen = sizing.candidate_design("follower", 1.0, 5, 2.0, 2, 2, 4.0, "isolated", "out")
-    variant = sizing.grounded(chosen)
+    chosen = follower.candidate_design("follower", 1.0, 5, 2.0, 2, 2, 4.0, "isolated", "out")
+    variant = follower.grounded(chosen)
     assert variant.devices["m1"].nets["body"] == "vss" and variant.devices["m1"].well == "substrate"
     assert {name: variant.devices[name] for name in ("mr", "mb", "dummy")} == \
            {name: chosen.devices[name] for name in ("mr", "mb", "dummy")}

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from aresize import design as design_file
+from aresize.blocks import follower
 from aresize.layout import cells
 from aresize.views.lef import LefError, write_lef
 from aresize.views.symbol import SymbolError, subckt_ports, write_symbol
@@ -15,6 +16,7 @@ from conftest import ROOT
 
 CELLS = ["follower", "follower_gb"]
 DIRECTIONS = {"in": "INPUT", "bn": "INPUT", "out": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
+PIN_DIRECTIONS = {port: entry[:2] for port, entry in follower.PORTS.items()}
 TESTBENCH_NETS = {"in": "vin", "out": "vout", "bn": "vbn", "vdd": "vdd", "vss": "GND"}  # as labelled in tb_follower.sch
 
 
@@ -40,7 +42,7 @@ def drawn(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(request.param)
     design = design_file.load(ROOT / "designs" / f"{request.param}.toml")
     gds = cells.write(design, folder)
-    lef = write_lef(gds, design.cell, design.ports, folder / f"{design.cell}.lef")
+    lef = write_lef(gds, design.cell, design.ports, PIN_DIRECTIONS, folder / f"{design.cell}.lef")
     return design, gds, lef.read_text()
 
 
@@ -74,7 +76,8 @@ def test_every_pin_has_metal(drawn):
 
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(LefError, match="no such layout"):
-        write_lef(tmp_path / "follower.gds", "follower", list(DIRECTIONS), tmp_path / "follower.lef")
+        write_lef(tmp_path / "follower.gds", "follower", list(DIRECTIONS), PIN_DIRECTIONS,
+                  tmp_path / "follower.lef")
 
 
 def test_garbled_layout_fails(drawn, tmp_path):
@@ -82,7 +85,7 @@ def test_garbled_layout_fails(drawn, tmp_path):
     garbled = tmp_path / gds.name
     garbled.write_bytes(gds.read_bytes()[: gds.stat().st_size // 2])
     with pytest.raises(LefError, match="not a readable layout"):
-        write_lef(garbled, design.cell, design.ports, tmp_path / "garbled.lef")
+        write_lef(garbled, design.cell, design.ports, PIN_DIRECTIONS, tmp_path / "garbled.lef")
     assert not (tmp_path / "garbled.lef").exists()
 
 
@@ -90,15 +93,16 @@ def test_garbled_layout_fails(drawn, tmp_path):
 def test_committed_symbols_are_rebuilt_exactly(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     for cell in CELLS:
-        built = write_symbol(Path("cells") / f"{cell}.spice", cell, tmp_path / f"{cell}.sym")
+        built = write_symbol(Path("cells") / f"{cell}.spice", cell, PIN_DIRECTIONS, tmp_path / f"{cell}.sym")
         assert built.read_text() == (ROOT / "cells" / f"{cell}.sym").read_text(), f"cells/{cell}.sym is stale"
 
 
 def test_symbol_needs_its_netlist(tmp_path):
     with pytest.raises(SymbolError, match="no such netlist"):
-        write_symbol(tmp_path / "follower.spice", "follower", tmp_path / "follower.sym")
+        write_symbol(tmp_path / "follower.spice", "follower", PIN_DIRECTIONS, tmp_path / "follower.sym")
     with pytest.raises(SymbolError, match="no .subckt follower_x"):
-        write_symbol(ROOT / "cells" / "follower.spice", "follower_x", tmp_path / "follower_x.sym")
+        write_symbol(ROOT / "cells" / "follower.spice", "follower_x", PIN_DIRECTIONS,
+                     tmp_path / "follower_x.sym")
 
 
 def test_testbench_netlists_with_the_subckt_port_order(tmp_path):

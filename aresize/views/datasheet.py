@@ -5,27 +5,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from aresize import design as design_file, junction
-
-PORTS = {
-    "in": ("input", "gate of M1"),
-    "out": ("output", "source of M1, drain of the sink Mb, and M1's isolated p-well"),
-    "bn": ("input", "1 uA reference current into the diode-connected Mr"),
-    "vdd": ("supply", "drain of M1 and the deep n-well around it"),
-    "vss": ("ground", "sources of Mr and Mb, guard ring and substrate"),
-}
-
-
-# REVISION NOTES, NEWEST FIRST
-REVISIONS = [
-    "The mirror row was D B B R R B B D, whose second moments about the centre differ by 4.0 unit pitches squared "
-    "(4.25 for Mb against 0.25 for Mr). It is now placed in the symmetric order of least difference, which cancels "
-    "a quadratic gradient better with the same area and wiring.",
-    "Every ngspice run of aresize now uses the kit's compatibility mode (ngbehavior=hsa), as sign-off does, so "
-    "that M1 at L = 1 um and the mirror at L = 2 um get the same model bins in the predictions as in sign-off.",
-    "The LEF pins carry ANTENNAGATEAREA and ANTENNADIFFAREA from the drawn layout.",
-]
-
+from aresize import design as design_file
 
 class DatasheetError(Exception):
     pass
@@ -44,7 +24,7 @@ def read_values(path):
     """{row: [(place, value, unit)]} from signoff's spec/values.csv."""
     path = Path(path)
     if not path.exists():
-        raise DatasheetError(f"{path} not found; run `signoff run signoff/follower.toml` first")
+        raise DatasheetError(f"{path} not found; run the block's sign-off first")
     rows = {}
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
@@ -65,7 +45,7 @@ def read_table(path):
     """{row description: worst as printed} from signoff's spec/table.md."""
     path = Path(path)
     if not path.exists():
-        raise DatasheetError(f"{path} not found; run `signoff run signoff/follower.toml` first")
+        raise DatasheetError(f"{path} not found; run the block's sign-off first")
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 3 or [cell.strip() for cell in lines[0].strip("|").split("|")][:3] != ["Row", "Limit", "Worst"]:
         raise DatasheetError(f"{path}: not a specification table")
@@ -126,35 +106,15 @@ def _table(entries):
     return lines
 
 
-def junction_line(path):
-    """The junction capacitance range and the least bandwidth with it, from the junction record."""
-    try:
-        record = junction.read_record(path)
-        low = junction.worst(record.rows)
-    except junction.JunctionError as error:
-        raise DatasheetError(str(error)) from None
-    capacitances = [row.junction_ff for row in record.rows]
-    return (f"The junction of M1's isolated p-well to the deep n-well is {min(capacitances):.1f} to "
-            f"{max(capacitances):.1f} fF on out in the kit's diode model, where the extraction holds only its area "
-            f"term. With the kit's value the least bandwidth is {low.with_mhz:.3f} MHz at {low.place}, against "
-            f"{low.without_mhz:.3f} MHz extracted ({Path(path).as_posix()}, run {record.run}).")
-
-
-def _mirror_line(pattern):
-    moments = design_file.second_moments(pattern)
-    return (f"The mirror row is placed as {' '.join(pattern)}, with a dummy (D) at each end. It is mirror-symmetric, "
-            f"so both centroids lie on the row's centre, and the second moments about that centre are "
-            f"{moments['B']:.2f} unit pitches squared for Mb (B) and {moments['R']:.2f} for Mr (R).")
-
-
-def text(cell, limits_path, run_folder, design_path, predictions_path=None, command="aresize datasheet follower",
-         junction_path=Path("doc/junction.md")):
+def text(block, limits_path, run_folder, design_path, predictions_path=None, command=None, **notes):
+    """The datasheet of a block's first cell from its last sign-off run; notes go to the block's own note lines."""
+    command = command or f"aresize datasheet {block.NAME}"
     run_folder = Path(run_folder)
     report_path = run_folder / "report.json"
     try:
         report = json.loads(report_path.read_text())
     except FileNotFoundError:
-        raise DatasheetError(f"{report_path} not found; run `signoff run signoff/follower.toml` first") from None
+        raise DatasheetError(f"{report_path} not found; run `signoff run signoff/{block.NAME}.toml` first") from None
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{report_path}: not readable ({error})") from None
     stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
@@ -164,23 +124,18 @@ def text(cell, limits_path, run_folder, design_path, predictions_path=None, comm
     binding = [entry for entry in entries if not entry["spec"].get("stretch")]
     stretch = [entry for entry in entries if entry["spec"].get("stretch")]
 
-    design = tomllib.loads(Path(design_path).read_text())
-    devices = design["device"]
-    m1, mr, mb = devices["m1"], devices["mr"], devices["mb"]
+    try:
+        design = design_file.load(design_path)
+    except design_file.DesignError as error:
+        raise DatasheetError(str(error)) from None
     lines = [
         f"<!-- Generated by `{command}` from {run_folder.as_posix()} and {Path(design_path).as_posix()}; "
         "rerun it rather than edit. -->",
-        f"# {cell}",
+        f"# {design.cell}",
         "",
-        f"The {cell} is an NMOS source follower on the 5 V devices for 3.0 to 3.6 V. M1 "
-        f"({m1['fingers']} fingers of {m1['finger_w']:g}/{m1['l']:g} um) sits in its own isolated p-well, tied to "
-        f"its source, so the body effect drops out. Mr takes the 1 uA reference on bn, and Mb copies it as the "
-        f"{mb['units'] // mr['units']} uA sink ({mr['units']} and {mb['units']} units of "
-        f"{mb['unit_w']:g}/{mb['unit_l']:g} um).",
+        *block.datasheet_intro(design),
         "",
-        _mirror_line(design["pattern"]),
-        "",
-        f"The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff "
+        f"The figures below come from the sign-off run `signoff run signoff/{block.NAME}.toml` (signoff "
         f"{report.get('version', '?')}, verdict {report.get('verdict', '?')}), whose report was written on "
         f"{stamp:%Y-%m-%d at %H:%M} UTC. They hold on the extracted netlist at every corner of the specification.",
         "",
@@ -188,7 +143,7 @@ def text(cell, limits_path, run_folder, design_path, predictions_path=None, comm
         "",
         "| port | direction | function |",
         "| --- | --- | --- |",
-        *[f"| {port} | {PORTS[port][0]} | {PORTS[port][1]} |" for port in design["ports"]],
+        *[f"| {port} | {block.PORTS[port][2]} | {block.PORTS[port][3]} |" for port in design.ports],
         "",
         "## Specification",
         "",
@@ -196,21 +151,18 @@ def text(cell, limits_path, run_folder, design_path, predictions_path=None, comm
         "",
         *_table(binding),
         "",
-        junction_line(junction_path),
-        "",
+        *block.datasheet_notes(**notes),
         "## Stretch rows",
         "",
-        "These rows gate nothing. The grounded-bulk variant shows what the isolated p-well buys.",
+        block.STRETCH_NOTE,
         "",
         *_table(stretch),
     ]
-    lines += ["", "## Revision notes", "", *[f"- {note}" for note in REVISIONS]]
+    lines += ["", "## Revision notes", "", *[f"- {note}" for note in block.REVISIONS]]
     if predictions_path and Path(predictions_path).exists():
         summary = [line for line in Path(predictions_path).read_text().splitlines()
                    if line.startswith("- ") or re.match(r"^\d+ comparisons", line)]
-        lines += ["", "## Predictions", "",
-                  "aresize predicts gain loss, shift, Rout and bandwidth from its own tables, and compares them "
-                  "with ngspice on the schematic and extracted netlists (doc/predictions.md).", ""]
+        lines += ["", "## Predictions", "", block.PREDICTIONS_NOTE, ""]
         for line in summary:
             lines += [line, ""] if not line.startswith("- ") else [line]
     return "\n".join(lines) + "\n"

@@ -18,34 +18,24 @@ DEVICE_LAYERS = ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via", "m
 DEVICE_CONNECTIONS = [("licon", "poly"), ("licon", "source_drain"), ("licon", "tap"), ("licon", "li"),
                       ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
 
-# PORT DIRECTIONS
-DIRECTIONS = {
-    "in": ("INPUT", "SIGNAL"),
-    "bn": ("INPUT", "SIGNAL"),
-    "out": ("OUTPUT", "SIGNAL"),
-    "vdd": ("INOUT", "POWER"),
-    "vss": ("INOUT", "GROUND"),
-}
-
-
 class LefError(Exception):
     pass
 
 
-def write_lef(gds_path, cell, ports, out_path=None):
+def write_lef(gds_path, cell, ports, directions, out_path=None):
     """Writes the LEF abstract of a cell in a GDS and returns its path."""
     out_path = Path(out_path) if out_path else Path("build/lef") / f"{cell}.lef"
-    text = lef_text(gds_path, cell, ports)
+    text = lef_text(gds_path, cell, ports, directions)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path
 
 
-def lef_text(gds_path, cell, ports):
-    """The LEF abstract of a cell in a GDS."""
+def lef_text(gds_path, cell, ports, directions):
+    """The LEF abstract of a cell in a GDS, with {port: (DIRECTION, USE)}."""
     gds_path = Path(gds_path)
     layout, top = _read(gds_path, cell)
-    unknown = [port for port in ports if port not in DIRECTIONS]
+    unknown = [port for port in ports if port not in directions]
     if unknown:
         raise LefError(f"{cell}: no pin direction known for port {', '.join(unknown)}")
 
@@ -72,7 +62,7 @@ def lef_text(gds_path, cell, ports):
             region += shapes
         obstructions[layer] = region
 
-    return _text(cell, top.bbox(), layout.dbu, ports, pins, antennas, obstructions)
+    return _text(cell, top.bbox(), layout.dbu, ports, directions, pins, antennas, obstructions)
 
 
 def _read(gds_path, cell):
@@ -161,7 +151,7 @@ def _antennas(gds_path, layout, top, ports):
     return antennas
 
 
-def _text(cell, bbox, dbu, ports, pins, antennas, obstructions):
+def _text(cell, bbox, dbu, ports, directions, pins, antennas, obstructions):
     places = max(0, math.ceil(-math.log10(dbu) - 1e-9))
 
     def um(value):
@@ -188,7 +178,7 @@ def _text(cell, bbox, dbu, ports, pins, antennas, obstructions):
 
     # PINS
     for port in ports:
-        direction, use = DIRECTIONS[port]
+        direction, use = directions[port]
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         gate, source_drain = antennas[port]
         if gate:

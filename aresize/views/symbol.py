@@ -1,7 +1,5 @@
 from pathlib import Path
 
-from aresize.views.lef import DIRECTIONS
-
 XSCHEM_VERSION = "3.4.7"            # the xschem that the testbench netlists with
 FILE_VERSION = "1.2"
 
@@ -49,32 +47,32 @@ def subckt_ports(netlist_path, cell):
     raise SymbolError(f"{netlist_path}: no .subckt {cell}")
 
 
-def write_symbol(netlist_path, cell, out_path=None):
+def write_symbol(netlist_path, cell, directions, out_path=None):
     """Writes an xschem symbol for .subckt CELL, pins in the .subckt order, and returns its path."""
     out_path = Path(out_path) if out_path else Path("cells") / f"{cell}.sym"
-    text = symbol_text(netlist_path, cell)
+    text = symbol_text(netlist_path, cell, directions)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path
 
 
-def symbol_text(netlist_path, cell):
-    """The xschem symbol of .subckt CELL."""
+def symbol_text(netlist_path, cell, directions):
+    """The xschem symbol of .subckt CELL, with {port: (DIRECTION, ...)} in LEF's words."""
     netlist_path = Path(netlist_path)
     ports = subckt_ports(netlist_path, cell)
-    unknown = [port for port in ports if port not in DIRECTIONS]
+    unknown = [port for port in ports if port not in directions]
     if unknown:
         raise SymbolError(f"{netlist_path}: no pin direction known for port {', '.join(unknown)} of {cell}")
     if len(set(ports)) != len(ports):
         raise SymbolError(f"{netlist_path}: .subckt {cell} repeats a port")
-    return _text(netlist_path.as_posix(), ports)
+    return _text(netlist_path.as_posix(), ports, directions)
 
 
-def _sides(ports):
+def _sides(ports, directions):
     """Inputs on the left, outputs on the right, the supply on top and the ground below."""
     sides = {"left": [], "right": [], "top": [], "bottom": []}
     for port in ports:
-        direction, use = DIRECTIONS[port]
+        direction, use = directions[port]
         if use == "POWER":
             sides["top"].append(port)
         elif use == "GROUND":
@@ -90,8 +88,8 @@ def _spread(count):
     return [PITCH * index - PITCH * (count - 1) // 2 for index in range(count)]
 
 
-def _text(source, ports):
-    sides = _sides(ports)
+def _text(source, ports, directions):
+    sides = _sides(ports, directions)
     rows = max(len(sides["left"]), len(sides["right"]), 1)
     half_height = PITCH * (rows + 1) // 2 + PITCH // 2
     half_width = max(HALF_WIDTH, PITCH * max(len(sides["top"]), len(sides["bottom"]), 1))
@@ -119,7 +117,7 @@ def _text(source, ports):
     pins = []
     for port in ports:
         x, y = ends[port]
-        direction = SYMBOL_DIRECTIONS[DIRECTIONS[port][0]]
+        direction = SYMBOL_DIRECTIONS[directions[port][0]]
         pins.append(f"B 5 {x - PIN_BOX} {y - PIN_BOX} {x + PIN_BOX} {y + PIN_BOX} {{name={port} dir={direction}}}")
 
     lines = [
