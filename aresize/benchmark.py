@@ -26,7 +26,7 @@ def point_deck(corner, library, device, length, vgs, vds, vsb, width):
 
 
 # Files that a run writes, relative to its folder; a folder holding anything else is refused
-WRITTEN = re.compile(r"table/run/\w+/tables\.(sp|raw|log|exe\.log)|table/(nfet|pfet)_\w+?(\.partial)?\.npz"
+WRITTEN = re.compile(r"table/run/\w+/tables\.(sp|raw|log|exe\.log)|table/(nfet|pfet|passives)_\w+?(\.partial)?\.npz"
                      r"|points/\d+/point\.(sp|raw|log|exe\.log)")
 
 

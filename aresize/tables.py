@@ -21,6 +21,16 @@ LOGARITHMIC = ("id", "gm", "gds", "gmbs")
 FLOOR = 1e-30
 
 
+# Passives measured in the same deck
+RESISTORS = {f"sky130_fd_pr__res_xhigh_po_{name}": width
+             for name, width in (("0p35", 0.35), ("0p69", 0.69), ("1p41", 1.41), ("2p85", 2.85), ("5p73", 5.73))}
+RESISTOR_LENGTHS = (1.0, 10.0, 100.0)                            # um, the ends set the line and the middle checks it
+RESISTOR_BIAS = 0.1                                              # V, r0 to r1
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+CAPACITOR_SIZES = ((2.0, 2.0), (40.0, 40.0), (2.0, 40.0))        # um, w and l; the squares set the fit
+LINE_LIMIT = 0.005                                               # largest miss of the middle point on the fit
+
+
 class TableError(Exception):
     pass
 
@@ -47,6 +57,10 @@ def path(folder, device, corner_name):
     return Path(folder) / f"{device}_{corner_name}.npz"
 
 
+def passives_path(folder, corner_name):
+    return Path(folder) / f"passives_{corner_name}.npz"
+
+
 # DECK
 def _instance(device, length_index, vsb_index):
     return f"x{device[0]}{length_index}_{vsb_index}"
@@ -57,7 +71,8 @@ def _probe(device, length_index, vsb_index):
 
 
 def deck(corner, grid, library):
-    """One deck a corner: every device, length and VSB as its own instance under shared VGS and VDS sweeps."""
+    """One deck a corner: every device, length and VSB as its own instance under shared VGS and VDS sweeps,
+    and the passives at a fixed bias."""
     lines = [f"aresize device tables, corner {corner.name}",
              f".lib {library} {corner.process}",
              f".temp {corner.temp}",
@@ -77,10 +92,43 @@ def deck(corner, grid, library):
                 probe = _probe(device, length_index, vsb_index)
                 saves += [f"{probe}[{quantity}]" for quantity in QUANTITIES]
     lines += [".save " + " ".join(saves[start:start + 6]) for start in range(0, len(saves), 6)]
+    lines += _passive_lines()
     vgs, vds = grid.vgs, grid.vds
     lines.append(f".dc Vgs {vgs[0]:g} {vgs[1]:g} {vgs[2]:g} Vds {vds[0]:g} {vds[1]:g} {vds[2]:g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def _resistor(model_index, length_index):
+    return f"r{model_index}_{length_index}"
+
+
+def _capacitor_probe(size_index):
+    return f"@c.xc{size_index}.c1[capacitance]"
+
+
+def _passive_lines():
+    """Passives after every device, on nodes of their own, so the device lines and node numbers stay as they were."""
+    # Any added node still moves the device figures by rounding in the solver, about 1e-14 of full scale, with
+    # the pfet's cgs and cdb at VGS = VDS = 0 (some 1e-17 F) moving more. The body-effect fit does not see it.
+
+    # The body's voltage coefficient moves R by under 0.05% at 0.1 V, and sub and r1 on ground keep the kit's
+    # substrate term at exactly one.
+    lines = [f"* Passives, every resistor at {RESISTOR_BIAS:g} V from r0 to r1 with r1 and sub on ground"]
+    saves = []
+    for model_index, model in enumerate(RESISTORS):
+        for length_index, length in enumerate(RESISTOR_LENGTHS):
+            node = _resistor(model_index, length_index)
+            lines.append(f"V{node} {node} 0 {RESISTOR_BIAS:g}")
+            lines.append(f"x{node} {node} 0 0 {model} l={length:g}")
+            saves.append(f"i(v{node})")
+
+    # The MIM capacitance is read as the inner capacitor's value, so both plates can sit on ground
+    for size_index, (width, length) in enumerate(CAPACITOR_SIZES):
+        lines.append(f"xc{size_index} 0 0 {CAPACITOR} w={width:g} l={length:g}")
+        saves.append(_capacitor_probe(size_index))
+    lines += [".save " + " ".join(saves[start:start + 6]) for start in range(0, len(saves), 6)]
+    return lines
 
 
 # RAW FILE
@@ -92,8 +140,7 @@ def _trace(raw, present, probe, quantity):
     raise TableError(f"trace {names[0]} is missing from the raw file")
 
 
-def parse(raw_path, corner, grid):
-    """{device: {quantity: array over (length, vsb, vgs, vds)}} from one corner's raw file."""
+def _read(raw_path, grid):
     # Read every trace in one pass, because spicelib's lazy reader keeps a copy of the file for each trace
     try:
         raw = RawRead(str(raw_path), traces_to_read="*", verbose=False)
@@ -106,7 +153,17 @@ def parse(raw_path, corner, grid):
     points = len(vgs) * len(vds)
     if sweep.size != points or not np.allclose(sweep, np.tile(vgs, len(vds)), atol=1e-9):
         raise TableError(f"{raw_path}: holds {sweep.size} sweep points, the grid wants {points}")
+    return raw, present
 
+
+def parse(raw_path, corner, grid):
+    """{device: {quantity: array over (length, vsb, vgs, vds)}} from one corner's raw file."""
+    return _devices(*_read(raw_path, grid), raw_path, grid)
+
+
+def _devices(raw, present, raw_path, grid):
+    vgs, vds = grid.axis("vgs"), grid.axis("vds")
+    points = len(vgs) * len(vds)
     shape = (len(vds), len(vgs))
     tables = {}
     for device in grid.devices:
@@ -128,14 +185,81 @@ def parse(raw_path, corner, grid):
     return tables
 
 
+def _constant(raw, present, raw_path, names, points):
+    for name in names:
+        if name in present:
+            wave = np.real(np.asarray(raw.get_trace(name).get_wave(0)))
+            break
+    else:
+        raise TableError(f"{raw_path}: trace {names[0]} is missing from the raw file")
+    if wave.size != points or not np.all(np.isfinite(wave)):
+        raise TableError(f"{raw_path}: {names[0]} is truncated or not finite")
+
+    # Bias and sizes are fixed over the sweep, so the value may move only within the solver's tolerance
+    if np.ptp(wave) > 1e-6 * np.max(np.abs(wave)):
+        raise TableError(f"{raw_path}: {names[0]} moves over the sweep, from {wave.min():g} to {wave.max():g}")
+    return float(wave[0])
+
+
+def _line(raw_path, name, size, measured, fitted, unit):
+    miss = fitted / measured - 1
+    if not abs(miss) <= LINE_LIMIT:
+        raise TableError(f"{raw_path}: {name} at {size} um is {measured:.6g} {unit}, {100 * miss:+.2f}% off the "
+                         f"fit of the other two sizes, more than {100 * LINE_LIMIT:g}% allowed")
+
+
+def parse_passives(raw_path, grid):
+    """Resistor and MIM figures from one corner's raw file, with the fits that the reader uses."""
+    return _passives(*_read(raw_path, grid), raw_path, grid)
+
+
+def _passives(raw, present, raw_path, grid):
+    points = len(grid.axis("vgs")) * len(grid.axis("vds"))
+
+    # Resistors, R = sheet * l + end
+    resistance = np.empty((len(RESISTORS), len(RESISTOR_LENGTHS)))
+    for model_index in range(len(RESISTORS)):
+        for length_index in range(len(RESISTOR_LENGTHS)):
+            source = f"v{_resistor(model_index, length_index)}"
+            current = _constant(raw, present, raw_path, (f"i({source})", f"{source}#branch"), points)
+            resistance[model_index, length_index] = -RESISTOR_BIAS / current if current else np.inf
+    if not np.all(np.isfinite(resistance)) or np.any(resistance <= 0):
+        raise TableError(f"{raw_path}: a resistor reads no finite positive resistance")
+    short, middle, long = RESISTOR_LENGTHS
+    sheet = (resistance[:, 2] - resistance[:, 0]) / (long - short)
+    end = resistance[:, 0] - sheet * short
+    for model_index, model in enumerate(RESISTORS):
+        fitted = sheet[model_index] * middle + end[model_index]
+        _line(raw_path, model, f"{middle:g}", resistance[model_index, 1], fitted, "Ohm")
+
+    # MIM capacitor, C = area * (w + offset) * (l + offset)
+    capacitance = np.array([_constant(raw, present, raw_path, (_capacitor_probe(index),), points)
+                            for index in range(len(CAPACITOR_SIZES))])
+    if np.any(capacitance <= 0):
+        raise TableError(f"{raw_path}: the MIM capacitor reads no positive capacitance")
+    (small, _), (large, _), (width, length) = CAPACITOR_SIZES
+    root = np.sqrt(capacitance)
+    area = ((root[1] - root[0]) / (large - small)) ** 2
+    offset = root[0] / np.sqrt(area) - small
+    _line(raw_path, CAPACITOR, f"{width:g} x {length:g}", capacitance[2],
+          area * (width + offset) * (length + offset), "F")
+
+    return {"models": np.array(list(RESISTORS)), "widths": np.array(list(RESISTORS.values())),
+            "lengths": np.array(RESISTOR_LENGTHS), "resistance": resistance, "sheet": sheet, "end": end,
+            "bias": RESISTOR_BIAS, "capacitor": CAPACITOR, "capacitor_sizes": np.array(CAPACITOR_SIZES),
+            "capacitance": capacitance, "area": area, "offset": offset}
+
+
 # BUILD
 def build_corner(corner_name, folder, grid=Grid(), kit="sky130", executable=None):
-    """Runs one corner's deck and writes one table a device, only once every table is read whole."""
+    """Runs one corner's deck and writes one table a device and the passives, only once every one is read whole."""
     corner = corners.corner(corner_name)
     library = corners.library(kit)
     folder = Path(folder)
     raw = spice.run(deck(corner, grid, library), folder / "run" / corner.name, "tables", executable)
-    tables = parse(raw, corner, grid)
+    contents = _read(raw, grid)
+    tables = _devices(*contents, raw, grid)
+    measured = _passives(*contents, raw, grid)
 
     written = []
     for device, data in tables.items():
@@ -145,6 +269,10 @@ def build_corner(corner_name, folder, grid=Grid(), kit="sky130", executable=None
                             width=grid.width, temp=corner.temp, corner=corner.name, process=corner.process,
                             device=device, model=DEVICES[device], kit=kit)
         written.append((partial, final))
+    final = passives_path(folder, corner.name)
+    partial = final.with_suffix(".partial.npz")
+    np.savez_compressed(partial, **measured, temp=corner.temp, corner=corner.name, process=corner.process, kit=kit)
+    written.append((partial, final))
     for partial, final in written:
         os.replace(partial, final)
     return [final for _, final in written]
@@ -263,4 +391,80 @@ class Table:
 
 
 def load(folder, device, corner_name):
+    if device not in DEVICES:
+        raise TableError(f"unknown device '{device}' (known: {', '.join(DEVICES)})")
     return Table.load(path(folder, device, corner_name))
+
+
+# PASSIVES
+def _inside(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise TableError(f"{name} must be a number in um, got {value!r}")
+    if not low - 1e-12 <= value <= high + 1e-12:
+        raise TableError(f"{name} = {value} um lies outside the measured {low:g} to {high:g} um")
+
+
+@dataclass(frozen=True)
+class Passives:
+    corner: str
+    temp: float
+    sheet: dict               # Ohm/um, by model
+    end: dict                 # Ohm, by model
+    resistor_lengths: tuple   # um, shortest and longest measured
+    area: float               # F/um^2
+    offset: float             # um, added to MIM width and length
+    capacitor_widths: tuple   # um, narrowest and widest measured
+    capacitor_lengths: tuple  # um, shortest and longest measured
+
+    @classmethod
+    def load(cls, file):
+        try:
+            with np.load(file) as stored:
+                models = [str(model) for model in stored["models"]]
+                sheet, end = stored["sheet"].astype(float), stored["end"].astype(float)
+                lengths = stored["lengths"].astype(float)
+                resistance = stored["resistance"].astype(float)
+                sizes = stored["capacitor_sizes"].astype(float)
+                capacitance = stored["capacitance"].astype(float)
+                area, offset = float(stored["area"]), float(stored["offset"])
+                corner, temp = str(stored["corner"]), float(stored["temp"])
+        except FileNotFoundError:
+            raise TableError(f"passives {file} not found; run `aresize tables` first") from None
+        except (KeyError, ValueError, TypeError, OSError) as error:
+            raise TableError(f"passives {file} is not readable ({error})") from None
+
+        if (not models or sheet.shape != (len(models),) or end.shape != (len(models),) or lengths.ndim != 1
+                or lengths.size < 2 or resistance.shape != (len(models), lengths.size) or sizes.ndim != 2
+                or sizes.shape[1] != 2 or capacitance.shape != (len(sizes),)):
+            raise TableError(f"passives {file} is not readable (arrays of the wrong shape)")
+        figures = np.concatenate([sheet, end, lengths, resistance.ravel(), sizes.ravel(), capacitance,
+                                  [area, offset, temp]])
+        if (not np.all(np.isfinite(figures)) or np.any(sheet <= 0) or np.any(resistance <= 0)
+                or np.any(sheet * lengths[0] + end <= 0) or np.any(capacitance <= 0) or area <= 0
+                or np.any(sizes + offset <= 0)):
+            raise TableError(f"passives {file} is not readable (a zero, negative or non-finite figure)")
+        return cls(corner, temp, dict(zip(models, sheet.tolist())), dict(zip(models, end.tolist())),
+                   (float(lengths.min()), float(lengths.max())), area, offset,
+                   (float(sizes[:, 0].min()), float(sizes[:, 0].max())),
+                   (float(sizes[:, 1].min()), float(sizes[:, 1].max())))
+
+    def resistance(self, model, length_um):
+        """Resistance in Ohm of one xhigh_po resistor at the measured bias."""
+        if model not in self.sheet:
+            raise TableError(f"unknown resistor '{model}' (known: {', '.join(self.sheet)})")
+        _inside("resistor length", length_um, *self.resistor_lengths)
+        return self.sheet[model] * length_um + self.end[model]
+
+    def capacitance(self, width_um, length_um):
+        """Capacitance in F of one MIM capacitor."""
+        _inside("MIM width", width_um, *self.capacitor_widths)
+        _inside("MIM length", length_um, *self.capacitor_lengths)
+        return self.area * (width_um + self.offset) * (length_um + self.offset)
+
+
+def passives(folder, corner_name):
+    file = passives_path(folder, corner_name)
+    found = Passives.load(file)
+    if found.corner != corner_name:
+        raise TableError(f"passives {file} holds corner {found.corner}, not {corner_name}")
+    return found

@@ -73,7 +73,7 @@ def test_bench_tables_refuses_a_folder_with_a_file_of_its_own(capsys, tmp_path):
 
 def test_clear_removes_only_what_a_run_wrote(tmp_path):
     written = ["table/run/tt/tables.sp", "table/run/tt/tables.exe.log", "table/nfet_tt.npz",
-               "table/pfet_tt.partial.npz", "points/00/point.raw", "points/12/point.log"]
+               "table/pfet_tt.partial.npz", "table/passives_tt.npz", "points/00/point.raw", "points/12/point.log"]
     for name in written:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text("")

@@ -1,4 +1,5 @@
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -200,3 +201,51 @@ def test_garbled_table_fails(tmp_path):
     (tmp_path / "nfet_tt.npz").write_bytes(b"not a table")
     with pytest.raises(tables.TableError, match="not readable"):
         tables.load(tmp_path, "nfet", "tt")
+
+
+# PMOS TABLE AGAINST A SEPARATE RUN
+PAIR = tables.Grid(lengths=(1.0, 2.0), vsb=(0.0, 0.3), vgs=(0.0, 1.5, 0.05), vds=(0.0, 1.5, 0.1),
+                   devices=("nfet", "pfet"))
+PMOS_POINTS = [(corner_name, vsg) for corner_name in ("tt", "ss_cold") for vsg in (0.8, 1.2)]
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair")
+    tables.build(["tt", "ss_cold"], folder, PAIR)
+    return {(device, corner_name): tables.load(folder, device, corner_name)
+            for device in PAIR.devices for corner_name in ("tt", "ss_cold")}
+
+
+@pytest.fixture(scope="module")
+def pmos_points(tmp_path_factory):
+    """Magnitudes of id, gm and gds of one pfet .op at L = 2 um, VSD 1 V, VSB 0, source on ground."""
+    folder = tmp_path_factory.mktemp("pmos")
+
+    def run(point):
+        corner_name, vsg = point
+        deck = benchmark.point_deck(corners.corner(corner_name), corners.library(), "pfet", 2.0, vsg, 1.0, 0.0,
+                                    PAIR.width)
+        raw_path = spice.run(deck, folder / f"{corner_name}_{vsg:g}", "point")
+        raw = RawRead(str(raw_path), traces_to_read="*", verbose=False)
+        probe, present = f"@m.x1.m{tables.DEVICES['pfet']}", set(raw.get_trace_names())
+        return {quantity: abs(float(tables._trace(raw, present, probe, quantity)[0]))
+                for quantity in ("id", "gm", "gds")}
+
+    with ThreadPoolExecutor(max_workers=len(PMOS_POINTS)) as pool:
+        return dict(zip(PMOS_POINTS, pool.map(run, PMOS_POINTS)))
+
+
+@pytest.mark.parametrize("corner_name, vsg", PMOS_POINTS)
+@pytest.mark.parametrize("quantity", ["id", "gm", "gds"])
+def test_pmos_table_matches_a_separate_operating_point(pair, pmos_points, corner_name, vsg, quantity):
+    expected = pmos_points[corner_name, vsg][quantity]
+    assert pair["pfet", corner_name].lookup(quantity, 2.0, vsg, 1.0, 0.0) == pytest.approx(expected, rel=0.01)
+
+    # The NMOS table at the same magnitudes must miss, so a table read for the wrong device is caught
+    assert pair["nfet", corner_name].lookup(quantity, 2.0, vsg, 1.0, 0.0) != pytest.approx(expected, rel=0.01)
+
+
+def test_unknown_device_fails_naming_it(built):
+    with pytest.raises(tables.TableError, match="unknown device 'nmos'"):
+        tables.load(built, "nmos", "tt")
