@@ -121,6 +121,19 @@ def _benches(arguments):
         print(f"wrote {path}")
 
 
+def _relations(arguments):
+    from aresize import predict
+
+    block = blocks.load(arguments.block)
+    if not hasattr(block, "explain"):
+        raise blocks.BlockError(f"the block {block.NAME} cannot explain its relations yet")
+    corners.corner(arguments.corner)
+    vdd = arguments.vdd or predict.corner_vdd(block.LIMITS).get(arguments.corner)
+    if vdd is None:
+        raise corners.CornerError(f"corner {arguments.corner} is not in {block.LIMITS.as_posix()}; give --vdd")
+    print(block.explain(Path("designs") / f"{block.CELLS[0]}.toml", arguments.tables, arguments.corner, vdd), end="")
+
+
 def _check_ring(arguments):
     from aresize import ring
 
@@ -238,6 +251,13 @@ def main(argv=None):
     command.add_argument("block", help=", ".join(blocks.NAMES))
     command.add_argument("--out", type=Path, default=Path("benches"))
     command.set_defaults(run=_benches)
+
+    command = commands.add_parser("relations", help="print a block's operating point and figures at one corner")
+    command.add_argument("block", help=", ".join(blocks.NAMES))
+    command.add_argument("--corner", required=True)
+    command.add_argument("--vdd", type=float, help="default: the corner's supply in the block's limits")
+    command.add_argument("--tables", type=Path, default=TABLES)
+    command.set_defaults(run=_relations)
 
     command = commands.add_parser("check-ring", help="check the p+ guard ring around the mirror row of each cell")
     command.add_argument("cells", nargs="+")

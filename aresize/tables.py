@@ -10,14 +10,14 @@ from spicelib import RawRead
 from aresize import corners, spice
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "isub")
 AXES = ("length", "vsb", "vgs", "vds")
 
 # BSIM reports these as transcapacitances -dQ/dV, negative in normal operation
 NEGATED = ("cgs", "cgd", "cdb")
 
 # Interpolated as logarithms, because they grow exponentially with VGS in weak inversion
-LOGARITHMIC = ("id", "gm", "gds", "gmbs")
+LOGARITHMIC = ("id", "gm", "gds", "gmbs", "isub")
 FLOOR = 1e-30
 
 
@@ -178,7 +178,7 @@ def _devices(raw, present, raw_path, grid):
                     values = wave.reshape(shape).T
                     if quantity in NEGATED:
                         values = -values
-                    elif quantity in ("id", "vth"):
+                    elif quantity in ("id", "vth", "isub"):
                         values = np.abs(values)
                     data[quantity][length_index, vsb_index] = values
         tables[device] = data
@@ -362,6 +362,17 @@ class Table:
         if quantity in LOGARITHMIC:
             value = np.exp(value)
         return float(value[0]) if arrays[0].ndim == 0 else value.reshape(arrays[0].shape)
+
+    def output_conductance(self, length, vgs, vds, vsb, step=0.05):
+        """gds plus the slope of the impact-ionisation current against VDS.
+
+        BSIM reports the drain-to-body current isub apart from gds. With the body on the source it loads the drain
+        as well; in a 0.25 uA PMOS at ss 85 C, VSD 1.27 V, it adds a third to gds.
+        """
+        low = max(vds - step, self.axes["vds"][0])
+        high = min(vds + step, self.axes["vds"][-1])
+        slope = (self.lookup("isub", length, vgs, high, vsb) - self.lookup("isub", length, vgs, low, vsb)) / (high - low)
+        return self.lookup("gds", length, vgs, vds, vsb) + slope
 
     def gm_id(self, target, length, vds, vsb):
         """The bias point of a given gm/ID, with current density, VGS, gds/ID and capacitances per width."""

@@ -56,7 +56,7 @@ The plan was read against the specification before the first layout, and seven f
      - high
      - p2 = gm6 / (2 pi C2) leaves out C1, the Rz C1 pole and Rz's temperature coefficient, so the phase margin is 5 to 9 degrees optimistic and Cc = 0.5 pF passes at 63.4 degrees where ngspice gives 55.6.
      - p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) with C1 from Cgg6 and the drains of M2 and M4, the Rz C1 pole added, and Rz and the MIM characterised at every corner and temperature.
-     - Planned for the relations and the sizer of the Miller op-amp: a relation test against ngspice at Cc = 0.5 and 1.0 pF at ss 85 C and ff -40 C, and `aresize predict miller` at five corners within 5 degrees. Not built yet.
+     - tests/test_miller.py holds the relation's margin within 5 degrees of the loop bench at Cc = 0.5 and 1.0 pF at ss 85 C and ff -40 C, and shows that the plain p2 would miss by more. The relations also take the mirror's pole and zero and BSIM's isub in the output conductance, which ngspice showed were missing (doc/miller.md). Rz is characterised at every corner, but ngspice 45 applies no temperature coefficient to the kit's xhigh_po body, so it stays near 44.2 kOhm in every simulation. `aresize predict miller` at five corners is planned and not built yet.
    * - R10
      - medium
      - The folded cascode's 1 + 1 + 1 + 1 uA has no bias branch for the NMOS sinks and cascodes, and a self-biased PMOS cascode mirror stops its output at 1.61 V at sf -40 C, 3.0 V, where the follower's gate needs about 2.0 V.

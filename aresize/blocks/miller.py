@@ -1,7 +1,12 @@
+import dataclasses
+import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from aresize import benches, design as design_file
+from scipy.optimize import brentq
+
+from aresize import benches, corners, design as design_file, fit as body_fit, rails, spice, tables
 from aresize.blocks import BlockError, follower
 
 NAME = "miller"
@@ -60,3 +65,283 @@ def bench_values(root):
               "iref": benches.spice_number(conditions.iref), "load_iref": benches.spice_number(load.iref),
               "cload": benches.spice_number(conditions.cload)}
     return values, [path.as_posix(), conditions.load.as_posix()]
+
+
+# RELATIONS
+def scale(device, table):
+    """Instances in units of the table's device, every finger at the table's width."""
+    if abs(device.width - table.width) > 1e-9:
+        raise MillerError(f"[device.{device.name}]: width {device.width:g} um differs from the tables' "
+                          f"{table.width:g} um, and the kit bins W")
+    if not any(abs(device.length - length) < 1e-9 for length in table.axes["length"]):
+        raise MillerError(f"[device.{device.name}]: L = {device.length:g} um is not one of the tables' lengths")
+    return device.count
+
+
+@dataclass
+class Point:
+    """One device at its bias point: terminal voltages as magnitudes, and its figures for all its fingers."""
+    vgs: float
+    vds: float
+    id: float
+    gm: float
+    gds: float
+    vdsat: float
+    cgg: float
+    cgd: float
+    cdb: float
+
+
+class Relations:
+    """The op-amp with its follower load at one corner: operating point from the tables, then its figures."""
+
+    def __init__(self, design, nfet, pfet, passives, load_design, load_fit):
+        self.design, self.nfet, self.pfet, self.passives = design, nfet, pfet, passives
+        self.bench = bench(design)
+        self.devices = design.devices
+        for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"):
+            scale(self.devices[name], self._table(name))
+        # The follower drives this bench's load, not its own bench's
+        load = follower.Follower.from_design(load_design, nfet, load_fit, follower.topology(load_design))
+        self.load = dataclasses.replace(load, bench=dataclasses.replace(load.bench, cload=self.bench.cload))
+
+    def _table(self, name):
+        return self.pfet if self.devices[name].kind == "pmos" else self.nfet
+
+    def _point(self, name, vgs, vds):
+        device, table = self.devices[name], self._table(name)
+        found = {quantity: table.lookup(quantity, device.length, vgs, vds, 0.0)
+                 for quantity in ("id", "gm", "vdsat", "cgg", "cgd", "cdb")}
+        found["gds"] = table.output_conductance(device.length, vgs, vds, 0.0)
+        units = device.count
+        return Point(vgs, vds, found["id"] * units, found["gm"] * units, found["gds"] * units, found["vdsat"],
+                     found["cgg"] * units, found["cgd"] * units, found["cdb"] * units)
+
+    def _vgs(self, name, current, vds=None):
+        """VGS (or VSG) at which the device carries the current; a diode where vds is None."""
+        device, table = self.devices[name], self._table(name)
+
+        def error(vgs):
+            return table.lookup("id", device.length, vgs, vgs if vds is None else vds, 0.0) * device.count - current
+        top = table.axes["vgs"][-1]
+        if error(0.05) > 0 or error(top) < 0:
+            raise MillerError(f"[device.{name}]: {current * 1e9:.1f} nA lies outside the table at "
+                              f"L = {device.length:g} um")
+        return brentq(error, 0.05, top, xtol=1e-9)
+
+    def operating_point(self, vdd):
+        """{device: Point} and the node voltages, with the loop closed so that the follower's out equals inp."""
+        inp, iref = self.bench.inp, self.bench.iref
+        nodes = {"vdd": vdd, "inp": inp, "inn": inp}
+
+        # BIAS AND SECOND STAGE
+        bias = self._vgs("m8", iref)
+        nodes["bp"] = vdd - bias
+        load_reference = self.load.reference_vgs()
+        nodes["out"] = self.load.solve_vin(inp, vdd, load_reference)
+        second_load = self._point("m7", bias, vdd - nodes["out"])
+        nodes["first"] = self._vgs("m6", second_load.id, nodes["out"])
+
+        # TAIL, WHOSE CURRENT AND NODE SET EACH OTHER
+        def tail_error(tail):
+            current = self._point("m5", bias, vdd - tail).id
+            return tail - inp - self._vgs("m2", current / 2, tail - nodes["first"])
+        # The tail source keeps 0.2 V at least, which is saturation in weak inversion
+        try:
+            nodes["tail"] = brentq(tail_error, inp + 0.05, vdd - 0.2, xtol=1e-9)
+        except ValueError:
+            raise MillerError(f"no tail voltage between {inp + 0.05:.2f} and {vdd - 0.2:.2f} V carries the pair "
+                              f"at inp = {inp:g} V and vdd = {vdd:g} V") from None
+        tail = self._point("m5", bias, vdd - nodes["tail"])
+        nodes["mirror"] = self._vgs("m3", tail.id / 2)
+
+        points = {
+            "m1": self._point("m1", nodes["tail"] - inp, nodes["tail"] - nodes["mirror"]),
+            "m2": self._point("m2", nodes["tail"] - inp, nodes["tail"] - nodes["first"]),
+            "m3": self._point("m3", nodes["mirror"], nodes["mirror"]),
+            "m4": self._point("m4", nodes["mirror"], nodes["first"]),
+            "m5": tail,
+            "m6": self._point("m6", nodes["first"], nodes["out"]),
+            "m7": second_load,
+            "m8": self._point("m8", bias, bias),
+        }
+        return points, nodes
+
+    def figures(self, vdd):
+        """The figures that the rows name, with every term that goes into them."""
+        points, nodes = self.operating_point(vdd)
+        pair, mirror, second, load = points["m2"], points["m4"], points["m6"], points["m7"]
+
+        # FOLLOWER AS THE LOAD
+        reference = self.load.reference_vgs()
+        follower_m1, _, _, _ = self.load.small_signal(nodes["out"], self.bench.inp, vdd, reference)
+        buffer = self.load.figures(vdd, vin=nodes["out"])
+        follower_gain = buffer["gain"]
+
+        # PASSIVES AT THIS CORNER
+        rz = self.passives.resistance(self.devices["rz"].model, self.devices["rz"].length)
+        cc = self.passives.capacitance(self.devices["cc"].width, self.devices["cc"].length)
+
+        # GAIN AND POLES
+        first_gain = pair.gm / (pair.gds + mirror.gds)
+        second_gain = second.gm / (second.gds + load.gds)
+        a0 = first_gain * second_gain
+        c1 = second.cgg + pair.cdb + pair.cgd + mirror.cdb + mirror.cgd
+        c2 = second.cdb + load.cdb + load.cgd + follower_m1["cgd"] + (1 - follower_gain) * follower_m1["cgs"]
+        fu = pair.gm / (2 * math.pi * cc)
+        p2 = second.gm * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
+        p_rz = 1 / (2 * math.pi * rz * c1)
+        p_follower = buffer["bw_mhz"] * 1e6
+        zero = 1 / (2 * math.pi * cc * (1 / second.gm - rz))        # negative in the left half plane
+
+        # The mirror's diode node gives a pole and, through the direct path of M2, a zero at twice its frequency
+        diode, inverting = points["m3"], points["m1"]
+        c_mirror = diode.cgg + mirror.cgg + diode.cdb + inverting.cdb + inverting.cgd
+        p_mirror = diode.gm / (2 * math.pi * c_mirror)
+
+        # LOOP ABOVE THE DOMINANT POLE
+        # Each higher pole and the mirror's doublet take magnitude as well as phase, so the loop crosses 0 dB a
+        # little below fu; the margin is taken where it crosses. A right-half-plane zero takes phase, a left one
+        # gives it back.
+        def lags_at(frequency):
+            return {"p2": math.degrees(math.atan(frequency / p2)),
+                    "rz_c1": math.degrees(math.atan(frequency / p_rz)),
+                    "follower": math.degrees(math.atan(frequency / p_follower)),
+                    "mirror": math.degrees(math.atan(frequency / p_mirror) - math.atan(frequency / (2 * p_mirror))),
+                    "zero": math.copysign(math.degrees(math.atan(frequency / abs(zero))), zero)}
+
+        def magnitude(frequency):
+            found = fu * follower_gain / frequency * math.hypot(1, frequency / zero)
+            for pole in (p2, p_rz, p_follower, p_mirror):
+                found /= math.hypot(1, frequency / pole)
+            return found * math.hypot(1, frequency / (2 * p_mirror))
+
+        crossing = brentq(lambda frequency: magnitude(frequency) - 1, fu / 10, fu * 10, xtol=1.0)
+        lags = lags_at(crossing)
+        margin = 90 - sum(lags.values())
+
+        # RANGES AT THIS BIAS
+        vsg1 = nodes["tail"] - self.bench.inp
+        ranges = {
+            "cm_high": vdd - points["m5"].vdsat - vsg1,
+            "cm_low": nodes["mirror"] + points["m1"].vdsat - vsg1,
+            "out_high": vdd - load.vdsat,
+            "out_low": second.vdsat,
+        }
+        current = self.bench.iref + points["m5"].id + load.id
+        return {
+            "gain_db": 20 * math.log10(a0 * follower_gain),
+            "a0_db": 20 * math.log10(a0),
+            "first_gain": first_gain,
+            "second_gain": second_gain,
+            "follower_gain": follower_gain,
+            "ugb_khz": crossing / 1e3,
+            "fu_khz": fu / 1e3,
+            "pm_deg": margin,
+            "idd_ua": current * 1e6,
+            "p2_mhz": p2 / 1e6,
+            "p_rz_mhz": p_rz / 1e6,
+            "p_follower_mhz": p_follower / 1e6,
+            "p_mirror_mhz": p_mirror / 1e6,
+            "c_mirror_ff": c_mirror * 1e15,
+            "zero_mhz": zero / 1e6,
+            "lags_deg": lags,
+            "c1_ff": c1 * 1e15,
+            "c2_ff": c2 * 1e15,
+            "cc_pf": cc * 1e12,
+            "rz_kohm": rz / 1e3,
+            "gm1_us": pair.gm * 1e6,
+            "gm6_us": second.gm * 1e6,
+            "ranges": ranges,
+            "nodes": nodes,
+            "points": points,
+        }
+
+
+def relations(design, tables_folder, corner_name, root="."):
+    """The relations of a design at one corner, with its load from the design file that [bench] names."""
+    conditions = bench(design)
+    load_design = design_file.load(Path(root) / conditions.load)
+    nfet = tables.load(tables_folder, "nfet", corner_name)
+    pfet = tables.load(tables_folder, "pfet", corner_name)
+    passives = tables.passives(tables_folder, corner_name)
+    load_fit = body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb)
+    return Relations(design, nfet, pfet, passives, load_design, load_fit)
+
+
+# PREDICT STIMULUS
+LOOP_DECK = Path("benches/miller/loop.sp")
+LOOP_FIGURES = ("gain_db", "ugb_khz", "pm_deg", "idd_ua")
+
+
+def loop_deck(corner, vdd, library, netlists, root="."):
+    """The committed loop bench with the model load, temperature, supply and netlists under its title line."""
+    path = Path(root) / LOOP_DECK
+    if not path.exists():
+        raise MillerError(f"loop bench {path} not found; run `aresize benches miller`")
+    title, _, body = path.read_text().partition("\n")
+    header = [f".lib {library} {corner.process}", f".temp {corner.temp}", f".param vdd={vdd:g}",
+              *[f".include {Path(netlist).resolve()}" for netlist in netlists]]
+    return "\n".join([title, *header, body])
+
+
+def simulate_loop(corner, vdd, netlists, folder, root=".", executable=None):
+    """loop.gain_db, ugb_khz, pm_deg and idd_ua from one run of the loop bench; a run off the rails is void."""
+    deck = loop_deck(corner, vdd, corners.library(), netlists, root)
+    log = spice.run(deck, folder, "loop", executable, raw_file=False)
+    found = rails.outside(rails.read_voltages(Path(folder) / "loop_op.raw"))
+    if found:
+        node, value, _ = found[0]
+        raise MillerError(f"{log}: {node} sits at {value:.3f} V, outside the rails, so the run is void")
+    values = {}
+    for name in LOOP_FIGURES:
+        numbers = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)
+        if not numbers:
+            raise MillerError(f"{log}: no value of {name}")
+        values[name] = float(numbers[-1])
+    return values
+
+
+# RELATIONS, EXPLAINED
+def explain(design_path, tables_folder, corner_name, vdd):
+    """Every device's operating point and each figure with the terms that make it, as text."""
+    corners.corner(corner_name)
+    design = design_file.load(design_path)
+    figures = relations(design, tables_folder, corner_name).figures(vdd)
+    points, nodes, ranges = figures["points"], figures["nodes"], figures["ranges"]
+    lines = [f"{design.cell} at {corner_name}, vdd = {vdd:g} V, from the tables in {Path(tables_folder).as_posix()}",
+             "",
+             "nodes (V): " + ", ".join(f"{name} {value:.4f}" for name, value in nodes.items()),
+             "",
+             "| device | VGS or VSG (V) | VDS or VSD (V) | id (nA) | gm (uS) | gds with isub (nS) | vdsat (mV) | "
+             "cgg (fF) | cgd (fF) | cdb (fF) |",
+             "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    for name, point in points.items():
+        lines.append(f"| {name} | {point.vgs:.4f} | {point.vds:.4f} | {point.id * 1e9:.2f} | {point.gm * 1e6:.4f} | "
+                     f"{point.gds * 1e9:.4f} | {point.vdsat * 1e3:.1f} | {point.cgg * 1e15:.2f} | "
+                     f"{point.cgd * 1e15:.3f} | {point.cdb * 1e15:.2f} |")
+    lags = figures["lags_deg"]
+    lines += [
+        "",
+        f"A0 = gm1 / (gds2 + gds4) x gm6 / (gds6 + gds7) = {figures['first_gain']:.2f} x "
+        f"{figures['second_gain']:.2f} = {figures['a0_db']:.2f} dB",
+        f"loop gain = A0 x follower gain {figures['follower_gain']:.5f} = {figures['gain_db']:.2f} dB",
+        f"fu = gm1 / (2 pi Cc) = {figures['gm1_us']:.4f} uS / (2 pi {figures['cc_pf']:.4f} pF) = "
+        f"{figures['fu_khz']:.2f} kHz",
+        f"C1 = Cgg6 + Cdb2 + Cgd2 + Cdb4 + Cgd4 = {figures['c1_ff']:.2f} fF, C2 = Cdb6 + Cdb7 + Cgd7 + follower Cgd + "
+        f"(1 - Av) Cgs = {figures['c2_ff']:.2f} fF",
+        f"p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) = {figures['p2_mhz']:.3f} MHz with gm6 = "
+        f"{figures['gm6_us']:.3f} uS",
+        f"pole of Rz = {figures['rz_kohm']:.3f} kOhm with C1: {figures['p_rz_mhz']:.3f} MHz",
+        f"zero = 1 / (2 pi Cc (1/gm6 - Rz)) = {figures['zero_mhz']:.3f} MHz "
+        f"({'left' if figures['zero_mhz'] < 0 else 'right'} half plane)",
+        f"follower's pole {figures['p_follower_mhz']:.3f} MHz, mirror's pole {figures['p_mirror_mhz']:.3f} MHz "
+        f"on {figures['c_mirror_ff']:.2f} fF with its zero at twice that",
+        f"unity-gain frequency {figures['ugb_khz']:.2f} kHz, where the lags are "
+        + ", ".join(f"{name} {value:+.2f}" for name, value in lags.items()) + " degrees",
+        f"PM = 90 - sum of the lags = {figures['pm_deg']:.2f} degrees",
+        f"Idd = Iref + I5 + I7 = {figures['idd_ua']:.4f} uA",
+        f"common mode {ranges['cm_low']:.3f} to {ranges['cm_high']:.3f} V against inp = {nodes['inp']:g} V; "
+        f"out {ranges['out_low']:.3f} to {ranges['out_high']:.3f} V against {nodes['out']:.3f} V",
+    ]
+    return "\n".join(lines) + "\n"

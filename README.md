@@ -37,6 +37,7 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | body-effect fit | `make fit` | doc/device_fit.md (committed, generated) |
 | plots | `make plots` | build/plots/DEVICE_tt.png |
 | sizing | `make size` | designs/follower.toml, designs/follower_gb.toml (committed, generated) |
+| bench decks | `make benches` | benches/*.sp, benches/junction/follower.sp, benches/miller/*.sp (committed, generated from benches/templates/ and the design files' [bench] tables) |
 | netlist | `make netlist` | cells/follower.spice, cells/follower_gb.spice (committed, generated) |
 | layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds (never committed) |
 | extraction | `make extract` | build/extracted/follower.spice, build/extracted/follower_gb.spice |
@@ -50,9 +51,15 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 
 The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points. It writes into build/bench_tables (or `--out DIR`), clears only the files that an earlier run of its own left there, and refuses a folder that holds anything else. `aresize tables` and `aresize predict` take `--jobs N`, the number of ngspice processes at once, by default one a core and one a corner.
 
+The same deck measures the kit's xhigh_po resistors (all five widths at 1, 10 and 100 um, 0.1 V across) and the MIM capacitor (three sizes) at the corner's temperature, and `tables.passives` gives R(model, l) and C(w, l) from them. The tables also hold BSIM's impact-ionisation current isub, because its slope against VDS loads a drain as gds does and the model reports it apart. Note that ngspice 45 applies no temperature coefficient to the kit's xhigh_po body, so its R barely moves with temperature.
+
 ### ngspice mode
 
 Every deck that aresize runs (tables, predictions, the Verilog-A comparison and the bin test) is run with `-D ngbehavior=hsa`, the compatibility mode that the kit's own spinit sets and that signoff uses. The mode decides which model bin a device on a bin edge gets. M1 at L = 1 um and the mirror at L = 2 um sit on such edges, and the plain mode puts them into the bin below, which moved PSRR at ff_hot 3.0 V from 51.29 to 51.03 dB and gds of M1 at ss_cold by 2.4%. tests/test_spice.py runs one device at L = 1 um through aresize and through `signoff sim` and requires the same bin (lmin = 1 um) and the same gds.
+
+## Blocks
+
+Each block is one module in aresize/blocks/ (follower.py, miller.py) that holds its candidates, its relations, its predict stimulus and, where it is drawn, its floorplan and views. Sizing, prediction, views, bench decks and the command line take the block by name and hold no block of their own. The bench conditions of a block (the follower's Vin = 2.0 V, 1 uA reference and 1 pF, the op-amp's inp = 1.2 V, its 1 uA reference and the follower as its load into 1 pF) stand in the [bench] table of its design file. The relations and the predict decks read them there, and `aresize benches BLOCK` writes every bench deck that holds a condition from its template in benches/templates/, so that [[rebuilt]] compares the committed decks with the generated ones.
 
 ## Sizing
 
@@ -105,7 +112,7 @@ Each LEF pin that reaches a gate carries ANTENNAGATEAREA, and each that reaches 
 
 ## Miller op-amp
 
-The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is its hand-written starting design, and cells/miller.spice is generated from it. benches/miller/loop.sp breaks the loop at inn for AC with a 1 TH inductor and a 1 F capacitor and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. Its post, `python3 -m aresize.rails`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground. signoff/miller.toml holds the stretch rows of the locked table and our own supply-current row at 3.6 V, each with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings.
+The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is its hand-written starting design, and cells/miller.spice is generated from it. benches/miller/loop.sp breaks the loop at inn for AC with a 1 TH inductor and a 1 F capacitor and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. Its post, `python3 -m aresize.rails`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground. signoff/miller.toml holds the stretch rows of the locked table and our own supply-current row at 3.6 V, each with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py).
 
 ## Design files
 

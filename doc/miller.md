@@ -20,7 +20,7 @@ The op-amp is held at schematic level. Its design is still the hand-written star
 | device | kind | size (um) | count | drain, gate, source, body |
 | --- | --- | --- | ---: | --- |
 | M1, M2 | PMOS pair | 4/2 | 4 each | mirror or first, inn or inp, tail, tail |
-| M3, M4 | NMOS mirror | 2/4 | 1 each | mirror or first, mirror, vss, vss |
+| M3, M4 | NMOS mirror | 4/8 | 1 each | mirror or first, mirror, vss, vss |
 | M5 | PMOS tail | 4/4 | 1 | tail, bp, vdd, vdd |
 | M6 | NMOS second stage | 4/4 | 4 | out, first, vss, vss |
 | M7 | PMOS load | 4/4 | 4 | out, bp, vdd, vdd |
@@ -29,6 +29,8 @@ The op-amp is held at schematic level. Its design is still the hand-written star
 | Cc | MIM | 22.2 x 22.2 | 1 | top plate on zero, bottom on out |
 
 The branch currents are 1 uA in M8, 0.5 uA in the tail and 2 uA in M6 and M7, so 3.5 uA in all. A first version with a 1 uA tail reached 4.034 uA at 3.6 V (review row R8).
+
+The plan draws the mirror at 2/4 um. It is drawn here at 4/8 um, the same W/L at the tables' one width, because the kit bins W at 3 um and a 2 um device at L = 4 um and 80 nA has 43% more gds than a 4 um one scaled to half (ngspice at tt). The larger mirror adds about 0.9 dB of gain and costs about 4 degrees of phase margin, through the pole of its diode node.
 
 ## Loop bench
 
@@ -45,30 +47,30 @@ The deck writes its operating point to loop_op.raw, and the bench's post, `pytho
 
 ## Sign-off at schematic level
 
-`signoff run signoff/miller.toml` on 2026-12-25 gave SIGNOFF OPEN, with only the pending row miller:spec:run open (signoff's spec check errors on a table that has no binding row). Its five goals passed, and the miller_small_cc fault, a Miller capacitor of a ninth of the area, failed the phase-margin goal as it must.
+`signoff run signoff/miller.toml` on 2026-12-25, with the mirror at 4/8 um, gave SIGNOFF OPEN, with only the pending row miller:spec:run open (signoff's spec check errors on a table that has no binding row). Its five goals passed, and the miller_small_cc fault, a Miller capacitor of a ninth of the area, failed the phase-margin goal as it must.
 
 | corner | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) | at 3.6 V (uA) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | 96.35 | 733.1 | 81.81 | 3.508 | 3.525 |
-| tt_cold | 96.77 | 836.8 | 85.14 | 3.475 | 3.515 |
-| tt_hot | 94.33 | 646.5 | 79.69 | 3.500 | 3.533 |
-| ss_cold | 94.95 | 833.0 | 85.12 | 3.470 | 3.510 |
-| ss_hot | 92.48 | 643.0 | 79.69 | 3.495 | 3.529 |
-| ff_cold | 96.74 | 840.3 | 85.17 | 3.481 | 3.521 |
-| ff_hot | 94.27 | 649.2 | 79.71 | 3.505 | 3.538 |
-| sf_cold | 97.08 | 829.8 | 85.18 | 3.473 | 3.513 |
-| sf_hot | 94.53 | 642.0 | 79.78 | 3.498 | 3.531 |
-| fs_cold | 96.38 | 843.8 | 85.10 | 3.477 | 3.518 |
-| fs_hot | 94.03 | 650.9 | 79.61 | 3.503 | 3.537 |
+| tt | 97.35 | 727.0 | 78.22 | 3.508 | 3.525 |
+| tt_cold | 97.62 | 830.8 | 81.76 | 3.475 | 3.515 |
+| tt_hot | 95.45 | 640.9 | 76.04 | 3.500 | 3.533 |
+| ss_cold | 95.61 | 827.0 | 81.75 | 3.470 | 3.510 |
+| ss_hot | 93.36 | 637.4 | 76.05 | 3.495 | 3.529 |
+| ff_cold | 97.61 | 834.3 | 81.79 | 3.481 | 3.521 |
+| ff_hot | 95.43 | 643.6 | 76.05 | 3.505 | 3.538 |
+| sf_cold | 98.00 | 823.9 | 81.82 | 3.473 | 3.513 |
+| sf_hot | 95.73 | 636.5 | 76.14 | 3.498 | 3.531 |
+| fs_cold | 97.18 | 837.8 | 81.71 | 3.477 | 3.518 |
+| fs_hot | 95.08 | 645.3 | 75.94 | 3.503 | 3.537 |
 | row limit | at least 70 | at least 200 | at least 60 | at most 4 | at most 4 |
 
 The table's corners run at their own supply (3.3 V at tt, 3.0 V elsewhere). The last column is our own stretch row at 3.6 V, because channel-length modulation raises the tail and load currents with the supply. Each row is a stretch row, so a [[goal]] on its worst schematic figure (spec.ROW.schematic) holds it at the row's limit in CI.
 
 ## Loop break against a step
 
-The loop-break figures were compared once with a second simulation, the closed-loop buffer's response to a 10 mV step on inp (benches/miller/step.sp). A loop of two poles with the measured unity-gain frequency and phase margin predicts the 10 to 90% rise and the overshoot (`python3 -m aresize.loop UGB_KHZ PM_DEG`). At tt the loop bench gave 733.08 kHz and 81.81 degrees, for which the two-pole loop is overdamped (damping 1.31) with a rise of 404.0 ns and no overshoot. The step bench gave 405.6 ns and no overshoot.
+The loop-break figures were compared once with a second simulation, the closed-loop buffer's response to a 10 mV step on inp (benches/miller/step.sp). A loop of two poles with the measured unity-gain frequency and phase margin predicts the 10 to 90% rise and the overshoot (`python3 -m aresize.loop UGB_KHZ PM_DEG`). At tt the loop bench gave 727.0 kHz and 78.22 degrees, for which the two-pole loop is overdamped (damping 1.08) with a rise of 373.6 ns and no overshoot. The step bench gave 374.2 ns and no overshoot.
 
-A factor of two in frequency would predict 202 or 808 ns, and a phase of the wrong sign, read as a margin of 8.2 degrees, would predict 80% overshoot with ringing, so the comparison would catch either. The runs were `make miller-study` on 2026-12-25 and `python3 -m aresize.loop` with each corner's figures.
+A factor of two in frequency would predict 186.8 or 747 ns, and a phase of the wrong sign, read as a margin of 11.8 degrees, would predict 72% overshoot with ringing, so the comparison would catch either. The runs were `make miller-study` on 2026-12-25 and `python3 -m aresize.loop` with each corner's figures.
 
 ## Crossings and output range
 
@@ -76,15 +78,55 @@ A factor of two in frequency would predict 202 or 808 ns, and a phase of the wro
 
 | crossing | process, temperature | supply | res, cap | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) | step rise, predicted (ns) | step rise, simulated (ns) | overshoot (%) |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| typical | tt, 27 C | 3.3 V | nominal | 96.35 | 733.1 | 81.81 | 3.508 | 404.0 | 405.6 | 0 |
-| slow and cold | ss, -40 C | 3.0 V | nominal | 94.95 | 833.0 | 85.12 | 3.470 | 382.1 | 383.9 | 0 |
-| slow and cold, passives high | ss, -40 C | 3.0 V | high | 94.95 | 744.9 | 88.15 | 3.470 | 453.7 | 455.5 | 0 |
-| slow and hot, passives high | ss, 85 C | 3.0 V | high | 92.48 | 573.6 | 82.43 | 3.495 | 523.7 | 523.7 | 0 |
-| fast and hot | ff, 85 C | 3.0 V | nominal | 94.27 | 649.2 | 79.71 | 3.505 | 434.0 | 434.5 | 0 |
-| fast and hot at high supply | ff, 85 C | 3.6 V | nominal | 95.35 | 657.9 | 79.69 | 3.538 | 428.0 | 428.8 | 0 |
-| fast and hot, passives low | ff, 85 C | 3.0 V | low | 94.27 | 733.4 | 76.71 | 3.505 | 357.1 | 354.8 | 0 |
-| fast and hot, passives high | ff, 85 C | 3.0 V | high | 94.27 | 579.2 | 82.47 | 3.505 | 519.2 | 520.6 | 0 |
+| typical | tt, 27 C | 3.3 V | nominal | 97.35 | 727.0 | 78.22 | 3.508 | 373.6 | 374.2 | 0 |
+| slow and cold | ss, -40 C | 3.0 V | nominal | 95.61 | 827.0 | 81.75 | 3.470 | 357.6 | 358.7 | 0 |
+| slow and cold, passives high | ss, -40 C | 3.0 V | high | 95.61 | 740.6 | 85.10 | 3.470 | 429.6 | 430.9 | 0 |
+| slow and hot, passives high | ss, 85 C | 3.0 V | high | 93.36 | 569.7 | 79.14 | 3.495 | 487.7 | 488.1 | 0 |
+| fast and hot | ff, 85 C | 3.0 V | nominal | 95.43 | 643.6 | 76.05 | 3.505 | 400.7 | 397.3 | 0 |
+| fast and hot at high supply | ff, 85 C | 3.6 V | nominal | 96.50 | 652.3 | 76.02 | 3.538 | 395.1 | 392.0 | 0 |
+| fast and hot, passives low | ff, 85 C | 3.0 V | low | 95.43 | 725.4 | 72.66 | 3.505 | 331.7 | 320.5 | 0 |
+| fast and hot, passives high | ff, 85 C | 3.0 V | high | 95.43 | 575.3 | 79.16 | 3.505 | 483.2 | 483.2 | 0 |
 
-Every crossing meets the four rows. The least phase margin, 76.7 degrees, comes with low resistance and capacitance at ff 85 C, where Rz is smallest and the zero moves towards the right half plane. The high R with high C case at 85 C, which the design review did not run, keeps 82.4 degrees. The predicted and simulated rise agree within 0.6% at every crossing.
+Every crossing meets the four rows. The least phase margin, 72.7 degrees, comes with low resistance and capacitance at ff 85 C, where Rz is smallest and the zero moves towards the right half plane. The high R with high C case at 85 C, which the design review did not run, keeps 79.2 degrees. The predicted and simulated rise agree within 3.4% at every crossing, and the two-pole loop predicts 0.35% overshoot at the least margin, where the step shows none.
 
-The input sweep (benches/miller/range.sp) runs inp from 0.2 to 2.0 V in steps of 5 mV in the closed loop. At every crossing above, ss -40 C and ff 85 C among them, the follower's out stays within 10 mV of inp over the whole sweep, so the output range covers at least 0.2 to 2.0 V. The largest error inside it is 1.07 mV, at ss -40 C with inp at 2.0 V, where the op-amp's out stands at 2.90 V of the 3.0 V supply and the error has begun to rise (0.19 mV at 1.85 V). The sweep was not taken past 2.0 V, so the upper end of the range is not known.
+The input sweep (benches/miller/range.sp) runs inp from 0.2 to 2.0 V in steps of 5 mV in the closed loop. At every crossing above, ss -40 C and ff 85 C among them, the follower's out stays within 10 mV of inp over the whole sweep, so the output range covers at least 0.2 to 2.0 V. The largest error inside it is 1.07 mV, at ss -40 C, where the error rises towards inp = 2.0 V and the op-amp's out nears the 3.0 V supply. The sweep was not taken past 2.0 V, so the upper end of the range is not known.
+
+## Relations
+
+aresize/blocks/miller.py predicts the loop's figures at one corner from aresize's own tables. The operating point closes the loop at DC: M8 sets VSG from the 1 uA reference, the follower's own relations give the gate voltage that puts its out at inp, M7 at that voltage sets the second stage's current and M6's VGS the first stage's output, and the tail voltage is solved with M5's current against the pair's VSG. Every device is then read at its own VGS and VDS, and the passives at the corner's temperature. `aresize relations miller --corner C` prints the operating point of every device and each figure with its terms.
+
+The relations are those of the plan, with two terms that ngspice showed were missing:
+
+- The output conductance of every device includes the slope of BSIM's impact-ionisation current isub, which the model reports apart from gds. In the pair at ss 85 C it adds a third to gds, and without it the gain was 2.05 dB high at ss_hot.
+- The mirror's diode node (Cgg3 + Cgg4 + the drains of M1 and M3, 148 fF on 3.6 uS at tt) gives a pole near 3.9 MHz and a zero at twice that, which takes 5.3 degrees at the crossing. Without it the margin was 3 to 4 degrees optimistic.
+
+The loop crosses 0 dB a little below fu = gm1 / (2 pi Cc), because the higher poles take magnitude too, so the unity-gain frequency is solved on the pole-zero model and the margin is taken there.
+
+Relation against ngspice (the loop bench, with the follower's schematic) for the starting design, from `aresize relations` and the loop bench run on 2026-12-25:
+
+| corner | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) |
+| --- | --- | --- | --- | --- |
+| tt | 97.27 / 97.35 | 728.9 / 727.0 | 76.67 / 78.22 | 3.5082 / 3.5082 |
+| ss_hot | 93.22 / 93.36 | 640.7 / 637.4 | 74.67 / 76.05 | 3.4953 / 3.4954 |
+| ff_cold | 97.50 / 97.61 | 836.9 / 834.3 | 79.91 / 81.79 | 3.4804 / 3.4805 |
+
+At all 11 corners the relation's gain lies within 0.2 dB, its unity-gain frequency within 0.6%, and its margin 1.2 to 1.9 degrees below ngspice's. tests/test_miller.py holds the margin within 5 degrees at Cc = 0.5 and 1.0 pF at ss_hot and ff_cold (review row R9), where the relation gave 60.87 against 63.00 and 66.52 against 69.71 degrees at 0.5 pF.
+
+### Hand calculation at tt
+
+From the operating point that `aresize relations miller --corner tt` prints on the tables of 2026-12-25:
+
+- First stage: gm1 = 4.688 uS on gds2 + gds4 = 27.04 + 2.88 = 29.92 nS gives 156.7.
+- Second stage: gm6 = 29.36 uS on gds6 + gds7 = 16.42 + 46.38 = 62.80 nS gives 467.6.
+- A0 = 156.7 x 467.6 = 73,270, or 97.30 dB; with the follower's 0.9967 the loop gain is 97.27 dB, against 97.35 dB in ngspice.
+- fu = 4.688 uS / (2 pi x 0.999 pF) = 746.9 kHz.
+- p2 = 29.36 uS x 0.999 pF / (2 pi (146.3 fF x 31.8 fF + 0.999 pF x 178.1 fF)) = 25.6 MHz.
+- At the crossing of 729 kHz the lags are 1.6 (p2), 1.7 (Rz with C1 at 24.6 MHz), 7.4 (the follower at 5.65 MHz) and 10.7 - 5.4 = 5.3 degrees (the mirror's pole at 3.87 MHz and its zero), and the zero at -15.8 MHz gives back 2.7, so PM = 90 - 13.3 = 76.7 degrees, against 78.2 in ngspice.
+
+A dropped second stage would put the gain 53 dB low, and a factor of two in Cc would halve fu, so either shows at once.
+
+### Resistor temperature in ngspice
+
+The kit's xhigh_po body is a resistor whose value is an expression, and ngspice 45 applies no tc1 and tc2 to such a resistor (a known problem of the kit with ngspice). Rz therefore stays at 44.15 to 44.16 kOhm from -40 to 85 C in the tables, in sign-off and in every bench. The plan gives 51.7 kOhm at -40 C and 38.1 kOhm at 85 C from the model's coefficients (tc1 about -2.47e-3/K), below 1/gm6 (39.8 to 40.2 kOhm) at 85 C. The relations follow ngspice, so no run here simulates the hot case with the zero in the right half plane.
+
+As an estimate only, the relations with Rz set by hand to the plan's values give 73.5 degrees at the four 85 C corners (1.2 degrees less, with the zero at 74 to 96 MHz in the right half plane) and 81.8 degrees at ss -40 C (1.8 degrees more). This was run with the relations alone, not in ngspice.
