@@ -25,6 +25,12 @@ layout:
 
 tables:
 	$(PYTHON) -m aresize tables
+	touch build/tables/.built
+
+# The tests read the tables of every corner, so they are built first where they are missing or older than their code
+build/tables/.built: aresize/tables.py aresize/corners.py aresize/spice.py
+	$(PYTHON) -m aresize tables
+	touch $@
 
 fit:
 	$(PYTHON) -m aresize fit
@@ -37,6 +43,7 @@ bench-tables:
 
 size:
 	$(PYTHON) -m aresize size follower
+	$(PYTHON) -m aresize size miller
 
 extract: layout
 	signoff extract signoff/follower.toml follower follower_gb
@@ -76,7 +83,7 @@ signoff: tables layout rebuilt extract
 signoff-miller: rebuilt
 	signoff run signoff/miller.toml
 
-test:
+test: build/tables/.built
 	$(PYTHON) -m pytest -q -rx
 
 clean:

@@ -96,7 +96,8 @@ def _size(arguments):
     block = blocks.load(arguments.block)
     if not hasattr(block, "candidates"):
         raise sizing.SizingError(f"the block {block.NAME} has no candidates to size from yet")
-    chosen, verdicts, evaluator, tried = sizing.size(block, arguments.tables, arguments.limits or block.LIMITS)
+    rows = arguments.limits or getattr(block, "ROWS", block.LIMITS)
+    chosen, verdicts, evaluator, tried = sizing.size(block, arguments.tables, rows)
     for cell, text in block.outputs(chosen, evaluator).items():
         path = arguments.out / f"{cell}.toml"
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -24,6 +24,14 @@ def all_corners():
     return [Corner(process + suffix, process, temp) for suffix, temp in TEMPERATURES.items() for process in PROCESSES]
 
 
+def table_corner(process, temp):
+    """The name of the table corner that holds a process at a temperature."""
+    for candidate in all_corners():
+        if candidate.process == process and abs(candidate.temp - float(temp)) < 1e-9:
+            return candidate.name
+    raise CornerError(f"no table corner holds process {process} at {temp} C")
+
+
 def corner(name):
     for candidate in all_corners():
         if candidate.name == name:

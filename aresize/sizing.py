@@ -5,7 +5,6 @@ from pathlib import Path
 
 from aresize import design as design_file, tables
 from aresize.blocks import BlockError
-from aresize.design import TERMINALS
 
 
 class SizingError(Exception):
@@ -24,23 +23,50 @@ class Row:
     margin: float
 
 
-def binding_rows(limits_path, margins):
-    """The binding rows of a limits file that a block's margins name, and its (corner, vdd) pairs."""
+def _read(path):
     try:
-        data = tomllib.loads(Path(limits_path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise SizingError(f"limits file {limits_path} not found") from None
+        raise SizingError(f"limits file {path} not found") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{limits_path}: not a readable limits file ({error})") from None
+        raise SizingError(f"{path}: not a readable limits file ({error})") from None
+
+
+def _merged(limits_path):
+    """A limits file, or a configuration with the file that it includes, its rows and corners added up."""
+    data = _read(limits_path)
+    if "include" in data:
+        included = _read(data["include"])
+        data = {"spec": included.get("spec", []) + data.get("spec", []),
+                "corner": included.get("corner", []) + data.get("corner", [])}
+    return data
+
+
+def corner_entries(limits_path):
+    """{corner: (process, temperature, res, cap)} of a limits file or configuration."""
+    try:
+        return {entry["name"]: (entry["process"], float(entry["temp"]), entry.get("res", "nominal"),
+                                entry.get("cap", "nominal")) for entry in _merged(limits_path).get("corner", [])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{limits_path}: a [[corner]] entry is incomplete ({error!r})") from None
+
+
+def binding_rows(limits_path, margins, stretch=False):
+    """The rows of a limits file that a block's margins name, and its (corner, vdd) pairs.
+
+    A configuration's own rows count with those of the file that it includes. Stretch rows are left out unless
+    the block aims at them, as it must where its table has no binding row.
+    """
+    data = _merged(limits_path)
 
     rows = []
     try:
         for spec in data.get("spec", []):
-            if spec.get("stretch"):
+            if spec.get("stretch") and not stretch:
                 continue
             if spec["figure"] not in margins:
-                raise SizingError(f"binding row {spec['name']} has figure {spec['figure']}, which the sizer cannot "
-                                  "predict")
+                raise SizingError(f"{'stretch' if spec.get('stretch') else 'binding'} row {spec['name']} has figure "
+                                  f"{spec['figure']}, which the sizer cannot predict")
             supplies = spec.get("at", {}).get("vdd", [])
             supplies = tuple(float(vdd) for vdd in (supplies if isinstance(supplies, list) else [supplies]))
             upper = "max" in spec
@@ -54,8 +80,12 @@ def binding_rows(limits_path, margins):
 
 
 def target(row):
+    """The value aimed at: the bound less a share of it ("value"), of the loss 1 - bound ("loss"), or less a
+    fixed amount in the row's unit ("offset")."""
     if row.margin_kind == "loss":
         return 1 - (1 - row.bound) * (1 - row.margin)
+    if row.margin_kind == "offset":
+        return row.bound - row.margin if row.upper else row.bound + row.margin
     return row.bound * (1 - row.margin) if row.upper else row.bound * (1 + row.margin)
 
 
@@ -64,7 +94,7 @@ def slack(row, value):
     aim = target(row)
     if row.margin_kind == "loss":
         return ((1 - aim) - (1 - value)) / (1 - row.bound)
-    return (aim - value) / row.bound if row.upper else (value - aim) / row.bound
+    return (aim - value) / abs(row.bound) if row.upper else (value - aim) / abs(row.bound)
 
 
 def worst_point(row, found):
@@ -114,25 +144,43 @@ def area(design):
 
 
 class Evaluator:
-    """A block's relations judged against the binding rows of its limits file."""
+    """A block's relations judged against the rows of its limits file that it sizes for."""
 
     def __init__(self, block, tables_folder, limits_path):
         self.block = block
-        self.rows, self.corners = binding_rows(limits_path, block.MARGINS)
+        self.rows, self.corners = binding_rows(limits_path, block.MARGINS, getattr(block, "STRETCH", False))
         if not self.rows or not self.corners:
-            raise SizingError(f"{limits_path} holds no binding row or no corner to size for")
-        self.model = block.Model(tables_folder, [name for name, _ in self.corners])
+            raise SizingError(f"{limits_path} holds no row to size for or no corner")
+        entries = corner_entries(limits_path)
+        self.model = block.Model(tables_folder, {name: entries[name] for name, _ in self.corners})
+
+        # A block may name the rows and corners that fail most often, so that a candidate is refused early
+        order = getattr(block, "ROW_ORDER", ())
+        self.order = sorted(self.rows, key=lambda row: (0 if row.samples else 1,
+                                                          order.index(row.figure) if row.figure in order else len(order)))
+        first = getattr(block, "first_corners", lambda names: names)
+        self.points = first([name for name, _ in self.corners])
 
     def judge(self, design, stop_early=True):
-        """(worst slack, {row: (value, place, slack)}), the value being the row's worst over its points."""
+        """(worst slack, {row: (value, place, slack)}), the value being the row's worst over its points.
+
+        With stop_early, the first point that misses its target ends the candidate's judgement.
+        """
+        supplies = dict(self.corners)
         verdicts = {}
-        for row in sorted(self.rows, key=lambda row: 0 if row.samples else 1):
+        for row in self.order:
             if row.samples:
                 corner, vdd = self.corners[0]
                 found = [(self.model.mismatch(design, corner, vdd, row.figure), f"{corner} mismatch")]
             else:
-                found = [(self.model.value(design, corner, vdd, row.figure), f"{corner} vdd={vdd:g}")
-                         for corner, corner_vdd in self.corners for vdd in row.supplies or (corner_vdd,)]
+                found = []
+                for corner in self.points:
+                    for vdd in row.supplies or (supplies[corner],):
+                        found.append((self.model.value(design, corner, vdd, row.figure), f"{corner} vdd={vdd:g}"))
+                        if stop_early and slack(row, found[-1][0]) < 0:
+                            break
+                    if stop_early and slack(row, found[-1][0]) < 0:
+                        break
             value, place = worst_point(row, found)
             verdicts[row.name] = (value, place, slack(row, value))
             if stop_early and verdicts[row.name][2] < 0:
@@ -186,12 +234,16 @@ def describe(design):
 # DESIGN FILES
 def device_text(device):
     lines = [f"[device.{device.name}]", f'model = "{device.model}"']
-    if device.letter:
+    if device.kind == "capacitor":
+        lines += [f"w = {device.width:g}", f"l = {device.length:g}"]
+    elif device.kind == "resistor":
+        lines.append(f"l = {device.length:g}")
+    elif device.letter:
         lines += [f'letter = "{device.letter}"', f"unit_w = {device.width:g}", f"unit_l = {device.length:g}",
                   f"units = {device.count}"]
     else:
         lines += [f"finger_w = {device.width:g}", f"l = {device.length:g}", f"fingers = {device.count}"]
-    lines += [f'{terminal} = "{device.nets[terminal]}"' for terminal in TERMINALS]
-    if not device.letter:
+    lines += [f'{terminal} = "{device.nets[terminal]}"' for terminal in device.terminals]
+    if device.kind in ("nmos", "pmos") and not device.letter:
         lines.append(f'well = "{device.well}"')
     return lines

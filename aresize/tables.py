@@ -1,4 +1,8 @@
+import bisect
+import functools
+import math
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -321,6 +325,7 @@ class Table:
     axes: dict
     data: dict
     _interpolators: dict = field(default_factory=dict, repr=False)
+    _axes_lists: dict = field(default_factory=dict, repr=False)
 
     @classmethod
     def load(cls, file):
@@ -363,6 +368,27 @@ class Table:
             value = np.exp(value)
         return float(value[0]) if arrays[0].ndim == 0 else value.reshape(arrays[0].shape)
 
+    def value(self, quantity, length, vgs, vds, vsb):
+        """lookup() at one bias point, by the same multilinear interpolation, without its overhead."""
+        interpolator = self._interpolator(quantity)
+        if quantity not in self._axes_lists:
+            self._axes_lists[quantity] = [list(axis) for axis in interpolator.grid]
+        cell, weights = [], []
+        for name, axis, coordinate in zip(("length", "vsb", "vgs", "vds"), self._axes_lists[quantity],
+                                          (math.log(length), vsb, vgs, vds)):
+            if not axis[0] - 1e-12 <= coordinate <= axis[-1] + 1e-12:
+                shown = length if name == "length" else coordinate
+                raise TableError(f"{self.device} {self.corner}: {name} = {shown} lies outside the table's "
+                                 f"{self.axes[name][0]:g} to {self.axes[name][-1]:g}")
+            index = min(max(bisect.bisect_right(axis, coordinate) - 1, 0), len(axis) - 2)
+            cell.append(slice(index, index + 2))
+            weights.append((coordinate - axis[index]) / (axis[index + 1] - axis[index]))
+        corners_ = interpolator.values[tuple(cell)]
+        for weight in weights:
+            corners_ = corners_[0] * (1 - weight) + corners_[1] * weight
+        found = float(corners_)
+        return math.exp(found) if quantity in LOGARITHMIC else found
+
     def output_conductance(self, length, vgs, vds, vsb, step=0.05):
         """gds plus the slope of the impact-ionisation current against VDS.
 
@@ -371,8 +397,8 @@ class Table:
         """
         low = max(vds - step, self.axes["vds"][0])
         high = min(vds + step, self.axes["vds"][-1])
-        slope = (self.lookup("isub", length, vgs, high, vsb) - self.lookup("isub", length, vgs, low, vsb)) / (high - low)
-        return self.lookup("gds", length, vgs, vds, vsb) + slope
+        slope = (self.value("isub", length, vgs, high, vsb) - self.value("isub", length, vgs, low, vsb)) / (high - low)
+        return self.value("gds", length, vgs, vds, vsb) + slope
 
     def gm_id(self, target, length, vds, vsb):
         """The bias point of a given gm/ID, with current density, VGS, gds/ID and capacitances per width."""
@@ -471,6 +497,53 @@ class Passives:
         _inside("MIM width", width_um, *self.capacitor_widths)
         _inside("MIM length", length_um, *self.capacitor_lengths)
         return self.area * (width_um + self.offset) * (length_um + self.offset)
+
+
+# The kit's resistor and capacitor corners, each a parameter file beside the nominal one
+PASSIVE_CORNERS = {"low": "low", "high": "high", "nominal": "nom"}
+PASSIVE_PARAMETERS = {"sw_sky130_fd_pr__res_xhigh_po_rs": "res", "sw_cap_mim_ca": "cap", "sw_cap_mim_dw": "cap"}
+
+
+@functools.lru_cache(maxsize=None)
+def passive_parameter(name, corner_name, library=None):
+    """A resistor or capacitor parameter of the kit at one of its corners, with signoff's corner_factor of 1."""
+    if name not in PASSIVE_PARAMETERS or corner_name not in PASSIVE_CORNERS:
+        raise TableError(f"no parameter {name} at a corner '{corner_name}' (known: {', '.join(PASSIVE_CORNERS)})")
+    path = (Path(library or corners.library()).parent / "continuous"
+            / f"parameters_{PASSIVE_PARAMETERS[name]}_{PASSIVE_CORNERS[corner_name]}.spice")
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise TableError(f"the kit's parameter file {path} is missing") from None
+    found = re.search(rf"^\.param {name} = \{{([-+.0-9eE]+)\+corner_factor\*([-+.0-9eE]+)\}}", text, re.MULTILINE)
+    if found is None:
+        raise TableError(f"{path}: no {name} in the form base + corner_factor * step")
+    return float(found.group(1)) + float(found.group(2))
+
+
+@dataclass(frozen=True)
+class PassiveCorner:
+    """One table corner's passives at a resistor and capacitor corner of the kit.
+
+    The sheet part of R scales with the kit's sheet resistance, and C with its area capacitance and width offset.
+    """
+    measured: object
+    res: str = "nominal"
+    cap: str = "nominal"
+
+    def resistance(self, model, length_um):
+        parameter = "sw_sky130_fd_pr__res_xhigh_po_rs"
+        scale = passive_parameter(parameter, self.res) / passive_parameter(parameter, "nominal")
+        end = self.measured.end[model]
+        return (self.measured.resistance(model, length_um) - end) * scale + end
+
+    def capacitance(self, width_um, length_um):
+        area = passive_parameter("sw_cap_mim_ca", self.cap) / passive_parameter("sw_cap_mim_ca", "nominal")
+        shift = (passive_parameter("sw_cap_mim_dw", self.cap) - passive_parameter("sw_cap_mim_dw", "nominal")) * 1e6
+        nominal = self.measured.capacitance(width_um, length_um)
+        offset = self.measured.offset
+        return (nominal * area * (width_um + offset + shift) * (length_um + offset + shift)
+                / ((width_um + offset) * (length_um + offset)))
 
 
 def passives(folder, corner_name):

@@ -51,7 +51,7 @@ The plan was read against the specification before the first layout, and seven f
      - medium
      - The budget Iref + Itail + I6 = 1 + 1 + 2 uA is the whole 4 uA of the Miller op-amp's supply row, and channel-length modulation in the tail and M7 gave 4.002 uA at tt 3.3 V and up to 4.034 uA at 3.6 V.
      - The starting design takes a 0.5 uA tail (a reference diode of two 4/4 units, a tail of one and M7 of four) and the mirror at 2/4. The sizer keeps a 3% margin on the current.
-     - signoff/miller.toml holds the locked supply row and our own row at 3.6 V, each with a [[goal]], at every corner. The run of 2026-12-25 gave 3.508 uA at worst on the table's corners and 3.538 uA at 3.6 V (doc/miller.md).
+     - signoff/miller.toml holds the locked supply row and our own row at 3.6 V, each with a [[goal]], at every corner. The runs of 2026-12-25 gave 3.508 uA at worst on the table's corners and 3.538 uA at 3.6 V for the starting design, and 3.006 and 3.030 uA for the sized one (doc/miller.md).
    * - R9
      - high
      - p2 = gm6 / (2 pi C2) leaves out C1, the Rz C1 pole and Rz's temperature coefficient, so the phase margin is 5 to 9 degrees optimistic and Cc = 0.5 pF passes at 63.4 degrees where ngspice gives 55.6.

@@ -138,7 +138,7 @@ def test_bad_miller_design_exits_2(capsys, tmp_path, case, message):
 
 
 def test_miller_devices_by_kind():
-    loaded = design.load(ROOT / "designs" / "miller.toml")
+    loaded = design.load(CASES / "miller_start.toml")
     kinds = {name: device.kind for name, device in loaded.devices.items()}
     assert kinds == {"m1": "pmos", "m2": "pmos", "m3": "nmos", "m4": "nmos", "m5": "pmos", "m6": "nmos",
                      "m7": "pmos", "m8": "pmos", "rz": "resistor", "cc": "capacitor"}
@@ -149,7 +149,7 @@ def test_miller_devices_by_kind():
 
 
 def test_net_declared_twice_fails(tmp_path):
-    text = (ROOT / "designs" / "miller.toml").read_text().replace('nets = ["tail",', 'nets = ["out", "tail",')
+    text = (CASES / "miller_start.toml").read_text().replace('nets = ["tail",', 'nets = ["out", "tail",')
     path = tmp_path / "miller.toml"
     path.write_text(text)
     with pytest.raises(design.DesignError, match="'out' is declared as a port and as an internal net"):
@@ -157,7 +157,7 @@ def test_net_declared_twice_fails(tmp_path):
 
 
 def test_pmos_outside_an_nwell_fails(tmp_path):
-    text = (ROOT / "designs" / "miller.toml").read_text().replace('body = "tail"\n', 'body = "tail"\nwell = "isolated"\n', 1)
+    text = (CASES / "miller_start.toml").read_text().replace('body = "tail"\n', 'body = "tail"\nwell = "isolated"\n', 1)
     path = tmp_path / "miller.toml"
     path.write_text(text)
     with pytest.raises(design.DesignError, match="a PMOS sits in an n-well"):

@@ -7,7 +7,7 @@ import pytest
 from aresize import corners, design, netlist
 from aresize.blocks import miller
 from aresize.cli import main
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 TABLES = ROOT / "build" / "tables"
 COMPENSATIONS = {"0.5 pF": 15.66, "1.0 pF": 22.2}     # um, side of a square MIM at the kit's 2 fF/um^2
@@ -15,7 +15,7 @@ POINTS = [(corner_name, label) for corner_name in ("ss_hot", "ff_cold") for labe
 
 
 def with_cc(side):
-    found = design.load(ROOT / "designs" / "miller.toml")
+    found = design.load(CASES / "miller_start.toml")
     cc = dataclasses.replace(found.devices["cc"], width=side, length=side)
     return dataclasses.replace(found, devices=found.devices | {"cc": cc})
 
@@ -57,7 +57,7 @@ def test_plain_second_pole_would_miss_at_half_a_picofarad(simulated):
 
 # TERMS ADD UP
 def test_gain_and_margin_from_their_terms():
-    found = miller.relations(design.load(ROOT / "designs" / "miller.toml"), TABLES, "tt", ROOT).figures(3.3)
+    found = miller.relations(design.load(CASES / "miller_start.toml"), TABLES, "tt", ROOT).figures(3.3)
     points = found["points"]
     first = points["m2"].gm / (points["m2"].gds + points["m4"].gds)
     second = points["m6"].gm / (points["m6"].gds + points["m7"].gds)
@@ -68,7 +68,7 @@ def test_gain_and_margin_from_their_terms():
 
 
 def test_width_off_the_table_fails():
-    found = design.load(ROOT / "designs" / "miller.toml")
+    found = design.load(CASES / "miller_start.toml")
     narrow = dataclasses.replace(found.devices["m3"], width=2.0)
     with pytest.raises(miller.MillerError, match=r"\[device.m3\]: width 2 um differs from the tables' 4 um"):
         miller.relations(dataclasses.replace(found, devices=found.devices | {"m3": narrow}), TABLES, "tt", ROOT)

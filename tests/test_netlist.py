@@ -80,14 +80,14 @@ def test_sink_half_width_fault_gives_one_to_one(patched):
 
 # MILLER OP-AMP
 def test_miller_passives_by_hand():
-    lines = netlist.subcircuit(design.load(ROOT / "designs" / "miller.toml")).splitlines()
+    lines = netlist.subcircuit(design.load(CASES / "miller_start.toml")).splitlines()
     assert lines[1] == ".subckt miller inp inn out bp vdd vss"
     assert "Xrz_1 first zero vss sky130_fd_pr__res_xhigh_po_0p69 l=14" in lines
     assert "Xcc_1 zero out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2" in lines
 
 
 def test_miller_transistors_by_hand():
-    text = netlist.subcircuit(design.load(ROOT / "designs" / "miller.toml"))
+    text = netlist.subcircuit(design.load(CASES / "miller_start.toml"))
     widths, counts, nets = parse(text)
     assert counts == {"m1": 4, "m2": 4, "m3": 1, "m4": 1, "m5": 1, "m6": 4, "m7": 4, "m8": 2}
     assert widths["m7"] == pytest.approx(2 * widths["m8"]) and widths["m5"] == pytest.approx(widths["m8"] / 2)

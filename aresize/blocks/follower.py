@@ -337,10 +337,11 @@ def topology(design):
 class Model:
     """The follower's relations at every corner that the sizer asks for, from the NMOS tables."""
 
-    def __init__(self, tables_folder, corner_names):
+    def __init__(self, tables_folder, corner_entries):
         library = corners.library()
         self.avt = threshold_mismatch((library.parent / "continuous" / "models_global.spice").read_text(), MODEL)
-        self.tables = {name: tables.load(tables_folder, "nfet", name) for name in corner_names}
+        self.tables = {name: tables.load(tables_folder, "nfet", corners.table_corner(process, temp))
+                       for name, (process, temp, _, _) in corner_entries.items()}
         self.width = next(iter(self.tables.values())).width
         self._fits = {}
 

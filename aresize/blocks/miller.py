@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import math
 import re
 from dataclasses import dataclass
@@ -6,12 +7,14 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from aresize import benches, corners, design as design_file, fit as body_fit, rails, spice, tables
+from aresize import benches, corners, design as design_file, fit as body_fit, rails, sizing, spice, tables
 from aresize.blocks import BlockError, follower
+from aresize.design import Design, Device
 
 NAME = "miller"
 CELLS = ("miller",)
 LIMITS = Path("signoff/miller.limits.toml")
+NETS = ("tail", "mirror", "first", "zero")
 
 # PORTS: LEF DIRECTION AND USE, DATASHEET DIRECTION AND FUNCTION
 PORTS = {
@@ -38,6 +41,19 @@ class Bench:
     iref: float                     # A out of bp
     load: Path                      # design file of the follower that the op-amp drives
     cload: float                    # F on the follower's out
+
+
+BENCH = Bench(inp=1.2, iref=1e-6, load=Path("designs/follower.toml"), cload=1e-12)
+
+
+def bench_lines(conditions):
+    return ["[bench]",
+            f"inp = {conditions.inp:g}                          # V on inp, so that the follower's gate sits near "
+            "2.0 V",
+            f"iref = {conditions.iref:g}                       # A out of bp",
+            f'load = "{conditions.load.as_posix()}"     # the follower as the load, with its own reference on bn',
+            f"cload = {conditions.cload:g}                      # F on the follower's out",
+            ""]
 
 
 def bench(design):
@@ -95,8 +111,10 @@ class Point:
 class Relations:
     """The op-amp with its follower load at one corner: operating point from the tables, then its figures."""
 
-    def __init__(self, design, nfet, pfet, passives, load_design, load_fit):
+    def __init__(self, design, nfet, pfet, passives, load_design, load_fit, load_points=None, operating_points=None):
         self.design, self.nfet, self.pfet, self.passives = design, nfet, pfet, passives
+        self.load_points = {} if load_points is None else load_points
+        self.operating_points = {} if operating_points is None else operating_points
         self.bench = bench(design)
         self.devices = design.devices
         for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"):
@@ -105,24 +123,39 @@ class Relations:
         load = follower.Follower.from_design(load_design, nfet, load_fit, follower.topology(load_design))
         self.load = dataclasses.replace(load, bench=dataclasses.replace(load.bench, cload=self.bench.cload))
 
+    def buffer(self, vdd):
+        """The follower at the gate voltage that puts its out at inp, which no size of the op-amp moves."""
+        key = (vdd, self.bench.inp, self.bench.cload)
+        if key not in self.load_points:
+            reference = self.load.reference_vgs()
+            gate = self.load.solve_vin(self.bench.inp, vdd, reference)
+            m1, _, _, _ = self.load.small_signal(gate, self.bench.inp, vdd, reference)
+            figures = self.load.figures(vdd, vin=gate)
+            self.load_points[key] = {"gate": gate, "m1": m1, "gain": figures["gain"], "bw_mhz": figures["bw_mhz"]}
+        return self.load_points[key]
+
     def _table(self, name):
         return self.pfet if self.devices[name].kind == "pmos" else self.nfet
 
     def _point(self, name, vgs, vds):
         device, table = self.devices[name], self._table(name)
-        found = {quantity: table.lookup(quantity, device.length, vgs, vds, 0.0)
+        found = {quantity: table.value(quantity, device.length, vgs, vds, 0.0)
                  for quantity in ("id", "gm", "vdsat", "cgg", "cgd", "cdb")}
         found["gds"] = table.output_conductance(device.length, vgs, vds, 0.0)
         units = device.count
         return Point(vgs, vds, found["id"] * units, found["gm"] * units, found["gds"] * units, found["vdsat"],
                      found["cgg"] * units, found["cgd"] * units, found["cdb"] * units)
 
+    def _current(self, name, vgs, vds):
+        device = self.devices[name]
+        return self._table(name).value("id", device.length, vgs, vds, 0.0) * device.count
+
     def _vgs(self, name, current, vds=None):
         """VGS (or VSG) at which the device carries the current; a diode where vds is None."""
         device, table = self.devices[name], self._table(name)
 
         def error(vgs):
-            return table.lookup("id", device.length, vgs, vgs if vds is None else vds, 0.0) * device.count - current
+            return table.value("id", device.length, vgs, vgs if vds is None else vds, 0.0) * device.count - current
         top = table.axes["vgs"][-1]
         if error(0.05) > 0 or error(top) < 0:
             raise MillerError(f"[device.{name}]: {current * 1e9:.1f} nA lies outside the table at "
@@ -131,20 +164,27 @@ class Relations:
 
     def operating_point(self, vdd):
         """{device: Point} and the node voltages, with the loop closed so that the follower's out equals inp."""
+        key = (vdd, self.bench.inp, self.bench.iref,
+               tuple((name, device.width, device.length, device.count) for name, device in self.devices.items()
+                     if device.kind in ("nmos", "pmos")))
+        if key not in self.operating_points:
+            self.operating_points[key] = self._operating_point(vdd)
+        return self.operating_points[key]
+
+    def _operating_point(self, vdd):
         inp, iref = self.bench.inp, self.bench.iref
         nodes = {"vdd": vdd, "inp": inp, "inn": inp}
 
         # BIAS AND SECOND STAGE
         bias = self._vgs("m8", iref)
         nodes["bp"] = vdd - bias
-        load_reference = self.load.reference_vgs()
-        nodes["out"] = self.load.solve_vin(inp, vdd, load_reference)
+        nodes["out"] = self.buffer(vdd)["gate"]
         second_load = self._point("m7", bias, vdd - nodes["out"])
         nodes["first"] = self._vgs("m6", second_load.id, nodes["out"])
 
         # TAIL, WHOSE CURRENT AND NODE SET EACH OTHER
         def tail_error(tail):
-            current = self._point("m5", bias, vdd - tail).id
+            current = self._current("m5", bias, vdd - tail)
             return tail - inp - self._vgs("m2", current / 2, tail - nodes["first"])
         # The tail source keeps 0.2 V at least, which is saturation in weak inversion
         try:
@@ -173,10 +213,8 @@ class Relations:
         pair, mirror, second, load = points["m2"], points["m4"], points["m6"], points["m7"]
 
         # FOLLOWER AS THE LOAD
-        reference = self.load.reference_vgs()
-        follower_m1, _, _, _ = self.load.small_signal(nodes["out"], self.bench.inp, vdd, reference)
-        buffer = self.load.figures(vdd, vin=nodes["out"])
-        follower_gain = buffer["gain"]
+        buffer = self.buffer(vdd)
+        follower_m1, follower_gain = buffer["m1"], buffer["gain"]
 
         # PASSIVES AT THIS CORNER
         rz = self.passives.resistance(self.devices["rz"].model, self.devices["rz"].length)
@@ -300,6 +338,142 @@ def simulate_loop(corner, vdd, netlists, folder, root=".", executable=None):
             raise MillerError(f"{log}: no value of {name}")
         values[name] = float(numbers[-1])
     return values
+
+
+# SIZING
+# The table has no binding row, so the sizer aims at its stretch rows and at our own supply row at 3.6 V in
+# signoff/miller.toml. Each margin is the tolerance to which `aresize predict miller` holds that figure to ngspice.
+ROWS = Path("signoff/miller.toml")
+STRETCH = True
+MARGINS = {
+    "loop.gain_db": ("offset", 1.5),
+    "loop.ugb_khz": ("value", 0.10),
+    "loop.pm_deg": ("offset", 5.0),
+    "loop.idd_ua": ("value", 0.03),
+}
+FIGURES = {"loop.gain_db": "gain_db", "loop.ugb_khz": "ugb_khz", "loop.pm_deg": "pm_deg", "loop.idd_ua": "idd_ua"}
+ROW_ORDER = ("loop.idd_ua", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db")
+
+# CANDIDATES
+CURRENT_SOURCE_LENGTH = 4.0         # um, M5, M7 and M8, so that they copy the reference
+BRANCHES = ((2, 1, 2), (2, 1, 3), (2, 1, 4), (4, 1, 4), (4, 1, 6), (4, 1, 8))   # units of M8, M5 and M7
+PAIR_FINGERS = (1, 2, 4)
+PAIR_LENGTHS = (1.0, 2.0, 4.0)
+MIRROR_LENGTHS = (2.0, 4.0, 8.0)
+SECOND_FINGERS = (1, 2, 4)
+SECOND_LENGTHS = (1.0, 2.0, 4.0)
+CC_SIDES = (6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 24.0, 26.0)   # um, square MIM
+RZ_MODEL = "sky130_fd_pr__res_xhigh_po_0p69"
+RZ_LENGTHS = (6.0, 10.0, 14.0, 20.0, 28.0)
+PMOS, NMOS = "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def first_corners(names):
+    """Hot corners first, where the follower's pole and Rz against 1/gm6 cost the most margin."""
+    return sorted(names, key=lambda name: 0 if name.endswith("_hot") else 1)
+
+
+def candidate_design(branches, pair, mirror_length, second, cc_side, rz_length, width, conditions=BENCH):
+    reference_units, tail_units, load_units = branches
+    pair_fingers, pair_length = pair
+    second_fingers, second_length = second
+
+    def mos(name, model, length, count, drain, gate, source, body):
+        well = "nwell" if model == PMOS else "substrate"
+        return Device(name, model, width, length, count,
+                      {"drain": drain, "gate": gate, "source": source, "body": body}, well=well)
+
+    devices = {
+        "m1": mos("m1", PMOS, pair_length, pair_fingers, "mirror", "inn", "tail", "tail"),
+        "m2": mos("m2", PMOS, pair_length, pair_fingers, "first", "inp", "tail", "tail"),
+        "m3": mos("m3", NMOS, mirror_length, 1, "mirror", "mirror", "vss", "vss"),
+        "m4": mos("m4", NMOS, mirror_length, 1, "first", "mirror", "vss", "vss"),
+        "m5": mos("m5", PMOS, CURRENT_SOURCE_LENGTH, tail_units, "tail", "bp", "vdd", "vdd"),
+        "m6": mos("m6", NMOS, second_length, second_fingers, "out", "first", "vss", "vss"),
+        "m7": mos("m7", PMOS, CURRENT_SOURCE_LENGTH, load_units, "out", "bp", "vdd", "vdd"),
+        "m8": mos("m8", PMOS, CURRENT_SOURCE_LENGTH, reference_units, "bp", "bp", "vdd", "vdd"),
+        "rz": Device("rz", RZ_MODEL, 0.69, rz_length, 1, {"r0": "first", "r1": "zero", "sub": "vss"}, well=""),
+        "cc": Device("cc", "sky130_fd_pr__cap_mim_m3_1", cc_side, cc_side, 1, {"c0": "zero", "c1": "out"}, well=""),
+    }
+    table = {"inp": conditions.inp, "iref": conditions.iref, "load": conditions.load.as_posix(),
+             "cload": conditions.cload}
+    return Design(NAME, tuple(PORTS), "", None, devices, Path(f"designs/{NAME}.toml"), NETS, table)
+
+
+def candidates(width):
+    return [candidate_design(*choice, width)
+            for choice in itertools.product(BRANCHES, itertools.product(PAIR_FINGERS, PAIR_LENGTHS), MIRROR_LENGTHS,
+                                            itertools.product(SECOND_FINGERS, SECOND_LENGTHS), CC_SIDES,
+                                            RZ_LENGTHS)]
+
+
+class Model:
+    """The op-amp's relations at every corner that the sizer asks for, tables and load read once."""
+
+    def __init__(self, tables_folder, corner_entries, root="."):
+        self.load_design = design_file.load(Path(root) / BENCH.load)
+        self.corners = {}
+        for name, (process, temp, res, cap) in corner_entries.items():
+            table_corner = corners.table_corner(process, temp)
+            nfet = tables.load(tables_folder, "nfet", table_corner)
+            fit = body_fit.fit_table(nfet, self.load_design.devices["m1"].length, self.load_design.fit_vsb)
+            measured = tables.passives(tables_folder, table_corner)
+            self.corners[name] = (nfet, tables.load(tables_folder, "pfet", table_corner),
+                                  tables.PassiveCorner(measured, res, cap), fit, {}, {})
+        self.width = next(iter(self.corners.values()))[0].width
+        self._figures = {}
+
+    def relation(self, design, corner):
+        nfet, pfet, passives, fit, load_points, operating_points = self.corners[corner]
+        return Relations(design, nfet, pfet, passives, self.load_design, fit, load_points, operating_points)
+
+    def figures(self, design, corner, vdd):
+        key = (corner, vdd, tuple((name, device.model, device.width, device.length, device.count)
+                                  for name, device in design.devices.items()))
+        if key not in self._figures:
+            self._figures[key] = self.relation(design, corner).figures(vdd)
+        return self._figures[key]
+
+    def value(self, design, corner, vdd, figure):
+        return self.figures(design, corner, vdd)[FIGURES[figure]]
+
+    def mismatch(self, design, corner, vdd, figure):
+        raise MillerError(f"the sizer has no mismatch relation for {figure}")
+
+
+def design_text(design, evaluator):
+    """The design file: sizes, bench conditions, the margins aimed at and the predicted figures at every point."""
+    lines = ["# Generated by `aresize size miller` from aresize's tables and signoff/miller.toml; rerun it rather "
+             "than edit.",
+             f'cell = "{design.cell}"',
+             "ports = [" + ", ".join(f'"{port}"' for port in design.ports) + "]",
+             "nets = [" + ", ".join(f'"{net}"' for net in design.nets) + "]",
+             "",
+             *bench_lines(bench(design))]
+    for device in design.devices.values():
+        lines += sizing.device_text(device) + [""]
+    lines += ["[sizing]",
+              'objective = "least area of gates, MIM and resistor that meets every row with its margin"',
+              'rows = "the stretch rows of signoff/miller.limits.toml, which has no binding row, and our own supply '
+              'row at 3.6 V in signoff/miller.toml"',
+              f"table_width = {evaluator.model.width:g}   # um, every finger and unit",
+              f"area_um2 = {sizing.area(design):.4g}",
+              "margins = { " + ", ".join(f'"{figure}" = {margin:g}' for figure, (_, margin) in MARGINS.items()) + " }",
+              'why = "the tolerance to which aresize predict holds each figure to ngspice: 1.5 dB, 10%, 5 degrees '
+              'and 3%"',
+              ""]
+    supplies = sorted({vdd for row in evaluator.rows for vdd in row.supplies})
+    for corner, corner_vdd in evaluator.corners:
+        for vdd in sorted({corner_vdd, *supplies}):
+            figures = evaluator.model.figures(design, corner, vdd)
+            lines += ["[[predicted]]", f'corner = "{corner}"', f"vdd = {vdd:g}"]
+            lines += [f"{key} = {figures[key]:.5g}" for key in ("gain_db", "ugb_khz", "pm_deg", "idd_ua")]
+            lines.append("")
+    return "\n".join(lines)
+
+
+def outputs(design, evaluator):
+    return {design.cell: design_text(design, evaluator)}
 
 
 # RELATIONS, EXPLAINED

@@ -16,7 +16,7 @@ Run the tests:
 python3 -m pip install -e ".[test]" && make test
 ```
 
-`make test` is the test command that CI runs. `.ci/run` does both in a virtual environment under build/.
+`make test` is the test command that CI runs. It builds the device tables first where they are missing or older than their code (about a minute on 8 cores), because several tests read them. `.ci/run` does both in a virtual environment under build/.
 
 ## Tools
 
@@ -36,7 +36,7 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | device tables | `make tables` | build/tables/DEVICE_CORNER.npz, one ngspice process a corner (never committed) |
 | body-effect fit | `make fit` | doc/device_fit.md (committed, generated) |
 | plots | `make plots` | build/plots/DEVICE_tt.png |
-| sizing | `make size` | designs/follower.toml, designs/follower_gb.toml (committed, generated) |
+| sizing | `make size` | designs/follower.toml, designs/follower_gb.toml, designs/miller.toml (committed, generated) |
 | bench decks | `make benches` | benches/*.sp, benches/junction/follower.sp, benches/miller/*.sp (committed, generated from benches/templates/ and the design files' [bench] tables) |
 | netlist | `make netlist` | cells/follower.spice, cells/follower_gb.spice (committed, generated) |
 | layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds (never committed) |
@@ -77,6 +77,8 @@ The gain is held on its loss 1 - Av, because Av lies within 0.3% of one. The shi
 
 The mirror row has a dummy at each end. Among the mirror-symmetric orders of the reference (R) and sink (B) units, the sizer takes the one whose mean second moments about the row's centre differ least, so that a quadratic gradient moves the two as little apart as the counts allow. A linear gradient cancels in every symmetric order. For two and four units that is D B R B B R B D (3.25 and 2.25 unit pitches squared for B and R), where D B B R R B B D gives 4.25 and 0.25. The design loader refuses a sink count that is not a whole multiple of the reference count, and a pattern that is not mirror-symmetric, whose centroids would leave the row's centre.
 
+`aresize size miller` sizes the op-amp the same way, on the least area of gates, MIM and resistor. Its candidates are the pair's fingers and length, the mirror's length, the second stage's fingers and length, the units of the bias diode, tail and load (the branch currents as ratios of the reference), Cc as a square MIM and Rz as a length of xhigh_po, 80,190 in all. The locked table has stretch rows only, so it aims at them and at our own supply row at 3.6 V, at every corner of signoff/miller.toml, the kit's resistor and capacitor crossings among them. Its margins are the tolerances of the Miller predictions: 1.5 dB, 10% of unity-gain frequency, 5 degrees and 3% of supply current. A sizing takes about three minutes in one process (doc/miller.md).
+
 ## Predictions
 
 `aresize predict follower` runs ngspice .op and .ac at tt, ss_cold, ff_hot, sf_cold and fs_hot, one process a corner, on the schematic and the extracted netlist of both cells. It compares them with the relations below, each evaluated at the bias point that the tables give, and exits non-zero on any miss, or when an extracted netlist is missing, garbled or older than its layout.
@@ -112,7 +114,7 @@ Each LEF pin that reaches a gate carries ANTENNAGATEAREA, and each that reaches 
 
 ## Miller op-amp
 
-The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is its hand-written starting design, and cells/miller.spice is generated from it. benches/miller/loop.sp breaks the loop at inn for AC with a 1 TH inductor and a 1 F capacitor and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. Its post, `python3 -m aresize.rails`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground. signoff/miller.toml holds the stretch rows of the locked table and our own supply-current row at 3.6 V, each with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py).
+The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is written by `aresize size miller` and replaced the hand-written starting design, which tests/cases/miller_start.toml keeps. cells/miller.spice is generated from it. benches/miller/loop.sp breaks the loop at inn for AC with a 1 TH inductor and a 1 F capacitor and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. Its post, `python3 -m aresize.rails`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground. signoff/miller.toml holds the stretch rows of the locked table and our own supply-current row at 3.6 V, each with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py).
 
 ## Design files
 

@@ -1,8 +1,8 @@
 # Miller op-amp
 
-The two-stage Miller op-amp drives the follower's in, and the follower's out returns to its inverting input, so that the pair forms a unity-gain buffer. The input pair is PMOS, each side in its own n-well tied to the tail, and loads an NMOS mirror. The second stage is an NMOS common source (M6) with a PMOS current-source load (M7). Cc is the kit's MIM capacitor and Rz its xhigh_po resistor, in series from the first stage's output to out. A PMOS diode of two units (M8) takes the 1 uA reference out of bp and sets the tail (one unit) and M7 (four units).
+The two-stage Miller op-amp drives the follower's in, and the follower's out returns to its inverting input, so that the pair forms a unity-gain buffer. The input pair is PMOS, each side in its own n-well tied to the tail, and loads an NMOS mirror. The second stage is an NMOS common source (M6) with a PMOS current-source load (M7). Cc is the kit's MIM capacitor and Rz its xhigh_po resistor, in series from the first stage's output to out. A PMOS diode of two units (M8) takes the 1 uA reference out of bp and sets the tail (one unit, 0.5 uA) and M7 (three units, 1.5 uA, as sized).
 
-The op-amp is held at schematic level. Its design is still the hand-written starting design of designs/miller.toml, which `aresize size miller` will replace.
+The op-amp is held at schematic level. designs/miller.toml is written by `aresize size miller`. The hand-written starting design that it replaced is kept as tests/cases/miller_start.toml, and the sections below on the loop-break comparison give its figures.
 
 ## Ports
 
@@ -15,22 +15,39 @@ The op-amp is held at schematic level. Its design is still the hand-written star
 | vdd | supply | sources of M5, M7 and M8 and their n-wells |
 | vss | ground | sources of the NMOS, substrate of the resistor |
 
+## Sized design
+
+`aresize size miller` walks its candidates in order of area (gates, MIM and resistor) and keeps the least that meets every row of signoff/miller.toml at every corner of it, with the margins of the predictions: 1.5 dB of gain, 10% of unity-gain frequency, 5 degrees of phase margin and 3% of supply current. The locked table has stretch rows only, so the sizer aims at them and at our own supply row at 3.6 V, and the design file's [sizing] table says so. The corners include the four resistor and capacitor crossings of signoff/miller.toml (ss with both high at -40 and 85 C, ff with both low), because a first sizing over the table's corners alone left 59.997 degrees at ff 85 C with both low.
+
+| device | kind | sized (um) | count | starting (um) | count | drain, gate, source, body |
+| --- | --- | --- | ---: | --- | ---: | --- |
+| M1, M2 | PMOS pair | 4/1 | 1 each | 4/2 | 4 each | mirror or first, inn or inp, tail, tail |
+| M3, M4 | NMOS mirror | 4/2 | 1 each | 4/8 | 1 each | mirror or first, mirror, vss, vss |
+| M5 | PMOS tail | 4/4 | 1 | 4/4 | 1 | tail, bp, vdd, vdd |
+| M6 | NMOS second stage | 4/1 | 1 | 4/4 | 4 | out, first, vss, vss |
+| M7 | PMOS load | 4/4 | 3 | 4/4 | 4 | out, bp, vdd, vdd |
+| M8 | PMOS bias diode | 4/4 | 2 | 4/4 | 2 | bp, bp, vdd, vdd |
+| Rz | xhigh_po, w 0.69 | l 28 | 1 | l 14 | 1 | first to zero, substrate on vss |
+| Cc | MIM | 12 x 12 | 1 | 22.2 x 22.2 | 1 | top plate on zero, bottom on out |
+
+The sized op-amp takes 287.3 um^2 (124 um^2 of gates, 144 of MIM and 19 of resistor) against 806.5 um^2 for the starting design. It runs M7 at 1.5 uA rather than 2 uA, and uses a Cc of 0.30 pF with an Rz of 88 kOhm, whose zero in the left half plane returns part of the phase that the follower's pole takes at a unity-gain frequency near 2 MHz.
+
+| figure | sized, worst and where | starting, worst and where |
+| --- | --- | --- |
+| DC gain | 89.57 dB, fs_hot | 93.36 dB, ss_hot |
+| unity-gain frequency | 1765.5 kHz, ss_hot_hh | 636.5 kHz, sf_hot |
+| phase margin | 65.81 deg, ff_hot_ll | 75.94 deg, fs_hot |
+| supply current, corner's supply | 3.006 uA, tt | 3.508 uA, tt |
+| supply current at 3.6 V | 3.030 uA, ff_hot | 3.538 uA, ff_hot |
+| area | 287.3 um^2 | 806.5 um^2 |
+
+The sized figures come from `signoff run signoff/miller.toml` on 2026-12-25 over the 15 corners, crossings included (SIGNOFF OPEN with only miller:spec:run open, five goals met, the miller_small_cc fault caught). The starting design's come from the run of the same day over the table's 11 corners, with the mirror at 4/8 um; it was not run at the crossing corners. The relations predicted 66.01 degrees at ff_hot_ll for the sized design, against 65.81 in ngspice.
+
+A whole sizing from built tables took 169 s (`taskset -c 0-3 python3 -m aresize size miller`, 2026-12-25, 4 cores of this machine with other work running). The sizer runs in one process, so it used one of the four: it walks 80,190 candidates in order of area, judged 8,197 before the first that passed, and keeps the operating point of each set of transistors across the Cc and Rz that share it.
+
 ## Starting design
 
-| device | kind | size (um) | count | drain, gate, source, body |
-| --- | --- | --- | ---: | --- |
-| M1, M2 | PMOS pair | 4/2 | 4 each | mirror or first, inn or inp, tail, tail |
-| M3, M4 | NMOS mirror | 4/8 | 1 each | mirror or first, mirror, vss, vss |
-| M5 | PMOS tail | 4/4 | 1 | tail, bp, vdd, vdd |
-| M6 | NMOS second stage | 4/4 | 4 | out, first, vss, vss |
-| M7 | PMOS load | 4/4 | 4 | out, bp, vdd, vdd |
-| M8 | PMOS bias diode | 4/4 | 2 | bp, bp, vdd, vdd |
-| Rz | xhigh_po, w 0.69 | l 14 | 1 | first to zero, substrate on vss |
-| Cc | MIM | 22.2 x 22.2 | 1 | top plate on zero, bottom on out |
-
-The branch currents are 1 uA in M8, 0.5 uA in the tail and 2 uA in M6 and M7, so 3.5 uA in all. A first version with a 1 uA tail reached 4.034 uA at 3.6 V (review row R8).
-
-The plan draws the mirror at 2/4 um. It is drawn here at 4/8 um, the same W/L at the tables' one width, because the kit bins W at 3 um and a 2 um device at L = 4 um and 80 nA has 43% more gds than a 4 um one scaled to half (ngspice at tt). The larger mirror adds about 0.9 dB of gain and costs about 4 degrees of phase margin, through the pole of its diode node.
+The plan draws the mirror at 2/4 um. The starting design draws it at 4/8 um, the same W/L at the tables' one width, because the kit bins W at 3 um and a 2 um device at L = 4 um and 80 nA has 43% more gds than a 4 um one scaled to half (ngspice at tt). The larger mirror adds about 0.9 dB of gain and costs about 4 degrees of phase margin, through the pole of its diode node. Its branch currents are 1 uA in M8, 0.5 uA in the tail and 2 uA in M6 and M7, so 3.5 uA in all. A first version with a 1 uA tail reached 4.034 uA at 3.6 V (review row R8).
 
 ## Loop bench
 
@@ -45,9 +62,9 @@ benches/miller/loop.sp drives the committed follower netlist into 1 pF, with the
 
 The deck writes its operating point to loop_op.raw, and the bench's post, `python3 -m aresize.rails`, voids the run when any node lies more than 0.1 V above vdd or below ground. A loop that is broken for AC can settle at DC into a state that no supply can reach, and such a run must not give figures. No .nodeset is used, and no run so far has been voided.
 
-## Sign-off at schematic level
+## Starting design at schematic level
 
-`signoff run signoff/miller.toml` on 2026-12-25, with the mirror at 4/8 um, gave SIGNOFF OPEN, with only the pending row miller:spec:run open (signoff's spec check errors on a table that has no binding row). Its five goals passed, and the miller_small_cc fault, a Miller capacitor of a ninth of the area, failed the phase-margin goal as it must.
+`signoff run signoff/miller.toml` on 2026-12-25 on the starting design, with the mirror at 4/8 um and over the table's 11 corners, gave SIGNOFF OPEN, with only the pending row miller:spec:run open (signoff's spec check errors on a table that has no binding row). Its five goals passed, and the miller_small_cc fault, a Miller capacitor of a ninth of the area, failed the phase-margin goal as it must.
 
 | corner | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) | at 3.6 V (uA) |
 | --- | ---: | ---: | ---: | ---: | ---: |
@@ -74,7 +91,24 @@ A factor of two in frequency would predict 186.8 or 747 ns, and a phase of the w
 
 ## Crossings and output range
 
-`make miller-study` on 2026-12-25 ran the loop, step and input-sweep benches once outside CI at the crossings that the ranges allow, with the kit's resistor and capacitor corners set against the process. The configuration is benches/miller/study.toml.
+`make miller-study` on 2026-12-25 ran the loop, step and input-sweep benches once outside CI at the crossings that the ranges allow, with the kit's resistor and capacitor corners set against the process, first on the starting design and then on the sized one. The configuration is benches/miller/study.toml.
+
+Sized design:
+
+| crossing | process, temperature | supply | res, cap | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) | step rise, predicted (ns) | step rise, simulated (ns) | overshoot, predicted and simulated (%) |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| typical | tt, 27 C | 3.3 V | nominal | 92.58 | 2321.0 | 74.77 | 3.006 | 108.0 | 110.9 | 0.02, 0.24 |
+| slow and cold | ss, -40 C | 3.0 V | nominal | 94.95 | 2859.1 | 80.36 | 2.975 | 100.1 | 101.4 | 0, 0 |
+| slow and cold, passives high | ss, -40 C | 3.0 V | high | 94.95 | 2620.9 | 86.73 | 2.975 | 125.4 | 127.0 | 0, 0 |
+| slow and hot, passives high | ss, 85 C | 3.0 V | high | 90.30 | 1765.5 | 76.86 | 2.996 | 148.9 | 151.6 | 0, 0.02 |
+| fast and hot | ff, 85 C | 3.0 V | nominal | 89.59 | 1965.5 | 71.50 | 3.004 | 120.1 | 122.6 | 0.75, 0.99 |
+| fast and hot at high supply | ff, 85 C | 3.6 V | nominal | 90.18 | 1988.2 | 71.43 | 3.030 | 118.6 | 121.2 | 0.77, 1.05 |
+| fast and hot, passives low | ff, 85 C | 3.0 V | low | 89.59 | 2191.6 | 65.82 | 3.004 | 100.6 | 100.4 | 4.11, 3.75 |
+| fast and hot, passives high | ff, 85 C | 3.0 V | high | 89.59 | 1774.2 | 76.88 | 3.004 | 148.2 | 151.0 | 0, 0.02 |
+
+Every crossing meets the four rows with the sized design, and the two-pole loop predicts its step within 3%. The first sizing over the table's corners alone missed the margin at ff 85 C with both passives low (59.997 degrees); that case and the other three resistor and capacitor crossings are now corners of signoff/miller.toml, so the sizer and CI hold every row there. At every crossing the buffer follows within 10 mV over the whole input sweep from 0.2 to 2.0 V, the largest error inside it being 1.28 mV at ss 85 C with both high.
+
+Starting design:
 
 | crossing | process, temperature | supply | res, cap | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) | step rise, predicted (ns) | step rise, simulated (ns) | overshoot (%) |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
