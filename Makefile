@@ -19,6 +19,7 @@ rebuilt: layout
 	$(PYTHON) -m aresize benches follower --out build/benches
 	$(PYTHON) -m aresize benches miller --out build/benches
 	$(PYTHON) -m aresize views follower --cells build/cells --lef build/lef
+	$(PYTHON) -m aresize views miller --cells build/cells
 
 layout:
 	$(PYTHON) -m aresize layout $(DESIGNS)
@@ -50,12 +51,15 @@ extract: layout
 
 predict: extract
 	$(PYTHON) -m aresize predict follower
+	$(PYTHON) -m aresize predict miller
 
 views: layout
 	$(PYTHON) -m aresize views follower
+	$(PYTHON) -m aresize views miller
 
 datasheet:
 	$(PYTHON) -m aresize datasheet follower
+	$(PYTHON) -m aresize datasheet miller
 
 check-ring: layout
 	$(PYTHON) -m aresize check-ring follower follower_gb

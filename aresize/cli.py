@@ -164,8 +164,8 @@ def _datasheet(arguments):
     run_folder = arguments.run_folder or Path("build/signoff") / block.NAME
     out = arguments.out or Path("doc") / f"datasheet_{block.NAME}.md"
     command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
-    text = datasheet.text(block, block.LIMITS, run_folder, Path("designs") / f"{block.CELLS[0]}.toml",
-                          block.PREDICTIONS, command)
+    text = datasheet.text(block, getattr(block, "ROWS", block.LIMITS), run_folder,
+                          Path("designs") / f"{block.CELLS[0]}.toml", block.PREDICTIONS, command)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {out} from {run_folder}")

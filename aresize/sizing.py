@@ -216,7 +216,7 @@ def choose(options, judge):
         if passing:
             worst, design, verdicts = max(passing, key=lambda entry: entry[0])
             return design, verdicts, tried
-    message = f"no candidate of {len(options)} meets every binding row with its margin"
+    message = f"no candidate of {len(options)} meets every row that it is sized for, with its margin"
     if closest:
         worst, design, verdicts = closest
         row = min(verdicts, key=lambda name: verdicts[name][2])

@@ -99,3 +99,34 @@ A review of the signed-off follower, which reached us with its findings, simulat
    * - bench-tables deleted its output folder whole, and several commands ended in a traceback on bad input.
      - bench-tables clears only its own files and refuses a folder with others. Counts below one, unknown corners, a missing or garbled limits file and an empty netlist end with a message and exit 2, and views are written only once all are built.
      - tests/test_cli.py, one case each.
+
+Miller op-amp: relations, sizing and predictions
+------------------------------------------------
+
+These findings came from comparing the Miller relations, the sized op-amp and its benches with ngspice while they were built. The figures quote the runs of 2026-12-25 named in doc/miller.md and doc/predictions_miller.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - finding
+     - repair
+     - test or run
+   * - The relation's gain was 2.05 dB high at ss_hot, because BSIM reports the impact-ionisation current isub apart from gds, and its slope loads the pair's drain by a third more at 85 C.
+     - The tables hold isub, and the relations take gds plus its slope against VDS.
+     - tests/test_miller.py holds the gain within 1.5 dB of the loop bench at two corners and two Cc. `aresize predict miller` holds it at five corners in CI.
+   * - The relation's phase margin was 3 to 4 degrees optimistic, from the pole and zero of the mirror's diode node.
+     - The relations take the mirror's doublet, and take the margin where the loop crosses 0 dB rather than at fu.
+     - tests/test_miller.py holds the margin within 5 degrees (review row R9), and the faults below must fail the prediction.
+   * - A sizing over the table's corners alone left 59.997 degrees at ff 85 C with the kit's resistors and capacitors low.
+     - The four resistor and capacitor crossings are corners of signoff/miller.toml, and the tables give R and C at the kit's low and high corners from its parameter files.
+     - The goals in signoff/miller.toml hold every row at those corners in CI. tests/test_miller_sizing.py reads them as corners of the sizer.
+   * - A sizing without the offset row chose a pair of one 4/1 um finger a side, whose offset sigma measured 9.96 mV against 4 mV.
+     - The offset sigma is a row of our own with its goal, and the sizer holds a Pelgrom estimate of it with a 25% margin.
+     - signoff's 40-sample run gives 2.79 mV against the relation's 2.97 mV and the hand sum of doc/miller.md.
+   * - The loop bench's 1 F capacitor left the AC solution noisy at ff -40 C, with false 0 dB crossings near 4 kHz and a margin read as 0 degrees.
+     - The capacitor is 1 mF, and a run whose loop gain crosses 0 dB other than once is void.
+     - tests/test_loop.py holds the crossing check on one, three and no crossings and on missing and garbled files.
+   * - A wrong relation must not pass the prediction: fu with 2 Cc, the nulling resistor dropped from the zero, the second stage dropped from A0, and the follower's pole dropped from the margin.
+     - Each is a patch in tests/faults/ whose first lines give the figure that it moves, worked out by hand at tt.
+     - The [[fault]] entries of signoff/miller.toml run `aresize predict miller` on each and require the named miss.

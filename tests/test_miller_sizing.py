@@ -15,14 +15,15 @@ def row(name):
 
 
 def candidate(cc_side):
-    return miller.candidate_design((2, 1, 4), (1, 2.0), 2.0, (1, 1.0), cc_side, 14.0, 4.0)
+    return miller.candidate_design((2, 1, 3), (4, 4.0), (2, 4.0), (1, 1.0), cc_side, 28.0, 4.0)
 
 
 # ROWS AND MARGINS
 def test_rows_are_the_stretch_rows_and_our_own():
     rows, corners = sizing.binding_rows(ROWS, miller.MARGINS, stretch=True)
     assert [found.name for found in rows] == ["dc_gain", "unity_gain_bandwidth", "phase_margin", "supply_current",
-                                              "supply_current_high"]
+                                              "supply_current_high", "offset_sigma"]
+    assert row("offset_sigma").samples == 40
     assert row("supply_current_high").supplies == (3.6,) and len(corners) == 15
     assert [name for name, _ in corners[-4:]] == ["ss_cold_hh", "ss_hot_hh", "ff_cold_ll", "ff_hot_ll"]
     assert sizing.corner_entries(ROWS)["ff_hot_ll"] == ("ff", 85.0, "low", "low")
@@ -31,7 +32,7 @@ def test_rows_are_the_stretch_rows_and_our_own():
 
 @pytest.mark.parametrize("name, inside, past", [("dc_gain", 71.51, 71.49), ("unity_gain_bandwidth", 220.1, 219.9),
                                                 ("phase_margin", 65.01, 64.99), ("supply_current", 3.879, 3.881),
-                                                ("supply_current_high", 3.879, 3.881)])
+                                                ("supply_current_high", 3.879, 3.881), ("offset_sigma", 2.99, 3.01)])
 def test_just_inside_and_just_past_each_margin(name, inside, past):
     assert sizing.slack(row(name), inside) > 0 > sizing.slack(row(name), past)
 
@@ -67,7 +68,7 @@ def test_none_passing_exits_2_from_the_command(capsys, monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
     assert main(["size", "miller", "--out", str(tmp_path)]) == 2
     error = capsys.readouterr().err
-    assert "no candidate of 2 meets every" in error and "cc 1 x 8/8 um, misses phase_margin" in error
+    assert "no candidate of 2 meets every row" in error and "cc 1 x 8/8 um, misses phase_margin" in error
     assert not list(tmp_path.iterdir())
 
 

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from aresize import design as design_file
-from aresize.blocks import follower
+from aresize.blocks import follower, miller
 from aresize.layout import cells
 from aresize.views.lef import LefError, write_lef
 from aresize.views.symbol import SymbolError, subckt_ports, write_symbol
@@ -105,7 +105,11 @@ def test_symbol_needs_its_netlist(tmp_path):
                      tmp_path / "follower_x.sym")
 
 
-def test_testbench_netlists_with_the_subckt_port_order(tmp_path):
+@pytest.mark.parametrize("cell, nets", [
+    ("follower", TESTBENCH_NETS),
+    ("miller", {"inp": "vinp", "inn": "vfb", "bp": "vbp", "out": "vout", "vdd": "vdd", "vss": "GND"}),
+])
+def test_testbench_netlists_with_the_subckt_port_order(tmp_path, cell, nets):
     assert shutil.which("xschem"), "xschem is not on PATH"
 
     # EMPTY HOME AS IN CI
@@ -116,14 +120,21 @@ def test_testbench_netlists_with_the_subckt_port_order(tmp_path):
     out = tmp_path / "netlist"
     out.mkdir()
     command = ["xschem", "--rcfile", str(rcfile), "-n", "-s", "-q", "-x", "--tcl", "set undo_type memory",
-               "-o", str(out), str(ROOT / "tests" / "cases" / "tb_follower.sch")]
+               "-o", str(out), str(ROOT / "tests" / "cases" / f"tb_{cell}.sch")]
     result = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path,
                             env=os.environ | {"HOME": str(home)})
 
-    netlist = out / "tb_follower.spice"
+    netlist = out / f"tb_{cell}.spice"
     assert netlist.is_file(), f"xschem wrote no netlist (exit {result.returncode}):\n{result.stdout}{result.stderr}"
     instances = [line.split() for line in netlist.read_text().splitlines() if line.lower().startswith("x1 ")]
     assert len(instances) == 1, netlist.read_text()
     words = instances[0]
-    assert words[-1] == "follower"
-    assert words[1:-1] == [TESTBENCH_NETS[port] for port in subckt_ports(ROOT / "cells" / "follower.spice", "follower")]
+    assert words[-1] == cell
+    assert words[1:-1] == [nets[port] for port in subckt_ports(ROOT / "cells" / f"{cell}.spice", cell)]
+
+
+def test_committed_miller_symbol_is_rebuilt_exactly(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    directions = {port: entry[:2] for port, entry in miller.PORTS.items()}
+    built = write_symbol(Path("cells") / "miller.spice", "miller", directions, tmp_path / "miller.sym")
+    assert built.read_text() == (ROOT / "cells" / "miller.sym").read_text(), "cells/miller.sym is stale"

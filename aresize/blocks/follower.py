@@ -427,6 +427,8 @@ TOLERANCES = {
 }
 FIGURE_NAMES = {"gain_loss": "gain loss 1 - Av", "shift_mv": "shift (mV)", "rout_kohm": "Rout (kOhm)",
                 "bw_mhz": "bandwidth (MHz)", "vth_mv": "VTH of M1 (mV)"}
+ERROR_UNITS = {"shift_mv": "mV", "vth_mv": "mV"}
+FORMATS = {"gain_loss": ".4g"}
 
 
 @dataclass
@@ -884,6 +886,7 @@ def views(cells_folder, lef_folder, gds_folder):
 
 
 # DATASHEET
+HELD = "They hold on the extracted netlist at every corner of the specification."
 STRETCH_NOTE = "These rows gate nothing. The grounded-bulk variant shows what the isolated p-well buys."
 PREDICTIONS_NOTE = ("aresize predicts gain loss, shift, Rout and bandwidth from its own tables, and compares them "
                     "with ngspice on the schematic and extracted netlists (doc/predictions.md).")

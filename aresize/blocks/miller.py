@@ -7,9 +7,11 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from aresize import benches, corners, design as design_file, fit as body_fit, rails, sizing, spice, tables
+from aresize import benches, corners, design as design_file, fit as body_fit, loop, predict, rails, sizing
+from aresize import spice, tables
 from aresize.blocks import BlockError, follower
 from aresize.design import Design, Device
+from aresize.views import symbol
 
 NAME = "miller"
 CELLS = ("miller",)
@@ -69,7 +71,7 @@ def bench(design):
 
 
 # BENCH DECKS
-BENCH_DECKS = ("miller/loop.sp", "miller/step.sp", "miller/range.sp")
+BENCH_DECKS = ("miller/loop.sp", "miller/step.sp", "miller/range.sp", "miller/offset.sp")
 
 
 def bench_values(root):
@@ -207,6 +209,15 @@ class Relations:
         }
         return points, nodes
 
+    def offset_sigma_mv(self, vdd, avt):
+        """Pelgrom estimate of the offset: the pair's threshold mismatch and the mirror's, referred to the input."""
+        points, _ = self.operating_point(vdd)
+        pair, diode = self.devices["m1"], self.devices["m3"]
+        sigma_pair = avt[pair.kind] / math.sqrt(pair.width * pair.length * pair.count)
+        sigma_mirror = avt[diode.kind] / math.sqrt(diode.width * diode.length * diode.count)
+        referred = points["m3"].gm / points["m1"].gm * sigma_mirror
+        return math.sqrt(2 * sigma_pair ** 2 + 2 * referred ** 2) * 1e3
+
     def figures(self, vdd):
         """The figures that the rows name, with every term that goes into them."""
         points, nodes = self.operating_point(vdd)
@@ -296,6 +307,15 @@ class Relations:
         }
 
 
+def threshold_mismatch(library=None):
+    """{kind: Pelgrom coefficient of the threshold, V um} of both 5 V devices, from the kit's mismatch parameters."""
+    text = (Path(library or corners.library()).parent / "continuous" / "models_global.spice").read_text()
+    try:
+        return {"pmos": follower.threshold_mismatch(text, PMOS), "nmos": follower.threshold_mismatch(text, NMOS)}
+    except follower.FollowerError as error:
+        raise MillerError(str(error)) from None
+
+
 def relations(design, tables_folder, corner_name, root="."):
     """The relations of a design at one corner, with its load from the design file that [bench] names."""
     conditions = bench(design)
@@ -331,6 +351,10 @@ def simulate_loop(corner, vdd, netlists, folder, root=".", executable=None):
     if found:
         node, value, _ = found[0]
         raise MillerError(f"{log}: {node} sits at {value:.3f} V, outside the rails, so the run is void")
+    try:
+        loop.check(Path(folder) / "loop_gain.txt")
+    except loop.LoopError as error:
+        raise MillerError(str(error)) from None
     values = {}
     for name in LOOP_FIGURES:
         numbers = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)
@@ -342,7 +366,8 @@ def simulate_loop(corner, vdd, netlists, folder, root=".", executable=None):
 
 # SIZING
 # The table has no binding row, so the sizer aims at its stretch rows and at our own supply row at 3.6 V in
-# signoff/miller.toml. Each margin is the tolerance to which `aresize predict miller` holds that figure to ngspice.
+# signoff/miller.toml. Each margin is the tolerance to which `aresize predict miller` holds that figure to ngspice;
+# the offset sigma, a first-order Pelgrom sum whose 40-sample measure scatters by about 11%, gets 25%.
 ROWS = Path("signoff/miller.toml")
 STRETCH = True
 MARGINS = {
@@ -350,18 +375,20 @@ MARGINS = {
     "loop.ugb_khz": ("value", 0.10),
     "loop.pm_deg": ("offset", 5.0),
     "loop.idd_ua": ("value", 0.03),
+    "offset.offset_mv": ("value", 0.25),
 }
 FIGURES = {"loop.gain_db": "gain_db", "loop.ugb_khz": "ugb_khz", "loop.pm_deg": "pm_deg", "loop.idd_ua": "idd_ua"}
-ROW_ORDER = ("loop.idd_ua", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db")
+ROW_ORDER = ("offset.offset_mv", "loop.idd_ua", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db")
 
 # CANDIDATES
 CURRENT_SOURCE_LENGTH = 4.0         # um, M5, M7 and M8, so that they copy the reference
 BRANCHES = ((2, 1, 2), (2, 1, 3), (2, 1, 4), (4, 1, 4), (4, 1, 6), (4, 1, 8))   # units of M8, M5 and M7
-PAIR_FINGERS = (1, 2, 4)
+PAIR_FINGERS = (1, 2, 4, 8)
 PAIR_LENGTHS = (1.0, 2.0, 4.0)
+MIRROR_FINGERS = (1, 2, 4)
 MIRROR_LENGTHS = (2.0, 4.0, 8.0)
-SECOND_FINGERS = (1, 2, 4)
-SECOND_LENGTHS = (1.0, 2.0, 4.0)
+SECOND_FINGERS = (1, 2)
+SECOND_LENGTHS = (1.0, 2.0)
 CC_SIDES = (6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 24.0, 26.0)   # um, square MIM
 RZ_MODEL = "sky130_fd_pr__res_xhigh_po_0p69"
 RZ_LENGTHS = (6.0, 10.0, 14.0, 20.0, 28.0)
@@ -373,9 +400,10 @@ def first_corners(names):
     return sorted(names, key=lambda name: 0 if name.endswith("_hot") else 1)
 
 
-def candidate_design(branches, pair, mirror_length, second, cc_side, rz_length, width, conditions=BENCH):
+def candidate_design(branches, pair, mirror, second, cc_side, rz_length, width, conditions=BENCH):
     reference_units, tail_units, load_units = branches
     pair_fingers, pair_length = pair
+    mirror_fingers, mirror_length = mirror
     second_fingers, second_length = second
 
     def mos(name, model, length, count, drain, gate, source, body):
@@ -386,8 +414,8 @@ def candidate_design(branches, pair, mirror_length, second, cc_side, rz_length, 
     devices = {
         "m1": mos("m1", PMOS, pair_length, pair_fingers, "mirror", "inn", "tail", "tail"),
         "m2": mos("m2", PMOS, pair_length, pair_fingers, "first", "inp", "tail", "tail"),
-        "m3": mos("m3", NMOS, mirror_length, 1, "mirror", "mirror", "vss", "vss"),
-        "m4": mos("m4", NMOS, mirror_length, 1, "first", "mirror", "vss", "vss"),
+        "m3": mos("m3", NMOS, mirror_length, mirror_fingers, "mirror", "mirror", "vss", "vss"),
+        "m4": mos("m4", NMOS, mirror_length, mirror_fingers, "first", "mirror", "vss", "vss"),
         "m5": mos("m5", PMOS, CURRENT_SOURCE_LENGTH, tail_units, "tail", "bp", "vdd", "vdd"),
         "m6": mos("m6", NMOS, second_length, second_fingers, "out", "first", "vss", "vss"),
         "m7": mos("m7", PMOS, CURRENT_SOURCE_LENGTH, load_units, "out", "bp", "vdd", "vdd"),
@@ -402,7 +430,8 @@ def candidate_design(branches, pair, mirror_length, second, cc_side, rz_length, 
 
 def candidates(width):
     return [candidate_design(*choice, width)
-            for choice in itertools.product(BRANCHES, itertools.product(PAIR_FINGERS, PAIR_LENGTHS), MIRROR_LENGTHS,
+            for choice in itertools.product(BRANCHES, itertools.product(PAIR_FINGERS, PAIR_LENGTHS),
+                                            itertools.product(MIRROR_FINGERS, MIRROR_LENGTHS),
                                             itertools.product(SECOND_FINGERS, SECOND_LENGTHS), CC_SIDES,
                                             RZ_LENGTHS)]
 
@@ -421,6 +450,7 @@ class Model:
             self.corners[name] = (nfet, tables.load(tables_folder, "pfet", table_corner),
                                   tables.PassiveCorner(measured, res, cap), fit, {}, {})
         self.width = next(iter(self.corners.values()))[0].width
+        self.avt = threshold_mismatch()
         self._figures = {}
 
     def relation(self, design, corner):
@@ -438,7 +468,9 @@ class Model:
         return self.figures(design, corner, vdd)[FIGURES[figure]]
 
     def mismatch(self, design, corner, vdd, figure):
-        raise MillerError(f"the sizer has no mismatch relation for {figure}")
+        if figure != "offset.offset_mv":
+            raise MillerError(f"the sizer has no mismatch relation for {figure}")
+        return self.relation(design, corner).offset_sigma_mv(vdd, self.avt)
 
 
 def design_text(design, evaluator):
@@ -454,13 +486,13 @@ def design_text(design, evaluator):
         lines += sizing.device_text(device) + [""]
     lines += ["[sizing]",
               'objective = "least area of gates, MIM and resistor that meets every row with its margin"',
-              'rows = "the stretch rows of signoff/miller.limits.toml, which has no binding row, and our own supply '
-              'row at 3.6 V in signoff/miller.toml"',
+              'rows = "the stretch rows of signoff/miller.limits.toml, which has no binding row, and our own rows in '
+              'signoff/miller.toml: the supply current at 3.6 V and the offset sigma"',
               f"table_width = {evaluator.model.width:g}   # um, every finger and unit",
               f"area_um2 = {sizing.area(design):.4g}",
               "margins = { " + ", ".join(f'"{figure}" = {margin:g}' for figure, (_, margin) in MARGINS.items()) + " }",
               'why = "the tolerance to which aresize predict holds each figure to ngspice: 1.5 dB, 10%, 5 degrees '
-              'and 3%"',
+              'and 3%; 25% on the Pelgrom offset sigma, whose 40-sample estimate scatters by about 11%"',
               ""]
     supplies = sorted({vdd for row in evaluator.rows for vdd in row.supplies})
     for corner, corner_vdd in evaluator.corners:
@@ -474,6 +506,138 @@ def design_text(design, evaluator):
 
 def outputs(design, evaluator):
     return {design.cell: design_text(design, evaluator)}
+
+
+# PREDICTIONS
+PREDICTIONS = Path("doc/predictions_miller.md")
+PREDICT_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+TOLERANCES = {
+    "gain_db": ("absolute", 1.5),
+    "ugb_khz": ("relative", 0.10),
+    "pm_deg": ("absolute", 5.0),
+    "idd_ua": ("relative", 0.03),
+}
+FIGURE_NAMES = {"gain_db": "loop gain (dB)", "ugb_khz": "unity-gain frequency (kHz)", "pm_deg": "phase margin (deg)",
+                "idd_ua": "supply current (uA)"}
+ERROR_UNITS = {"gain_db": "dB", "pm_deg": "deg"}
+FORMATS = {"ugb_khz": ".1f", "idd_ua": ".4f"}
+
+
+@dataclass(frozen=True)
+class Item:
+    cell: str
+    kind: str                       # the schematic; the op-amp is not laid out
+    path: Path
+    load: Path                      # the follower's netlist, the op-amp's load in the loop bench
+    root: Path
+
+
+def predict_items(root):
+    root = Path(root)
+    conditions = bench(design_file.load(root / "designs" / f"{NAME}.toml"))
+    load_cell = design_file.load(root / conditions.load).cell
+    found = []
+    for path in (root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice"):
+        if not path.exists():
+            raise predict.PredictError(f"schematic netlist {path} is missing; run `aresize netlist`")
+        predict.subckt_ports(path.read_text(errors="replace"), path.stem, path)
+    return [Item(NAME, "schematic", root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice", root)]
+
+
+def predict_tables(folder, corner_name):
+    """The tables, passives and load that the relations read at one corner."""
+    load_design = design_file.load(BENCH.load)
+    nfet = tables.load(folder, "nfet", corner_name)
+    fit = body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb)
+    return nfet, tables.load(folder, "pfet", corner_name), tables.passives(folder, corner_name), load_design, fit
+
+
+def predict_deck(corner, vdd, library, items, designs, folder):
+    item = items[0]
+    return loop_deck(corner, vdd, library, [item.path, item.load], item.root)
+
+
+def simulated(values, items, log):
+    """The loop bench's figures; a run whose operating point leaves the rails, or that printed none, is void."""
+    try:
+        found = rails.outside(rails.read_voltages(Path(log).parent / "loop_op.raw"))
+    except rails.RailError as error:
+        raise predict.PredictError(f"{log}: {error}") from None
+    if found:
+        node, value, _ = found[0]
+        raise predict.PredictError(f"{log}: {node} sits at {value:.3f} V, outside the rails, so the run is void")
+    try:
+        loop.check(Path(log).parent / "loop_gain.txt")
+    except loop.LoopError as error:
+        raise predict.PredictError(str(error)) from None
+    try:
+        return [{figure: values[figure] for figure in TOLERANCES}]
+    except KeyError as missing:
+        raise predict.PredictError(f"{log}: no value {missing} for {items[0].cell}") from None
+
+
+def predicted(design, context, item, vdd):
+    nfet, pfet, passives, load_design, fit = context
+    return Relations(design, nfet, pfet, passives, load_design, fit).figures(vdd)
+
+
+def figures_for(item):
+    return list(TOLERANCES)
+
+
+def report_intro(designs):
+    conditions = bench(designs[NAME])
+    return ("Each figure is predicted from aresize's own tables at the operating point that they give, with the "
+            f"follower of {conditions.load.as_posix()} as the load, and simulated by ngspice in the loop bench "
+            "(benches/miller/loop.sp, the deck that signoff runs, in the kit's hsa mode) on the schematic netlists, "
+            f"at inp = {conditions.inp:g} V with a {conditions.iref * 1e6:g} uA reference and "
+            f"{conditions.cload * 1e12:g} pF on the follower's out, at each corner's own supply. A run whose operating "
+            "point leaves the rails by more than 0.1 V is void.")
+
+
+# HAND-OVER VIEWS
+def views(cells_folder, lef_folder, gds_folder):
+    """{path: text} of the op-amp's views; it has no layout yet, so no LEF."""
+    design = design_file.load(Path("designs") / f"{NAME}.toml")
+    directions = {port: PORTS[port][:2] for port in design.ports}
+    return {Path(cells_folder) / f"{NAME}.sym": symbol.symbol_text(Path("cells") / f"{NAME}.spice", NAME, directions)}
+
+
+# DATASHEET
+HELD = ("They hold on the schematic, with the follower's schematic as the load, at every corner of "
+        "signoff/miller.toml, the kit's resistor and capacitor crossings among them.")
+STRETCH_NOTE = ("Stretch rows gate nothing in signoff, so a [[goal]] on the worst figure of each fails CI on a miss. "
+                "The supply current at 3.6 V and the offset sigma are rows of our own.")
+PREDICTIONS_NOTE = ("aresize predicts loop gain, unity-gain frequency, phase margin and supply current from its own "
+                    "tables, and compares them with ngspice in the loop bench (doc/predictions_miller.md).")
+REVISIONS = [
+    "First release, sized by `aresize size miller` and held at schematic level. It replaces the hand-written starting "
+    "design of 806.5 um^2.",
+]
+
+
+def _fingers(device):
+    return f"{device.count} finger{'' if device.count == 1 else 's'} of {device.width:g}/{device.length:g} um"
+
+
+def datasheet_intro(design):
+    devices, conditions = design.devices, bench(design)
+    units = {name: devices[name].count for name in ("m5", "m7", "m8")}
+    tail = conditions.iref * units["m5"] / units["m8"]
+    second = conditions.iref * units["m7"] / units["m8"]
+    return [
+        f"The {design.cell} is a two-stage Miller op-amp on the 5 V devices for 3.0 to 3.6 V, which drives the "
+        f"follower as a unity-gain buffer. Its PMOS input pair (M1 and M2, {_fingers(devices['m1'])} each, every "
+        f"side in its own n-well on the tail) loads an NMOS mirror ({_fingers(devices['m3'])} each side). The second "
+        f"stage M6 ({_fingers(devices['m6'])}) drives out against M7. A bias diode of {units['m8']} PMOS units takes {conditions.iref * 1e6:g} uA out of bp and sets "
+        f"{tail * 1e6:g} uA in the tail and {second * 1e6:g} uA in the second stage. Cc is a "
+        f"{devices['cc'].width:g} x {devices['cc'].length:g} um MIM capacitor and Rz a {devices['rz'].length:g} um "
+        "length of 0.69 um xhigh_po, from the first stage's output to out.",
+    ]
+
+
+def datasheet_notes():
+    return []
 
 
 # RELATIONS, EXPLAINED

@@ -11,13 +11,22 @@ class DatasheetError(Exception):
     pass
 
 
-def _limits(path):
+def _read(path):
     try:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise DatasheetError(f"limits file {path} not found") from None
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: not a readable limits file ({error})") from None
+
+
+def _limits(path):
+    """A limits file, or a configuration with the rows of the file that it includes ahead of its own."""
+    data = _read(path)
+    if "include" in data:
+        included = _read(data["include"])
+        data = {"spec": included.get("spec", []) + data.get("spec", [])}
+    return data
 
 
 def read_values(path):
@@ -137,7 +146,7 @@ def text(block, limits_path, run_folder, design_path, predictions_path=None, com
         "",
         f"The figures below come from the sign-off run `signoff run signoff/{block.NAME}.toml` (signoff "
         f"{report.get('version', '?')}, verdict {report.get('verdict', '?')}), whose report was written on "
-        f"{stamp:%Y-%m-%d at %H:%M} UTC. They hold on the extracted netlist at every corner of the specification.",
+        f"{stamp:%Y-%m-%d at %H:%M} UTC. {block.HELD}",
         "",
         "## Ports",
         "",
@@ -147,9 +156,9 @@ def text(block, limits_path, run_folder, design_path, predictions_path=None, com
         "",
         "## Specification",
         "",
-        "The margin is the share of the limit left between it and the worst figure.",
-        "",
-        *_table(binding),
+        *(["The margin is the share of the limit left between it and the worst figure.", "", *_table(binding)]
+          if binding else ["The specification has no binding row, so every row is a stretch row, and the margin is "
+                           "the share of the limit left between it and the worst figure."]),
         "",
         *block.datasheet_notes(**notes),
         "## Stretch rows",

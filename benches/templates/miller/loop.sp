@@ -1,5 +1,6 @@
 * Miller op-amp driving the follower into 1 pF, loop broken at inn for AC
 * The inductor closes the loop at DC and the capacitor drives inn for AC, so the loop gain is -v(fout)/v(inn).
+* The capacitor is 1 mF, because 1 F left the AC solution noisy at ff -40 C with false 0 dB crossings near 4 kHz.
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ Cload fout 0 @cload@
 
 * LOOP BREAK
 Lbreak fout inn 1T
-Cbreak inn test 1
+Cbreak inn test 1m
 Vtest test 0 dc 0 ac 1
 
 .control
@@ -28,6 +29,7 @@ ac dec 20 0.01 100meg
 let loop = -v(fout) / v(inn)
 let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
+wrdata loop_gain.txt loop_db
 meas ac gain_db find loop_db at=0.01
 meas ac ugb when loop_db=0 fall=1
 meas ac phase find loop_phase at=ugb

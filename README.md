@@ -77,7 +77,7 @@ The gain is held on its loss 1 - Av, because Av lies within 0.3% of one. The shi
 
 The mirror row has a dummy at each end. Among the mirror-symmetric orders of the reference (R) and sink (B) units, the sizer takes the one whose mean second moments about the row's centre differ least, so that a quadratic gradient moves the two as little apart as the counts allow. A linear gradient cancels in every symmetric order. For two and four units that is D B R B B R B D (3.25 and 2.25 unit pitches squared for B and R), where D B B R R B B D gives 4.25 and 0.25. The design loader refuses a sink count that is not a whole multiple of the reference count, and a pattern that is not mirror-symmetric, whose centroids would leave the row's centre.
 
-`aresize size miller` sizes the op-amp the same way, on the least area of gates, MIM and resistor. Its candidates are the pair's fingers and length, the mirror's length, the second stage's fingers and length, the units of the bias diode, tail and load (the branch currents as ratios of the reference), Cc as a square MIM and Rz as a length of xhigh_po, 80,190 in all. The locked table has stretch rows only, so it aims at them and at our own supply row at 3.6 V, at every corner of signoff/miller.toml, the kit's resistor and capacitor crossings among them. Its margins are the tolerances of the Miller predictions: 1.5 dB, 10% of unity-gain frequency, 5 degrees and 3% of supply current. A sizing takes about three minutes in one process (doc/miller.md).
+`aresize size miller` sizes the op-amp the same way, on the least area of gates, MIM and resistor. Its candidates are the pair's fingers and length, the mirror's fingers and length, the second stage's fingers and length, the units of the bias diode, tail and load (the branch currents as ratios of the reference), Cc as a square MIM and Rz as a length of xhigh_po, 142,560 in all. The locked table has stretch rows only, so it aims at them and at our own rows of signoff/miller.toml, at every corner of it, the kit's resistor and capacitor crossings among them. Its margins are the tolerances of the Miller predictions: 1.5 dB, 10% of unity-gain frequency, 5 degrees and 3% of supply current, and 25% on the offset sigma, a Pelgrom sum of the pair's and the mirror's threshold mismatch referred to the input. A sizing takes about a minute and a half in one process (doc/miller.md).
 
 ## Predictions
 
@@ -114,7 +114,7 @@ Each LEF pin that reaches a gate carries ANTENNAGATEAREA, and each that reaches 
 
 ## Miller op-amp
 
-The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is written by `aresize size miller` and replaced the hand-written starting design, which tests/cases/miller_start.toml keeps. cells/miller.spice is generated from it. benches/miller/loop.sp breaks the loop at inn for AC with a 1 TH inductor and a 1 F capacitor and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. Its post, `python3 -m aresize.rails`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground. signoff/miller.toml holds the stretch rows of the locked table and our own supply-current row at 3.6 V, each with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py).
+The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is written by `aresize size miller` and replaced the hand-written starting design, which tests/cases/miller_start.toml keeps. cells/miller.spice is generated from it. benches/miller/loop.sp breaks the loop at inn for AC with a 1 TH inductor and a 1 mF capacitor and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. Its post, `python3 -m aresize.rails && python3 -m aresize.loop check`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground, or whose loop gain crosses 0 dB other than once. benches/miller/offset.sp closes the loop directly and prints the offset from inp to the follower's out. signoff/miller.toml holds the stretch rows of the locked table and our own rows (the supply current at 3.6 V, and the offset sigma over 40 mismatch samples at tt), at the table's corners and at four resistor and capacitor crossings of our own, each row with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py). `aresize predict miller` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at tt, ss_cold, ff_hot, sf_cold and fs_hot, within 1.5 dB, 10%, 5 degrees and 3%, writes doc/predictions_miller.md and exits 1 on any miss. The faults miller_fu_double_cc, miller_rz_dropped, miller_second_stage_dropped and miller_follower_pole_dropped plant a wrong relation each, and the prediction must name the miss. The hand-over views are cells/miller.sym and doc/datasheet_miller.md.
 
 ## Design files
 

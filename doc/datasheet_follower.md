@@ -5,7 +5,7 @@ The follower is an NMOS source follower on the 5 V devices for 3.0 to 3.6 V. M1 
 
 The mirror row is placed as D B R B B R B D, with a dummy (D) at each end. It is mirror-symmetric, so both centroids lie on the row's centre, and the second moments about that centre are 3.25 unit pitches squared for Mb (B) and 2.25 for Mr (R).
 
-The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff 1.6c, verdict PASS), whose report was written on 2026-12-25 at 12:29 UTC. They hold on the extracted netlist at every corner of the specification.
+The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff 1.6c, verdict PASS), whose report was written on 2026-12-25 at 13:54 UTC. They hold on the extracted netlist at every corner of the specification.
 
 ## Ports
 

@@ -17,33 +17,42 @@ The op-amp is held at schematic level. designs/miller.toml is written by `aresiz
 
 ## Sized design
 
-`aresize size miller` walks its candidates in order of area (gates, MIM and resistor) and keeps the least that meets every row of signoff/miller.toml at every corner of it, with the margins of the predictions: 1.5 dB of gain, 10% of unity-gain frequency, 5 degrees of phase margin and 3% of supply current. The locked table has stretch rows only, so the sizer aims at them and at our own supply row at 3.6 V, and the design file's [sizing] table says so. The corners include the four resistor and capacitor crossings of signoff/miller.toml (ss with both high at -40 and 85 C, ff with both low), because a first sizing over the table's corners alone left 59.997 degrees at ff 85 C with both low.
+`aresize size miller` walks its candidates in order of area (gates, MIM and resistor) and keeps the least that meets every row of signoff/miller.toml at every corner of it, with the margins of the predictions: 1.5 dB of gain, 10% of unity-gain frequency, 5 degrees of phase margin and 3% of supply current, and 25% on the offset sigma, whose Pelgrom estimate a 40-sample measure scatters by about 11%. The locked table has stretch rows only, so the sizer aims at them and at our own rows (the supply current at 3.6 V and the offset sigma), and the design file's [sizing] table says so. The corners include the four resistor and capacitor crossings of signoff/miller.toml (ss with both high at -40 and 85 C, ff with both low), because a first sizing over the table's corners alone left 59.997 degrees at ff 85 C with both low. A second sizing, before the offset row, chose a pair of one 4/1 um finger a side, whose offset sigma measured 9.96 mV against the 4 mV that the row allows, so the offset is now a row that the sizer holds too.
 
 | device | kind | sized (um) | count | starting (um) | count | drain, gate, source, body |
 | --- | --- | --- | ---: | --- | ---: | --- |
-| M1, M2 | PMOS pair | 4/1 | 1 each | 4/2 | 4 each | mirror or first, inn or inp, tail, tail |
-| M3, M4 | NMOS mirror | 4/2 | 1 each | 4/8 | 1 each | mirror or first, mirror, vss, vss |
+| M1, M2 | PMOS pair | 4/4 | 4 each | 4/2 | 4 each | mirror or first, inn or inp, tail, tail |
+| M3, M4 | NMOS mirror | 4/4 | 2 each | 4/8 | 1 each | mirror or first, mirror, vss, vss |
 | M5 | PMOS tail | 4/4 | 1 | 4/4 | 1 | tail, bp, vdd, vdd |
 | M6 | NMOS second stage | 4/1 | 1 | 4/4 | 4 | out, first, vss, vss |
 | M7 | PMOS load | 4/4 | 3 | 4/4 | 4 | out, bp, vdd, vdd |
 | M8 | PMOS bias diode | 4/4 | 2 | 4/4 | 2 | bp, bp, vdd, vdd |
 | Rz | xhigh_po, w 0.69 | l 28 | 1 | l 14 | 1 | first to zero, substrate on vss |
-| Cc | MIM | 12 x 12 | 1 | 22.2 x 22.2 | 1 | top plate on zero, bottom on out |
+| Cc | MIM | 14 x 14 | 1 | 22.2 x 22.2 | 1 | top plate on zero, bottom on out |
 
-The sized op-amp takes 287.3 um^2 (124 um^2 of gates, 144 of MIM and 19 of resistor) against 806.5 um^2 for the starting design. It runs M7 at 1.5 uA rather than 2 uA, and uses a Cc of 0.30 pF with an Rz of 88 kOhm, whose zero in the left half plane returns part of the phase that the follower's pole takes at a unity-gain frequency near 2 MHz.
+The sized op-amp takes 507.3 um^2 (292 um^2 of gates, 196 of MIM and 19 of resistor) against 806.5 um^2 for the starting design. It runs M7 at 1.5 uA rather than 2 uA, and uses a Cc of 0.40 pF with an Rz of 88 kOhm, whose zero in the left half plane returns part of the phase that the follower's pole takes at a unity-gain frequency of 1.3 to 2.2 MHz.
 
 | figure | sized, worst and where | starting, worst and where |
 | --- | --- | --- |
-| DC gain | 89.57 dB, fs_hot | 93.36 dB, ss_hot |
-| unity-gain frequency | 1765.5 kHz, ss_hot_hh | 636.5 kHz, sf_hot |
-| phase margin | 65.81 deg, ff_hot_ll | 75.94 deg, fs_hot |
-| supply current, corner's supply | 3.006 uA, tt | 3.508 uA, tt |
+| DC gain | 96.55 dB, sf_hot | 93.36 dB, ss_hot |
+| unity-gain frequency | 1269.1 kHz, ss_hot_hh | 636.5 kHz, sf_hot |
+| phase margin | 62.40 deg, ff_hot_ll | 75.94 deg, fs_hot |
+| supply current, corner's supply | 3.005 uA, tt | 3.508 uA, tt |
 | supply current at 3.6 V | 3.030 uA, ff_hot | 3.538 uA, ff_hot |
-| area | 287.3 um^2 | 806.5 um^2 |
+| offset sigma, 40 samples at tt | 2.795 mV | not run |
+| area | 507.3 um^2 | 806.5 um^2 |
 
-The sized figures come from `signoff run signoff/miller.toml` on 2026-12-25 over the 15 corners, crossings included (SIGNOFF OPEN with only miller:spec:run open, five goals met, the miller_small_cc fault caught). The starting design's come from the run of the same day over the table's 11 corners, with the mirror at 4/8 um; it was not run at the crossing corners. The relations predicted 66.01 degrees at ff_hot_ll for the sized design, against 65.81 in ngspice.
+The sized figures come from `signoff run signoff/miller.toml` on 2026-12-25 over the 15 corners, crossings included (SIGNOFF OPEN with only miller:spec:run open, six goals met, five faults caught). The starting design's come from the run of the same day over the table's 11 corners, with the mirror at 4/8 um; it was not run at the crossing corners nor under mismatch. The relations predicted 65.07 degrees at ff_hot_ll for the sized design, against 62.40 in ngspice, within the 5 degrees that the sizer keeps.
 
-A whole sizing from built tables took 169 s (`taskset -c 0-3 python3 -m aresize size miller`, 2026-12-25, 4 cores of this machine with other work running). The sizer runs in one process, so it used one of the four: it walks 80,190 candidates in order of area, judged 8,197 before the first that passed, and keeps the operating point of each set of transistors across the Cc and Rz that share it.
+A whole sizing from built tables took 78 s (`taskset -c 0-3 python3 -m aresize size miller`, 2026-12-25, 4 cores of this machine with other work running). The sizer runs in one process, so it used one of the four. It walks 142,560 candidates in order of area, judged 55,318 before the first that passed, and keeps the operating point of each set of transistors across the Cc and Rz that share it, so that most of them cost only the loop's poles and zero.
+
+### Offset by hand
+
+The offset row is the 1-sigma of inp minus the follower's out in the closed loop (benches/miller/offset.sp) over 40 mismatch samples at tt. The kit's mismatch parameters give threshold coefficients of 12 mV um for the 5 V PMOS and 8.2 mV um for the 5 V NMOS, applied to each finger.
+
+- Pair: 4 fingers of 4/4 um, 64 um^2 a side, 12 / 8 = 1.50 mV a side, 2.12 mV between the two.
+- Mirror: 2 fingers of 4/4 um, 32 um^2 a side, 8.2 / 5.66 = 1.45 mV a side, 2.05 mV between the two, referred to the input by gm3/gm1 = 4.454 / 4.388 uS (the tables at tt), 2.08 mV.
+- Sum: sqrt(2.12^2 + 2.08^2) = 2.97 mV, against 2.79 mV from signoff's 40 samples, 6% apart where the 40 samples scatter by about 11%. The follower's own mismatch sits inside the loop and is left out.
 
 ## Starting design
 
@@ -51,7 +60,7 @@ The plan draws the mirror at 2/4 um. The starting design draws it at 4/8 um, the
 
 ## Loop bench
 
-benches/miller/loop.sp drives the committed follower netlist into 1 pF, with the op-amp's own 1 uA reference on bp, the follower's on bn, and inp at 1.2 V, so that the follower's gate sits near 1.97 V. A 1 TH inductor from the follower's out to inn closes the loop at DC, and a 1 F capacitor from inn to the test source opens it for AC. The loop gain is -v(fout)/v(inn).
+benches/miller/loop.sp drives the committed follower netlist into 1 pF, with the op-amp's own 1 uA reference on bp, the follower's on bn, and inp at 1.2 V, so that the follower's gate sits near 1.97 V. A 1 TH inductor from the follower's out to inn closes the loop at DC, and a 1 mF capacitor from inn to the test source opens it for AC. The loop gain is -v(fout)/v(inn). A capacitor of 1 F, as first drawn, left the AC solution of the sized op-amp noisy at ff -40 C, with false 0 dB crossings near 4 kHz and a margin read as 0 degrees.
 
 | figure | what the bench prints |
 | --- | --- |
@@ -60,7 +69,7 @@ benches/miller/loop.sp drives the committed follower netlist into 1 pF, with the
 | loop.pm_deg | 180 degrees plus the loop gain's continuous phase there |
 | loop.idd_ua | current through the op-amp's own 0 V source in its vdd, the reference included and the follower excluded |
 
-The deck writes its operating point to loop_op.raw, and the bench's post, `python3 -m aresize.rails`, voids the run when any node lies more than 0.1 V above vdd or below ground. A loop that is broken for AC can settle at DC into a state that no supply can reach, and such a run must not give figures. No .nodeset is used, and no run so far has been voided.
+The deck writes its operating point to loop_op.raw and its loop gain to loop_gain.txt. The bench's post, `python3 -m aresize.rails && python3 -m aresize.loop check`, voids the run when any node lies more than 0.1 V above vdd or below ground, because a loop that is broken for AC can settle at DC into a state that no supply can reach, and when the loop gain crosses 0 dB other than once, as it did with the 1 F capacitor. No .nodeset is used, and no run of the committed decks has been voided.
 
 ## Starting design at schematic level
 
@@ -97,16 +106,16 @@ Sized design:
 
 | crossing | process, temperature | supply | res, cap | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) | step rise, predicted (ns) | step rise, simulated (ns) | overshoot, predicted and simulated (%) |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| typical | tt, 27 C | 3.3 V | nominal | 92.58 | 2321.0 | 74.77 | 3.006 | 108.0 | 110.9 | 0.02, 0.24 |
-| slow and cold | ss, -40 C | 3.0 V | nominal | 94.95 | 2859.1 | 80.36 | 2.975 | 100.1 | 101.4 | 0, 0 |
-| slow and cold, passives high | ss, -40 C | 3.0 V | high | 94.95 | 2620.9 | 86.73 | 2.975 | 125.4 | 127.0 | 0, 0 |
-| slow and hot, passives high | ss, 85 C | 3.0 V | high | 90.30 | 1765.5 | 76.86 | 2.996 | 148.9 | 151.6 | 0, 0.02 |
-| fast and hot | ff, 85 C | 3.0 V | nominal | 89.59 | 1965.5 | 71.50 | 3.004 | 120.1 | 122.6 | 0.75, 0.99 |
-| fast and hot at high supply | ff, 85 C | 3.6 V | nominal | 90.18 | 1988.2 | 71.43 | 3.030 | 118.6 | 121.2 | 0.77, 1.05 |
-| fast and hot, passives low | ff, 85 C | 3.0 V | low | 89.59 | 2191.6 | 65.82 | 3.004 | 100.6 | 100.4 | 4.11, 3.75 |
-| fast and hot, passives high | ff, 85 C | 3.0 V | high | 89.59 | 1774.2 | 76.88 | 3.004 | 148.2 | 151.0 | 0, 0.02 |
+| typical | tt, 27 C | 3.3 V | nominal | 99.17 | 1653.5 | 71.63 | 3.005 | 143.0 | 145.1 | 0.69, 0.68 |
+| slow and cold | ss, -40 C | 3.0 V | nominal | 100.84 | 1998.1 | 77.08 | 2.975 | 132.2 | 134.5 | 0, 0 |
+| slow and cold, passives high | ss, -40 C | 3.0 V | high | 100.84 | 1829.5 | 83.47 | 2.975 | 168.0 | 171.2 | 0, 0 |
+| slow and hot, passives high | ss, 85 C | 3.0 V | high | 97.01 | 1269.1 | 73.98 | 2.995 | 194.3 | 197.4 | 0.08, 0.11 |
+| fast and hot | ff, 85 C | 3.0 V | nominal | 96.61 | 1414.8 | 68.39 | 3.003 | 159.9 | 159.5 | 2.37, 2.09 |
+| fast and hot at high supply | ff, 85 C | 3.6 V | nominal | 97.20 | 1433.8 | 68.35 | 3.030 | 157.8 | 157.7 | 2.39, 2.13 |
+| fast and hot, passives low | ff, 85 C | 3.0 V | low | 96.61 | 1576.4 | 62.40 | 3.003 | 136.4 | 132.2 | 6.76, 6.19 |
+| fast and hot, passives high | ff, 85 C | 3.0 V | high | 96.61 | 1279.4 | 73.97 | 3.003 | 192.8 | 195.7 | 0.08, 0.13 |
 
-Every crossing meets the four rows with the sized design, and the two-pole loop predicts its step within 3%. The first sizing over the table's corners alone missed the margin at ff 85 C with both passives low (59.997 degrees); that case and the other three resistor and capacitor crossings are now corners of signoff/miller.toml, so the sizer and CI hold every row there. At every crossing the buffer follows within 10 mV over the whole input sweep from 0.2 to 2.0 V, the largest error inside it being 1.28 mV at ss 85 C with both high.
+Every crossing meets the four rows with the sized design, and the two-pole loop predicts its step within 3.2% of rise and 0.6 points of overshoot. The first sizing over the table's corners alone missed the margin at ff 85 C with both passives low (59.997 degrees); that case and the other three resistor and capacitor crossings are now corners of signoff/miller.toml, so the sizer and CI hold every row there. At every crossing the buffer follows within 10 mV over the whole input sweep from 0.2 to 2.0 V, the largest error inside it being 0.78 mV at ss -40 C.
 
 Starting design:
 
