@@ -172,4 +172,4 @@ A dropped second stage would put the gain 53 dB low, and a factor of two in Cc w
 
 The kit's xhigh_po body is a resistor whose value is an expression, and ngspice 45 applies no tc1 and tc2 to such a resistor (a known problem of the kit with ngspice). Rz therefore stays at 44.15 to 44.16 kOhm from -40 to 85 C in the tables, in sign-off and in every bench. The plan gives 51.7 kOhm at -40 C and 38.1 kOhm at 85 C from the model's coefficients (tc1 about -2.47e-3/K), below 1/gm6 (39.8 to 40.2 kOhm) at 85 C. The relations follow ngspice, so no run here simulates the hot case with the zero in the right half plane.
 
-As an estimate only, the relations with Rz set by hand to the plan's values give 73.5 degrees at the four 85 C corners (1.2 degrees less, with the zero at 74 to 96 MHz in the right half plane) and 81.8 degrees at ss -40 C (1.8 degrees more). This was run with the relations alone, not in ngspice.
+As an estimate only, the relations with Rz set by hand to the plan's values give, for the starting design, 73.5 degrees at the four 85 C corners (1.2 degrees less, with the zero at 74 to 96 MHz in the right half plane) and 81.8 degrees at ss -40 C (1.8 degrees more). For the sized design, whose Rz of 88 kOhm keeps the zero in the left half plane, they give about 2.2 degrees less at 85 C, and 63.3 degrees at ff 85 C with both passives low, against 65.1 with the flat Rz. ngspice gives 62.4 degrees there with the flat Rz, so with the true coefficient the margin there would come to about 60.6 degrees, near the 60 that the goal holds. This was run with the relations alone, not in ngspice, and it stays open: no bench here can show the resistor's temperature coefficient.
