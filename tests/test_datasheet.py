@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from aresize import junction
-from aresize.blocks import follower
+from aresize.blocks import follower, miller
 from aresize.views import datasheet
 from conftest import CASES, ROOT
 
@@ -141,3 +141,28 @@ def test_garbled_junction_record_fails_the_datasheet(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="is not a number"):
         datasheet.text(follower, CASE / "limits.toml", run_folder(tmp_path), ROOT / "designs" / "follower.toml",
                        junction_path=path)
+
+
+# A TABLE OF STRETCH ROWS ONLY
+def test_stretch_rows_only_and_an_included_table(tmp_path):
+    (tmp_path / "locked.toml").write_text('[[spec]]\nname = "phase_margin"\nfigure = "loop.pm_deg"\nmin = 60\n'
+                                          'unit = "deg"\nabout = "phase margin"\nstretch = true\n')
+    (tmp_path / "config.toml").write_text(f'include = "{(tmp_path / "locked.toml").as_posix()}"\n[[spec]]\n'
+                                          'name = "offset_sigma"\nfigure = "offset.offset_mv"\nmax = 4\nunit = "mV"\n'
+                                          'about = "offset sigma"\nstretch = true\n')
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"version": "test", "verdict": "OPEN"}))
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nphase_margin,tt,71.6,deg,schematic\n"
+                                                "phase_margin,ff_hot_ll,62.4,deg,schematic\n"
+                                                "offset_sigma,tt,2.79,mV,schematic\n")
+    (folder / "spec" / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| phase margin | at least 60 | 62.4 | deg | ff_hot_ll | 62.4 | 71.6 | met (stretch) |\n"
+        "| offset sigma | at most 4 | 2.79 | mV | tt | 2.79 | 2.79 | met (stretch) |\n")
+
+    text = datasheet.text(miller, tmp_path / "config.toml", folder, ROOT / "tests" / "cases" / "miller_start.toml")
+    assert "The specification has no binding row" in text
+    assert "| phase_margin | phase margin | at least 60 | 62.4 | deg | ff_hot_ll | +4.0% | met |" in text
+    assert "| offset_sigma | offset sigma | at most 4 | 2.79 | mV | tt | +30.2% | met |" in text
+    assert "4 fingers of 4/2 um each" in text and "1 finger of 4/8 um each side" in text

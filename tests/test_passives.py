@@ -150,3 +150,59 @@ def test_passives_of_another_corner_fail(built, tmp_path):
     tables.passives_path(tmp_path, "tt_cold").write_bytes(tables.passives_path(built, "tt_hot").read_bytes())
     with pytest.raises(tables.TableError, match="holds corner tt_hot, not tt_cold"):
         tables.passives(tmp_path, "tt_cold")
+
+
+# THE KIT'S RESISTOR AND CAPACITOR CORNERS
+@pytest.fixture(scope="module")
+def kit_corners(tmp_path_factory):
+    """R of Rz at l = 28 um and C of a 10 um square MIM from ngspice at the kit's ll and hh sections, 85 C."""
+    folder = tmp_path_factory.mktemp("kit_corners")
+
+    def run(section):
+        deck = "\n".join([
+            f"aresize passives at the kit's {section} corner",
+            f".lib {corners.library()} {section}",
+            ".temp 85",
+            f"Vr r0 0 {tables.RESISTOR_BIAS:g}",
+            f"xr r0 0 0 {RZ} l=28",
+            "xc c0 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+            "Vc c0 0 0",
+            ".save i(vr) @c.xc.c1[capacitance]",
+            ".op",
+            ".end",
+        ]) + "\n"
+        raw = RawRead(str(spice.run(deck, folder / section, "passives")), traces_to_read="*", verbose=False)
+        present = set(raw.get_trace_names())
+        resistance = -tables.RESISTOR_BIAS / float(np.real(raw.get_trace("i(vr)").get_wave(0))[0])
+        capacitance = float(np.real(tables._trace(raw, present, "@c.xc.c1", "capacitance")[0]))
+        return resistance, capacitance
+
+    return {section: run(section) for section in ("ll", "hh")}
+
+
+@pytest.mark.parametrize("section, corner_name", [("ll", "low"), ("hh", "high")])
+def test_kit_corners_match_ngspice(built, kit_corners, section, corner_name):
+    scaled = tables.PassiveCorner(tables.passives(built, "tt_hot"), corner_name, corner_name)
+    resistance, capacitance = kit_corners[section]
+    assert scaled.resistance(RZ, 28.0) == pytest.approx(resistance, rel=1e-3)
+    assert scaled.capacitance(10.0, 10.0) == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_low_and_high_lie_either_side_of_nominal(built):
+    measured = tables.passives(built, "tt_hot")
+    values = {name: tables.PassiveCorner(measured, name, name) for name in ("low", "nominal", "high")}
+    assert values["low"].resistance(RZ, 28.0) < measured.resistance(RZ, 28.0) < values["high"].resistance(RZ, 28.0)
+    assert values["nominal"].capacitance(10.0, 10.0) == pytest.approx(measured.capacitance(10.0, 10.0))
+    assert values["low"].capacitance(10.0, 10.0) < values["high"].capacitance(10.0, 10.0)
+
+
+def test_unknown_kit_corner_fails(built):
+    with pytest.raises(tables.TableError, match="no parameter sw_cap_mim_ca at a corner 'typical'"):
+        tables.PassiveCorner(tables.passives(built, "tt"), "nominal", "typical").capacitance(10.0, 10.0)
+
+
+def test_missing_kit_parameter_file_fails(tmp_path):
+    library = tmp_path / "nokit" / "sky130.lib.spice"
+    (tmp_path / "nokit" / "continuous").mkdir(parents=True)
+    with pytest.raises(tables.TableError, match="parameter file .* is missing"):
+        tables.passive_parameter("sw_cap_mim_ca", "low", str(library))

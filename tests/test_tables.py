@@ -249,3 +249,20 @@ def test_pmos_table_matches_a_separate_operating_point(pair, pmos_points, corner
 def test_unknown_device_fails_naming_it(built):
     with pytest.raises(tables.TableError, match="unknown device 'nmos'"):
         tables.load(built, "nmos", "tt")
+
+
+# ONE-POINT LOOKUP
+def test_value_is_lookup_at_one_point(table):
+    generator = np.random.default_rng(7)
+    for _ in range(200):
+        point = (float(generator.uniform(1.0, 4.0)), float(generator.uniform(0.0, 2.0)),
+                 float(generator.uniform(0.0, 2.0)), float(generator.uniform(0.0, 1.8)))
+        for quantity in ("id", "gm", "gds", "vth", "isub"):
+            assert table.value(quantity, *point) == pytest.approx(table.lookup(quantity, *point), rel=1e-9, abs=1e-30)
+
+
+@pytest.mark.parametrize("point, axis", [((0.9, 1.0, 1.0, 0.0), "length"), ((1.0, 2.01, 1.0, 0.0), "vgs"),
+                                         ((1.0, 1.0, -0.01, 0.0), "vds"), ((1.0, 1.0, 1.0, 1.81), "vsb")])
+def test_value_outside_the_table_fails(table, point, axis):
+    with pytest.raises(tables.TableError, match=f"{axis} = .* lies outside"):
+        table.value("id", *point)
