@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before the first layout, and seven findings changed it. The Miller op-amp and folded-cascode sections were read later, and three more findings (R8 to R10) changed them. The table keeps each finding with its fix and the test or run that covers it. The failing cases quote the figures of the reviewers' own ngspice 45 runs at the plan's starting sizes, as the design review of the architecture gives them, and we did not rerun those cases. Where a test belongs to a part that is not built yet, the row says so.
+The plan was read against the specification before the first layout, and seven findings changed it. The Miller op-amp and folded-cascode sections were read later, and three more findings (R8 to R10) changed them. The folded cascode's locked table and its layout plan were read last, and four findings (R11 to R14) changed the plan and the table before it was locked. The table keeps each finding with its fix and the test or run that covers it. The failing cases quote the figures of the reviewers' own ngspice 45 runs at the plan's starting sizes, as the design review of the architecture gives them, and we did not rerun those cases. Where a test belongs to a part that is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +56,32 @@ The plan was read against the specification before the first layout, and seven f
      - high
      - p2 = gm6 / (2 pi C2) leaves out C1, the Rz C1 pole and Rz's temperature coefficient, so the phase margin is 5 to 9 degrees optimistic and Cc = 0.5 pF passes at 63.4 degrees where ngspice gives 55.6.
      - p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) with C1 from Cgg6 and the drains of M2 and M4, the Rz C1 pole added, and Rz and the MIM characterised at every corner and temperature.
-     - tests/test_miller.py holds the relation's margin within 5 degrees of the loop bench at Cc = 0.5 and 1.0 pF at ss 85 C and ff -40 C, and shows that the plain p2 would miss by more. The relations also take the mirror's pole and zero and BSIM's isub in the output conductance, which ngspice showed were missing (doc/miller.md). Rz is characterised at every corner, but ngspice 45 applies no temperature coefficient to the kit's xhigh_po body, so it stays near 44.2 kOhm in every simulation. `aresize predict miller` at five corners is planned and not built yet.
+     - tests/test_miller.py holds the relation's margin within 5 degrees of the loop bench at Cc = 0.5 and 1.0 pF at ss 85 C and ff -40 C, and shows that the plain p2 would miss by more. The relations also take the mirror's pole and zero and BSIM's isub in the output conductance, which ngspice showed were missing (doc/miller.md). Rz is characterised at every corner, but ngspice 45 applies no temperature coefficient to the kit's xhigh_po body, so it stays near 44.2 kOhm in every simulation.
    * - R10
      - medium
      - The folded cascode's 1 + 1 + 1 + 1 uA has no bias branch for the NMOS sinks and cascodes, and a self-biased PMOS cascode mirror stops its output at 1.61 V at sf -40 C, 3.0 V, where the follower's gate needs about 2.0 V.
      - A wide-swing cascode mirror with its own bias branch, and every bias branch counted in a budget under 4 uA with margin.
-     - Planned for the folded-cascode op-amp: a headroom row (output at 2.1 V with every device saturated at sf -40 C and ss -40 C, 3.0 V) and a supply row at 3.6 V in its table. Not built yet.
+     - The locked table of the folded cascode holds gain_high_output (R12 replaced the planned headroom row) and its supply row at 3.0 and 3.6 V. Not built yet.
+   * - R11
+     - high
+     - With inn on M1, the mirror's diode side, and out on M2's side, inp is the inverting input. The closed-loop operating point at tt 27 C, 3.3 V settles at out 17 uV with 1200 mV between inp and the follower's out, and the loop bench reads -128 dB.
+     - M1's gate is inp and M2's is inn. Swapped so, the same circuit gives 1.967 V on out, 87.1 dB, 682 kHz and 74.0 degrees.
+     - Planned: a test that the loop's phase at DC lies near 0 degrees and the closed-loop offset under 1 mV at tt. Not built yet.
+   * - R12
+     - medium
+     - The draft's output_high row (the highest output where the buffer's error moves 1 mV) passes a self-biased mirror (2.53 to 2.79 V) and a stacked-diode mirror (2.13 V at sf -40 C), and passes the correct design with only 25 mV across the tail source, so the self_biased_mirror fault could not fail it.
+     - The row was replaced before locking by gain_high_output, a loop gain of at least 70 dB with inp at 1.4 V, where the output sits near 2.2 to 2.3 V. The fault must fail spec:dc_gain (66.0 dB at sf -40 C and 64.5 dB at ff 85 C with low R and C, by the reviewer's hand sizing).
+     - Planned: the self_biased_mirror [[fault]] entry and the gain_high_output row at every corner of signoff/folded_cascode.toml. Not built yet.
+   * - R13
+     - medium
+     - The folding poles cost about 1 degree (3 degrees at 50 fF) and the mirror's doublet 4.5 to 4.9 degrees, so dropping either from the relation stays inside the prediction's 5 degree tolerance and dropped_folding_pole cannot be caught.
+     - Each pole's frequency is compared on its own with ngspice (the transfer from inp to f1, f2 and d1) within 20%. The 5 degree tolerance stays.
+     - Planned: `aresize predict folded_cascode` with the pole comparisons, and the dropped_folding_pole fault caught by them. Not built yet.
+   * - R14
+     - low
+     - The plan's relation for the highest output (vdd - Vsd9 - Vsd7,sat) ignores the input's ceiling, which limits first when cold: at sf -40 C with out at 2.60 V the tail source keeps 25 mV against 0.25 V on M8.
+     - The relation takes the lower of the output stage's limit and vdd - Vsd0,sat - Vsg1 plus the follower's shift.
+     - Planned: a test of the relation against the input-sweep bench at sf -40 C. Not built yet.
 
 Repairs after the first sign-off
 --------------------------------
