@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from aresize import blocks, corners
+from aresize import blocks, corners, output
 from aresize import design as design_file
 from aresize import netlist
 
@@ -22,23 +22,27 @@ def positive(text):
 
 
 def _netlist(arguments):
-    for path in arguments.designs:
-        written = netlist.write(design_file.load(path), arguments.out)
-        print(f"wrote {written}")
+    designs = [design_file.load(path) for path in arguments.designs]
+    texts = {netlist.path(design, arguments.out): netlist.subcircuit(design) for design in designs}
+    for path in output.write(texts):
+        print(f"wrote {path}")
 
 
 def _layout(arguments):
     from aresize.layout import cells
 
-    for path in arguments.designs:
-        written = cells.write(design_file.load(path), arguments.out)
-        print(f"wrote {written}")
+    designs = [design_file.load(path) for path in arguments.designs]
+    floorplans = [blocks.floorplan(design.cell) for design in designs]
+    output.check([Path(arguments.out) / f"{design.cell}.gds" for design in designs])
+    for design, draw in zip(designs, floorplans):
+        print(f"wrote {cells.write(design, arguments.out, draw)}")
 
 
 def _tables(arguments):
     from aresize import tables
 
     names = arguments.corners or [corner.name for corner in corners.all_corners()]
+    output.folder(arguments.out)
     tables.build(names, arguments.out, kit=arguments.kit, jobs=arguments.jobs)
     print(f"wrote {len(names) * len(tables.Grid().devices)} tables for {len(names)} corners in {arguments.out}")
 
@@ -49,6 +53,7 @@ def _fit(arguments):
     names = arguments.corners or [corner.name for corner in corners.all_corners()]
     for name in names:
         corners.corner(name)
+    output.check([arguments.report])
     vsb_range = design_file.load(arguments.design).fit_vsb if arguments.design else blocks.fit_vsb()
     fits, failures = {}, []
     for device in tables.Grid().devices:
@@ -64,8 +69,7 @@ def _fit(arguments):
 
     command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
     text = fit.report(fits, command, datetime.date.today().isoformat(), vsb_range)
-    arguments.report.parent.mkdir(parents=True, exist_ok=True)
-    arguments.report.write_text(text)
+    output.write({arguments.report: text})
     print(f"fitted {len(fits)} device, corner and L combinations over VSB {vsb_range[0]:g} to {vsb_range[1]:g} V; "
           f"wrote {arguments.report}")
 
@@ -75,6 +79,7 @@ def _plots(arguments):
 
     corners.corner(arguments.corner)
     vsb_range = design_file.load(arguments.design).fit_vsb if arguments.design else blocks.fit_vsb()
+    output.folder(arguments.out)
     for device in tables.Grid().devices:
         print(f"wrote {plots.device_plot(tables.load(arguments.tables, device, arguments.corner), vsb_range, arguments.out)}")
 
@@ -97,11 +102,12 @@ def _size(arguments):
     if not hasattr(block, "candidates"):
         raise sizing.SizingError(f"the block {block.NAME} has no candidates to size from yet")
     rows = arguments.limits or getattr(block, "ROWS", block.LIMITS)
+
+    # Sizing takes a minute or more, so the output is checked first
+    output.check([arguments.out / f"{cell}.toml" for cell in block.CELLS])
     chosen, verdicts, evaluator, tried = sizing.size(block, arguments.tables, rows)
-    for cell, text in block.outputs(chosen, evaluator).items():
-        path = arguments.out / f"{cell}.toml"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+    texts = {arguments.out / f"{cell}.toml": text for cell, text in block.outputs(chosen, evaluator).items()}
+    for path in output.write(texts):
         print(f"wrote {path}")
     print(f"chose the least gate area of {sizing.area(chosen):g} um^2 after {tried} candidates")
     for name, (value, place, slack) in verdicts.items():
@@ -115,24 +121,48 @@ def _benches(arguments):
     if not hasattr(block, "BENCH_DECKS"):
         raise benches.BenchError(f"the block {block.NAME} has no bench templates")
     decks = benches.build(block)
-    for name, text in decks.items():
-        path = arguments.out / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+    for path in output.write({arguments.out / name: text for name, text in decks.items()}):
         print(f"wrote {path}")
 
 
 def _relations(arguments):
-    from aresize import predict
+    from aresize import tables
 
     block = blocks.load(arguments.block)
     if not hasattr(block, "explain"):
         raise blocks.BlockError(f"the block {block.NAME} cannot explain its relations yet")
-    corners.corner(arguments.corner)
-    vdd = arguments.vdd or predict.corner_vdd(block.LIMITS).get(arguments.corner)
+    limits = getattr(block, "ROWS", block.LIMITS)
+    entry, vdd = corner_entry(limits, arguments.corner)
+    if arguments.vdd is not None:
+        vdd = arguments.vdd
     if vdd is None:
-        raise corners.CornerError(f"corner {arguments.corner} is not in {block.LIMITS.as_posix()}; give --vdd")
-    print(block.explain(Path("designs") / f"{block.CELLS[0]}.toml", arguments.tables, arguments.corner, vdd), end="")
+        raise corners.CornerError(f"corner {arguments.corner} is not in {limits.as_posix()}; give --vdd")
+    if not 0 < vdd <= tables.Grid().vds[1]:
+        raise corners.CornerError(f"--vdd {vdd:g} is not a supply that the tables hold (above 0 and up to "
+                                  f"{tables.Grid().vds[1]:g} V)")
+    print(block.explain(Path("designs") / f"{block.CELLS[0]}.toml", arguments.tables, arguments.corner, vdd, entry),
+          end="")
+
+
+def corner_entry(limits, name):
+    """((process, temperature, res, cap), vdd or None) of a table corner or of a crossing that the block's rows
+    name."""
+    from aresize import sizing
+
+    try:
+        entries = sizing.corner_entries(limits)
+        supplies = sizing.corner_supplies(limits)
+    except sizing.SizingError as error:
+        raise corners.CornerError(str(error)) from None
+    if name in entries:
+        return entries[name], supplies[name]
+    try:
+        found = corners.corner(name)
+    except corners.CornerError:
+        known = [corner.name for corner in corners.all_corners()]
+        known += [entry for entry in entries if entry not in known]
+        raise corners.CornerError(f"unknown corner '{name}' (known: {', '.join(known)})") from None
+    return (found.process, found.temp, "nominal", "nominal"), None
 
 
 def _check_ring(arguments):
@@ -149,9 +179,7 @@ def _views(arguments):
 
     # Every view is built before any is written, so a failure leaves the committed views as they were
     built = block.views(arguments.cells, arguments.lef, arguments.gds)
-    for path, text in built.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+    for path in output.write(built):
         print(f"wrote {path}")
 
 
@@ -163,11 +191,13 @@ def _datasheet(arguments):
         raise datasheet.DatasheetError(f"the block {block.NAME} has no datasheet yet")
     run_folder = arguments.run_folder or Path("build/signoff") / block.NAME
     out = arguments.out or Path("doc") / f"datasheet_{block.NAME}.md"
+    if run_folder.exists() and not run_folder.is_dir():
+        raise datasheet.DatasheetError(f"the sign-off run {run_folder} is a file, not a run folder")
+    output.check([out])
     command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
     text = datasheet.text(block, getattr(block, "ROWS", block.LIMITS), run_folder,
                           Path("designs") / f"{block.CELLS[0]}.toml", block.PREDICTIONS, command)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    output.write({out: text})
     print(f"wrote {out} from {run_folder}")
 
 
@@ -177,12 +207,12 @@ def _predict(arguments):
     block = blocks.load(arguments.block)
     if not hasattr(block, "predict_items"):
         raise predict.PredictError(f"the block {block.NAME} has no predictions yet")
-    rows = predict.run(block, corner_names=arguments.corners, jobs=arguments.jobs)
     report = arguments.report or block.PREDICTIONS
+    output.check([report])
+    rows = predict.run(block, corner_names=arguments.corners, jobs=arguments.jobs)
     command = "aresize " + " ".join(shlex.quote(word) for word in arguments.argv)
     text = predict.report(block, rows, command, datetime.date.today().isoformat())
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text)
+    output.write({report: text})
     print(predict.table_text(block, rows), end="")
     misses = [row for row in rows if not row["met"]]
     for row in misses:
@@ -297,7 +327,10 @@ def main(argv=None):
         arguments.run(arguments)
     except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError, blocks.BlockError,
             PredictError, SizingError, ModelError, DatasheetError, LefError, SymbolError, RingError,
-            BenchmarkError, BenchError) as error:
+            BenchmarkError, BenchError, output.OutputError) as error:
         print(f"aresize: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"aresize: {error.filename or ''}: {error.strerror or error}", file=sys.stderr)
         return 2
     return 0

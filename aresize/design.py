@@ -20,8 +20,24 @@ KIND_TERMINALS = {
 }
 
 
+# KEYS THAT A DESIGN FILE MAY HOLD
+TOP_KEYS = ("cell", "ports", "nets", "pattern", "fit_vsb", "device", "bench", "sizing", "predicted",
+            "predicted_mismatch")
+KIT_PREFIX = "sky130_fd_"
+
+
 class DesignError(Exception):
     pass
+
+
+def refuse_unknown(table, known, where):
+    """A key that the loader does not read would be dropped without a word, so it is an error."""
+    for key in table:
+        if key == "m":
+            raise DesignError(f"{where}: 'm' is not read; parallel devices are repeated instances, so give more "
+                              "fingers or units")
+        if key not in known:
+            raise DesignError(f"{where}: unknown key '{key}' (known here: {', '.join(known)})")
 
 
 def kind(model):
@@ -112,6 +128,10 @@ def _device(name, table, nets, where):
         device_kind = kind(model)
     except DesignError as error:
         raise DesignError(f"{where}: {error}") from None
+    sizes = {"capacitor": ("w", "l"), "resistor": ("l",)}.get(device_kind)
+    if sizes is None:
+        sizes = ("letter", "unit_w", "unit_l", "units") if "letter" in table else ("finger_w", "l", "fingers", "well")
+    refuse_unknown(table, ("model", *sizes, *KIND_TERMINALS[device_kind]), where)
     terminals = {terminal: _text(table, terminal, where) for terminal in KIND_TERMINALS[device_kind]}
     for terminal, net in terminals.items():
         if net not in nets:
@@ -162,7 +182,11 @@ def load(path):
         raise DesignError(f"{path}: not a readable design file ({error})") from None
 
     where = str(path)
+    refuse_unknown(data, TOP_KEYS, where)
     cell = _text(data, "cell", where)
+    if cell.startswith(KIT_PREFIX):
+        raise DesignError(f"{where}: cell '{cell}' takes the kit's prefix {KIT_PREFIX}, so its subcircuit would "
+                          "clash with the kit's models")
     ports = _names(data, "ports", where, required=True)
     nets = _names(data, "nets", where, required=False)
     for net in set(ports) & set(nets):
@@ -179,6 +203,12 @@ def load(path):
     tables = data.get("device")
     if not isinstance(tables, dict) or not tables or not all(isinstance(table, dict) for table in tables.values()):
         raise DesignError(f"{where}: no [device.NAME] sections")
+    folded = {}
+    for name in tables:
+        if name.lower() in folded:
+            raise DesignError(f"{where}: [device.{folded[name.lower()]}] and [device.{name}] differ only in case, "
+                              "and SPICE reads both as one instance")
+        folded[name.lower()] = name
     devices = {name: _device(name, table, set(ports) | set(nets), f"{where} [device.{name}]")
                for name, table in tables.items()}
 

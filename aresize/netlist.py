@@ -18,6 +18,10 @@ def subcircuit(design):
     return "\n".join(lines) + "\n"
 
 
+def path(design, folder):
+    return Path(folder) / f"{design.cell}.spice"
+
+
 def write(design, folder):
     path = Path(folder) / f"{design.cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

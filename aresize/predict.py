@@ -88,7 +88,7 @@ def run(block, root=".", corner_names=None, tables_folder="build/tables", folder
         corner = corners.corner(name)
         if name not in supplies:
             raise PredictError(f"corner {name} is not in {block.LIMITS.as_posix()}")
-        table = block.predict_tables(root / tables_folder, name)
+        table = block.predict_tables(root / tables_folder, name, root)
         simulation = simulate(block, corner, supplies[name], items, designs, root / folder, executable)
         rows = []
         for item, simulated in zip(items, simulation):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from aresize import design as design_file, tables
-from aresize.blocks import BlockError
+from aresize.errors import BlockError
 
 
 class SizingError(Exception):
@@ -47,6 +47,14 @@ def corner_entries(limits_path):
     try:
         return {entry["name"]: (entry["process"], float(entry["temp"]), entry.get("res", "nominal"),
                                 entry.get("cap", "nominal")) for entry in _merged(limits_path).get("corner", [])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{limits_path}: a [[corner]] entry is incomplete ({error!r})") from None
+
+
+def corner_supplies(limits_path):
+    """{corner: vdd} of a limits file or configuration."""
+    try:
+        return {entry["name"]: float(entry["vdd"]) for entry in _merged(limits_path).get("corner", [])}
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{limits_path}: a [[corner]] entry is incomplete ({error!r})") from None
 

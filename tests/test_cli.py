@@ -3,6 +3,7 @@ import shutil
 import pytest
 
 from aresize import benchmark, design, predict, tables
+from aresize.blocks import follower
 from aresize.cli import main
 from aresize.layout import cells
 from conftest import CASES, ROOT
@@ -97,7 +98,7 @@ def test_views_leave_the_model_alone_when_a_netlist_is_empty(capsys, tmp_path, m
     shutil.copytree(ROOT / "designs", tmp_path / "designs")
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     for name in ("follower", "follower_gb"):
-        cells.write(design.load(tmp_path / "designs" / f"{name}.toml"), tmp_path / "build" / "gds")
+        cells.write(design.load(tmp_path / "designs" / f"{name}.toml"), tmp_path / "build" / "gds", follower.draw)
     (tmp_path / "cells" / "follower.spice").write_text("")
     model = (tmp_path / "cells" / "follower.va").read_text()
     (tmp_path / "cells" / "follower.va").write_text(model + "// untouched\n")

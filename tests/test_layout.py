@@ -77,7 +77,7 @@ def test_every_primitive_lies_on_the_grid():
 
 @pytest.mark.parametrize("path", FOLLOWERS, ids=lambda path: path.stem)
 def test_every_shape_of_the_cell_lies_on_the_grid(path, tmp_path):
-    written = cells.write(design_file.load(path), tmp_path)
+    written = cells.write(design_file.load(path), tmp_path, follower.draw)
     layout = db.Layout()
     layout.read(str(written))
     assert layout.top_cell().name == path.stem
@@ -88,7 +88,7 @@ def test_every_shape_of_the_cell_lies_on_the_grid(path, tmp_path):
 def test_every_port_is_labelled_on_its_metal(path, tmp_path):
     design = design_file.load(path)
     layout = db.Layout()
-    layout.read(str(cells.write(design, tmp_path)))
+    layout.read(str(cells.write(design, tmp_path, follower.draw)))
     top, found = layout.top_cell(), []
     for metal, number in r.LABELS.items():
         drawn = db.Region(top.begin_shapes_rec(layout.layer(*r.LAYERS[metal])))
@@ -119,7 +119,7 @@ def test_units_drawn_match_the_design_and_the_netlist(path, tmp_path):
         assert len(array.of(device.letter)) == device.count == listed, device.name
 
     layout = db.Layout()
-    layout.read(str(cells.write(design, tmp_path)))
+    layout.read(str(cells.write(design, tmp_path, follower.draw)))
     top = layout.top_cell()
     diff = db.Region(top.begin_shapes_rec(layout.layer(*r.LAYERS["diff"])))
     poly = db.Region(top.begin_shapes_rec(layout.layer(*r.LAYERS["poly"])))

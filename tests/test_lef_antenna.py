@@ -36,7 +36,7 @@ def drawn(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(request.param)
     path = ROOT / "designs" / f"{request.param}.toml"
     design = design_file.load(path)
-    gds = cells.write(design, folder)
+    gds = cells.write(design, folder, follower.draw)
     text = write_lef(gds, design.cell, design.ports, DIRECTIONS, folder / f"{design.cell}.lef").read_text()
     return design, tomllib.loads(path.read_text()), gds, text
 

@@ -73,8 +73,11 @@ def test_none_passing_exits_2_from_the_command(capsys, monkeypatch, tmp_path):
 
 
 # THE DESIGN FILE'S BENCH TABLE
-@pytest.mark.parametrize("old, new", [("[bench]\n", "[bench_conditions]\n"), ('inp = 1.2 ', 'inp = "high" ')])
-def test_missing_or_garbled_bench_table_exits_2(capsys, monkeypatch, tmp_path, old, new):
+@pytest.mark.parametrize("old, new, message", [
+    ("[bench]\n", "[bench_conditions]\n", "unknown key 'bench_conditions'"),
+    ('inp = 1.2 ', 'inp = "high" ', "the [bench] table needs inp, iref, load and cload"),
+])
+def test_missing_or_garbled_bench_table_exits_2(capsys, monkeypatch, tmp_path, old, new, message):
     shutil.copytree(ROOT / "designs", tmp_path / "designs")
     shutil.copytree(ROOT / "benches" / "templates", tmp_path / "benches" / "templates")
     path = tmp_path / "designs" / "miller.toml"
@@ -83,7 +86,7 @@ def test_missing_or_garbled_bench_table_exits_2(capsys, monkeypatch, tmp_path, o
     path.write_text(text.replace(old, new))
     monkeypatch.chdir(tmp_path)
     assert main(["benches", "miller", "--out", str(tmp_path / "out")]) == 2
-    assert "the [bench] table needs inp, iref, load and cload" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
 
 

@@ -84,7 +84,7 @@ def problems(result):
 # RING AS DRAWN
 @pytest.mark.parametrize("cell", CELLS)
 def test_the_drawn_ring_passes(cell, tmp_path):
-    path = cells.write(design_file.load(DESIGNS / f"{cell}.toml"), tmp_path)
+    path = cells.write(design_file.load(DESIGNS / f"{cell}.toml"), tmp_path, follower.draw)
     result = ring.check_ring(path, cell)
     assert result.passed, result.problems
 
@@ -94,7 +94,7 @@ def test_the_drawn_ring_passes(cell, tmp_path):
 
 def test_main_prints_a_pass_line_a_cell(tmp_path, capsys):
     for cell in CELLS:
-        cells.write(design_file.load(DESIGNS / f"{cell}.toml"), tmp_path)
+        cells.write(design_file.load(DESIGNS / f"{cell}.toml"), tmp_path, follower.draw)
     assert ring.main([*CELLS, "--gds", str(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines() == [f"ring: {cell} pass" for cell in CELLS]
 
@@ -239,7 +239,7 @@ def test_a_garbled_gds_is_an_error(tmp_path):
 
 
 def test_a_truncated_gds_is_an_error(tmp_path):
-    whole = cells.write(design_file.load(DESIGNS / "follower.toml"), tmp_path / "whole")
+    whole = cells.write(design_file.load(DESIGNS / "follower.toml"), tmp_path / "whole", follower.draw)
     path = tmp_path / "follower.gds"
     path.write_bytes(whole.read_bytes()[: whole.stat().st_size // 2])
     with pytest.raises(ring.RingError, match="cannot be read"):
@@ -247,7 +247,7 @@ def test_a_truncated_gds_is_an_error(tmp_path):
 
 
 def test_a_missing_top_cell_is_an_error(tmp_path):
-    path = cells.write(design_file.load(DESIGNS / "follower.toml"), tmp_path)
+    path = cells.write(design_file.load(DESIGNS / "follower.toml"), tmp_path, follower.draw)
     with pytest.raises(ring.RingError, match="has no cell follower_gb"):
         ring.check_ring(path, "follower_gb")
 

@@ -41,7 +41,7 @@ def parse_lef(text):
 def drawn(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(request.param)
     design = design_file.load(ROOT / "designs" / f"{request.param}.toml")
-    gds = cells.write(design, folder)
+    gds = cells.write(design, folder, follower.draw)
     lef = write_lef(gds, design.cell, design.ports, PIN_DIRECTIONS, folder / f"{design.cell}.lef")
     return design, gds, lef.read_text()
 

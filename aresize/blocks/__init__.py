@@ -1,11 +1,9 @@
 import importlib
 from pathlib import Path
 
+from aresize.errors import BlockError
+
 NAMES = ("follower", "miller")
-
-
-class BlockError(Exception):
-    pass
 
 
 def load(name):
@@ -21,6 +19,14 @@ def of_cell(cell):
         if cell in block.CELLS:
             return block
     raise BlockError(f"no block has a cell '{cell}'")
+
+
+def floorplan(cell):
+    """The drawing function of the block that a cell belongs to."""
+    block = of_cell(cell)
+    if not hasattr(block, "draw"):
+        raise BlockError(f"the block {block.NAME} has no floorplan, so {cell} cannot be drawn")
+    return block.draw
 
 
 def fit_vsb(root="."):

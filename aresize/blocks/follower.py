@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from aresize import benches, corners, design as design_file, fit as body_fit, junction, predict, sizing, spice
 from aresize import tables
-from aresize.blocks import BlockError
+from aresize.errors import BlockError
 from aresize.design import Design, Device, DesignError
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
@@ -48,11 +48,15 @@ class Bench:
 
 
 BENCH = Bench(vin=2.0, iref=1e-6, cload=1e-12, sweep_vout=(0.4, 1.8))
+BENCH_KEYS = ("vin", "iref", "cload", "sweep_vout")
 
 
 def bench(design):
     """The bench conditions in the design file's [bench] table."""
     table = design.bench
+    for key in table:
+        if key not in BENCH_KEYS:
+            raise FollowerError(f"{design.path}: unknown key '{key}' in [bench] (known: {', '.join(BENCH_KEYS)})")
     try:
         found = Bench(float(table["vin"]), float(table["iref"]), float(table["cload"]),
                       tuple(float(value) for value in table["sweep_vout"]))
@@ -547,7 +551,7 @@ def simulated(values, items, log):
     return results
 
 
-def predict_tables(folder, corner_name):
+def predict_tables(folder, corner_name, root="."):
     return tables.load(folder, "nfet", corner_name)
 
 

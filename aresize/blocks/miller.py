@@ -9,7 +9,8 @@ from scipy.optimize import brentq
 
 from aresize import benches, corners, design as design_file, fit as body_fit, loop, predict, rails, sizing
 from aresize import spice, tables
-from aresize.blocks import BlockError, follower
+from aresize.blocks import follower
+from aresize.errors import BlockError
 from aresize.design import Design, Device
 from aresize.views import symbol
 
@@ -46,6 +47,7 @@ class Bench:
 
 
 BENCH = Bench(inp=1.2, iref=1e-6, load=Path("designs/follower.toml"), cload=1e-12)
+BENCH_KEYS = tuple(field.name for field in dataclasses.fields(Bench))
 
 
 def bench_lines(conditions):
@@ -61,6 +63,9 @@ def bench_lines(conditions):
 def bench(design):
     """The bench conditions in the design file's [bench] table."""
     table = design.bench
+    for key in table:
+        if key not in BENCH_KEYS:
+            raise MillerError(f"{design.path}: unknown key '{key}' in [bench] (known: {', '.join(BENCH_KEYS)})")
     try:
         found = Bench(float(table["inp"]), float(table["iref"]), Path(table["load"]), float(table["cload"]))
     except (KeyError, TypeError, ValueError) as error:
@@ -316,13 +321,28 @@ def threshold_mismatch(library=None):
         raise MillerError(str(error)) from None
 
 
-def relations(design, tables_folder, corner_name, root="."):
-    """The relations of a design at one corner, with its load from the design file that [bench] names."""
-    conditions = bench(design)
-    load_design = design_file.load(Path(root) / conditions.load)
-    nfet = tables.load(tables_folder, "nfet", corner_name)
-    pfet = tables.load(tables_folder, "pfet", corner_name)
-    passives = tables.passives(tables_folder, corner_name)
+def load_of(design, root="."):
+    """The follower's design file that [bench] load names, relative to the project's root."""
+    path = Path(root) / bench(design).load
+    try:
+        return design_file.load(path)
+    except design_file.DesignError as error:
+        raise MillerError(f"{design.path}: [bench] load: {error}") from None
+
+
+def relations(design, tables_folder, corner_name, root=".", entry=None):
+    """The relations of a design at one corner, with its load from the design file that [bench] names.
+
+    entry gives (process, temperature, res, cap) for a corner that crosses the passives' corners with the
+    transistors' own; a table corner's passives are nominal.
+    """
+    load_design = load_of(design, root)
+    process, temp, res, cap = entry or (corners.corner(corner_name).process, corners.corner(corner_name).temp,
+                                        "nominal", "nominal")
+    table_corner = corners.table_corner(process, temp)
+    nfet = tables.load(tables_folder, "nfet", table_corner)
+    pfet = tables.load(tables_folder, "pfet", table_corner)
+    passives = tables.PassiveCorner(tables.passives(tables_folder, table_corner), res, cap)
     load_fit = body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb)
     return Relations(design, nfet, pfet, passives, load_design, load_fit)
 
@@ -428,8 +448,15 @@ def candidate_design(branches, pair, mirror, second, cc_side, rz_length, width, 
     return Design(NAME, tuple(PORTS), "", None, devices, Path(f"designs/{NAME}.toml"), NETS, table)
 
 
-def candidates(width):
-    return [candidate_design(*choice, width)
+def conditions(root="."):
+    """The bench conditions that sizing keeps: the design file's [bench] where it exists, else the defaults."""
+    path = Path(root) / "designs" / f"{NAME}.toml"
+    return bench(design_file.load(path)) if path.exists() else BENCH
+
+
+def candidates(width, kept=None):
+    kept = kept or conditions()
+    return [candidate_design(*choice, width, kept)
             for choice in itertools.product(BRANCHES, itertools.product(PAIR_FINGERS, PAIR_LENGTHS),
                                             itertools.product(MIRROR_FINGERS, MIRROR_LENGTHS),
                                             itertools.product(SECOND_FINGERS, SECOND_LENGTHS), CC_SIDES,
@@ -440,22 +467,34 @@ class Model:
     """The op-amp's relations at every corner that the sizer asks for, tables and load read once."""
 
     def __init__(self, tables_folder, corner_entries, root="."):
-        self.load_design = design_file.load(Path(root) / BENCH.load)
+        self.root = Path(root)
         self.corners = {}
         for name, (process, temp, res, cap) in corner_entries.items():
             table_corner = corners.table_corner(process, temp)
-            nfet = tables.load(tables_folder, "nfet", table_corner)
-            fit = body_fit.fit_table(nfet, self.load_design.devices["m1"].length, self.load_design.fit_vsb)
             measured = tables.passives(tables_folder, table_corner)
-            self.corners[name] = (nfet, tables.load(tables_folder, "pfet", table_corner),
-                                  tables.PassiveCorner(measured, res, cap), fit, {}, {})
+            self.corners[name] = (tables.load(tables_folder, "nfet", table_corner),
+                                  tables.load(tables_folder, "pfet", table_corner),
+                                  tables.PassiveCorner(measured, res, cap))
         self.width = next(iter(self.corners.values()))[0].width
         self.avt = threshold_mismatch()
         self._figures = {}
+        self._loads = {}
+
+    def _load(self, design, corner):
+        """The load that the design's own [bench] names, its fit and its operating points, kept per corner."""
+        path = bench(design).load
+        if path not in self._loads:
+            self._loads[path] = (load_of(design, self.root), {})
+        load_design, fits = self._loads[path]
+        if corner not in fits:
+            nfet = self.corners[corner][0]
+            fits[corner] = (body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb), {}, {})
+        return load_design, fits[corner]
 
     def relation(self, design, corner):
-        nfet, pfet, passives, fit, load_points, operating_points = self.corners[corner]
-        return Relations(design, nfet, pfet, passives, self.load_design, fit, load_points, operating_points)
+        nfet, pfet, passives = self.corners[corner]
+        load_design, (fit, load_points, operating_points) = self._load(design, corner)
+        return Relations(design, nfet, pfet, passives, load_design, fit, load_points, operating_points)
 
     def figures(self, design, corner, vdd):
         key = (corner, vdd, tuple((name, device.model, device.width, device.length, device.count)
@@ -544,9 +583,9 @@ def predict_items(root):
     return [Item(NAME, "schematic", root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice", root)]
 
 
-def predict_tables(folder, corner_name):
+def predict_tables(folder, corner_name, root="."):
     """The tables, passives and load that the relations read at one corner."""
-    load_design = design_file.load(BENCH.load)
+    load_design = load_of(design_file.load(Path(root) / "designs" / f"{NAME}.toml"), root)
     nfet = tables.load(folder, "nfet", corner_name)
     fit = body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb)
     return nfet, tables.load(folder, "pfet", corner_name), tables.passives(folder, corner_name), load_design, fit
@@ -641,11 +680,14 @@ def datasheet_notes():
 
 
 # RELATIONS, EXPLAINED
-def explain(design_path, tables_folder, corner_name, vdd):
+def explain(design_path, tables_folder, corner_name, vdd, entry=None):
     """Every device's operating point and each figure with the terms that make it, as text."""
-    corners.corner(corner_name)
     design = design_file.load(design_path)
-    figures = relations(design, tables_folder, corner_name).figures(vdd)
+    relation = relations(design, tables_folder, corner_name, entry=entry)
+    try:
+        figures = relation.figures(vdd)
+    except (tables.TableError, MillerError) as error:
+        raise MillerError(f"no operating point at vdd = {vdd:g} V at {corner_name}: {error}") from None
     points, nodes, ranges = figures["points"], figures["nodes"], figures["ranges"]
     lines = [f"{design.cell} at {corner_name}, vdd = {vdd:g} V, from the tables in {Path(tables_folder).as_posix()}",
              "",
