@@ -1,8 +1,8 @@
 PYTHON ?= python3
 DESIGNS := designs/follower.toml designs/follower_gb.toml
-NETLISTS := $(DESIGNS) designs/miller.toml
+NETLISTS := $(DESIGNS) designs/miller.toml designs/folded_cascode.toml
 
-.PHONY: all netlist benches rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction miller-study check-ring signoff signoff-miller test clean
+.PHONY: all netlist benches rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction miller-study folded-cascode-study check-ring signoff signoff-miller signoff-folded-cascode test clean
 
 all: netlist layout
 
@@ -12,14 +12,17 @@ netlist:
 benches:
 	$(PYTHON) -m aresize benches follower
 	$(PYTHON) -m aresize benches miller
+	$(PYTHON) -m aresize benches folded_cascode
 
 # Netlists, bench decks and views written apart for the [[rebuilt]] comparison with the committed ones
 rebuilt: layout
 	$(PYTHON) -m aresize netlist --out build/cells $(NETLISTS)
 	$(PYTHON) -m aresize benches follower --out build/benches
 	$(PYTHON) -m aresize benches miller --out build/benches
+	$(PYTHON) -m aresize benches folded_cascode --out build/benches
 	$(PYTHON) -m aresize views follower --cells build/cells --lef build/lef
 	$(PYTHON) -m aresize views miller --cells build/cells
+	$(PYTHON) -m aresize views folded_cascode --cells build/cells
 
 layout:
 	$(PYTHON) -m aresize layout $(DESIGNS)
@@ -56,6 +59,7 @@ predict: extract
 views: layout
 	$(PYTHON) -m aresize views follower
 	$(PYTHON) -m aresize views miller
+	$(PYTHON) -m aresize views folded_cascode
 
 datasheet:
 	$(PYTHON) -m aresize datasheet follower
@@ -86,6 +90,10 @@ signoff: tables layout rebuilt extract
 # Schematic level, against stretch rows held by goals
 signoff-miller: rebuilt
 	signoff run signoff/miller.toml
+
+# Schematic level, against its binding rows; the rows wait in signoff/pending for the layout
+signoff-folded-cascode: rebuilt
+	signoff run signoff/folded_cascode.toml
 
 test: build/tables/.built
 	$(PYTHON) -m pytest -q -rx

@@ -63,6 +63,12 @@ class Device:
     nets: dict
     letter: str = ""
     well: str = "substrate"
+    series: int = 1  # units in series in each finger, each unit a repeated instance
+
+    def series_nets(self):
+        """The nets between the units of each finger, finger by finger, from the drain down."""
+        return [[f"{self.name}_{finger}_{level}" for level in range(1, self.series)]
+                for finger in range(1, self.count + 1)]
 
     @property
     def kind(self):
@@ -130,7 +136,8 @@ def _device(name, table, nets, where):
         raise DesignError(f"{where}: {error}") from None
     sizes = {"capacitor": ("w", "l"), "resistor": ("l",)}.get(device_kind)
     if sizes is None:
-        sizes = ("letter", "unit_w", "unit_l", "units") if "letter" in table else ("finger_w", "l", "fingers", "well")
+        sizes = ("letter", "unit_w", "unit_l", "units") if "letter" in table else ("finger_w", "l", "fingers", "series",
+                                                                                     "well")
     refuse_unknown(table, ("model", *sizes, *KIND_TERMINALS[device_kind]), where)
     terminals = {terminal: _text(table, terminal, where) for terminal in KIND_TERMINALS[device_kind]}
     for terminal, net in terminals.items():
@@ -157,11 +164,14 @@ def _device(name, table, nets, where):
                       _number(table, "units", where, integer=True), terminals, letter=letter)
     width, length = _number(table, "finger_w", where), _number(table, "l", where)
     fingers = _number(table, "fingers", where, integer=True)
+    series = _number(table, "series", where, integer=True) if "series" in table else 1
+    if series > 1 and terminals["drain"] == terminals["source"]:
+        raise DesignError(f"{where}: units in series between drain and source on one net '{terminals['drain']}'")
     if device_kind == "pmos":
         well = table.get("well", "nwell")
         if well != "nwell":
             raise DesignError(f"{where}: a PMOS sits in an n-well ('nwell'), not '{well}'")
-        return Device(name, model, width, length, fingers, terminals, well=well)
+        return Device(name, model, width, length, fingers, terminals, well=well, series=series)
     well = _text(table, "well", where)
     if well not in WELLS:
         raise DesignError(f"{where}: well '{well}' is not one of {', '.join(WELLS)}")
@@ -169,7 +179,9 @@ def _device(name, table, nets, where):
         raise DesignError(f"{where}: an isolated well must carry the body on the source")
     if well == "substrate" and body != GROUND:
         raise DesignError(f"{where}: a device in the substrate has its body on '{GROUND}', the net that taps it")
-    return Device(name, model, width, length, fingers, terminals, well=well)
+    if well == "isolated" and series > 1:
+        raise DesignError(f"{where}: units in series cannot all carry the body on their own source")
+    return Device(name, model, width, length, fingers, terminals, well=well, series=series)
 
 
 def load(path):
@@ -211,6 +223,9 @@ def load(path):
         folded[name.lower()] = name
     devices = {name: _device(name, table, set(ports) | set(nets), f"{where} [device.{name}]")
                for name, table in tables.items()}
+    for device in devices.values():
+        for net in {net for finger in device.series_nets() for net in finger} & (set(ports) | set(nets)):
+            raise DesignError(f"{where}: net '{net}' is also a node between the series units of [device.{device.name}]")
 
     # PATTERN AGAINST UNIT COUNTS
     letters = {device.letter: device for device in devices.values() if device.letter}

@@ -3,9 +3,20 @@ from pathlib import Path
 
 def instances(design):
     for device in design.devices.values():
-        nets = " ".join(device.nets[terminal] for terminal in device.terminals)
-        for index in range(1, device.count + 1):
-            yield f"X{device.name}_{index}", nets, device.model, device.sizes()
+        if device.series == 1:
+            nets = " ".join(device.nets[terminal] for terminal in device.terminals)
+            for index in range(1, device.count + 1):
+                yield f"X{device.name}_{index}", nets, device.model, device.sizes()
+            continue
+
+        # A finger of units in series runs from the drain through its own inner nets to the source
+        index = 0
+        for inner in device.series_nets():
+            chain = [device.nets["drain"], *inner, device.nets["source"]]
+            for drain, source in zip(chain, chain[1:]):
+                index += 1
+                nets = " ".join([drain, device.nets["gate"], source, device.nets["body"]])
+                yield f"X{device.name}_{index}", nets, device.model, device.sizes()
 
 
 def subcircuit(design):

@@ -148,7 +148,7 @@ def pattern(reference_units, sink_units, dummies=2):
 
 
 def area(design):
-    return sum(device.width * device.length * device.count for device in design.devices.values())
+    return sum(device.width * device.length * device.count * device.series for device in design.devices.values())
 
 
 class Evaluator:
@@ -251,6 +251,8 @@ def device_text(device):
                   f"units = {device.count}"]
     else:
         lines += [f"finger_w = {device.width:g}", f"l = {device.length:g}", f"fingers = {device.count}"]
+        if device.series > 1:
+            lines.append(f"series = {device.series}")
     lines += [f'{terminal} = "{device.nets[terminal]}"' for terminal in device.terminals]
     if device.kind in ("nmos", "pmos") and not device.letter:
         lines.append(f'well = "{device.well}"')

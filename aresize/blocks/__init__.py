@@ -3,7 +3,7 @@ from pathlib import Path
 
 from aresize.errors import BlockError
 
-NAMES = ("follower", "miller")
+NAMES = ("follower", "miller", "folded_cascode")
 
 
 def load(name):

@@ -37,16 +37,18 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | body-effect fit | `make fit` | doc/device_fit.md (committed, generated) |
 | plots | `make plots` | build/plots/DEVICE_tt.png |
 | sizing | `make size` | designs/follower.toml, designs/follower_gb.toml, designs/miller.toml (committed, generated) |
-| bench decks | `make benches` | benches/*.sp, benches/junction/follower.sp, benches/miller/*.sp (committed, generated from benches/templates/ and the design files' [bench] tables) |
-| netlist | `make netlist` | cells/follower.spice, cells/follower_gb.spice (committed, generated) |
+| bench decks | `make benches` | benches/*.sp, benches/junction/follower.sp, benches/miller/*.sp, benches/folded_cascode/*.sp (committed, generated from benches/templates/ and the design files' [bench] tables) |
+| netlist | `make netlist` | cells/NAME.spice of every design file (committed, generated) |
 | layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds (never committed) |
 | extraction | `make extract` | build/extracted/follower.spice, build/extracted/follower_gb.spice |
 | predictions | `make predict` | doc/predictions.md (committed, generated) |
 | views | `make views` | cells/follower.va, cells/NAME.sym, lef/NAME.lef (committed, generated) |
 | sign-off | `make signoff` | build/signoff/follower/report.json |
 | Miller sign-off | `make signoff-miller` | build/signoff/miller/report.json, at schematic level |
+| folded-cascode sign-off | `make signoff-folded-cascode` | build/signoff/folded_cascode/report.json, at schematic level |
 | datasheet | `make datasheet` | doc/datasheet_follower.md (committed, generated from the last sign-off run) |
 | Miller study, outside CI | `make miller-study` | the loop, step and input-sweep benches at the op-amp's crossings (doc/miller.md) |
+| folded-cascode study, outside CI | `make folded-cascode-study` | the loop, input-sweep and start-up benches at the op-amp's crossings (doc/folded_cascode.md) |
 | junction, outside CI | `make junction` | doc/junction.md (committed, generated): the p-well to deep n-well junction from the kit's diode model and the bandwidth with it |
 
 The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points. It writes into build/bench_tables (or `--out DIR`), clears only the files that an earlier run of its own left there, and refuses a folder that holds anything else. `aresize tables` and `aresize predict` take `--jobs N`, the number of ngspice processes at once, by default one a core and one a corner.
@@ -59,7 +61,7 @@ Every deck that aresize runs (tables, predictions, the Verilog-A comparison and 
 
 ## Blocks
 
-Each block is one module in aresize/blocks/ (follower.py, miller.py) that holds its candidates, its relations, its predict stimulus and, where it is drawn, its floorplan and views. Sizing, prediction, views, bench decks and the command line take the block by name and hold no block of their own. The bench conditions of a block (the follower's Vin = 2.0 V, 1 uA reference and 1 pF, the op-amp's inp = 1.2 V, its 1 uA reference and the follower as its load into 1 pF) stand in the [bench] table of its design file. The relations and the predict decks read them there, and `aresize benches BLOCK` writes every bench deck that holds a condition from its template in benches/templates/, so that [[rebuilt]] compares the committed decks with the generated ones.
+Each block is one module in aresize/blocks/ (follower.py, miller.py, folded_cascode.py) that holds its candidates, its relations, its predict stimulus and, where it is drawn, its floorplan and views. Sizing, prediction, views, bench decks and the command line take the block by name and hold no block of their own. The bench conditions of a block (the follower's Vin = 2.0 V, 1 uA reference and 1 pF, the op-amp's inp = 1.2 V, its 1 uA reference and the follower as its load into 1 pF) stand in the [bench] table of its design file. The relations and the predict decks read them there, and `aresize benches BLOCK` writes every bench deck that holds a condition from its template in benches/templates/, so that [[rebuilt]] compares the committed decks with the generated ones.
 
 ## Sizing
 
@@ -116,13 +118,19 @@ Each LEF pin that reaches a gate carries ANTENNAGATEAREA, and each that reaches 
 
 The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is written by `aresize size miller` and replaced the hand-written starting design, which tests/cases/miller_start.toml keeps. cells/miller.spice is generated from it. benches/miller/loop.sp breaks the loop at inn for AC with a 1 TH inductor and a 1 mF capacitor and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. Its post, `python3 -m aresize.rails && python3 -m aresize.loop check`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground, or whose loop gain crosses 0 dB other than once. benches/miller/offset.sp closes the loop directly and prints the offset from inp to the follower's out. signoff/miller.toml holds the stretch rows of the locked table and our own rows (the supply current at 3.6 V, and the offset sigma over 40 mismatch samples at tt), at the table's corners and at four resistor and capacitor crossings of our own, each row with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py). `aresize predict miller` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at tt, ss_cold, ff_hot, sf_cold and fs_hot, within 1.5 dB, 10%, 5 degrees and 3%, writes doc/predictions_miller.md and exits 1 on any miss. The faults miller_fu_double_cc, miller_rz_dropped, miller_second_stage_dropped and miller_follower_pole_dropped plant a wrong relation each, and the prediction must name the miss. The hand-over views are cells/miller.sym and doc/datasheet_miller.md.
 
+## Folded-cascode op-amp
+
+The third block, `folded_cascode`, will take the Miller op-amp's place in the buffer and be laid out whole, so the rows of its locked table are binding. It is held at schematic level for now. designs/folded_cascode.toml is a starting design written by hand from the plan, with a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly, and range.sp sweeps inp for the study. The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml runs both at the table's 15 corners and both supplies and holds the schematic to every binding row through the items ROW/schematic. Each row itself waits for the layout and extraction in signoff/pending, so the run ends SIGNOFF OPEN. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1) must fail phase_margin/schematic and dc_gain/schematic. doc/folded_cascode.md gives the circuit, its figures and the study.
+
+Where sinks or bias diodes need more length than one device, a device in the design file takes `series = N`: each finger is then N units in series from drain to source, each a repeated instance on inner nets NAME_FINGER_LEVEL, and the area counts every unit.
+
 ## Design files
 
-The design files in designs/ hold the sizes. A design file lists its ports and, under `nets`, its internal nets, and each device names its model and a net for every terminal: the 5 V NMOS and PMOS (drain, gate, source, body), the MIM capacitor sky130_fd_pr__cap_mim_m3_1 (c0, the top plate, then c1, with w and l) and the xhigh_po resistors sky130_fd_pr__res_xhigh_po_0p35 to _5p73 (r0, r1 and sub, with l). The loader refuses a net that is neither a port nor declared, an unknown model, a missing, zero or negative size, an NMOS body on vdd, a PMOS body on vss, and an NMOS in the substrate whose body is not on vss. The netlists in cells/ are generated from the design files and committed beside their generator, aresize/netlist.py. The benches in benches/ are plain ngspice decks that signoff runs at every corner of the specification, on the follower's extracted netlists and on the Miller op-amp's schematic.
+The design files in designs/ hold the sizes. A design file lists its ports and, under `nets`, its internal nets, and each device names its model and a net for every terminal: the 5 V NMOS and PMOS (drain, gate, source, body), the MIM capacitor sky130_fd_pr__cap_mim_m3_1 (c0, the top plate, then c1, with w and l) and the xhigh_po resistors sky130_fd_pr__res_xhigh_po_0p35 to _5p73 (r0, r1 and sub, with l). The loader refuses a net that is neither a port nor declared, an unknown model, a missing, zero or negative size or unit count (fingers, series), an NMOS body on vdd, a PMOS body on vss, an NMOS in the substrate whose body is not on vss, units in series whose drain and source share a net or that sit in an isolated well, a declared net named like a node between series units, any key that it does not know (m= among them, because parallel devices are repeated instances), a cell named like a kit device, and two devices whose names differ only in case. The netlists in cells/ are generated from the design files and committed beside their generator, aresize/netlist.py. The benches in benches/ are plain ngspice decks that signoff runs at every corner of the specification, on the follower's extracted netlists and on the op-amps' schematics.
 
 ## Specification
 
-The specification tables are locked copies in signoff/ (follower.limits.toml, miller.limits.toml), taken from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. They are never edited here. signoff/pending lists every item that is not built or not met yet, each with its reason.
+The specification tables are locked copies in signoff/ (follower.limits.toml, miller.limits.toml, folded_cascode.limits.toml), taken from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. They are never edited here. signoff/pending lists every item that is not built or not met yet, each with its reason.
 
 The stretch row gain_grounded_bulk is missed, as the plan expects of a follower with its bulk on ground: the sign-off run of 2026-12-25 gave 0.788 at fs_hot against 0.95. signoff prints the miss as a note on every run. It cannot stand in signoff/pending, because a stretch row gates nothing and signoff refuses a pending row under which nothing fails.
 
