@@ -66,12 +66,12 @@ The plan was read against the specification before the first layout, and seven f
      - high
      - With inn on M1, the mirror's diode side, and out on M2's side, inp is the inverting input. The closed-loop operating point at tt 27 C, 3.3 V settles at out 17 uV with 1200 mV between inp and the follower's out, and the loop bench reads -128 dB.
      - M1's gate is inp and M2's is inn. Swapped so, the same circuit gives 1.967 V on out, 87.1 dB, 682 kHz and 74.0 degrees.
-     - Planned: a test that the loop's phase at DC lies near 0 degrees and the closed-loop offset under 1 mV at tt. Not built yet.
+     - tests/test_folded_cascode.py runs the loop and offset benches on the starting design at tt 3.3 V and requires the phase at DC within 1 degree of 0 (-0.099) and the closed-loop offset under 1 mV (-0.0014 mV). With the gates swapped back in a copy, the same benches give 1200 mV of offset and a loop gain that never reaches 0 dB.
    * - R12
      - medium
      - The draft's output_high row (the highest output where the buffer's error moves 1 mV) passes a self-biased mirror (2.53 to 2.79 V) and a stacked-diode mirror (2.13 V at sf -40 C), and passes the correct design with only 25 mV across the tail source, so the self_biased_mirror fault could not fail it.
      - The row was replaced before locking by gain_high_output, a loop gain of at least 70 dB with inp at 1.4 V, where the output sits near 2.2 to 2.3 V. The fault must fail spec:dc_gain (66.0 dB at sf -40 C and 64.5 dB at ff 85 C with low R and C, by the reviewer's hand sizing).
-     - Planned: the self_biased_mirror [[fault]] entry and the gain_high_output row at every corner of signoff/folded_cascode.toml. Not built yet.
+     - signoff/folded_cascode.toml holds gain_high_output/schematic at every corner (98.21 dB at worst, fs_hot, on the starting design) and the self_biased_mirror [[fault]], which dc_gain/schematic catches at 64.19 dB (fs_hot) in the run of 2026-12-25.
    * - R13
      - medium
      - The folding poles cost about 1 degree (3 degrees at 50 fF) and the mirror's doublet 4.5 to 4.9 degrees, so dropping either from the relation stays inside the prediction's 5 degree tolerance and dropped_folding_pole cannot be caught.
