@@ -1,4 +1,6 @@
+import os
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -200,3 +202,28 @@ def test_output_check_refuses_a_folder_in_place_of_a_file(tmp_path):
         output.write({tmp_path / "taken": "text\n"})
     assert output.write({tmp_path / "new" / "file.md": "written\n"}) == [tmp_path / "new" / "file.md"]
     assert (tmp_path / "new" / "file.md").read_text() == "written\n"
+
+
+# READ-ONLY OUTPUTS
+# This machine runs the suite as root, which writes past a folder's mode bits, so the permission test of the
+# operating system is replaced here by one that denies writing under a chosen folder
+@pytest.mark.parametrize("existing", [False, True])
+def test_read_only_folder_fails_before_anything_is_written(tmp_path, monkeypatch, capsys, existing):
+    from aresize import output
+
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    if existing:
+        (locked / "miller.sym").write_text("old\n")
+    real_access = os.access
+
+    def access(path, mode):
+        inside = Path(path) == locked or locked in Path(path).parents
+        return False if inside and mode & os.W_OK else real_access(path, mode)
+
+    monkeypatch.setattr(output.os, "access", access)
+    monkeypatch.chdir(ROOT)
+    assert main(["views", "miller", "--cells", str(locked)]) == 2
+    message = one_line_error(capsys)
+    assert "read-only" in message and str(locked) in message
+    assert [path.read_text() for path in locked.iterdir()] == (["old\n"] if existing else [])
