@@ -1,6 +1,6 @@
-* Miller op-amp driving the follower into 1 pF, loop broken at inn for AC
-* The inductor closes the loop at DC and the capacitor drives inn for AC, so the loop gain is -v(fout)/v(inn).
-* The capacitor is 1 mF, because 1 F left the AC solution noisy at ff -40 C with false 0 dB crossings near 4 kHz.
+* Miller op-amp driving the follower into 1 pF, loop gain by double injection at inn
+* A series voltage and a shunt current at one point, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2): neither the
+* follower's output impedance nor M1's gate loads the break. Both sources carry no DC, so the loop is closed at DC.
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -14,10 +14,9 @@ Xdut inp inn out bp vdda 0 miller
 Xload out fout bn vdd 0 follower
 Cload fout 0 @cload@
 
-* LOOP BREAK
-Lbreak fout inn 1T
-Cbreak inn test 1m
-Vtest test 0 dc 0 ac 1
+* INJECTION
+Vinj inn fout dc 0 ac 1
+Iinj 0 fout dc 0 ac 0
 
 .control
 op
@@ -25,8 +24,15 @@ write loop_op.raw
 let idd_ua = i(Vopamp) * 1e6
 echo "idd_ua = $&idd_ua"
 
+* Voltage injection, then current injection
 ac dec 20 0.01 100meg
-let loop = -v(fout) / v(inn)
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 0.01 100meg
+let tv = -ac1.v(fout) / ac1.v(inn)
+let return = -ac2.i(vinj)
+let ti = (1 - return) / return
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
 wrdata loop_gain.txt loop_db

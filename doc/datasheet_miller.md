@@ -3,7 +3,7 @@
 
 The miller is a two-stage Miller op-amp on the 5 V devices for 3.0 to 3.6 V, which drives the follower as a unity-gain buffer. Its PMOS input pair (M1 and M2, 4 fingers of 4/4 um each, every side in its own n-well on the tail) loads an NMOS mirror (2 fingers of 4/4 um each side). The second stage M6 (1 finger of 4/1 um) drives out against M7. A bias diode of 2 PMOS units takes 1 uA out of bp and sets 0.5 uA in the tail and 1.5 uA in the second stage. Cc is a 14 x 14 um MIM capacitor and Rz a 28 um length of 0.69 um xhigh_po, from the first stage's output to out.
 
-The figures below come from the sign-off run `signoff run signoff/miller.toml` (signoff 1.6c, verdict OPEN), whose report was written on 2026-12-25 at 13:55 UTC. They hold on the schematic, with the follower's schematic as the load, at every corner of signoff/miller.toml, the kit's resistor and capacitor crossings among them.
+The figures below come from the sign-off run `signoff run signoff/miller.toml` (signoff 1.6c, verdict OPEN), whose report was written on 2026-12-25 at 15:28 UTC. They hold on the schematic, with the follower's schematic as the load, at every corner of signoff/miller.toml, the kit's resistor and capacitor crossings among them.
 
 ## Ports
 
@@ -27,8 +27,8 @@ Stretch rows gate nothing in signoff, so a [[goal]] on the worst figure of each 
 | row | figure | limit | worst | unit | where | margin | status |
 | --- | --- | --- | ---: | --- | --- | ---: | --- |
 | dc_gain | open-loop DC gain with the follower as load | at least 70 | 96.55 | dB | sf_hot | +37.9% | met |
-| unity_gain_bandwidth | open-loop unity-gain frequency with the follower as load | at least 200 | 1269 | kHz | ss_hot_hh | +534.5% | met |
-| phase_margin | phase margin at the unity-gain frequency | at least 60 | 62.4 | deg | ff_hot_ll | +4.0% | met |
+| unity_gain_bandwidth | open-loop unity-gain frequency with the follower as load | at least 200 | 1265 | kHz | ss_hot_hh | +532.6% | met |
+| phase_margin | phase margin at the unity-gain frequency | at least 60 | 61.68 | deg | ff_hot_ll | +2.8% | met |
 | supply_current | op-amp supply current, bias reference included, follower excluded | at most 4 | 3.005 | uA | tt | +24.9% | met |
 | supply_current_high | op-amp supply current, bias reference included, follower excluded, at vdd = 3.6 V | at most 4 | 3.03 | uA | ff_hot vdd=3.6 | +24.3% | met |
 | offset_sigma | Monte Carlo 1-sigma of inp - the follower's out in the closed loop, at inp = 1.2 V | at most 4 | 2.795 | mV | tt, sigma of 40 samples | +30.1% | met |
@@ -44,6 +44,6 @@ aresize predicts loop gain, unity-gain frequency, phase margin and supply curren
 20 comparisons, 0 misses. Worst error of each figure against its tolerance:
 
 - loop gain (dB): worst -0.15 dB at miller, schematic, ss_cold
-- unity-gain frequency (kHz): worst -1.9% at miller, schematic, ss_cold
-- phase margin (deg): worst +2.08 deg at miller, schematic, ff_hot
+- unity-gain frequency (kHz): worst -1.6% at miller, schematic, ss_cold
+- phase margin (deg): worst +2.75 deg at miller, schematic, ff_hot
 - supply current (uA): worst -0.0% at miller, schematic, sf_cold
