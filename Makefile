@@ -83,6 +83,18 @@ miller-study:
 	signoff sim benches/miller/study.toml step --schematic
 	signoff sim benches/miller/study.toml range --schematic
 
+# Outside CI: the folded cascode's loop and input range at its crossings, the loop gain swept in inp from 1.2 V,
+# and the start-up on both supply ramps. Two ngspice runs at a time, because the machine's cores are shared.
+FOLDED_CASCODE_STUDY := benches/folded_cascode/study.toml
+FOLDED_CASCODE_OUT := build/signoff/folded_cascode_study
+FOLDED_CASCODE_INP := 1.2,1.25,1.3,1.35,1.4,1.45,1.5,1.55,1.6,1.65,1.7,1.75,1.8,1.85,1.9,1.95,2.0
+
+folded-cascode-study:
+	signoff sim $(FOLDED_CASCODE_STUDY) loop --schematic -j 2 --out $(FOLDED_CASCODE_OUT)/loop
+	signoff sim $(FOLDED_CASCODE_STUDY) range --schematic -j 2 --out $(FOLDED_CASCODE_OUT)/range
+	signoff sim $(FOLDED_CASCODE_STUDY) sweep --schematic -j 2 --corner sf_cold,ss_cold --at inp=$(FOLDED_CASCODE_INP) --out $(FOLDED_CASCODE_OUT)/sweep
+	signoff sim $(FOLDED_CASCODE_STUDY) startup --schematic -j 2 --out $(FOLDED_CASCODE_OUT)/startup
+
 # The predict faults read the tables and the extracted netlists, so both come first
 signoff: tables layout rebuilt extract
 	signoff run signoff/follower.toml

@@ -191,3 +191,55 @@ def test_fault_patches_apply_and_say_so(tmp_path, name):
     subprocess.run(["patch", "-p1", "-s", "-i", str(path)], cwd=tmp_path, check=True)
     assert design.load(tmp_path / "designs" / "folded_cascode.toml") != design.load(
         ROOT / "designs" / "folded_cascode.toml")
+
+
+# START-UP BENCH
+def with_vcn_pulled_low(text):
+    """The netlist with vcn pulled to vss through 1 kOhm during the transient only, a bias that never starts."""
+    old = ".ends folded_cascode"
+    assert text.count(old) == 1
+    return text.replace(old, "Bpull vcn vss i = v(vcn) / 1k * (time > 0 ? 1 : 0)\n" + old)
+
+
+@pytest.fixture(scope="module")
+def started(tmp_path_factory):
+    """The start-up bench on the 1 us ramp at sf -40 C and 3.0 V, as designed and with vcn held low."""
+    folder = tmp_path_factory.mktemp("startup")
+    text = (ROOT / folded_cascode.DECKS["startup"]).read_text()
+    assert text.count(".param ramp_us = 20\n") == 1
+    text = text.replace(".param ramp_us = 20\n", ".param ramp_us = 1\n")
+    committed = design.load(ROOT / "designs" / "folded_cascode.toml")
+    found = {}
+    for label in ("designed", "vcn_low"):
+        written = netlist.write(committed, folder / label)
+        if label == "vcn_low":
+            written.write_text(with_vcn_pulled_low(written.read_text()))
+        found[label] = folded_cascode.simulate("startup", corners.corner("sf_cold"), 3.0, [written, FOLLOWER],
+                                               folder / label / "run", ROOT, text)
+    return found
+
+
+def test_every_branch_starts_on_the_fast_ramp(started):
+    found = started["designed"]
+    assert found["worst_mv"] < 0.01 and abs(found["idd_na"]) < 1
+    assert 1 < found["settle_us"] < 20
+
+
+def test_a_bias_that_never_starts_shows(started):
+    # vcn held low starves the NMOS cascodes, so the nodes end far from the operating point and fout never follows
+    found = started["vcn_low"]
+    assert found["worst_mv"] > 1000
+    assert abs(found["idd_na"]) > 100
+    assert found["settle_us"] == pytest.approx(120, abs=0.1)
+
+
+def test_startup_deck_reads_its_conditions(tmp_path):
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    shutil.copytree(ROOT / "benches" / "templates", tmp_path / "benches" / "templates")
+    path = tmp_path / "designs" / "folded_cascode.toml"
+    text = path.read_text()
+    assert text.count("inp = 1.2 ") == 1
+    path.write_text(text.replace("inp = 1.2 ", "inp = 1.1 "))
+    decks = benches.build(folded_cascode, tmp_path)
+    assert "Vinp inp 0 1.1\n" in decks["folded_cascode/startup.sp"]
+    assert ".param inp = 1.1\n" in decks["folded_cascode/loop.sp"]

@@ -66,7 +66,8 @@ def load_of(design, root="."):
 
 
 # BENCH DECKS
-BENCH_DECKS = ("folded_cascode/loop.sp", "folded_cascode/offset.sp", "folded_cascode/range.sp")
+BENCH_DECKS = ("folded_cascode/loop.sp", "folded_cascode/offset.sp", "folded_cascode/range.sp",
+               "folded_cascode/startup.sp")
 
 
 def bench_values(root):
@@ -89,8 +90,10 @@ def views(cells_folder, lef_folder, gds_folder):
 
 
 # SIMULATION
-DECKS = {"loop": Path("benches/folded_cascode/loop.sp"), "offset": Path("benches/folded_cascode/offset.sp")}
-FIGURES = {"loop": ("gain_db", "dc_phase_deg", "ugb_khz", "pm_deg", "idd_ua"), "offset": ("offset_mv",)}
+DECKS = {"loop": Path("benches/folded_cascode/loop.sp"), "offset": Path("benches/folded_cascode/offset.sp"),
+         "startup": Path("benches/folded_cascode/startup.sp")}
+FIGURES = {"loop": ("gain_db", "dc_phase_deg", "ugb_khz", "pm_deg", "idd_ua"), "offset": ("offset_mv",),
+           "startup": ("worst_mv", "idd_na", "settle_us", "settle_vdd")}
 
 
 def deck_text(text, corner, vdd, library, netlists):
