@@ -1,5 +1,6 @@
 import argparse
 import datetime
+import os
 import shlex
 import sys
 from pathlib import Path
@@ -105,7 +106,8 @@ def _size(arguments):
 
     # Sizing takes a minute or more, so the output is checked first
     output.check([arguments.out / f"{cell}.toml" for cell in block.CELLS])
-    chosen, verdicts, evaluator, tried = sizing.size(block, arguments.tables, rows)
+    jobs = arguments.jobs or os.cpu_count() or 1
+    chosen, verdicts, evaluator, tried = sizing.size(block, arguments.tables, rows, jobs)
     texts = {arguments.out / f"{cell}.toml": text for cell, text in block.outputs(chosen, evaluator).items()}
     for path in output.write(texts):
         print(f"wrote {path}")
@@ -269,6 +271,7 @@ def main(argv=None):
     command.add_argument("--tables", type=Path, default=TABLES)
     command.add_argument("--limits", type=Path, help="default: the block's locked limits")
     command.add_argument("--out", type=Path, default=Path("designs"))
+    command.add_argument("--jobs", type=positive, help="processes that judge candidates (default: one a core)")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("predict", help="compare predictions with ngspice on both netlists of each cell")

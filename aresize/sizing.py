@@ -1,5 +1,7 @@
 import itertools
+import multiprocessing
 import tomllib
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -196,34 +198,85 @@ class Evaluator:
         return min(verdict[2] for verdict in verdicts.values()), verdicts
 
 
-def size(block, tables_folder="build/tables", limits_path=None):
+def size(block, tables_folder="build/tables", limits_path=None, jobs=1):
     evaluator = Evaluator(block, tables_folder, limits_path or block.LIMITS)
-    design, verdicts, tried = choose(block.candidates(evaluator.model.width), evaluator.judge)
+    design, verdicts, tried = choose(block.candidates(evaluator.model.width), evaluator.judge, jobs)
     return design, verdicts, evaluator, tried
 
 
-def choose(options, judge):
+# CANDIDATES SPREAD OVER PROCESSES
+# Each process takes every candidate that shares one set of transistors, so that the operating points that a
+# block keeps per set stay in one cache. The result does not depend on how the candidates are spread.
+BATCH = 2048                        # candidates a process judges between looks for a pass
+_WORK = None                        # (candidates in area order, judge), inherited by each forked process
+
+
+def transistor_key(design):
+    return repr(tuple((name, device.model, device.width, device.length, device.count, device.series)
+                      for name, device in design.devices.items() if device.kind in ("nmos", "pmos")))
+
+
+def _judge_indices(indices):
+    ordered, judge = _WORK
+    found = []
+    for index in indices:
+        try:
+            worst, verdicts = judge(ordered[index])
+        except (BlockError, tables.TableError, ValueError):
+            continue
+        found.append((index, worst, verdicts))
+    return found
+
+
+def choose(options, judge, jobs=1, batch=BATCH):
     """(design, verdicts, candidates tried) of the least gate area that passes, in the order of gate area.
 
     judge gives (worst slack, verdicts) for one candidate. Among passing candidates of equal area, the one with
-    the most slack wins. A candidate whose bias point leaves the tables cannot be judged and is passed over.
+    the most slack wins, and of equal slack the first given. A candidate whose bias point leaves the tables cannot
+    be judged and is passed over. jobs processes judge the candidates; the choice is the same for any number.
     """
-    tried, closest = 0, None
-    for _, group in itertools.groupby(sorted(options, key=area), key=area):
-        passing = []
-        for design in group:
-            tried += 1
-            try:
-                worst, verdicts = judge(design)
-            except (BlockError, tables.TableError, ValueError):
-                continue
-            if worst >= 0:
-                passing.append((worst, design, verdicts))
-            elif closest is None or worst > closest[0]:
-                closest = (worst, design, verdicts)
-        if passing:
-            worst, design, verdicts = max(passing, key=lambda entry: entry[0])
-            return design, verdicts, tried
+    global _WORK
+    if jobs < 1:
+        raise SizingError(f"jobs must be at least 1, got {jobs}")
+    ordered = sorted(options, key=area)
+    areas = [area(design) for design in ordered]
+    owners = [zlib.crc32(transistor_key(design).encode()) % jobs for design in ordered]
+    closest = None
+    _WORK = (ordered, judge)
+    pool = multiprocessing.get_context("fork").Pool(jobs) if jobs > 1 else None
+    try:
+        start = 0
+        while start < len(ordered):
+            # Whole groups of equal area in each batch
+            end = min(len(ordered), start + batch * jobs)
+            while end < len(ordered) and areas[end] == areas[end - 1]:
+                end += 1
+            shares = [[index for index in range(start, end) if owners[index] == job] for job in range(jobs)]
+            found = pool.map(_judge_indices, shares) if pool else [_judge_indices(shares[0])]
+            judged = dict((index, (worst, verdicts)) for share in found for index, worst, verdicts in share)
+
+            for _, group in itertools.groupby(range(start, end), key=lambda index: areas[index]):
+                passing = []
+                for index in group:
+                    if index not in judged:
+                        continue
+                    worst, verdicts = judged[index]
+                    if worst >= 0:
+                        passing.append((worst, index, verdicts))
+                    elif closest is None or worst > closest[0]:
+                        closest = (worst, ordered[index], verdicts)
+                if passing:
+                    best = max(worst for worst, _, _ in passing)
+                    worst, index, verdicts = next(entry for entry in passing if entry[0] == best)
+                    tried = sum(1 for value in areas if value <= areas[index])
+                    return ordered[index], verdicts, tried
+            start = end
+    finally:
+        _WORK = None
+        if pool:
+            pool.close()
+            pool.join()
+
     message = f"no candidate of {len(options)} meets every row that it is sized for, with its margin"
     if closest:
         worst, design, verdicts = closest

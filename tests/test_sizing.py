@@ -170,3 +170,41 @@ def test_grounded_variant_moves_only_m1():
     assert variant.devices["m1"].nets["body"] == "vss" and variant.devices["m1"].well == "substrate"
     assert {name: variant.devices[name] for name in ("mr", "mb", "dummy")} == \
            {name: chosen.devices[name] for name in ("mr", "mb", "dummy")}
+
+
+# CANDIDATES SPREAD OVER PROCESSES
+def spread_options():
+    """Follower candidates, among them M1s of equal area (4 x 1 um, 2 x 2 um and 8 x 0.5 um) that tie."""
+    return [follower.candidate_design("follower", length, fingers, mirror, 2, 2, 4.0, "isolated", "out")
+            for fingers in range(2, 11) for length in (0.5, 1.0, 2.0) for mirror in (2.0, 4.0, 8.0)]
+
+
+def spread_judge(design):
+    """Passes large enough M1s, with equal slack for M1s of equal area, so the first given of a tie wins."""
+    m1, mirror = design.devices["m1"], design.devices["mb"]
+    slack = (m1.count * m1.length - 6) / 10 + mirror.length / 100
+    if m1.count == 9 and m1.length == 0.5:
+        raise sizing.tables.TableError("outside the table")
+    return slack, {"rout": (m1.count * m1.length, f"{m1.count} x {m1.length:g}", slack)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("jobs, batch", [(2, 1), (3, 4), (4, 2048)])
+def test_spread_choice_equals_the_serial_one(order, jobs, batch):
+    options = spread_options()[::order]
+    serial = sizing.choose(options, spread_judge)
+    spread = sizing.choose(options, spread_judge, jobs=jobs, batch=batch)
+    assert spread[0] == serial[0] and spread[1] == serial[1] and spread[2] == serial[2]
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_spread_with_none_passing_names_the_same_closest(jobs):
+    # The closest is the largest M1, 10 x 2 um, with the longest mirror of the three that tie with it
+    with pytest.raises(sizing.SizingError, match="the closest, m1 10 x 4/2 um.* x 4/8 um.*misses rout with 20 at 10 x 2"):
+        sizing.choose(spread_options(), lambda design: (spread_judge(design)[0] - 10, spread_judge(design)[1]),
+                      jobs=jobs, batch=1)
+
+
+def test_no_process_fails():
+    with pytest.raises(sizing.SizingError, match="jobs must be at least 1, got 0"):
+        sizing.choose(spread_options(), spread_judge, jobs=0)
