@@ -521,6 +521,56 @@ def passive_parameter(name, corner_name, library=None):
     return float(found.group(1)) + float(found.group(2))
 
 
+# The xhigh_po body's temperature model, read from the combined library because ngspice 45 ignores it
+RESISTOR_SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
+RESISTOR_MODELS = Path("continuous") / "models_resistors.spice"
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+@dataclass(frozen=True)
+class ResistorTemperature:
+    """The xhigh_po body's temperature model in the kit: tc1 = base + per_sheet x rsheet, tc2, about tnom."""
+    tc1_base: float
+    tc1_per_sheet: float
+    tc2: float
+    tnom: float
+    length_offset: float            # um, l - leff of the body
+
+    def body_scale(self, temp, sheet):
+        """R_body(temp) / R_body(tnom) at the sheet resistance rsheet in Ohm/sq."""
+        delta = temp - self.tnom
+        return 1 + (self.tc1_base + self.tc1_per_sheet * sheet) * delta + self.tc2 * delta ** 2
+
+    def scaled_length(self, length_um, temp, sheet):
+        """The drawn length whose body at tnom has the resistance of length_um's body at temp."""
+        return (length_um - self.length_offset) * self.body_scale(temp, sheet) + self.length_offset
+
+
+@functools.lru_cache(maxsize=None)
+def resistor_temperature(library=None):
+    """tc1, tc2, tnom and the body's length offset of the kit's xhigh_po, read from the combined library."""
+    path = Path(library or corners.library()).parent / RESISTOR_MODELS
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise TableError(f"the kit's resistor models {path} are missing") from None
+    body = re.search(r"^\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise TableError(f"{path}: no subcircuit sky130_fd_pr__res_xhigh_po")
+    model = re.search(rf"^\.model\s+resbody\s+r\s+tc1\s*=\s*\{{({_NUMBER})({_NUMBER})\*{RESISTOR_SHEET}\}}\s+"
+                      rf"tc2\s*=\s*({_NUMBER})\s+tnom\s*=\s*({_NUMBER})\s*$", body.group(0), re.MULTILINE)
+    offset = re.search(rf"leff\s*=\s*\{{l-({_NUMBER})\}}", body.group(0))
+    if model is None or offset is None:
+        raise TableError(f"{path}: the body model resbody or leff of sky130_fd_pr__res_xhigh_po is "
+                         "not in the form tc1 = {A+B*rsheet} tc2 = C tnom = D, leff = {l-E}")
+    return ResistorTemperature(*(float(model.group(index)) for index in range(1, 5)), float(offset.group(1)))
+
+
+def resistor_sheet(res_corner, library=None):
+    """The kit's xhigh_po sheet resistance in Ohm/sq at a resistor corner (nominal, low or high)."""
+    return passive_parameter(RESISTOR_SHEET, res_corner, library)
+
+
 @dataclass(frozen=True)
 class PassiveCorner:
     """One table corner's passives at a resistor and capacitor corner of the kit.
@@ -530,9 +580,12 @@ class PassiveCorner:
     measured: object
     res: str = "nominal"
     cap: str = "nominal"
+    warm: bool = False              # the body's tc1 and tc2 at the table's temperature, which ngspice leaves out
 
     def resistance(self, model, length_um):
         parameter = "sw_sky130_fd_pr__res_xhigh_po_rs"
+        if self.warm:
+            length_um = resistor_temperature().scaled_length(length_um, self.measured.temp, resistor_sheet(self.res))
         scale = passive_parameter(parameter, self.res) / passive_parameter(parameter, "nominal")
         end = self.measured.end[model]
         return (self.measured.resistance(model, length_um) - end) * scale + end

@@ -10,7 +10,7 @@ from conftest import ROOT
 TABLES = ROOT / "build" / "tables"
 COMMITTED = ROOT / "designs" / "miller.toml"
 ROWS = ROOT / "signoff" / "miller.toml"
-FIGURES = ("gain_db", "ugb_khz", "pm_deg", "idd_ua")
+FIGURES = ("gain_db", "ugb_khz", "pm_deg", "idd_ua", "pm_deg_warm")
 HIGH_SUPPLY = 3.6                   # V, the supply of our own current row
 
 
@@ -64,9 +64,11 @@ def computed(points):
     found = {}
     for (corner, vdd), entry in points.items():
         if corner not in relations:
-            relations[corner] = miller.relations(design, TABLES, corner, ROOT, entry=entry)
-        figures = relations[corner].figures(vdd)
-        found[(corner, vdd)] = {figure: figures[figure] for figure in FIGURES}
+            relations[corner] = [miller.relations(design, TABLES, corner, ROOT, entry=entry, warm=warm)
+                                 for warm in (False, True)]
+        figures = relations[corner][0].figures(vdd)
+        found[(corner, vdd)] = {figure: figures[figure] for figure in FIGURES[:-1]}
+        found[(corner, vdd)]["pm_deg_warm"] = relations[corner][1].figures(vdd)["pm_deg"]
     return found
 
 
@@ -117,14 +119,24 @@ def test_file_without_predicted_tables_fails(committed_text):
         predicted(head)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("idd_ua = 3.0054\n", "", "does not hold exactly"),
-    ("pm_deg = 73.4\n", 'pm_deg = "73.4"\n', "not readable"),
-    ('corner = "tt"\nvdd = 3.6\n', 'corner = "tt"\nvdd = 3.3\n', "appears twice"),
+@pytest.mark.parametrize("figure, change, message", [
+    ("idd_ua", lambda line: "", "does not hold exactly"),
+    ("pm_deg_warm", lambda line: "", "does not hold exactly"),
+    ("pm_deg", lambda line: line.replace("= ", '= "') + '"', "not readable"),
 ])
-def test_garbled_predicted_table_fails(committed_text, old, new, message):
-    assert committed_text.count(old) == 1
+def test_garbled_predicted_table_fails(committed_text, figure, change, message):
+    head, first, rest = committed_text.partition("[[predicted]]")
+    line = next(line for line in rest.splitlines() if line.startswith(f"{figure} = "))
+    garbled = head + first + rest.replace(line + "\n", change(line) + ("\n" if change(line) else ""), 1)
+    assert garbled != committed_text
     with pytest.raises(pytest.fail.Exception, match=message):
+        predicted(garbled)
+
+
+def test_repeated_point_fails(committed_text):
+    old, new = 'corner = "tt"\nvdd = 3.6\n', 'corner = "tt"\nvdd = 3.3\n'
+    assert committed_text.count(old) == 1
+    with pytest.raises(pytest.fail.Exception, match="appears twice"):
         predicted(committed_text.replace(old, new))
 
 

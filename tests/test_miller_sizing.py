@@ -22,7 +22,7 @@ def candidate(cc_side):
 def test_rows_are_the_stretch_rows_and_our_own():
     rows, corners = sizing.binding_rows(ROWS, miller.MARGINS, stretch=True)
     assert [found.name for found in rows] == ["dc_gain", "unity_gain_bandwidth", "phase_margin", "supply_current",
-                                              "supply_current_high", "offset_sigma"]
+                                              "supply_current_high", "offset_sigma", "phase_margin_warm"]
     assert row("offset_sigma").samples == 40
     assert row("supply_current_high").supplies == (3.6,) and len(corners) == 15
     assert [name for name, _ in corners[-4:]] == ["ss_cold_hh", "ss_hot_hh", "ff_cold_ll", "ff_hot_ll"]
@@ -31,7 +31,8 @@ def test_rows_are_the_stretch_rows_and_our_own():
 
 
 @pytest.mark.parametrize("name, inside, past", [("dc_gain", 71.51, 71.49), ("unity_gain_bandwidth", 220.1, 219.9),
-                                                ("phase_margin", 65.01, 64.99), ("supply_current", 3.879, 3.881),
+                                                ("phase_margin", 65.01, 64.99), ("phase_margin_warm", 65.01, 64.99),
+                                                ("supply_current", 3.879, 3.881),
                                                 ("supply_current_high", 3.879, 3.881), ("offset_sigma", 2.99, 3.01)])
 def test_just_inside_and_just_past_each_margin(name, inside, past):
     assert sizing.slack(row(name), inside) > 0 > sizing.slack(row(name), past)

@@ -1,4 +1,6 @@
+import cmath
 import dataclasses
+import functools
 import itertools
 import math
 import re
@@ -101,6 +103,88 @@ def scale(device, table):
     return device.count
 
 
+# OVERLAP CAPACITANCES FROM THE KIT
+# The tables hold BSIM4's intrinsic capacitances only, so the gate's overlap with source and drain is read from the
+# kit's model cards and taken at each device's bias by BSIM4's capMod 2 expression.
+FET_MODELS = Path("continuous") / "models_fet.spice"
+FET_GLOBALS = Path("continuous") / "models_global.spice"
+OVERLAP_PARAMETERS = ("cgso", "cgdo", "cgsl", "cgdl", "cf", "ckappas", "ckappad", "dwc", "xpart")
+OVERLAP_SMOOTHING = 0.02            # V, BSIM4's DELTA_1 in the bias-dependent overlap
+DRAIN_SHARE = 0.4                   # of the channel charge in saturation, the kit's 40/60 partition at xpart = 0
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+@dataclass(frozen=True)
+class Overlap:
+    """A 5 V device's overlap parameters at one process corner, per metre of gate width."""
+    source: float                   # F/m, cgso + cf
+    drain: float                    # F/m, cgdo + cf
+    source_bias: float              # F/m, cgsl
+    drain_bias: float               # F/m, cgdl
+    source_kappa: float             # V, ckappas
+    drain_kappa: float              # V, ckappad
+
+    @staticmethod
+    def _capacitance(width_um, constant, bias, kappa, voltage):
+        shifted = voltage + OVERLAP_SMOOTHING
+        root = math.sqrt(shifted * shifted + 4 * OVERLAP_SMOOTHING)
+        depleted = 0.5 * (shifted - root)
+        share = (1 - 1 / math.sqrt(1 - 4 * depleted / kappa)) * (0.5 - 0.5 * shifted / root)
+        return width_um * 1e-6 * (constant + bias * (1 - share))
+
+    def gate_source(self, width_um, vgs):
+        """F between gate and source at VGS (VSG for the PMOS) on width_um of gate."""
+        return self._capacitance(width_um, self.source, self.source_bias, self.source_kappa, vgs)
+
+    def gate_drain(self, width_um, vgd):
+        """F between gate and drain at VGD (VDG for the PMOS) on width_um of gate."""
+        return self._capacitance(width_um, self.drain, self.drain_bias, self.drain_kappa, vgd)
+
+
+def _kit_text(path):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MillerError(f"the kit's model file {path} is missing") from None
+
+
+@functools.lru_cache(maxsize=None)
+def overlap(model, process, library=None):
+    """The overlap parameters of the model's bins at a process corner; every bin must give the same."""
+    folder = Path(library or corners.library()).parent
+    cards = _kit_text(folder / FET_MODELS)
+    body = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends", cards, re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise MillerError(f"{folder / FET_MODELS}: no subcircuit {model}")
+    nominal = re.search(rf"sw_tox_hv_nom\s*=\s*({_NUMBER})", _kit_text(folder / FET_GLOBALS))
+    parameters = folder / "continuous" / f"parameters_fet_{process}.spice"
+    thickness = re.search(rf"^\.param\s+sw_tox_hv_corner\s*=\s*\{{({_NUMBER})\+corner_factor\*({_NUMBER})\}}",
+                          _kit_text(parameters), re.MULTILINE)
+    if nominal is None or thickness is None:
+        raise MillerError(f"the kit gives no sw_tox_hv_nom in {folder / FET_GLOBALS} or no sw_tox_hv_corner in "
+                          f"{parameters} in the form base + corner_factor * step")
+    ratio = (float(thickness.group(1)) + float(thickness.group(2))) / float(nominal.group(1))
+
+    values = {}
+    for name in OVERLAP_PARAMETERS:
+        found = set(re.findall(rf"\b{name}\s*=\s*(\{{{_NUMBER}/sw_func_tox_hv_ratio\}}|{_NUMBER})",
+                               body.group(0)))
+        if len(found) > 1 or (not found and name != "ckappad"):
+            raise MillerError(f"{folder / FET_MODELS}: the bins of {model} give "
+                              f"{len(found) or 'no'} values of {name}, and the relations take one")
+        if found:
+            value = found.pop()
+            values[name] = float(value[1:].split("/")[0]) / ratio if value.startswith("{") else float(value)
+    # BSIM4 takes ckappad as ckappas where the card leaves it out
+    values.setdefault("ckappad", values["ckappas"])
+    if values["xpart"] != 0 or values["dwc"] != 0:
+        raise MillerError(f"{folder / FET_MODELS}: {model} has xpart = {values['xpart']:g} and dwc = "
+                          f"{values['dwc']:g}; the relations take the 40/60 partition and the drawn width, "
+                          "which need both at 0")
+    return Overlap(values["cgso"] + values["cf"], values["cgdo"] + values["cf"], values["cgsl"], values["cgdl"],
+                   values["ckappas"], values["ckappad"])
+
+
 @dataclass
 class Point:
     """One device at its bias point: terminal voltages as magnitudes, and its figures for all its fingers."""
@@ -112,7 +196,14 @@ class Point:
     vdsat: float
     cgg: float
     cgd: float
-    cdb: float
+    cgs: float
+    cgso: float                     # F, overlap with the source, from the kit
+    cgdo: float                     # F, overlap with the drain, from the kit
+
+    @property
+    def cdg(self):
+        """-dQd/dVg in saturation, taken as the drain's share of cgs."""
+        return DRAIN_SHARE * self.cgs
 
 
 class Relations:
@@ -129,6 +220,11 @@ class Relations:
         # The follower drives this bench's load, not its own bench's
         load = follower.Follower.from_design(load_design, nfet, load_fit, follower.topology(load_design))
         self.load = dataclasses.replace(load, bench=dataclasses.replace(load.bench, cload=self.bench.cload))
+        self.load_model = load_design.devices["m1"].model
+
+    @functools.cached_property
+    def process(self):
+        return corners.corner(self.nfet.corner).process
 
     def buffer(self, vdd):
         """The follower at the gate voltage that puts its out at inp, which no size of the op-amp moves."""
@@ -138,6 +234,13 @@ class Relations:
             gate = self.load.solve_vin(self.bench.inp, vdd, reference)
             m1, _, _, _ = self.load.small_signal(gate, self.bench.inp, vdd, reference)
             figures = self.load.figures(vdd, vin=gate)
+
+            # Its gate as the op-amp's out sees it, with the overlaps
+            vgs, vds = gate - self.bench.inp, vdd - self.bench.inp
+            vsb = self.bench.inp if self.load.k else 0.0
+            width, kit = self.load.m1_w, overlap(self.load_model, self.process)
+            cgg = self.load.table.value("cgg", self.load.m1_l, vgs, vds, vsb) * width / self.load.table.width
+            m1 = dict(m1, cgg=cgg, cgso=kit.gate_source(width, vgs), cgdo=kit.gate_drain(width, vgs - vds))
             self.load_points[key] = {"gate": gate, "m1": m1, "gain": figures["gain"], "bw_mhz": figures["bw_mhz"]}
         return self.load_points[key]
 
@@ -147,11 +250,14 @@ class Relations:
     def _point(self, name, vgs, vds):
         device, table = self.devices[name], self._table(name)
         found = {quantity: table.value(quantity, device.length, vgs, vds, 0.0)
-                 for quantity in ("id", "gm", "vdsat", "cgg", "cgd", "cdb")}
+                 for quantity in ("id", "gm", "vdsat", "cgg", "cgd", "cgs")}
         found["gds"] = table.output_conductance(device.length, vgs, vds, 0.0)
         units = device.count
+        kit = overlap(device.model, self.process)
+        width = device.width * units
         return Point(vgs, vds, found["id"] * units, found["gm"] * units, found["gds"] * units, found["vdsat"],
-                     found["cgg"] * units, found["cgd"] * units, found["cdb"] * units)
+                     found["cgg"] * units, found["cgd"] * units, found["cgs"] * units, kit.gate_source(width, vgs),
+                     kit.gate_drain(width, vgs - vds))
 
     def _current(self, name, vgs, vds):
         device = self.devices[name]
@@ -236,42 +342,70 @@ class Relations:
         rz = self.passives.resistance(self.devices["rz"].model, self.devices["rz"].length)
         cc = self.passives.capacitance(self.devices["cc"].width, self.devices["cc"].length)
 
-        # GAIN AND POLES
+        # GAIN
         first_gain = pair.gm / (pair.gds + mirror.gds)
         second_gain = second.gm / (second.gds + load.gds)
         a0 = first_gain * second_gain
-        c1 = second.cgg + pair.cdb + pair.cgd + mirror.cdb + mirror.cgd
-        c2 = second.cdb + load.cdb + load.cgd + follower_m1["cgd"] + (1 - follower_gain) * follower_m1["cgs"]
         fu = pair.gm / (2 * math.pi * cc)
-        p2 = second.gm * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
-        p_rz = 1 / (2 * math.pi * rz * c1)
-        p_follower = buffer["bw_mhz"] * 1e6
-        zero = 1 / (2 * math.pi * cc * (1 / second.gm - rz))        # negative in the left half plane
 
-        # The mirror's diode node gives a pole and, through the direct path of M2, a zero at twice its frequency
+        # FIRST STAGE, THE PAIR INTO FIRST HELD AT GROUND
+        # The tail sits at half of inn. A saturated drain's charge follows its gate (Cdg), so each transconductance
+        # falls as gm - s Cdg, and with the overlaps on inn and mirror this puts right-half-plane zeros near
+        # gm / Cdg into the pair and the mirror.
         diode, inverting = points["m3"], points["m1"]
-        c_mirror = diode.cgg + mirror.cgg + diode.cdb + inverting.cdb + inverting.cgd
-        p_mirror = diode.gm / (2 * math.pi * c_mirror)
+        g_mirror = diode.gm + diode.gds + inverting.gds
+        c_mirror = (diode.cgg - diode.cgd - diode.cdg + diode.cgso + mirror.cgg + mirror.cgso + mirror.cgdo
+                    + inverting.cgdo)
 
-        # LOOP ABOVE THE DOMINANT POLE
-        # Each higher pole and the mirror's doublet take magnitude as well as phase, so the loop crosses 0 dB a
-        # little below fu; the margin is taken where it crosses. A right-half-plane zero takes phase, a left one
-        # gives it back.
-        def lags_at(frequency):
-            return {"p2": math.degrees(math.atan(frequency / p2)),
-                    "rz_c1": math.degrees(math.atan(frequency / p_rz)),
-                    "follower": math.degrees(math.atan(frequency / p_follower)),
-                    "mirror": math.degrees(math.atan(frequency / p_mirror) - math.atan(frequency / (2 * p_mirror))),
-                    "zero": math.copysign(math.degrees(math.atan(frequency / abs(zero))), zero)}
+        gm1, cdg1, cgdo1 = inverting.gm, inverting.cdg, inverting.cgdo
+        gm2, cdg2 = pair.gm, pair.cdg
+        gm4, cdg4, cgdo4 = mirror.gm, mirror.cdg, mirror.cgdo
 
-        def magnitude(frequency):
-            found = fu * follower_gain / frequency * math.hypot(1, frequency / zero)
-            for pole in (p2, p_rz, p_follower, p_mirror):
-                found /= math.hypot(1, frequency / pole)
-            return found * math.hypot(1, frequency / (2 * p_mirror))
+        def first_stage(s):
+            """Amps into first per volt on inn."""
+            mirrored = 0.5 * (gm1 - s * cdg1) - s * cgdo1
+            return 0.5 * (gm2 - s * cdg2) + (gm4 - s * (cdg4 + cgdo4)) * mirrored / (g_mirror + s * c_mirror)
 
-        crossing = brentq(lambda frequency: magnitude(frequency) - 1, fu / 10, fu * 10, xtol=1.0)
-        lags = lags_at(crossing)
+        # SECOND STAGE, FIRST AND OUT AS A NETWORK
+        # Rz and Cc in series, M6's overlap beside them, and the follower's gate on out, whose share on the
+        # follower's source moves with out
+        g1 = pair.gds + mirror.gds
+        g2 = second.gds + load.gds
+        c1 = second.cgg + second.cgso + pair.cgdo + mirror.cgdo
+        c2 = load.cgdo
+        c_in = follower_m1["cgg"] + follower_m1["cgso"] + follower_m1["cgdo"]
+        c_follows = follower_m1["cgso"] + (follower_m1["cgs"] if self.load.k
+                                           else follower_m1["cgg"] - follower_m1["cgd"])
+        p_follower = buffer["bw_mhz"] * 1e6
+        gm6, cdg6, cgd6, cgdo6 = second.gm, second.cdg, second.cgd, second.cgdo
+
+        def second_stage(s, follower):
+            """Volts on out per amp into first."""
+            compensation = s * cc / (1 + s * rz * cc)
+            across = s * cgdo6 + compensation
+            y11 = g1 + s * c1 + across
+            y12 = -s * cgd6 - across
+            y21 = gm6 - s * cdg6 - across
+            y22 = g2 + s * (c2 + c_in - c_follows * follower) + across
+            return -y21 / (y11 * y22 - y12 * y21)
+
+        def stages(frequency):
+            s = 2j * math.pi * frequency
+            follower = follower_gain / (1 + s / (2 * math.pi * p_follower))
+            return first_stage(s), second_stage(s, follower), follower
+
+        # LOOP AT THE CROSSING
+        # The margin is 90 degrees less each stage's lag: the first stage's and the follower's from zero, the second
+        # stage's beyond the 90 of its integrator. log |T| is nearly straight in log f, so the search runs on both.
+        def log_magnitude(log_frequency):
+            into_first, onto_out, follower = stages(math.exp(log_frequency))
+            return math.log(abs(into_first * onto_out * follower))
+
+        crossing = math.exp(brentq(log_magnitude, math.log(fu / 10), math.log(fu * 10), xtol=1e-7))
+        into_first, onto_out, follower = stages(crossing)
+        lags = {"first_stage": -math.degrees(cmath.phase(into_first)),
+                "second_stage": -math.degrees(cmath.phase(-1j * onto_out)),
+                "follower": -math.degrees(cmath.phase(follower))}
         margin = 90 - sum(lags.values())
 
         # RANGES AT THIS BIAS
@@ -293,15 +427,16 @@ class Relations:
             "fu_khz": fu / 1e3,
             "pm_deg": margin,
             "idd_ua": current * 1e6,
-            "p2_mhz": p2 / 1e6,
-            "p_rz_mhz": p_rz / 1e6,
-            "p_follower_mhz": p_follower / 1e6,
-            "p_mirror_mhz": p_mirror / 1e6,
+            "g_mirror_us": g_mirror * 1e6,
             "c_mirror_ff": c_mirror * 1e15,
-            "zero_mhz": zero / 1e6,
-            "lags_deg": lags,
+            "g1_ns": g1 * 1e9,
+            "g2_ns": g2 * 1e9,
             "c1_ff": c1 * 1e15,
             "c2_ff": c2 * 1e15,
+            "c_in_ff": c_in * 1e15,
+            "c_follows_ff": c_follows * 1e15,
+            "p_follower_mhz": p_follower / 1e6,
+            "lags_deg": lags,
             "cc_pf": cc * 1e12,
             "rz_kohm": rz / 1e3,
             "gm1_us": pair.gm * 1e6,
@@ -330,11 +465,11 @@ def load_of(design, root="."):
         raise MillerError(f"{design.path}: [bench] load: {error}") from None
 
 
-def relations(design, tables_folder, corner_name, root=".", entry=None):
+def relations(design, tables_folder, corner_name, root=".", entry=None, warm=False):
     """The relations of a design at one corner, with its load from the design file that [bench] names.
 
     entry gives (process, temperature, res, cap) for a corner that crosses the passives' corners with the
-    transistors' own; a table corner's passives are nominal.
+    transistors' own; a table corner's passives are nominal. warm puts Rz's body at the kit's tc1 and tc2.
     """
     load_design = load_of(design, root)
     process, temp, res, cap = entry or (corners.corner(corner_name).process, corners.corner(corner_name).temp,
@@ -342,7 +477,7 @@ def relations(design, tables_folder, corner_name, root=".", entry=None):
     table_corner = corners.table_corner(process, temp)
     nfet = tables.load(tables_folder, "nfet", table_corner)
     pfet = tables.load(tables_folder, "pfet", table_corner)
-    passives = tables.PassiveCorner(tables.passives(tables_folder, table_corner), res, cap)
+    passives = tables.PassiveCorner(tables.passives(tables_folder, table_corner), res, cap, warm)
     load_fit = body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb)
     return Relations(design, nfet, pfet, passives, load_design, load_fit)
 
@@ -394,11 +529,13 @@ MARGINS = {
     "loop.gain_db": ("offset", 1.5),
     "loop.ugb_khz": ("value", 0.10),
     "loop.pm_deg": ("offset", 5.0),
+    "loop_warm.pm_deg": ("offset", 5.0),
     "loop.idd_ua": ("value", 0.03),
     "offset.offset_mv": ("value", 0.25),
 }
 FIGURES = {"loop.gain_db": "gain_db", "loop.ugb_khz": "ugb_khz", "loop.pm_deg": "pm_deg", "loop.idd_ua": "idd_ua"}
-ROW_ORDER = ("offset.offset_mv", "loop.idd_ua", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db")
+WARM_FIGURES = {"loop_warm.pm_deg": "pm_deg"}    # with Rz's body at the kit's tc1 and tc2, which ngspice leaves out
+ROW_ORDER = ("offset.offset_mv", "loop.idd_ua", "loop_warm.pm_deg", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db")
 
 # CANDIDATES
 CURRENT_SOURCE_LENGTH = 4.0         # um, M5, M7 and M8, so that they copy the reference
@@ -474,7 +611,8 @@ class Model:
             measured = tables.passives(tables_folder, table_corner)
             self.corners[name] = (tables.load(tables_folder, "nfet", table_corner),
                                   tables.load(tables_folder, "pfet", table_corner),
-                                  tables.PassiveCorner(measured, res, cap))
+                                  tables.PassiveCorner(measured, res, cap),
+                                  tables.PassiveCorner(measured, res, cap, warm=True))
         self.width = next(iter(self.corners.values()))[0].width
         self.avt = threshold_mismatch()
         self._figures = {}
@@ -491,19 +629,22 @@ class Model:
             fits[corner] = (body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb), {}, {})
         return load_design, fits[corner]
 
-    def relation(self, design, corner):
-        nfet, pfet, passives = self.corners[corner]
+    def relation(self, design, corner, warm=False):
+        nfet, pfet, flat, heated = self.corners[corner]
+        passives = heated if warm else flat
         load_design, (fit, load_points, operating_points) = self._load(design, corner)
         return Relations(design, nfet, pfet, passives, load_design, fit, load_points, operating_points)
 
-    def figures(self, design, corner, vdd):
-        key = (corner, vdd, tuple((name, device.model, device.width, device.length, device.count)
-                                  for name, device in design.devices.items()))
+    def figures(self, design, corner, vdd, warm=False):
+        key = (corner, vdd, warm, tuple((name, device.model, device.width, device.length, device.count)
+                                        for name, device in design.devices.items()))
         if key not in self._figures:
-            self._figures[key] = self.relation(design, corner).figures(vdd)
+            self._figures[key] = self.relation(design, corner, warm).figures(vdd)
         return self._figures[key]
 
     def value(self, design, corner, vdd, figure):
+        if figure in WARM_FIGURES:
+            return self.figures(design, corner, vdd, warm=True)[WARM_FIGURES[figure]]
         return self.figures(design, corner, vdd)[FIGURES[figure]]
 
     def mismatch(self, design, corner, vdd, figure):
@@ -526,7 +667,8 @@ def design_text(design, evaluator):
     lines += ["[sizing]",
               'objective = "least area of gates, MIM and resistor that meets every row with its margin"',
               'rows = "the stretch rows of signoff/miller.limits.toml, which has no binding row, and our own rows in '
-              'signoff/miller.toml: the supply current at 3.6 V and the offset sigma"',
+              'signoff/miller.toml: the supply current at 3.6 V, the offset sigma and the phase margin with Rz at '
+              'the kit\'s temperature coefficients"',
               f"table_width = {evaluator.model.width:g}   # um, every finger and unit",
               f"area_um2 = {sizing.area(design):.4g}",
               "margins = { " + ", ".join(f'"{figure}" = {margin:g}' for figure, (_, margin) in MARGINS.items()) + " }",
@@ -539,6 +681,7 @@ def design_text(design, evaluator):
             figures = evaluator.model.figures(design, corner, vdd)
             lines += ["[[predicted]]", f'corner = "{corner}"', f"vdd = {vdd:g}"]
             lines += [f"{key} = {figures[key]:.5g}" for key in ("gain_db", "ugb_khz", "pm_deg", "idd_ua")]
+            lines.append(f"pm_deg_warm = {evaluator.model.figures(design, corner, vdd, warm=True)['pm_deg']:.5g}")
             lines.append("")
     return "\n".join(lines)
 
@@ -646,12 +789,18 @@ def views(cells_folder, lef_folder, gds_folder):
 HELD = ("They hold on the schematic, with the follower's schematic as the load, at every corner of "
         "signoff/miller.toml, the kit's resistor and capacitor crossings among them.")
 STRETCH_NOTE = ("Stretch rows gate nothing in signoff, so a [[goal]] on the worst figure of each fails CI on a miss. "
-                "The supply current at 3.6 V and the offset sigma are rows of our own.")
+                "The supply current at 3.6 V, the offset sigma and the phase margin with Rz at the kit's temperature "
+                "coefficients are rows of our own.")
 PREDICTIONS_NOTE = ("aresize predicts loop gain, unity-gain frequency, phase margin and supply current from its own "
                     "tables, and compares them with ngspice in the loop bench (doc/predictions_miller.md).")
 REVISIONS = [
     "First release, sized by `aresize size miller` and held at schematic level. It replaces the hand-written starting "
     "design of 806.5 um^2.",
+    "Second release, sized again at 559.3 um^2 against 507.3. The loop bench measures the loop gain by double "
+    "injection, which read the first release's margin 0.67 degrees lower at tt than the inductor and capacitor break "
+    "did. The relation now holds the overlap capacitances and each saturated drain's charge, and the sizer holds the "
+    "phase margin both with Rz flat in temperature, as ngspice 45 simulates it, and with Rz at the kit's coefficients. "
+    "The second stage runs at 1 uA and the tail at 0.25 uA, so the supply current falls from 3.0 to 2.26 uA.",
 ]
 
 
@@ -676,7 +825,11 @@ def datasheet_intro(design):
 
 
 def datasheet_notes():
-    return []
+    return ["ngspice 45 applies no temperature coefficient to the xhigh_po body, whose value is an expression, while "
+            "the kit's model gives it tc1 = -1.47e-3 - 5e-7 x rsheet and tc2 = 2.7e-6 about 25 C. The row "
+            "phase_margin_warm is the phase margin with Rz's drawn length scaled by those coefficients at each "
+            "corner's temperature and resistor corner, and stands beside phase_margin, the margin with Rz flat. "
+            "Silicon is expected to follow phase_margin_warm.", ""]
 
 
 # RELATIONS, EXPLAINED
@@ -694,12 +847,13 @@ def explain(design_path, tables_folder, corner_name, vdd, entry=None):
              "nodes (V): " + ", ".join(f"{name} {value:.4f}" for name, value in nodes.items()),
              "",
              "| device | VGS or VSG (V) | VDS or VSD (V) | id (nA) | gm (uS) | gds with isub (nS) | vdsat (mV) | "
-             "cgg (fF) | cgd (fF) | cdb (fF) |",
-             "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
+             "cgg (fF) | cgd (fF) | cgs (fF) | cgso (fF) | cgdo (fF) |",
+             "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
     for name, point in points.items():
         lines.append(f"| {name} | {point.vgs:.4f} | {point.vds:.4f} | {point.id * 1e9:.2f} | {point.gm * 1e6:.4f} | "
                      f"{point.gds * 1e9:.4f} | {point.vdsat * 1e3:.1f} | {point.cgg * 1e15:.2f} | "
-                     f"{point.cgd * 1e15:.3f} | {point.cdb * 1e15:.2f} |")
+                     f"{point.cgd * 1e15:.3f} | {point.cgs * 1e15:.2f} | {point.cgso * 1e15:.3f} | "
+                     f"{point.cgdo * 1e15:.3f} |")
     lags = figures["lags_deg"]
     lines += [
         "",
@@ -708,17 +862,25 @@ def explain(design_path, tables_folder, corner_name, vdd, entry=None):
         f"loop gain = A0 x follower gain {figures['follower_gain']:.5f} = {figures['gain_db']:.2f} dB",
         f"fu = gm1 / (2 pi Cc) = {figures['gm1_us']:.4f} uS / (2 pi {figures['cc_pf']:.4f} pF) = "
         f"{figures['fu_khz']:.2f} kHz",
-        f"C1 = Cgg6 + Cdb2 + Cgd2 + Cdb4 + Cgd4 = {figures['c1_ff']:.2f} fF, C2 = Cdb6 + Cdb7 + Cgd7 + follower Cgd + "
-        f"(1 - Av) Cgs = {figures['c2_ff']:.2f} fF",
-        f"p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) = {figures['p2_mhz']:.3f} MHz with gm6 = "
-        f"{figures['gm6_us']:.3f} uS",
-        f"pole of Rz = {figures['rz_kohm']:.3f} kOhm with C1: {figures['p_rz_mhz']:.3f} MHz",
-        f"zero = 1 / (2 pi Cc (1/gm6 - Rz)) = {figures['zero_mhz']:.3f} MHz "
-        f"({'left' if figures['zero_mhz'] < 0 else 'right'} half plane)",
-        f"follower's pole {figures['p_follower_mhz']:.3f} MHz, mirror's pole {figures['p_mirror_mhz']:.3f} MHz "
-        f"on {figures['c_mirror_ff']:.2f} fF with its zero at twice that",
+        f"Cdg = {DRAIN_SHARE:g} Cgs, the drain's share of the channel charge in saturation; cgso and cgdo are the "
+        "kit's overlaps at each device's bias",
+        f"mirror: gm3 + gds3 + gds1 = {figures['g_mirror_us']:.4f} uS on Cm = Cgg3 - Cgd3 - Cdg3 + Cgso3 + Cgg4 + "
+        f"Cgso4 + Cgdo4 + Cgdo1 = {figures['c_mirror_ff']:.2f} fF",
+        "first stage, amps into first per volt on inn: (gm2 - s Cdg2) / 2 + (gm4 - s (Cdg4 + Cgdo4)) "
+        "((gm1 - s Cdg1) / 2 - s Cgdo1) / (gm3 + gds3 + gds1 + s Cm)",
+        f"C1 = Cgg6 + Cgso6 + Cgdo2 + Cgdo4 = {figures['c1_ff']:.3f} fF, C2 = Cgdo7 = {figures['c2_ff']:.3f} fF, "
+        f"g1 = gds2 + gds4 = {figures['g1_ns']:.4f} nS, g2 = gds6 + gds7 = {figures['g2_ns']:.4f} nS",
+        f"Rz = {figures['rz_kohm']:.3f} kOhm in series with Cc = {figures['cc_pf']:.4f} pF: Yc = s Cc / (1 + s Rz Cc)",
+        f"follower: gain {figures['follower_gain']:.5f}, pole {figures['p_follower_mhz']:.4f} MHz, "
+        "Af = gain / (1 + s / (2 pi pole)); "
+        f"its gate Cin = Cgg + Cgso + Cgdo = {figures['c_in_ff']:.3f} fF, of which Cf = {figures['c_follows_ff']:.3f} "
+        "fF on its source follows out",
+        "second stage, volts on out per amp into first: -y21 / (y11 y22 - y12 y21) with y11 = g1 + s (C1 + Cgdo6) + "
+        "Yc, y12 = -s (Cgd6 + Cgdo6) - Yc, y21 = gm6 - s (Cdg6 + Cgdo6) - Yc, y22 = g2 + s (C2 + Cgdo6 + Cin - Cf Af) "
+        "+ Yc",
         f"unity-gain frequency {figures['ugb_khz']:.2f} kHz, where the lags are "
-        + ", ".join(f"{name} {value:+.2f}" for name, value in lags.items()) + " degrees",
+        + ", ".join(f"{name.replace('_', ' ')} {value:+.2f}" for name, value in lags.items())
+        + " degrees, the second stage's beyond 90",
         f"PM = 90 - sum of the lags = {figures['pm_deg']:.2f} degrees",
         f"Idd = Iref + I5 + I7 = {figures['idd_ua']:.4f} uA",
         f"common mode {ranges['cm_low']:.3f} to {ranges['cm_high']:.3f} V against inp = {nodes['inp']:g} V; "

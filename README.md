@@ -79,7 +79,7 @@ The gain is held on its loss 1 - Av, because Av lies within 0.3% of one. The shi
 
 The mirror row has a dummy at each end. Among the mirror-symmetric orders of the reference (R) and sink (B) units, the sizer takes the one whose mean second moments about the row's centre differ least, so that a quadratic gradient moves the two as little apart as the counts allow. A linear gradient cancels in every symmetric order. For two and four units that is D B R B B R B D (3.25 and 2.25 unit pitches squared for B and R), where D B B R R B B D gives 4.25 and 0.25. The design loader refuses a sink count that is not a whole multiple of the reference count, and a pattern that is not mirror-symmetric, whose centroids would leave the row's centre.
 
-`aresize size miller` sizes the op-amp the same way, on the least area of gates, MIM and resistor. Its candidates are the pair's fingers and length, the mirror's fingers and length, the second stage's fingers and length, the units of the bias diode, tail and load (the branch currents as ratios of the reference), Cc as a square MIM and Rz as a length of xhigh_po, 142,560 in all. The locked table has stretch rows only, so it aims at them and at our own rows of signoff/miller.toml, at every corner of it, the kit's resistor and capacitor crossings among them. Its margins are the tolerances of the Miller predictions: 1.5 dB, 10% of unity-gain frequency, 5 degrees and 3% of supply current, and 25% on the offset sigma, a Pelgrom sum of the pair's and the mirror's threshold mismatch referred to the input. A sizing takes about a minute and a half in one process (doc/miller.md).
+`aresize size miller` sizes the op-amp the same way, on the least area of gates, MIM and resistor. Its candidates are the pair's fingers and length, the mirror's fingers and length, the second stage's fingers and length, the units of the bias diode, tail and load (the branch currents as ratios of the reference), Cc as a square MIM and Rz as a length of xhigh_po, 142,560 in all. The locked table has stretch rows only, so it aims at them and at our own rows of signoff/miller.toml, at every corner of it, the kit's resistor and capacitor crossings among them. Its margins are the tolerances of the Miller predictions: 1.5 dB, 10% of unity-gain frequency, 5 degrees and 3% of supply current, and 25% on the offset sigma, a Pelgrom sum of the pair's and the mirror's threshold mismatch referred to the input. The phase margin is held twice, with Rz flat in temperature as ngspice 45 simulates it and with Rz's body at the kit's tc1 and tc2 (`tables.PassiveCorner(..., warm=True)`). `aresize size` spreads the candidates over processes (`--jobs N`, one a core by default), each process taking every candidate of one set of transistors, and chooses the same design for any N (doc/miller.md gives the time).
 
 ## Predictions
 
@@ -116,7 +116,7 @@ Each LEF pin that reaches a gate carries ANTENNAGATEAREA, and each that reaches 
 
 ## Miller op-amp
 
-The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is written by `aresize size miller` and replaced the hand-written starting design, which tests/cases/miller_start.toml keeps. cells/miller.spice is generated from it. benches/miller/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs), so that neither the follower's output impedance nor M1's gate loads the break, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. The predictions and the study run the same deck. tests/test_miller_loop_break.py finds the same figures with the injection moved to the op-amp's out, and 0.67 degrees more margin through the inductor and capacitor break used before, at tt. Its post, `python3 -m aresize.rails && python3 -m aresize.loop check`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground, or whose loop gain crosses 0 dB other than once. benches/miller/offset.sp closes the loop directly and prints the offset from inp to the follower's out. signoff/miller.toml holds the stretch rows of the locked table and our own rows (the supply current at 3.6 V, and the offset sigma over 40 mismatch samples at tt), at the table's corners and at four resistor and capacitor crossings of our own, each row with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py). `aresize predict miller` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at tt, ss_cold, ff_hot, sf_cold and fs_hot, within 1.5 dB, 10%, 5 degrees and 3%, writes doc/predictions_miller.md and exits 1 on any miss. The faults miller_fu_double_cc, miller_rz_dropped, miller_second_stage_dropped and miller_follower_pole_dropped plant a wrong relation each, and the prediction must name the miss. The hand-over views are cells/miller.sym and doc/datasheet_miller.md.
+The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is written by `aresize size miller` and replaced the hand-written starting design, which tests/cases/miller_start.toml keeps. cells/miller.spice is generated from it. benches/miller/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs), so that neither the follower's output impedance nor M1's gate loads the break, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. The predictions and the study run the same deck. tests/test_miller_loop_break.py finds the same figures with the injection moved to the op-amp's out, and 0.67 degrees more margin through the inductor and capacitor break used before, at tt. Its post, `python3 -m aresize.rails && python3 -m aresize.loop check`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground, or whose loop gain crosses 0 dB other than once. benches/miller/offset.sp closes the loop directly and prints the offset from inp to the follower's out. signoff/miller.toml holds the stretch rows of the locked table and our own rows (the supply current at 3.6 V, the offset sigma over 40 mismatch samples at tt, and phase_margin_warm, the loop bench run by `python3 -m aresize.resistor_temperature` as a command bench with Rz's drawn length scaled by the kit's tc1 and tc2 at each corner, because ngspice 45 applies neither to the xhigh_po body), at the table's corners and at four resistor and capacitor crossings of our own, each row with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py). `aresize predict miller` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at tt, ss_cold, ff_hot, sf_cold and fs_hot, within 1.5 dB, 10%, 5 degrees and 3%, writes doc/predictions_miller.md and exits 1 on any miss. The faults miller_fu_double_cc, miller_rz_dropped, miller_second_stage_dropped and miller_follower_pole_dropped plant a wrong relation each, and the prediction must name the miss. The hand-over views are cells/miller.sym and doc/datasheet_miller.md.
 
 ## Folded-cascode op-amp
 

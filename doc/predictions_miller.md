@@ -5,30 +5,30 @@ Each figure is predicted from aresize's own tables at the operating point that t
 
 20 comparisons, 0 misses. Worst error of each figure against its tolerance:
 
-- loop gain (dB): worst -0.15 dB at miller, schematic, ss_cold
-- unity-gain frequency (kHz): worst -1.6% at miller, schematic, ss_cold
-- phase margin (deg): worst +2.75 deg at miller, schematic, ff_hot
+- loop gain (dB): worst -0.06 dB at miller, schematic, tt
+- unity-gain frequency (kHz): worst -0.9% at miller, schematic, sf_cold
+- phase margin (deg): worst +0.33 deg at miller, schematic, ff_hot
 - supply current (uA): worst -0.0% at miller, schematic, sf_cold
 
 | cell | netlist | corner | figure | predicted | simulated | error | tolerance | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| miller | schematic | tt | loop gain (dB) | 99.06 | 99.17 | -0.11 dB | 1.5 dB | met |
-| miller | schematic | tt | unity-gain frequency (kHz) | 1628.9 | 1648.0 | -1.2% | 10% | met |
-| miller | schematic | tt | phase margin (deg) | 73.40 | 70.96 | +2.44 deg | 5 deg | met |
-| miller | schematic | tt | supply current (uA) | 3.0054 | 3.0054 | -0.0% | 3% | met |
-| miller | schematic | ss_cold | loop gain (dB) | 100.69 | 100.84 | -0.15 dB | 1.5 dB | met |
-| miller | schematic | ss_cold | unity-gain frequency (kHz) | 1961.0 | 1992.1 | -1.6% | 10% | met |
-| miller | schematic | ss_cold | phase margin (deg) | 78.68 | 76.43 | +2.25 deg | 5 deg | met |
-| miller | schematic | ss_cold | supply current (uA) | 2.9744 | 2.9745 | -0.0% | 3% | met |
-| miller | schematic | ff_hot | loop gain (dB) | 96.49 | 96.61 | -0.12 dB | 1.5 dB | met |
-| miller | schematic | ff_hot | unity-gain frequency (kHz) | 1399.9 | 1410.0 | -0.7% | 10% | met |
-| miller | schematic | ff_hot | phase margin (deg) | 70.46 | 67.71 | +2.75 deg | 5 deg | met |
-| miller | schematic | ff_hot | supply current (uA) | 3.0029 | 3.0029 | -0.0% | 3% | met |
-| miller | schematic | sf_cold | loop gain (dB) | 100.53 | 100.67 | -0.14 dB | 1.5 dB | met |
-| miller | schematic | sf_cold | unity-gain frequency (kHz) | 1962.4 | 1987.2 | -1.2% | 10% | met |
-| miller | schematic | sf_cold | phase margin (deg) | 78.49 | 76.48 | +2.00 deg | 5 deg | met |
-| miller | schematic | sf_cold | supply current (uA) | 2.9765 | 2.9766 | -0.0% | 3% | met |
-| miller | schematic | fs_hot | loop gain (dB) | 96.85 | 96.91 | -0.05 dB | 1.5 dB | met |
-| miller | schematic | fs_hot | unity-gain frequency (kHz) | 1403.5 | 1413.2 | -0.7% | 10% | met |
-| miller | schematic | fs_hot | phase margin (deg) | 70.36 | 67.63 | +2.73 deg | 5 deg | met |
-| miller | schematic | fs_hot | supply current (uA) | 3.0012 | 3.0013 | -0.0% | 3% | met |
+| miller | schematic | tt | loop gain (dB) | 97.90 | 97.97 | -0.06 dB | 1.5 dB | met |
+| miller | schematic | tt | unity-gain frequency (kHz) | 872.2 | 875.6 | -0.4% | 10% | met |
+| miller | schematic | tt | phase margin (deg) | 71.98 | 71.71 | +0.27 deg | 5 deg | met |
+| miller | schematic | tt | supply current (uA) | 2.2566 | 2.2566 | -0.0% | 3% | met |
+| miller | schematic | ss_cold | loop gain (dB) | 99.69 | 99.74 | -0.05 dB | 1.5 dB | met |
+| miller | schematic | ss_cold | unity-gain frequency (kHz) | 1050.5 | 1057.1 | -0.6% | 10% | met |
+| miller | schematic | ss_cold | phase margin (deg) | 75.29 | 75.05 | +0.24 deg | 5 deg | met |
+| miller | schematic | ss_cold | supply current (uA) | 2.2341 | 2.2341 | -0.0% | 3% | met |
+| miller | schematic | ff_hot | loop gain (dB) | 95.35 | 95.40 | -0.05 dB | 1.5 dB | met |
+| miller | schematic | ff_hot | unity-gain frequency (kHz) | 746.6 | 748.3 | -0.2% | 10% | met |
+| miller | schematic | ff_hot | phase margin (deg) | 70.16 | 69.83 | +0.33 deg | 5 deg | met |
+| miller | schematic | ff_hot | supply current (uA) | 2.2550 | 2.2550 | -0.0% | 3% | met |
+| miller | schematic | sf_cold | loop gain (dB) | 99.43 | 99.48 | -0.04 dB | 1.5 dB | met |
+| miller | schematic | sf_cold | unity-gain frequency (kHz) | 1043.4 | 1053.0 | -0.9% | 10% | met |
+| miller | schematic | sf_cold | phase margin (deg) | 75.36 | 75.06 | +0.30 deg | 5 deg | met |
+| miller | schematic | sf_cold | supply current (uA) | 2.2359 | 2.2360 | -0.0% | 3% | met |
+| miller | schematic | fs_hot | loop gain (dB) | 95.83 | 95.88 | -0.05 dB | 1.5 dB | met |
+| miller | schematic | fs_hot | unity-gain frequency (kHz) | 750.6 | 750.9 | -0.0% | 10% | met |
+| miller | schematic | fs_hot | phase margin (deg) | 70.07 | 69.81 | +0.26 deg | 5 deg | met |
+| miller | schematic | fs_hot | supply current (uA) | 2.2536 | 2.2536 | -0.0% | 3% | met |
