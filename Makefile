@@ -48,6 +48,7 @@ bench-tables:
 size:
 	$(PYTHON) -m aresize size follower
 	$(PYTHON) -m aresize size miller
+	$(PYTHON) -m aresize size folded_cascode
 
 extract: layout
 	signoff extract signoff/follower.toml follower follower_gb

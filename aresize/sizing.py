@@ -23,6 +23,7 @@ class Row:
     samples: int
     margin_kind: str                # "value", or "loss" for a figure held on 1 - figure
     margin: float
+    conditions: tuple = ()          # at = {...} other than vdd, as (name, value) pairs, e.g. (("inp", 1.4),)
 
 
 def _read(path):
@@ -61,11 +62,12 @@ def corner_supplies(limits_path):
         raise SizingError(f"{limits_path}: a [[corner]] entry is incomplete ({error!r})") from None
 
 
-def binding_rows(limits_path, margins, stretch=False):
+def binding_rows(limits_path, margins, stretch=False, conditions_known=()):
     """The rows of a limits file that a block's margins name, and its (corner, vdd) pairs.
 
     A configuration's own rows count with those of the file that it includes. Stretch rows are left out unless
-    the block aims at them, as it must where its table has no binding row.
+    the block aims at them, as it must where its table has no binding row. A row may set a bench condition other
+    than vdd only where the block's relations take it (conditions_known, e.g. inp).
     """
     data = _merged(limits_path)
 
@@ -77,12 +79,20 @@ def binding_rows(limits_path, margins, stretch=False):
             if spec["figure"] not in margins:
                 raise SizingError(f"{'stretch' if spec.get('stretch') else 'binding'} row {spec['name']} has figure "
                                   f"{spec['figure']}, which the sizer cannot predict")
-            supplies = spec.get("at", {}).get("vdd", [])
+            at = spec.get("at", {})
+            supplies = at.get("vdd", [])
             supplies = tuple(float(vdd) for vdd in (supplies if isinstance(supplies, list) else [supplies]))
+            conditions = []
+            for name, value in at.items():
+                if name == "vdd":
+                    continue
+                if isinstance(value, list) or name not in conditions_known:
+                    raise SizingError(f"row {spec['name']} sets {name} = {value!r}, which the sizer cannot predict")
+                conditions.append((name, float(value)))
             upper = "max" in spec
             kind, margin = margins[spec["figure"]]
             rows.append(Row(spec["name"], spec["figure"], float(spec["max"] if upper else spec["min"]), upper,
-                            supplies, int(spec.get("samples", 0)), kind, margin))
+                            supplies, int(spec.get("samples", 0)), kind, margin, tuple(conditions)))
         corner_list = [(entry["name"], float(entry["vdd"])) for entry in data.get("corner", [])]
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise SizingError(f"{limits_path}: a [[spec]] or [[corner]] entry is incomplete ({error!r})") from None
@@ -158,7 +168,8 @@ class Evaluator:
 
     def __init__(self, block, tables_folder, limits_path):
         self.block = block
-        self.rows, self.corners = binding_rows(limits_path, block.MARGINS, getattr(block, "STRETCH", False))
+        self.rows, self.corners = binding_rows(limits_path, block.MARGINS, getattr(block, "STRETCH", False),
+                                               getattr(block, "CONDITIONS", ()))
         if not self.rows or not self.corners:
             raise SizingError(f"{limits_path} holds no row to size for or no corner")
         entries = corner_entries(limits_path)
@@ -186,7 +197,12 @@ class Evaluator:
                 found = []
                 for corner in self.points:
                     for vdd in row.supplies or (supplies[corner],):
-                        found.append((self.model.value(design, corner, vdd, row.figure), f"{corner} vdd={vdd:g}"))
+                        if row.conditions:
+                            value = self.model.value(design, corner, vdd, row.figure, dict(row.conditions))
+                            place = f"{corner} " + " ".join(f"{name}={level:g}" for name, level in row.conditions)
+                            found.append((value, f"{place} vdd={vdd:g}"))
+                        else:
+                            found.append((self.model.value(design, corner, vdd, row.figure), f"{corner} vdd={vdd:g}"))
                         if stop_early and slack(row, found[-1][0]) < 0:
                             break
                     if stop_early and slack(row, found[-1][0]) < 0:

@@ -134,19 +134,20 @@ def test_series_counts_in_area():
         == pytest.approx(3 * 4 * 8)
 
 
-def test_series_change_makes_the_netlist_differ(tmp_path):
+def test_series_change_makes_the_netlist_differ(tmp_path, monkeypatch):
     # units in series that disagree with the committed netlist show as a stale netlist
-    text = (ROOT / "designs" / "folded_cascode.toml").read_text()
-    path = tmp_path / "folded_cascode.toml"
-    path.write_text(text.replace("fingers = 1\nseries = 2\ndrain = \"f1\"", "fingers = 1\nseries = 3\ndrain = \"f1\""))
-    assert path.read_text() != text
-    written = netlist.write(design.load(path), tmp_path / "cells")
-    assert written.read_text() != (ROOT / "cells" / "folded_cascode.spice").read_text()
+    monkeypatch.chdir(ROOT)
+    committed = design.load("designs/folded_cascode.toml")
+    longer = dataclasses.replace(committed.devices["m3"], series=committed.devices["m3"].series + 1)
+    changed = dataclasses.replace(committed, devices=committed.devices | {"m3": longer})
+    assert netlist.write(committed, tmp_path / "same").read_text() == (ROOT / "cells" / "folded_cascode.spice").read_text()
+    assert netlist.write(changed, tmp_path / "cells").read_text() != (ROOT / "cells" / "folded_cascode.spice").read_text()
 
 
 # REFUSALS
 def edited(tmp_path, old, new):
-    text = (ROOT / "designs" / "folded_cascode.toml").read_text()
+    """The hand-written starting design with one change."""
+    text = (ROOT / folded_cascode.START).read_text()
     assert text.count(old) == 1
     path = tmp_path / "folded_cascode.toml"
     path.write_text(text.replace(old, new))

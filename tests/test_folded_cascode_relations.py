@@ -192,8 +192,10 @@ def measured_poles(tmp_path_factory):
 
 def test_probe_moves_every_driver():
     text = probed((ROOT / "cells" / "folded_cascode.spice").read_text())
-    assert text.count("f1_probe") == 5 and text.count("f2_probe") == 5
-    assert "Xm5_1 d1_probe vcn f1 vss" in text and "Xm10_1 p2_probe d1 vdd vdd" in text
+    fingers = design.load(DESIGN).devices["m1"].count
+    # Each pair finger's drain and the probe's own line
+    assert text.count("f1_probe") == fingers + 1 and text.count("f2_probe") == fingers + 1
+    assert "Xm5_1 d1_probe vcn f1 vss" in text and "Xm10_1 p2_probe d1 " in text
 
 
 @pytest.mark.parametrize("corner", ["tt", "sf_cold", "ff_hot"])

@@ -2,6 +2,7 @@ import bisect
 import cmath
 import dataclasses
 import functools
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from aresize import benches, corners, design as design_file, fit as body_fit, loop, rails, spice, tables
+from aresize import benches, corners, design as design_file, fit as body_fit, loop, rails, sizing, spice, tables
 from aresize.blocks import follower
 from aresize.errors import BlockError
 from aresize.views import symbol
@@ -167,6 +168,7 @@ CIRCUIT = {
 }
 BIAS = ("mref", "mfeed", "mcn", "mbn", "msink", "mcp")
 CAPACITOR = ("cout", "out", "vss")
+NETS = ("tail", "f1", "f2", "d1", "p1", "p2", "vcn", "bn", "vcp")
 TOLERANCE = 1e-7                    # V, of every node the solver finds
 DRAIN_SHARE = 0.4                   # of the channel charge, the kit's xpart = 0 (40/60 partition)
 FAR = 50.0                          # log-current residual that stands for a side with no solution
@@ -1087,3 +1089,176 @@ def explain(design_path, tables_folder, corner_name, vdd, entry=None):
         + f" = {relation.offset_sigma_mv(vdd, threshold_mismatch()):.4f} mV",
     ]
     return "\n".join(lines) + "\n"
+
+
+# SIZING
+# Every row is binding. Each margin is the tolerance to which `aresize predict folded_cascode` holds the figure to
+# ngspice; the offset sigma, a first-order Pelgrom sum whose 40-sample measure scatters by about 11%, gets 25%.
+MARGINS = {
+    "loop.gain_db": ("offset", 1.5),
+    "loop.ugb_khz": ("value", 0.10),
+    "loop.pm_deg": ("offset", 5.0),
+    "loop.idd_ua": ("value", 0.03),
+    "offset.offset_mv": ("value", 0.25),
+}
+FIGURES_OF_ROWS = {"loop.gain_db": "gain_db", "loop.ugb_khz": "ugb_khz", "loop.pm_deg": "pm_deg",
+                   "loop.idd_ua": "idd_ua"}
+CONDITIONS = ("inp",)               # gain_high_output sets inp
+ROW_ORDER = ("offset.offset_mv", "loop.idd_ua", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db")
+
+# CANDIDATES
+# The sinks, their bias diode and the vcp stack's sink share one unit count in series, so that bn copies exactly;
+# the mirror sources take units in series of their own. Every current source and bias unit is 4/8 um.
+SOURCE_LENGTH = 8.0
+REFERENCE_UNITS = (2, 4)            # of Mref, each copy one unit, so 0.5 or 0.25 uA a branch
+PAIR_FINGERS = (2, 4, 8)
+PAIR_LENGTHS = (2.0, 4.0)
+SINK_SERIES = (1, 2, 3)
+MIRROR_SERIES = (1, 2)
+CASCODE_LENGTHS = (2.0, 4.0)
+COUT_SIDES = (8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 24.0)
+VCP_SERIES = 4                      # Mcp, low W/L, so that M9 and M10 keep about 0.25 V
+BENCH_DEFAULT = Bench(inp=1.2, iref=1e-6, load=Path("designs/follower.toml"), cload=1e-12)
+START = Path("tests/cases/folded_cascode_start.toml")
+
+
+def first_corners(names):
+    """Hot corners first, where the follower's pole and the folding poles cost the most margin."""
+    return sorted(names, key=lambda name: 0 if name.endswith("_hot") or name.endswith("_hot_ll") else 1)
+
+
+def candidate_design(reference_units, pair, sink_series, mirror_series, cascode_length, cout_side, width,
+                     conditions=BENCH_DEFAULT):
+    pair_fingers, pair_length = pair
+    sizes = {"m0": (SOURCE_LENGTH, 1, 1), "m1": (pair_length, pair_fingers, 1), "m2": (pair_length, pair_fingers, 1),
+             "m3": (SOURCE_LENGTH, 1, sink_series), "m4": (SOURCE_LENGTH, 1, sink_series),
+             "m5": (cascode_length, 1, 1), "m6": (cascode_length, 1, 1),
+             "m7": (cascode_length, 1, 1), "m8": (cascode_length, 1, 1),
+             "m9": (SOURCE_LENGTH, 1, mirror_series), "m10": (SOURCE_LENGTH, 1, mirror_series),
+             "mref": (SOURCE_LENGTH, reference_units, 1), "mfeed": (SOURCE_LENGTH, 1, 1),
+             "mcn": (SOURCE_LENGTH, 1, 1), "mbn": (SOURCE_LENGTH, 1, sink_series),
+             "msink": (SOURCE_LENGTH, 1, sink_series), "mcp": (SOURCE_LENGTH, 1, VCP_SERIES)}
+    devices = {}
+    for name, (kind, drain, gate, source, body) in CIRCUIT.items():
+        length, count, series = sizes[name]
+        model = design_file.PMOS if kind == "pmos" else design_file.NMOS
+        devices[name] = design_file.Device(name, model, width, length, count,
+                                           {"drain": drain, "gate": gate, "source": source, "body": body},
+                                           well="nwell" if kind == "pmos" else "substrate", series=series)
+    name, top, bottom = CAPACITOR
+    devices[name] = design_file.Device(name, design_file.MIM, cout_side, cout_side, 1, {"c0": top, "c1": bottom},
+                                       well="")
+    table = {"inp": conditions.inp, "iref": conditions.iref, "load": conditions.load.as_posix(),
+             "cload": conditions.cload}
+    return design_file.Design(NAME, tuple(PORTS), "", None, devices, Path(f"designs/{NAME}.toml"), NETS, table)
+
+
+def conditions(root="."):
+    """The bench conditions that sizing keeps: the design file's [bench] where it exists, else the defaults."""
+    path = Path(root) / "designs" / f"{NAME}.toml"
+    return bench(design_file.load(path)) if path.exists() else BENCH_DEFAULT
+
+
+def candidates(width, kept=None):
+    kept = kept or conditions()
+    return [candidate_design(*choice, width, kept)
+            for choice in itertools.product(REFERENCE_UNITS, itertools.product(PAIR_FINGERS, PAIR_LENGTHS),
+                                            SINK_SERIES, MIRROR_SERIES, CASCODE_LENGTHS, COUT_SIDES)]
+
+
+class Model:
+    """The op-amp's relations at every corner that the sizer asks for, tables and load read once."""
+
+    def __init__(self, tables_folder, corner_entries, root="."):
+        self.root = Path(root)
+        self.corners = {}
+        for name, (process, temp, res, cap) in corner_entries.items():
+            table_corner = corners.table_corner(process, temp)
+            self.corners[name] = (tables.load(tables_folder, "nfet", table_corner),
+                                  tables.load(tables_folder, "pfet", table_corner),
+                                  tables.PassiveCorner(tables.passives(tables_folder, table_corner), res, cap))
+        self.width = next(iter(self.corners.values()))[0].width
+        self.avt = threshold_mismatch()
+        self._figures = {}
+        self._loads = {}
+
+    def _load(self, design, corner):
+        """The load that the design's own [bench] names, its fit and its operating points, kept per corner."""
+        path = bench(design).load
+        if path not in self._loads:
+            self._loads[path] = (load_of(design, self.root), {})
+        load_design, fits = self._loads[path]
+        if corner not in fits:
+            nfet = self.corners[corner][0]
+            fits[corner] = (body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb), {}, {})
+        return load_design, fits[corner]
+
+    def relation(self, design, corner, inp=None):
+        if inp is not None and inp != bench(design).inp:
+            design = dataclasses.replace(design, bench={**design.bench, "inp": inp})
+        nfet, pfet, passives = self.corners[corner]
+        load_design, (fit, load_points, operating_points) = self._load(design, corner)
+        return Relations(design, nfet, pfet, passives, load_design, fit, load_points, operating_points)
+
+    def figures(self, design, corner, vdd, inp=None):
+        key = (corner, vdd, inp, tuple((name, device.width, device.length, device.count, device.series)
+                                       for name, device in design.devices.items()))
+        if key not in self._figures:
+            self._figures[key] = self.relation(design, corner, inp).figures(vdd)
+        return self._figures[key]
+
+    def value(self, design, corner, vdd, figure, conditions=None):
+        unknown = set(conditions or {}) - set(CONDITIONS)
+        if unknown:
+            raise FoldedCascodeError(f"the sizer has no relation at {', '.join(sorted(unknown))}")
+        return self.figures(design, corner, vdd, (conditions or {}).get("inp"))[FIGURES_OF_ROWS[figure]]
+
+    def mismatch(self, design, corner, vdd, figure):
+        if figure != "offset.offset_mv":
+            raise FoldedCascodeError(f"the sizer has no mismatch relation for {figure}")
+        return self.relation(design, corner).offset_sigma_mv(vdd, self.avt)
+
+
+def design_text(design, evaluator):
+    """The design file: sizes, bench conditions, the margins aimed at and the predicted figures at every point."""
+    from aresize.blocks import miller
+    lines = ["# Generated by `aresize size folded_cascode` from aresize's tables and signoff/folded_cascode.toml; "
+             "rerun it rather than edit.",
+             f'cell = "{design.cell}"',
+             "ports = [" + ", ".join(f'"{port}"' for port in design.ports) + "]",
+             "nets = [" + ", ".join(f'"{net}"' for net in design.nets) + "]",
+             "",
+             *miller.bench_lines(bench(design))]
+    for device in design.devices.values():
+        lines += sizing.device_text(device) + [""]
+    lines += ["[sizing]",
+              'objective = "least area of gates and MIM that meets every binding row with its margin"',
+              'rows = "the binding rows of signoff/folded_cascode.limits.toml at every corner, the supply current at '
+              '3.0 and 3.6 V and the gain at inp = 1.4 V among them"',
+              f"table_width = {evaluator.model.width:g}   # um, every finger and unit",
+              f"area_um2 = {sizing.area(design):.4g}",
+              "margins = { " + ", ".join(f'"{figure}" = {margin:g}' for figure, (_, margin) in MARGINS.items()) + " }",
+              'why = "the tolerance to which aresize predict holds each figure to ngspice: 1.5 dB, 10%, 5 degrees '
+              'and 3%; 25% on the Pelgrom offset sigma, whose 40-sample estimate scatters by about 11%"',
+              ""]
+    supplies = sorted({vdd for row in evaluator.rows for vdd in row.supplies if not row.conditions})
+    high_output = sorted({(vdd, dict(row.conditions)["inp"]) for row in evaluator.rows if row.conditions
+                          for vdd in row.supplies})
+    for corner, corner_vdd in evaluator.corners:
+        for vdd in sorted({corner_vdd, *supplies}):
+            figures = evaluator.model.figures(design, corner, vdd)
+            lines += ["[[predicted]]", f'corner = "{corner}"', f"vdd = {vdd:g}"]
+            lines += [f"{key} = {figures[key]:.5g}" for key in ("gain_db", "ugb_khz", "pm_deg", "idd_ua")]
+            lines.append("")
+        for vdd, inp in high_output:
+            figures = evaluator.model.figures(design, corner, vdd, inp)
+            lines += ["[[predicted]]", f'corner = "{corner}"', f"vdd = {vdd:g}", f"inp = {inp:g}",
+                      f"gain_db = {figures['gain_db']:.5g}", ""]
+    corner, vdd = evaluator.corners[0]
+    lines += ["[predicted_mismatch]", f'corner = "{corner}"',
+              f"offset_mv = {evaluator.model.mismatch(design, corner, vdd, 'offset.offset_mv'):.3f}", ""]
+    return "\n".join(lines)
+
+
+def outputs(design, evaluator):
+    return {design.cell: design_text(design, evaluator)}

@@ -36,7 +36,7 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | device tables | `make tables` | build/tables/DEVICE_CORNER.npz, one ngspice process a corner (never committed) |
 | body-effect fit | `make fit` | doc/device_fit.md (committed, generated) |
 | plots | `make plots` | build/plots/DEVICE_tt.png |
-| sizing | `make size` | designs/follower.toml, designs/follower_gb.toml, designs/miller.toml (committed, generated) |
+| sizing | `make size` | designs/follower.toml, designs/follower_gb.toml, designs/miller.toml, designs/folded_cascode.toml (committed, generated) |
 | bench decks | `make benches` | benches/*.sp, benches/junction/follower.sp, benches/miller/*.sp, benches/folded_cascode/*.sp (committed, generated from benches/templates/ and the design files' [bench] tables) |
 | netlist | `make netlist` | cells/NAME.spice of every design file (committed, generated) |
 | layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds (never committed) |
@@ -120,7 +120,7 @@ The second block is a two-stage Miller op-amp (`miller`) that drives the followe
 
 ## Folded-cascode op-amp
 
-The third block, `folded_cascode`, will take the Miller op-amp's place in the buffer and be laid out whole, so the rows of its locked table are binding. It is held at schematic level for now. designs/folded_cascode.toml is a starting design written by hand from the plan, with a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly. range.sp sweeps inp, and startup.sp ramps the supply from 0 V and prints each bias node's final value against the operating point at full supply, both for the study (benches/folded_cascode/study.toml). The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml runs both at the table's 15 corners and both supplies and holds the schematic to every binding row through the items ROW/schematic. Each row itself waits for the layout and extraction in signoff/pending, so the run ends SIGNOFF OPEN. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1) must fail phase_margin/schematic and dc_gain/schematic. doc/folded_cascode.md gives the circuit, its figures and the study.
+The third block, `folded_cascode`, will take the Miller op-amp's place in the buffer and be laid out whole, so the rows of its locked table are binding. It is held at schematic level for now. designs/folded_cascode.toml is written by `aresize size folded_cascode`; the starting design written by hand from the plan, which the study ran on, is kept as tests/cases/folded_cascode_start.toml. The circuit has a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly. range.sp sweeps inp, and startup.sp ramps the supply from 0 V and prints each bias node's final value against the operating point at full supply, both for the study (benches/folded_cascode/study.toml). The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml runs both at the table's 15 corners and both supplies and holds the schematic to every binding row through the items ROW/schematic. Each row itself waits for the layout and extraction in signoff/pending, so the run ends SIGNOFF OPEN. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1) must fail phase_margin/schematic and dc_gain/schematic. doc/folded_cascode.md gives the circuit, its figures and the study.
 
 Where sinks or bias diodes need more length than one device, a device in the design file takes `series = N`: each finger is then N units in series from drain to source, each a repeated instance on inner nets NAME_FINGER_LEVEL, and the area counts every unit.
 
