@@ -81,6 +81,7 @@ junction: extract
 # Outside CI: the Miller op-amp's loop, step and input sweep at its crossings
 miller-study:
 	signoff sim benches/miller/study.toml loop --schematic
+	signoff sim benches/miller/study.toml loop_warm --schematic
 	signoff sim benches/miller/study.toml step --schematic
 	signoff sim benches/miller/study.toml range --schematic
 

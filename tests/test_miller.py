@@ -79,7 +79,7 @@ def test_plain_second_pole_would_miss_at_half_a_picofarad(simulated):
 
 # THE SIZED DESIGN AT SMALL CC
 # The pair's and the mirror's drain charge (gm - s Cdg) and the overlaps set the margin once the crossing nears the
-# follower's pole. Without them the relation reads 5.2 degrees high at 10 um and 12.4 at 6 um, at tt.
+# follower's pole. Without them the relation read 5.2 degrees high at 10 um and 12.4 at 6 um (tt, first sizing).
 @pytest.mark.parametrize("corner_name, side", SMALL_POINTS)
 def test_phase_margin_at_small_cc_against_ngspice(simulated_small, corner_name, side):
     found = miller.relations(with_cc(side, SIZED), TABLES, corner_name, ROOT).figures(SUPPLIES[corner_name])
