@@ -10,11 +10,12 @@ COMMITTED = ROOT / "designs" / "folded_cascode.toml"
 # CANDIDATES NEAR THE COMMITTED DESIGN
 # Reference units, pair, sink units in series, mirror units in series, cascode length and Cout side, as
 # candidate_design takes them; areas are gates and MIM together.
-SIZED = (2, (8, 2.0), 2, 1, 2.0, 20.0)              # 1168 um^2, passes
-SMALL_COUT = (2, (8, 2.0), 2, 1, 2.0, 18.0)         # 1092 um^2, short of phase margin at ff_hot_ll
-SINGLE_SINKS = (2, (8, 2.0), 1, 1, 2.0, 20.0)       # 1040 um^2, short of offset
-SHORTER_PAIR = (2, (4, 4.0), 2, 1, 2.0, 20.0)       # 1168 um^2, the same area as SIZED, short of offset
-LONG_CASCODES = (2, (8, 2.0), 2, 1, 4.0, 20.0)      # 1200 um^2, passes
+SIZED = (2, (8, 2.0), 2, 1, 4.0, 20.0)              # 1200 um^2, passes
+SMALL_COUT = (2, (8, 2.0), 2, 1, 4.0, 18.0)         # 1124 um^2, short of phase margin at ff_hot_ll
+SINGLE_SINKS = (2, (8, 2.0), 1, 1, 4.0, 20.0)       # 1072 um^2, short of offset
+SHORT_CASCODES = (2, (8, 2.0), 2, 1, 2.0, 20.0)     # 1168 um^2, short of gain at 3.6 V
+SHORTER_PAIR = (2, (4, 4.0), 2, 1, 4.0, 20.0)       # 1200 um^2, the same area as SIZED, short of offset
+LARGE_COUT = (2, (8, 2.0), 2, 1, 4.0, 22.0)         # 1284 um^2, passes
 
 
 @pytest.fixture(scope="module")
@@ -43,7 +44,8 @@ def test_rows_are_the_binding_rows_with_inp_on_one():
     rows, corners = sizing.binding_rows(folded_cascode.ROWS, folded_cascode.MARGINS, False,
                                         folded_cascode.CONDITIONS)
     assert [row.name for row in rows] == ["dc_gain", "unity_gain_bandwidth", "phase_margin", "supply_current",
-                                          "gain_high_output", "offset_sigma"]
+                                          "gain_high_output", "offset_sigma", "dc_gain_high_supply",
+                                          "gain_high_output_high_supply"]
     high = next(row for row in rows if row.name == "gain_high_output")
     assert high.conditions == (("inp", 1.4),) and high.supplies == (3.0,)
     assert len(corners) == 15
@@ -77,8 +79,9 @@ def test_inp_moves_the_gain(evaluator):
 # JUDGED ONE BY ONE
 @pytest.mark.parametrize("choice, passes, missed", [(SIZED, True, None), (SMALL_COUT, False, "phase_margin"),
                                                     (SINGLE_SINKS, False, "offset_sigma"),
+                                                    (SHORT_CASCODES, False, "dc_gain_high_supply"),
                                                     (SHORTER_PAIR, False, "offset_sigma"),
-                                                    (LONG_CASCODES, True, None)])
+                                                    (LARGE_COUT, True, None)])
 def test_each_candidate_passes_or_misses(evaluator, candidate, choice, passes, missed):
     worst, verdicts = evaluator.judge(candidate(choice), stop_early=False)
     assert (worst >= 0) == passes, verdicts
@@ -87,18 +90,19 @@ def test_each_candidate_passes_or_misses(evaluator, candidate, choice, passes, m
 
 
 def test_areas_are_ordered_as_listed(candidate):
-    areas = [sizing.area(candidate(choice)) for choice in (SINGLE_SINKS, SMALL_COUT, SHORTER_PAIR, SIZED,
-                                                           LONG_CASCODES)]
-    assert areas == pytest.approx([1040, 1092, 1168, 1168, 1200])
+    areas = [sizing.area(candidate(choice)) for choice in (SINGLE_SINKS, SMALL_COUT, SHORT_CASCODES, SHORTER_PAIR,
+                                                           SIZED, LARGE_COUT)]
+    assert areas == pytest.approx([1072, 1124, 1168, 1200, 1200, 1284])
 
 
 # CHOICE OVER A SMALL SET
 @pytest.mark.parametrize("order", [1, -1])
 def test_least_area_that_passes_is_chosen_in_either_order(evaluator, candidate, order):
-    options = [candidate(choice) for choice in (SINGLE_SINKS, SMALL_COUT, SHORTER_PAIR, SIZED, LONG_CASCODES)]
+    options = [candidate(choice) for choice in (SINGLE_SINKS, SMALL_COUT, SHORT_CASCODES, SHORTER_PAIR, SIZED,
+                                                LARGE_COUT)]
     chosen, verdicts, tried = sizing.choose(options[::order], evaluator.judge)
     assert sizes(chosen) == sizes(design_file.load(COMMITTED))
-    assert tried == 4 and min(slack for _, _, slack in verdicts.values()) >= 0
+    assert tried == 5 and min(slack for _, _, slack in verdicts.values()) >= 0
 
 
 @pytest.mark.parametrize("order", [1, -1])
