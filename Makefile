@@ -56,6 +56,7 @@ extract: layout
 predict: extract
 	$(PYTHON) -m aresize predict follower
 	$(PYTHON) -m aresize predict miller
+	$(PYTHON) -m aresize predict folded_cascode
 
 views: layout
 	$(PYTHON) -m aresize views follower

@@ -221,7 +221,8 @@ def _predict(arguments):
         print(f"miss: {row['cell']} {row['netlist']} {row['corner']} {block.FIGURE_NAMES[row['figure']]}")
     print(f"predict: {len(rows)} comparisons, {len(misses)} misses; wrote {report}")
     if misses:
-        raise predict.PredictError(f"predict: {len(misses)} predictions miss ngspice beyond their tolerance")
+        print(f"aresize: predict: {len(misses)} predictions miss ngspice beyond their tolerance", file=sys.stderr)
+        return 1
 
 
 def main(argv=None):
@@ -327,7 +328,7 @@ def main(argv=None):
     from aresize.tables import TableError
 
     try:
-        arguments.run(arguments)
+        code = arguments.run(arguments)
     except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError, blocks.BlockError,
             PredictError, SizingError, ModelError, DatasheetError, LefError, SymbolError, RingError,
             BenchmarkError, BenchError, output.OutputError) as error:
@@ -336,4 +337,4 @@ def main(argv=None):
     except OSError as error:
         print(f"aresize: {error.filename or ''}: {error.strerror or error}", file=sys.stderr)
         return 2
-    return 0
+    return code or 0

@@ -34,14 +34,20 @@ def subckt_ports(text, cell, path):
 
 # SIMULATION
 def simulate(block, corner, vdd, items, designs, folder, executable=None):
+    """The block's figures at one corner. A block may give several decks by name, which run in turn in one folder;
+    block.simulated() then gets the values that they all print and the first deck's log."""
     library = corners.library()
     folder = Path(folder) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = block.predict_deck(corner, vdd, library, items, designs, folder)
-    log = spice.run(deck, folder, "predict", executable, raw_file=False)
-    values = {name: float(number) for name, number in
-              re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)}
-    return block.simulated(values, items, log)
+    decks = block.predict_deck(corner, vdd, library, items, designs, folder)
+    if isinstance(decks, str):
+        decks = {"predict": decks}
+    values, logs = {}, []
+    for name, deck in decks.items():
+        logs.append(spice.run(deck, folder, name, executable, raw_file=False))
+        values.update((word, float(number)) for word, number in
+                      re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", logs[-1].read_text(), re.MULTILINE))
+    return block.simulated(values, items, logs[0])
 
 
 # COMPARISON
@@ -100,7 +106,7 @@ def run(block, root=".", corner_names=None, tables_folder="build/tables", folder
                              "met": within(block.TOLERANCES, figure, prediction[figure], simulated[figure])})
         return rows
 
-    with ThreadPoolExecutor(max_workers=jobs or len(corner_names)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or getattr(block, "PREDICT_JOBS", len(corner_names))) as pool:
         return [row for rows in pool.map(one, corner_names) for row in rows]
 
 

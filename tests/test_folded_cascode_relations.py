@@ -96,60 +96,11 @@ def test_figure_against_the_loop_bench(looped, corner, figure):
 
 
 # EACH POLE ON ITS OWN
-# The offset bench's closed loop with an AC source on inp. vcn, bn, vcp and bp are held by 1 F each, as the
-# relations take them, and a 0 V source at each node's driver gives the current that the node takes. The pole is
-# where the node's admittance i/v turns from conductive to capacitive; the raw transfer from inp also holds the
-# driver's right-half-plane zero, so its corner is not the node's pole.
-DRIVERS = {"f1": "m1", "f2": "m2", "d1": "m5", "p2": "m10"}
-HELD = ("xdut.vcn", "xdut.bn", "xdut.vcp", "bp")
-
-
-def probed(text):
-    """The op-amp's netlist with each driver's drain moved onto a 0 V source into its node."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith("X") and words[0][1:].rsplit("_", 1)[0] in DRIVERS.values():
-            node = next(node for node, driver in DRIVERS.items() if words[0][1:].rsplit("_", 1)[0] == driver)
-            assert words[1] == node, f"{words[0]} drives {words[1]}, not {node}"
-            line = " ".join([words[0], f"{node}_probe", *words[2:]])
-        if line.startswith(".ends"):
-            lines += [f"Vprobe_{node} {node}_probe {node} 0" for node in DRIVERS]
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def pole_deck(corner, vdd, netlists):
-    title, _, body = (ROOT / folded_cascode.DECKS["offset"]).read_text().partition("\n")
-    circuit = body.partition(".control")[0]
-    assert circuit.count("Vinp inp 0 1.2\n") == 1
-    circuit = circuit.replace("Vinp inp 0 1.2\n", "Vinp inp 0 dc 1.2 ac 1\n")
-    saves = " ".join(f"v(xdut.{node}) i(v.xdut.vprobe_{node})" for node in DRIVERS)
-    return "\n".join([title, f".lib {corners.library()} {corner.process}", f".temp {corner.temp}",
-                      f".param vdd={vdd:g}", *[f".include {path}" for path in netlists], circuit,
-                      *[f"Chold{index} {node} 0 1" for index, node in enumerate(HELD)],
-                      ".control", "op", "ac dec 40 1k 1g", f"wrdata nodes.txt {saves}", ".endc", ".end"]) + "\n"
-
-
-def node_pole(frequency, admittance, low=1e6):
-    """The first frequency above low where the admittance's susceptance reaches its conductance."""
-    frequency, admittance = np.asarray(frequency, dtype=float), np.asarray(admittance, dtype=complex)
-    if (frequency.size < 2 or frequency.shape != admittance.shape or not np.all(np.isfinite(frequency))
-            or not np.all(np.isfinite(admittance)) or np.any(np.diff(frequency) <= 0)):
-        raise ValueError("the sweep is garbled")
-    ratio = np.where(frequency >= low, admittance.imag / admittance.real, -np.inf)
-    crossings = np.flatnonzero((ratio[:-1] < 1) & (ratio[1:] >= 1))
-    if not crossings.size:
-        raise ValueError("the node stays conductive over the sweep")
-    index = crossings[0]
-    share = (1 - ratio[index]) / (ratio[index + 1] - ratio[index])
-    return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
-
-
+# The pole deck and its reader are the predictions' own (folded_cascode.simulate_poles)
 def test_node_pole_of_a_known_node():
     frequency = np.logspace(3, 9, 241)
     admittance = 5e-6 + 2j * math.pi * frequency * 25e-15
-    assert node_pole(frequency, admittance) == pytest.approx(5e-6 / (2 * math.pi * 25e-15), rel=0.002)
+    assert folded_cascode.node_pole(frequency, admittance) == pytest.approx(5e-6 / (2 * math.pi * 25e-15), rel=0.002)
 
 
 @pytest.mark.parametrize("edit", ["conductive", "garbled", "unsorted", "short"])
@@ -164,8 +115,8 @@ def test_node_pole_refuses_a_sweep_without_one(edit):
         frequency = frequency[::-1]
     else:
         frequency, admittance = frequency[:1], admittance[:1]
-    with pytest.raises(ValueError, match="garbled|stays conductive"):
-        node_pole(frequency, admittance)
+    with pytest.raises(folded_cascode.FoldedCascodeError, match="garbled|stays conductive"):
+        folded_cascode.node_pole(frequency, admittance)
 
 
 @pytest.fixture(scope="module")
@@ -176,22 +127,13 @@ def measured_poles(tmp_path_factory):
     def run(name):
         here = folder / name
         written = netlist.write(found, here)
-        written.write_text(probed(written.read_text()))
-        spice.run(pole_deck(corners.corner(name), SUPPLIES[name], [written, FOLLOWER]), here, "nodes",
-                  raw_file=False)
-        data = np.loadtxt(here / "nodes.txt")
-        poles = {}
-        for index, node in enumerate(DRIVERS):
-            voltage = data[:, 1 + 6 * index] + 1j * data[:, 2 + 6 * index]
-            current = data[:, 4 + 6 * index] + 1j * data[:, 5 + 6 * index]
-            poles[node] = node_pole(data[:, 0], current / voltage)
-        return poles
+        return folded_cascode.simulate_poles(corners.corner(name), SUPPLIES[name], [written, FOLLOWER], here, ROOT)
 
     return in_parallel(run, ("tt", "sf_cold", "ff_hot"))
 
 
 def test_probe_moves_every_driver():
-    text = probed((ROOT / "cells" / "folded_cascode.spice").read_text())
+    text = folded_cascode.probed((ROOT / "cells" / "folded_cascode.spice").read_text())
     fingers = design.load(DESIGN).devices["m1"].count
     # Each pair finger's drain and the probe's own line
     assert text.count("f1_probe") == fingers + 1 and text.count("f2_probe") == fingers + 1
@@ -199,7 +141,7 @@ def test_probe_moves_every_driver():
 
 
 @pytest.mark.parametrize("corner", ["tt", "sf_cold", "ff_hot"])
-@pytest.mark.parametrize("node", list(DRIVERS))
+@pytest.mark.parametrize("node", list(folded_cascode.DRIVERS))
 def test_pole_against_ngspice(measured_poles, corner, node):
     predicted = relation(corner).figures(SUPPLIES[corner])["poles"][node]["pole"]
     simulated = measured_poles[corner][node]

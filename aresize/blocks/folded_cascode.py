@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from aresize import benches, corners, design as design_file, fit as body_fit, loop, rails, sizing, spice, tables
+from aresize import benches, corners, design as design_file, fit as body_fit, loop, predict, rails, sizing, spice
+from aresize import tables
 from aresize.blocks import follower
 from aresize.errors import BlockError
 from aresize.views import symbol
@@ -1262,3 +1263,230 @@ def design_text(design, evaluator):
 
 def outputs(design, evaluator):
     return {design.cell: design_text(design, evaluator)}
+
+
+# EACH POLE ON ITS OWN
+# The offset bench's closed loop with an AC source on inp. vcn, bn, vcp and bp are held by 1 F each, as the
+# relations take them, and a 0 V source at each node's driver gives the current that the node takes. The pole is
+# where the node's admittance i/v turns from conductive to capacitive. The raw transfer from inp is not used,
+# because it also holds the driver's right-half-plane zero.
+DRIVERS = {"f1": "m1", "f2": "m2", "d1": "m5", "p2": "m10"}
+HELD = ("xdut.vcn", "xdut.bn", "xdut.vcp", "bp")
+POLE_SWEEP = (40, 1e3, 1e9)         # points a decade, first and last frequency in Hz
+POLE_POINTS = POLE_SWEEP[0] * round(math.log10(POLE_SWEEP[2] / POLE_SWEEP[1])) + 1
+POLE_FILE = "poles.txt"
+POLE_FLOOR = 1e6                    # Hz, below which no node's pole is looked for
+
+
+def probed(text):
+    """The op-amp's netlist with each driver's drain moved onto a 0 V source into its node."""
+    lines, moved = [], dict.fromkeys(DRIVERS, 0)
+    for line in text.splitlines():
+        words = line.split()
+        device = words[0][1:].rsplit("_", 1)[0] if words and words[0][:1] in "Xx" else None
+        for node, driver in DRIVERS.items():
+            if device == driver and len(words) > 1 and words[1] == node:
+                line = " ".join([words[0], f"{node}_probe", *words[2:]])
+                moved[node] += 1
+        if line.startswith(".ends"):
+            lines += [f"Vprobe_{node} {node}_probe {node} 0" for node in DRIVERS]
+        lines.append(line)
+    missing = [node for node, count in moved.items() if not count]
+    if missing or not any(line.startswith(".ends") for line in lines):
+        raise FoldedCascodeError("the netlist has no " + (", ".join(f"{DRIVERS[node].upper()} draining into {node}"
+                                                                     for node in missing) or ".ends line"))
+    return "\n".join(lines) + "\n"
+
+
+def pole_deck(corner, vdd, library, netlist, load, folder, root="."):
+    """The pole deck at one corner, with the probed copy of the op-amp's netlist written into folder."""
+    path = Path(root) / DECKS["offset"]
+    if not path.exists():
+        raise FoldedCascodeError(f"bench {path} not found; run `aresize benches {NAME}`")
+    title, _, body = path.read_text().partition("\n")
+    circuit = body.partition(".control")[0]
+    sources = re.findall(r"^Vinp inp 0 (\S+)\n", circuit, re.MULTILINE)
+    if len(sources) != 1:
+        raise FoldedCascodeError(f"{path}: {len(sources)} lines 'Vinp inp 0 LEVEL', where the pole deck needs one")
+    circuit = re.sub(r"^Vinp inp 0 (\S+)\n", r"Vinp inp 0 dc \1 ac 1\n", circuit, flags=re.MULTILINE)
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / POLE_FILE).unlink(missing_ok=True)
+    written = (folder / f"{NAME}_probed.spice").resolve()
+    written.write_text(probed(Path(netlist).read_text()))
+    saves = " ".join(f"v(xdut.{node}) i(v.xdut.vprobe_{node})" for node in DRIVERS)
+    per_decade, start, stop = POLE_SWEEP
+    return "\n".join([title, f".lib {library} {corner.process}", f".temp {corner.temp}", f".param vdd={vdd:g}",
+                      f".include {written}", f".include {Path(load).resolve()}", circuit,
+                      *[f"Chold{index} {node} 0 1" for index, node in enumerate(HELD)],
+                      ".control", "op", f"ac dec {per_decade} {start:g} {stop:g}", f"wrdata {POLE_FILE} {saves}",
+                      ".endc", ".end"]) + "\n"
+
+
+def node_pole(frequency, admittance, low=POLE_FLOOR):
+    """The first frequency above low where the admittance's susceptance reaches its conductance."""
+    frequency, admittance = np.asarray(frequency, dtype=float), np.asarray(admittance, dtype=complex)
+    if (frequency.ndim != 1 or frequency.size < 2 or frequency.shape != admittance.shape
+            or not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(admittance))
+            or np.any(np.diff(frequency) <= 0)):
+        raise FoldedCascodeError("the sweep is garbled")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(frequency >= low, admittance.imag / admittance.real, -np.inf)
+    crossings = np.flatnonzero((ratio[:-1] < 1) & (ratio[1:] >= 1))
+    if not crossings.size:
+        raise FoldedCascodeError("the node stays conductive over the sweep")
+    index = crossings[0]
+    share = (1 - ratio[index]) / (ratio[index + 1] - ratio[index])
+    return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
+
+
+def read_poles(path, points=POLE_POINTS):
+    """{node: pole in Hz} from the pole deck's wrdata file: frequency, real and imaginary part of each vector."""
+    path = Path(path)
+    if not path.exists():
+        raise FoldedCascodeError(f"{path} is missing, so ngspice wrote no node admittances")
+    columns = 6 * len(DRIVERS)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FoldedCascodeError(f"{path}: garbled ({error})") from None
+    if data.shape[0] != points or data.shape[1] != columns:
+        raise FoldedCascodeError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, where the sweep gives "
+                                 f"{points} of {columns}")
+    poles = {}
+    for index, node in enumerate(DRIVERS):
+        voltage = data[:, 1 + 6 * index] + 1j * data[:, 2 + 6 * index]
+        current = data[:, 4 + 6 * index] + 1j * data[:, 5 + 6 * index]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            admittance = current / voltage
+        try:
+            poles[node] = node_pole(data[:, 0], admittance)
+        except FoldedCascodeError as error:
+            raise FoldedCascodeError(f"{path}: {node}: {error}") from None
+    return poles
+
+
+def simulate_poles(corner, vdd, netlists, folder, root=".", executable=None):
+    """{node: pole in Hz} of f1, f2, d1 and p2 from one run of the pole deck; netlists are the op-amp's and its
+    load's."""
+    netlist, load = netlists
+    spice.run(pole_deck(corner, vdd, corners.library(), netlist, load, folder, root), folder, "poles", executable,
+              raw_file=False)
+    return read_poles(Path(folder) / POLE_FILE)
+
+
+# PREDICTIONS
+PREDICTIONS = Path("doc/predictions_folded_cascode.md")
+PREDICT_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+PREDICT_JOBS = 2                    # corners at once, each running its two decks in turn, because cores are shared
+POLES = {"pole_f1_mhz": "f1", "pole_f2_mhz": "f2", "pole_d1_mhz": "d1"}
+TOLERANCES = {
+    "gain_db": ("absolute", 1.5),
+    "ugb_khz": ("relative", 0.10),
+    "pm_deg": ("absolute", 5.0),
+    "idd_ua": ("relative", 0.03),
+    "pole_f1_mhz": ("relative", 0.20),
+    "pole_f2_mhz": ("relative", 0.20),
+    "pole_d1_mhz": ("relative", 0.20),
+}
+FIGURE_NAMES = {"gain_db": "loop gain (dB)", "ugb_khz": "unity-gain frequency (kHz)", "pm_deg": "phase margin (deg)",
+                "idd_ua": "supply current (uA)", "pole_f1_mhz": "folding pole at f1 (MHz)",
+                "pole_f2_mhz": "folding pole at f2 (MHz)", "pole_d1_mhz": "mirror pole at d1 (MHz)"}
+ERROR_UNITS = {"gain_db": "dB", "pm_deg": "deg"}
+FORMATS = {"ugb_khz": ".1f", "idd_ua": ".4f", "pole_f1_mhz": ".2f", "pole_f2_mhz": ".2f", "pole_d1_mhz": ".3f"}
+
+
+@dataclass(frozen=True)
+class Item:
+    cell: str
+    kind: str                       # the schematic; the op-amp is not laid out
+    path: Path
+    load: Path                      # the follower's netlist, the op-amp's load in both decks
+    root: Path
+
+
+def predict_items(root):
+    root = Path(root)
+    load_cell = load_of(design_file.load(root / "designs" / f"{NAME}.toml"), root).cell
+    for path in (root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice"):
+        if not path.exists():
+            raise predict.PredictError(f"schematic netlist {path} is missing; run `aresize netlist`")
+        predict.subckt_ports(path.read_text(errors="replace"), path.stem, path)
+    return [Item(NAME, "schematic", root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice", root)]
+
+
+def predict_tables(folder, corner_name, root="."):
+    """The tables, passives and load that the relations read at one corner, the passives nominal."""
+    load_design = load_of(design_file.load(Path(root) / "designs" / f"{NAME}.toml"), root)
+    nfet = tables.load(folder, "nfet", corner_name)
+    passives = tables.PassiveCorner(tables.passives(folder, corner_name), "nominal", "nominal")
+    fit = body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb)
+    return nfet, tables.load(folder, "pfet", corner_name), passives, load_design, fit
+
+
+def predict_deck(corner, vdd, library, items, designs, folder):
+    """The committed loop bench, then the pole deck, each run on its own."""
+    item = items[0]
+    path = item.root / DECKS["loop"]
+    if not path.exists():
+        raise FoldedCascodeError(f"bench {path} not found; run `aresize benches {NAME}`")
+
+    # An earlier run's files would stand in for a run that wrote none
+    for name in ("loop_op.raw", "loop_gain.txt"):
+        (Path(folder) / name).unlink(missing_ok=True)
+    return {"predict": deck_text(path.read_text(), corner, vdd, library, [item.path, item.load]),
+            "poles": pole_deck(corner, vdd, library, item.path, item.load, folder, item.root)}
+
+
+def simulated(values, items, log):
+    """The loop bench's figures and each pole; a run whose operating point leaves the rails, that printed no
+    figure or wrote no full sweep is void."""
+    folder = Path(log).parent
+    try:
+        found = rails.outside(rails.read_voltages(folder / "loop_op.raw"))
+    except rails.RailError as error:
+        raise predict.PredictError(f"{log}: {error}") from None
+    if found:
+        node, value, _ = found[0]
+        raise predict.PredictError(f"{log}: {node} sits at {value:.3f} V, outside the rails, so the run is void")
+    try:
+        loop.check(folder / "loop_gain.txt")
+    except loop.LoopError as error:
+        raise predict.PredictError(str(error)) from None
+    try:
+        figures = {figure: values[figure] for figure in TOLERANCES if figure not in POLES}
+    except KeyError as missing:
+        raise predict.PredictError(f"{log}: no value {missing} for {items[0].cell}") from None
+    try:
+        poles = read_poles(folder / POLE_FILE)
+    except FoldedCascodeError as error:
+        raise predict.PredictError(str(error)) from None
+    return [{**figures, **{figure: poles[node] / 1e6 for figure, node in POLES.items()}}]
+
+
+def predicted(design, context, item, vdd):
+    nfet, pfet, passives, load_design, fit = context
+    figures = Relations(design, nfet, pfet, passives, load_design, fit).figures(vdd)
+    return {**figures, **{figure: figures["poles"][node]["pole"] / 1e6 for figure, node in POLES.items()}}
+
+
+def figures_for(item):
+    return list(TOLERANCES)
+
+
+def report_intro(designs):
+    conditions = bench(designs[NAME])
+    return ("Each figure is predicted from aresize's own tables at the operating point that they give, with the "
+            f"follower of {conditions.load.as_posix()} as the load, at inp = {conditions.inp:g} V with a "
+            f"{conditions.iref * 1e6:g} uA reference and {conditions.cload * 1e12:g} pF on the follower's out, at "
+            "each corner's own supply. ngspice runs two decks on the schematic netlists in the kit's hsa mode. The "
+            f"loop bench ({DECKS['loop'].as_posix()}, the deck that signoff runs) gives loop gain, unity-gain "
+            "frequency, phase margin and supply current. A run whose operating point leaves the rails by more "
+            "than 0.1 V is void.\n\n"
+            "Dropping the folding poles moves the margin by less than its 5 degree tolerance, so each pole is also "
+            "compared on its own. "
+            f"The pole deck takes the closed loop of {DECKS['offset'].as_posix()} with an AC source on inp, holds "
+            "vcn, bn, vcp and bp by 1 F each and moves each driver's drain (M1, M2 and M5) onto a 0 V source into "
+            "its node (f1, f2 and d1). The pole is the first frequency above 1 MHz where the node's admittance "
+            "turns from conductive to capacitive.")
