@@ -76,12 +76,12 @@ The plan was read against the specification before the first layout, and seven f
      - medium
      - The folding poles cost about 1 degree (3 degrees at 50 fF) and the mirror's doublet 4.5 to 4.9 degrees, so dropping either from the relation stays inside the prediction's 5 degree tolerance and dropped_folding_pole cannot be caught.
      - Each pole's frequency is compared on its own with ngspice (the transfer from inp to f1, f2 and d1) within 20%. The 5 degree tolerance stays.
-     - Planned: `aresize predict folded_cascode` with the pole comparisons, and the dropped_folding_pole fault caught by them. Not built yet.
+     - `aresize predict folded_cascode` compares the poles at f1, f2 and d1, each read from its node's own admittance in a pole deck, with the relation at five corners within 20% (worst 5.9%, d1 at ss_cold, on the sized design). The dropped_folding_pole fault leaves the margin 2.37 degrees high, inside 5, and is caught by the f1 and f2 comparisons at every corner (signoff/folded_cascode.toml, [[fault]]).
    * - R14
      - low
      - The plan's relation for the highest output (vdd - Vsd9 - Vsd7,sat) ignores the input's ceiling, which limits first when cold: at sf -40 C with out at 2.60 V the tail source keeps 25 mV against 0.25 V on M8.
      - The relation takes the lower of the output stage's limit and vdd - Vsd0,sat - Vsg1 plus the follower's shift.
-     - Planned: a test of the relation against the input-sweep bench at sf -40 C. Not built yet.
+     - tests/test_folded_cascode_relations.py holds each limit of the relation within its tolerance of the point where M0 or M8 leaves saturation in the range bench's circuit, the input's limit binding at sf -40 C and the output stage's at ff 85 C, and the relation's out_high below the range bench's top at sf -40 C.
 
 Repairs after the first sign-off
 --------------------------------

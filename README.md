@@ -51,7 +51,7 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | folded-cascode study, outside CI | `make folded-cascode-study` | the loop, input-sweep and start-up benches at the op-amp's crossings (doc/folded_cascode.md) |
 | junction, outside CI | `make junction` | doc/junction.md (committed, generated): the p-well to deep n-well junction from the kit's diode model and the bandwidth with it |
 
-The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points. It writes into build/bench_tables (or `--out DIR`), clears only the files that an earlier run of its own left there, and refuses a folder that holds anything else. `aresize tables` and `aresize predict` take `--jobs N`, the number of ngspice processes at once, by default one a core and one a corner.
+The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points. It writes into build/bench_tables (or `--out DIR`), clears only the files that an earlier run of its own left there, and refuses a folder that holds anything else. `aresize tables` and `aresize predict` take `--jobs N`, the number of ngspice processes at once, by default one a core and one a corner; the folded cascode's predictions run two corners at once by default, each with its loop and pole decks in turn.
 
 The same deck measures the kit's xhigh_po resistors (all five widths at 1, 10 and 100 um, 0.1 V across) and the MIM capacitor (three sizes) at the corner's temperature, and `tables.passives` gives R(model, l) and C(w, l) from them. The tables also hold BSIM's impact-ionisation current isub, because its slope against VDS loads a drain as gds does and the model reports it apart. Note that ngspice 45 applies no temperature coefficient to the kit's xhigh_po body, so its R barely moves with temperature.
 
@@ -120,7 +120,7 @@ The second block is a two-stage Miller op-amp (`miller`) that drives the followe
 
 ## Folded-cascode op-amp
 
-The third block, `folded_cascode`, will take the Miller op-amp's place in the buffer and be laid out whole, so the rows of its locked table are binding. It is held at schematic level for now. designs/folded_cascode.toml is written by `aresize size folded_cascode`; the starting design written by hand from the plan, which the study ran on, is kept as tests/cases/folded_cascode_start.toml. The circuit has a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly. range.sp sweeps inp, and startup.sp ramps the supply from 0 V and prints each bias node's final value against the operating point at full supply, both for the study (benches/folded_cascode/study.toml). The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml runs both at the table's 15 corners and both supplies and holds the schematic to every binding row through the items ROW/schematic. Each row itself waits for the layout and extraction in signoff/pending, so the run ends SIGNOFF OPEN. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1) must fail phase_margin/schematic and dc_gain/schematic. doc/folded_cascode.md gives the circuit, its figures and the study.
+The third block, `folded_cascode`, will take the Miller op-amp's place in the buffer and be laid out whole, so the rows of its locked table are binding. It is held at schematic level for now. designs/folded_cascode.toml is written by `aresize size folded_cascode`; the starting design written by hand from the plan, which the study ran on, is kept as tests/cases/folded_cascode_start.toml. The circuit has a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly. range.sp sweeps inp, and startup.sp ramps the supply from 0 V and prints each bias node's final value against the operating point at full supply, both for the study (benches/folded_cascode/study.toml). The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml runs both at the table's 15 corners and both supplies and holds the schematic to every binding row through the items ROW/schematic. Each row itself waits for the layout and extraction in signoff/pending, so the run ends SIGNOFF OPEN. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1) must fail phase_margin/schematic and dc_gain/schematic. `aresize size folded_cascode` writes designs/folded_cascode.toml from candidates of the pair, the units in series of the sinks and the mirror sources, the cascodes' length, the reference's units and Cout, holding every binding row and our own gain rows at 3.6 V (which the study showed were needed) with the prediction tolerances as margins. `aresize relations folded_cascode --corner C` prints its operating point and terms. `aresize predict folded_cascode` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at five corners within 1.5 dB, 10%, 5 degrees and 3%, and the poles at f1, f2 and d1, each from its node's own admittance, within 20%; it writes doc/predictions_folded_cascode.md and exits 1 on any miss. The faults dropped_cascode_gain and dropped_folding_pole must make it miss. doc/folded_cascode.md gives the circuit, its figures and the study.
 
 Where sinks or bias diodes need more length than one device, a device in the design file takes `series = N`: each finger is then N units in series from drain to source, each a repeated instance on inner nets NAME_FINGER_LEVEL, and the area counts every unit.
 
