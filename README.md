@@ -141,3 +141,4 @@ These test cases fail and stay in the suite as expected failures, so that CI run
 | test | what was seen |
 | --- | --- |
 | tests/test_tables.py::test_fitted_eta_matches_gmbs_over_gm | In the tables that `make tables` built on 2026-12-25, the slope of the fitted threshold gives eta(0) of about 0.39 (L = 1 um) and 0.44 (L = 4 um), while the same tables give gmbs/gm of 0.34 and 0.38 at tt, VGS = 1.5 V, VDS = 1.8 V, about 17% apart. The case allows 15%. |
+| tests/test_folded_cascode_relations.py::test_review_design_within_the_architecture_ranges[gain_db] | The plan's review gives 84.8 to 88.8 dB of loop gain for its hand-sized folded cascode (tests/cases/folded_cascode_review.toml). At tt and 3.3 V the relation gives 101.4 dB and the loop bench 101.3 dB on the same design (2026-12-25); its unity-gain frequency, margin and current fall inside the review's ranges. |
