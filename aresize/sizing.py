@@ -1,7 +1,6 @@
 import itertools
 import multiprocessing
 import tomllib
-import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -216,13 +215,15 @@ class Evaluator:
 
 def size(block, tables_folder="build/tables", limits_path=None, jobs=1):
     evaluator = Evaluator(block, tables_folder, limits_path or block.LIMITS)
-    design, verdicts, tried = choose(block.candidates(evaluator.model.width), evaluator.judge, jobs)
+    options = block.candidates(evaluator.model.width)
+    design, verdicts, tried = choose(options, evaluator.judge, jobs, getattr(block, "SIZING_BATCH", BATCH))
     return design, verdicts, evaluator, tried
 
 
 # CANDIDATES SPREAD OVER PROCESSES
 # Each process takes every candidate that shares one set of transistors, so that the operating points that a
-# block keeps per set stay in one cache. The result does not depend on how the candidates are spread.
+# block keeps per set stay in one cache; the sets are dealt out in the order in which they first appear. The
+# result does not depend on how the candidates are spread.
 BATCH = 2048                        # candidates a process judges between looks for a pass
 _WORK = None                        # (candidates in area order, judge), inherited by each forked process
 
@@ -256,7 +257,12 @@ def choose(options, judge, jobs=1, batch=BATCH):
         raise SizingError(f"jobs must be at least 1, got {jobs}")
     ordered = sorted(options, key=area)
     areas = [area(design) for design in ordered]
-    owners = [zlib.crc32(transistor_key(design).encode()) % jobs for design in ordered]
+    # Sets in the order in which they first appear, dealt out in turn
+    keys = [transistor_key(design) for design in ordered]
+    sets = {}
+    for key in keys:
+        sets.setdefault(key, len(sets))
+    owners = [sets[key] % jobs for key in keys]
     closest = None
     _WORK = (ordered, judge)
     pool = multiprocessing.get_context("fork").Pool(jobs) if jobs > 1 else None

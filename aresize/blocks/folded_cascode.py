@@ -1105,7 +1105,8 @@ MARGINS = {
 FIGURES_OF_ROWS = {"loop.gain_db": "gain_db", "loop.ugb_khz": "ugb_khz", "loop.pm_deg": "pm_deg",
                    "loop.idd_ua": "idd_ua"}
 CONDITIONS = ("inp",)               # gain_high_output sets inp
-ROW_ORDER = ("offset.offset_mv", "loop.idd_ua", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db")
+ROW_ORDER = ("offset.offset_mv", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db", "loop.idd_ua")
+SIZING_BATCH = 128                  # candidates a process judges between looks for a pass, of 1296 in all
 
 # CANDIDATES
 # The sinks, their bias diode and the vcp stack's sink share one unit count in series, so that bn copies exactly;

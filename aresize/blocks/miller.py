@@ -535,7 +535,8 @@ MARGINS = {
 }
 FIGURES = {"loop.gain_db": "gain_db", "loop.ugb_khz": "ugb_khz", "loop.pm_deg": "pm_deg", "loop.idd_ua": "idd_ua"}
 WARM_FIGURES = {"loop_warm.pm_deg": "pm_deg"}    # with Rz's body at the kit's tc1 and tc2, which ngspice leaves out
-ROW_ORDER = ("offset.offset_mv", "loop.idd_ua", "loop_warm.pm_deg", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db")
+ROW_ORDER = ("offset.offset_mv", "loop_warm.pm_deg", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db", "loop.idd_ua")
+SIZING_BATCH = 4096                 # candidates a process judges between looks for a pass, of 142,560 in all
 
 # CANDIDATES
 CURRENT_SOURCE_LENGTH = 4.0         # um, M5, M7 and M8, so that they copy the reference

@@ -96,7 +96,7 @@ The first sizing chose 1168 um^2, the design above with all four cascodes at 4/2
 
 signoff/folded_cascode.toml therefore holds two rows of our own, dc_gain_high_supply and gain_high_output_high_supply, each at least 70 dB at 3.6 V at every corner, the second with inp = 1.4 V. Both are binding, so the sizer judges them, and both stand in signoff/pending with the table's rows. With them the sizer chose the design above at 1200 um^2, with the cascodes at L = 4 um.
 
-`time python3 -m aresize size folded_cascode --jobs 8 --out build/fc_time` was run once on 2026-12-25, with a one-minute load average of 0.00 before it (`uptime`) and 2.41 after. It took 37.2 s, with 3 min 14 s of user time over its eight processes. It reported 1200 um^2 after 861 candidates, those of that area or less, and wrote a file equal to designs/folded_cascode.toml.
+`time python3 -m aresize size folded_cascode --jobs 8 --out build/t2` took 18.8 s of wall time and 50 s of user time on 2026-12-25 at 18:00 UTC (one-minute load average about 3.7 from the runs just before). It reported 1200 um^2 after 861 candidates, those of that area or less, and wrote a file equal to designs/folded_cascode.toml. The processes judge 128 candidates each before they look for a pass, so the first round covers 1024, and the rows are judged with the offset and the margin first and the supply current last. Before that order and round size, the same sizing took 30.0 to 37.2 s.
 
 ## Study of the sized design
 

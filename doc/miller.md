@@ -47,7 +47,7 @@ The second sizing takes 559.3 um^2 (344 um^2 of gates, 196 of MIM and 19 of resi
 
 The second sizing's figures come from `signoff run signoff/miller.toml` on 2026-12-25 over the 15 corners, crossings included, with the loop bench by double injection (report written at 16:23 UTC, SIGNOFF OPEN with only miller:spec:run open, seven goals met, five faults caught). The first sizing's come from the sign-off run of the same day with the same bench (report written at 15:28 UTC, six goals met, before phase_margin_warm existed). Its warm margin comes from `signoff sim ... loop loop_warm --schematic -j 2`, run at 16:32 UTC on a copy of signoff/miller.toml whose schematic is the first sizing's netlist, and that run gave its flat-Rz figures again to the printed digits. The starting design's come from the run of the same day over the table's 11 corners, with the mirror at 4/8 um and the loop bench still on the L-C break. It was not run at the crossing corners, under mismatch, with double injection or with loop_warm. For the second sizing the relations predicted 66.08 degrees at ff_hot_ll with Rz flat and 65.06 with Rz warm, 0.37 degrees above ngspice in both.
 
-A whole sizing from built tables took 48.5 s of wall time and 230 s of user time (`time python3 -m aresize size miller --jobs 8 --out build/size_time`, 2026-12-25 at 16:27 UTC). Other work shared the machine's 8 cores. `uptime` gave a one-minute load average of 3.25 as the sizing started, part of it from the study runs of the next sections that had ended seconds before, and 5.66 as it ended, its own eight processes included. It wrote the same file as designs/miller.toml. Of the 142,560 candidates, 66,959 lie at or below the chosen area, and the processes judge them in batches of 2048 each. The first sizing took 78 s in one process, with the earlier relation and without the warm row, so the two times do not compare directly.
+A whole sizing from built tables took 25.4 s of wall time and 89 s of user time (`time python3 -m aresize size miller --jobs 8 --out build/t1`, 2026-12-25 at 17:59 UTC, with a one-minute load average of about 3.7 from the runs just before). It wrote the same file as designs/miller.toml. Of the 142,560 candidates, 66,959 lie at or below the chosen area. The processes judge them in rounds of 4096 a process, each process taking every candidate of the transistor sets dealt to it, and the rows are judged with the phase margins first and the supply current last, because the supply current holds for nearly every candidate and would cost the operating point at every corner before a margin fails. With the supply current judged second and rounds of 2048, the same sizing took 44.8 to 51.1 s; the first sizing took 78 s in one process, with the earlier relation and without the warm row.
 
 ### Offset by hand
 
