@@ -34,7 +34,7 @@ def path(design, folder):
 
 
 def write(design, folder):
-    path = Path(folder) / f"{design.cell}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(subcircuit(design))
-    return path
+    written = path(design, folder)
+    written.parent.mkdir(parents=True, exist_ok=True)
+    written.write_text(subcircuit(design))
+    return written

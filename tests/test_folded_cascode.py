@@ -7,7 +7,7 @@ import pytest
 
 from aresize import benches, corners, design, netlist, spice
 from aresize.blocks import folded_cascode
-from conftest import ROOT
+from conftest import ROOT, injected_at_output
 
 FOLLOWER = ROOT / "cells" / "follower.spice"
 TT = corners.corner("tt")
@@ -20,19 +20,6 @@ def swapped_inputs(found):
     return dataclasses.replace(found, devices=found.devices | {"m1": m1, "m2": m2})
 
 
-def injected_at_output(text):
-    """The loop deck with the break moved from inn to the op-amp's out, ahead of the follower's in."""
-    changes = [("Xdut inp inn out bp vdda 0 folded_cascode", "Xdut inp fout out bp vdda 0 folded_cascode"),
-               ("Xload out fout bn vdd 0 follower", "Xload fin fout bn vdd 0 follower"),
-               ("Vinj inn fout dc 0 ac 1", "Vinj fin out dc 0 ac 1"),
-               ("Iinj 0 fout dc 0 ac 0", "Iinj 0 out dc 0 ac 0"),
-               ("let tv = -ac1.v(fout) / ac1.v(inn)", "let tv = -ac1.v(out) / ac1.v(fin)")]
-    for old, new in changes:
-        assert text.count(old) == 1, f"the loop deck no longer holds '{old}'"
-        text = text.replace(old, new)
-    return text
-
-
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """The loop and offset benches at tt 3.3 V, for the committed design and for the one with swapped inputs."""
@@ -42,7 +29,7 @@ def simulated(tmp_path_factory):
     runs = {"loop": (committed, "loop", None), "offset": (committed, "offset", None),
             "swapped_loop": (swapped_inputs(committed), "loop", None),
             "swapped_offset": (swapped_inputs(committed), "offset", None),
-            "loop_at_output": (committed, "loop", injected_at_output(loop_text))}
+            "loop_at_output": (committed, "loop", injected_at_output(loop_text, "folded_cascode"))}
 
     def run(label):
         found, bench_name, text = runs[label]

@@ -13,7 +13,7 @@ from spicelib import RawRead
 from aresize import corners, design, netlist, spice, tables
 from aresize.blocks import folded_cascode
 from aresize.cli import main
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, edge
 
 TABLES = ROOT / "build" / "tables"
 FOLLOWER = ROOT / "cells" / "follower.spice"
@@ -491,25 +491,6 @@ def test_gds_between_grid_points_lies_between_them():
 # 10 mV well past either edge, so its top must lie above the relation's out_high.
 EDGE_TOLERANCE = 0.04               # V
 PROBES = {name: f"@m.xdut.x{name}_1.m{PFET}" for name in ("m0", "m8")}
-
-
-def edge(headroom, values):
-    """The value where the headroom crosses zero, once and for good, by linear interpolation."""
-    crossings = np.flatnonzero((headroom[:-1] > 0) & (headroom[1:] <= 0))
-    assert len(crossings) == 1 and np.all(headroom[crossings[0] + 1:] <= 0), "no single edge of saturation"
-    index = crossings[0]
-    share = headroom[index] / (headroom[index] - headroom[index + 1])
-    return values[index] + share * (values[index + 1] - values[index])
-
-
-@pytest.mark.parametrize("headroom, found", [([0.3, 0.1, -0.1, -0.3], 1.5), ([0.3, 0.2, 0.1, 0.05], None),
-                                              ([0.3, -0.1, 0.1, -0.1], None), ([-0.1, -0.2, -0.3, -0.4], None)])
-def test_edge_is_one_falling_crossing(headroom, found):
-    if found is None:
-        with pytest.raises(AssertionError, match="no single edge of saturation"):
-            edge(np.array(headroom), np.arange(4.0))
-    else:
-        assert edge(np.array(headroom), np.arange(4.0)) == pytest.approx(found)
 
 
 @pytest.fixture(scope="module")

@@ -1,26 +1,12 @@
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from aresize import corners
 from aresize.blocks import miller
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, injected_at_output
 
 NETLISTS = [ROOT / "cells" / "miller.spice", ROOT / "cells" / "follower.spice"]
-
-
-def injected_at_output(text):
-    """The loop deck with the injection moved from inn to the op-amp's out, ahead of the follower's in."""
-    changes = [("Xdut inp inn out bp vdda 0 miller", "Xdut inp fout out bp vdda 0 miller"),
-               ("Xload out fout bn vdd 0 follower", "Xload fin fout bn vdd 0 follower"),
-               ("Vinj inn fout dc 0 ac 1", "Vinj fin out dc 0 ac 1"),
-               ("Iinj 0 fout dc 0 ac 0", "Iinj 0 out dc 0 ac 0"),
-               ("let tv = -ac1.v(fout) / ac1.v(inn)", "let tv = -ac1.v(out) / ac1.v(fin)")]
-    for old, new in changes:
-        assert text.count(old) == 1, f"the loop deck no longer holds '{old}'"
-        text = text.replace(old, new)
-    return text
 
 
 @pytest.fixture(scope="module")
@@ -28,7 +14,7 @@ def simulated(tmp_path_factory):
     """The sized op-amp's loop at tt 3.3 V by double injection at inn, at out, and through the old L-C break."""
     folder = tmp_path_factory.mktemp("loop_break")
     committed = (ROOT / miller.LOOP_DECK).read_text()
-    decks = {"inn": committed, "out": injected_at_output(committed),
+    decks = {"inn": committed, "out": injected_at_output(committed, "miller"),
              "old_break": (CASES / "miller_loop_old_break.sp").read_text()}
 
     def run(label):

@@ -11,7 +11,7 @@ from spicelib import RawRead
 from aresize import corners, design, spice
 from aresize.blocks import miller
 from aresize.cli import main
-from conftest import ROOT
+from conftest import ROOT, edge
 
 TABLES = ROOT / "build" / "tables"
 VDD = 3.3
@@ -204,15 +204,6 @@ def test_unparsed_or_missing_line_fails(printed, edit):
 # doubled, dropped or negated vdsat in a relation falls well outside it.
 EDGE_TOLERANCE = 0.04               # V
 PROBES = {name: f"@m.xdut.x{name}_1.m{PFET}" for name in ("m5", "m7")}
-
-
-def edge(headroom, values):
-    """The value where the headroom crosses zero, once and for good, by linear interpolation."""
-    crossings = np.flatnonzero((headroom[:-1] > 0) & (headroom[1:] <= 0))
-    assert len(crossings) == 1 and np.all(headroom[crossings[0] + 1:] <= 0), "no single edge of saturation"
-    index = crossings[0]
-    share = headroom[index] / (headroom[index] - headroom[index + 1])
-    return values[index] + share * (values[index + 1] - values[index])
 
 
 @pytest.mark.parametrize("headroom, found", [([0.3, 0.1, -0.1, -0.3], 1.5), ([0.3, 0.2, 0.1, 0.05], None),

@@ -11,9 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from aresize import benches, corners, design as design_file, fit as body_fit, loop, predict, rails, sizing, spice
-from aresize import tables
-from aresize.blocks import follower
+from aresize import benches, corners, design as design_file, fit as body_fit, predict, sizing, spice, tables
+from aresize.blocks import follower, opamp
 from aresize.errors import BlockError
 from aresize.views import symbol
 
@@ -38,40 +37,14 @@ class FoldedCascodeError(BlockError):
 
 
 # BENCH CONDITIONS
-@dataclass(frozen=True)
-class Bench:
-    inp: float                      # V on inp
-    iref: float                     # A out of bp
-    load: Path                      # design file of the follower that the op-amp drives
-    cload: float                    # F on the follower's out
-
-
-BENCH_KEYS = tuple(field.name for field in dataclasses.fields(Bench))
-
-
 def bench(design):
     """The bench conditions in the design file's [bench] table."""
-    table = design.bench
-    for key in table:
-        if key not in BENCH_KEYS:
-            raise FoldedCascodeError(f"{design.path}: unknown key '{key}' in [bench] (known: {', '.join(BENCH_KEYS)})")
-    try:
-        found = Bench(float(table["inp"]), float(table["iref"]), Path(table["load"]), float(table["cload"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise FoldedCascodeError(f"{design.path}: the [bench] table needs inp, iref, load and cload "
-                                 f"({error!r})") from None
-    if found.iref <= 0 or found.cload <= 0:
-        raise FoldedCascodeError(f"{design.path}: the [bench] table holds a reference or load that cannot be")
-    return found
+    return opamp.bench(design, FoldedCascodeError)
 
 
 def load_of(design, root="."):
     """The follower's design file that [bench] load names, relative to the project's root."""
-    path = Path(root) / bench(design).load
-    try:
-        return design_file.load(path)
-    except design_file.DesignError as error:
-        raise FoldedCascodeError(f"{design.path}: [bench] load: {error}") from None
+    return opamp.load_of(design, root, FoldedCascodeError)
 
 
 # BENCH DECKS
@@ -106,14 +79,6 @@ FIGURES = {"loop": ("gain_db", "dc_phase_deg", "ugb_khz", "pm_deg", "idd_ua"), "
            "startup": ("worst_mv", "idd_na", "settle_us", "settle_vdd")}
 
 
-def deck_text(text, corner, vdd, library, netlists):
-    """A bench deck with the model load, temperature, supply and netlists under its title line."""
-    title, _, body = text.partition("\n")
-    header = [f".lib {library} {corner.process}", f".temp {corner.temp}", f".param vdd={vdd:g}",
-              *[f".include {Path(netlist).resolve()}" for netlist in netlists]]
-    return "\n".join([title, *header, body])
-
-
 def simulate(bench_name, corner, vdd, netlists, folder, root=".", text=None, executable=None):
     """The figures that one run of a bench prints; a run off the rails, or a loop gain that crosses 0 dB other
     than once, is void. text stands in for the committed deck."""
@@ -124,26 +89,10 @@ def simulate(bench_name, corner, vdd, netlists, folder, root=".", text=None, exe
         if not path.exists():
             raise FoldedCascodeError(f"bench {path} not found; run `aresize benches {NAME}`")
         text = path.read_text()
-    log = spice.run(deck_text(text, corner, vdd, corners.library(), netlists), folder, bench_name, executable,
+    log = spice.run(opamp.deck_text(text, corner, vdd, corners.library(), netlists), folder, bench_name, executable,
                     raw_file=False)
-
-    found = rails.outside(rails.read_voltages(Path(folder) / "loop_op.raw"))
-    if found:
-        node, value, _ = found[0]
-        raise FoldedCascodeError(f"{log}: {node} sits at {value:.3f} V, outside the rails, so the run is void")
-    if bench_name == "loop":
-        try:
-            loop.check(Path(folder) / "loop_gain.txt")
-        except loop.LoopError as error:
-            raise FoldedCascodeError(str(error)) from None
-
-    values = {}
-    for name in FIGURES[bench_name]:
-        numbers = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)
-        if not numbers:
-            raise FoldedCascodeError(f"{log}: no value of {name}")
-        values[name] = float(numbers[-1])
-    return values
+    opamp.check_run(folder, log, FoldedCascodeError, loop_gain=bench_name == "loop")
+    return opamp.printed(log, FIGURES[bench_name], FoldedCascodeError)
 
 
 # RELATIONS
@@ -548,9 +497,7 @@ def _stack_ports(units, body_on_source):
 # GATE-EDGE JUNCTIONS
 # The kit's subcircuits draw no source or drain area (ad = as = pd = ps = 0), yet BSIM4 keeps the junction along
 # the gate edge, Cjswg W (1 + V/Pbswg)^-Mjswg. The tables hold no junction capacitance, so it is read from the kit.
-FET_MODELS = Path("continuous") / "models_fet.spice"
-FET_GLOBALS = Path("continuous") / "models_global.spice"
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FET_MODELS, FET_GLOBALS, _NUMBER = opamp.FET_MODELS, opamp.FET_GLOBALS, opamp.NUMBER
 
 
 @dataclass(frozen=True)
@@ -564,10 +511,7 @@ class Junction:
 
 
 def _read(path):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise FoldedCascodeError(f"the kit's model file {path} is missing") from None
+    return opamp.kit_text(path, FoldedCascodeError)
 
 
 @functools.lru_cache(maxsize=None)
@@ -970,28 +914,12 @@ class Relations:
 
 def threshold_mismatch(library=None):
     """{kind: Pelgrom coefficient of the threshold, V um} of both 5 V devices, from the kit's mismatch parameters."""
-    from aresize.blocks import miller
-    try:
-        return miller.threshold_mismatch(library)
-    except (OSError, BlockError) as error:
-        raise FoldedCascodeError(f"the kit's threshold mismatch is not readable ({error})") from None
+    return opamp.threshold_mismatch(FoldedCascodeError, library)
 
 
 def relations(design, tables_folder, corner_name, root=".", entry=None):
-    """The relations of a design at one corner, with its load from the design file that [bench] names.
-
-    entry gives (process, temperature, res, cap) for a corner that crosses the passives' corners with the
-    transistors' own; a table corner's passives are nominal.
-    """
-    load_design = load_of(design, root)
-    process, temp, res, cap = entry or (corners.corner(corner_name).process, corners.corner(corner_name).temp,
-                                        "nominal", "nominal")
-    table_corner = corners.table_corner(process, temp)
-    nfet = tables.load(tables_folder, "nfet", table_corner)
-    pfet = tables.load(tables_folder, "pfet", table_corner)
-    passives = tables.PassiveCorner(tables.passives(tables_folder, table_corner), res, cap)
-    load_fit = body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb)
-    return Relations(design, nfet, pfet, passives, load_design, load_fit)
+    """The relations of a design at one corner (opamp.relations), the passives at the corner's res and cap."""
+    return opamp.relations(Relations, design, tables_folder, corner_name, root, entry, False, FoldedCascodeError)
 
 
 # RELATIONS, EXPLAINED
@@ -1095,15 +1023,18 @@ def explain(design_path, tables_folder, corner_name, vdd, entry=None):
 # SIZING
 # Every row is binding. Each margin is the tolerance to which `aresize predict folded_cascode` holds the figure to
 # ngspice; the offset sigma, a first-order Pelgrom sum whose 40-sample measure scatters by about 11%, gets 25%.
-MARGINS = {
-    "loop.gain_db": ("offset", 1.5),
-    "loop.ugb_khz": ("value", 0.10),
-    "loop.pm_deg": ("offset", 5.0),
-    "loop.idd_ua": ("value", 0.03),
-    "offset.offset_mv": ("value", 0.25),
+TOLERANCES = {
+    "gain_db": ("absolute", 1.5),
+    "ugb_khz": ("relative", 0.10),
+    "pm_deg": ("absolute", 5.0),
+    "idd_ua": ("relative", 0.03),
+    "pole_f1_mhz": ("relative", 0.20),
+    "pole_f2_mhz": ("relative", 0.20),
+    "pole_d1_mhz": ("relative", 0.20),
 }
-FIGURES_OF_ROWS = {"loop.gain_db": "gain_db", "loop.ugb_khz": "ugb_khz", "loop.pm_deg": "pm_deg",
-                   "loop.idd_ua": "idd_ua"}
+LOOP_FIGURES = ("gain_db", "ugb_khz", "pm_deg", "idd_ua")
+MARGINS = opamp.margins(TOLERANCES, 0.25, LOOP_FIGURES)
+FIGURES_OF_ROWS = {f"loop.{figure}": figure for figure in LOOP_FIGURES}
 CONDITIONS = ("inp",)               # gain_high_output sets inp
 ROW_ORDER = ("offset.offset_mv", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db", "loop.idd_ua")
 SIZING_BATCH = 128                  # candidates a process judges between looks for a pass, of 1296 in all
@@ -1120,7 +1051,6 @@ MIRROR_SERIES = (1, 2)
 CASCODE_LENGTHS = (2.0, 4.0)
 COUT_SIDES = (8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 24.0)
 VCP_SERIES = 4                      # Mcp, low W/L, so that M9 and M10 keep about 0.25 V
-BENCH_DEFAULT = Bench(inp=1.2, iref=1e-6, load=Path("designs/follower.toml"), cload=1e-12)
 START = Path("tests/cases/folded_cascode_start.toml")
 
 
@@ -1130,7 +1060,7 @@ def first_corners(names):
 
 
 def candidate_design(reference_units, pair, sink_series, mirror_series, cascode_length, cout_side, width,
-                     conditions=BENCH_DEFAULT):
+                     conditions=opamp.BENCH):
     pair_fingers, pair_length = pair
     sizes = {"m0": (SOURCE_LENGTH, 1, 1), "m1": (pair_length, pair_fingers, 1), "m2": (pair_length, pair_fingers, 1),
              "m3": (SOURCE_LENGTH, 1, sink_series), "m4": (SOURCE_LENGTH, 1, sink_series),
@@ -1157,8 +1087,7 @@ def candidate_design(reference_units, pair, sink_series, mirror_series, cascode_
 
 def conditions(root="."):
     """The bench conditions that sizing keeps: the design file's [bench] where it exists, else the defaults."""
-    path = Path(root) / "designs" / f"{NAME}.toml"
-    return bench(design_file.load(path)) if path.exists() else BENCH_DEFAULT
+    return opamp.kept_conditions(NAME, root, FoldedCascodeError)
 
 
 def candidates(width, kept=None):
@@ -1168,71 +1097,21 @@ def candidates(width, kept=None):
                                             SINK_SERIES, MIRROR_SERIES, CASCODE_LENGTHS, COUT_SIDES)]
 
 
-class Model:
+class Model(opamp.Model):
     """The op-amp's relations at every corner that the sizer asks for, tables and load read once."""
-
-    def __init__(self, tables_folder, corner_entries, root="."):
-        self.root = Path(root)
-        self.corners = {}
-        for name, (process, temp, res, cap) in corner_entries.items():
-            table_corner = corners.table_corner(process, temp)
-            self.corners[name] = (tables.load(tables_folder, "nfet", table_corner),
-                                  tables.load(tables_folder, "pfet", table_corner),
-                                  tables.PassiveCorner(tables.passives(tables_folder, table_corner), res, cap))
-        self.width = next(iter(self.corners.values()))[0].width
-        self.avt = threshold_mismatch()
-        self._figures = {}
-        self._loads = {}
-
-    def _load(self, design, corner):
-        """The load that the design's own [bench] names, its fit and its operating points, kept per corner."""
-        path = bench(design).load
-        if path not in self._loads:
-            self._loads[path] = (load_of(design, self.root), {})
-        load_design, fits = self._loads[path]
-        if corner not in fits:
-            nfet = self.corners[corner][0]
-            fits[corner] = (body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb), {}, {})
-        return load_design, fits[corner]
-
-    def relation(self, design, corner, inp=None):
-        if inp is not None and inp != bench(design).inp:
-            design = dataclasses.replace(design, bench={**design.bench, "inp": inp})
-        nfet, pfet, passives = self.corners[corner]
-        load_design, (fit, load_points, operating_points) = self._load(design, corner)
-        return Relations(design, nfet, pfet, passives, load_design, fit, load_points, operating_points)
-
-    def figures(self, design, corner, vdd, inp=None):
-        key = (corner, vdd, inp, tuple((name, device.width, device.length, device.count, device.series)
-                                       for name, device in design.devices.items()))
-        if key not in self._figures:
-            self._figures[key] = self.relation(design, corner, inp).figures(vdd)
-        return self._figures[key]
+    RELATIONS = Relations
+    ERROR = FoldedCascodeError
 
     def value(self, design, corner, vdd, figure, conditions=None):
         unknown = set(conditions or {}) - set(CONDITIONS)
         if unknown:
             raise FoldedCascodeError(f"the sizer has no relation at {', '.join(sorted(unknown))}")
-        return self.figures(design, corner, vdd, (conditions or {}).get("inp"))[FIGURES_OF_ROWS[figure]]
-
-    def mismatch(self, design, corner, vdd, figure):
-        if figure != "offset.offset_mv":
-            raise FoldedCascodeError(f"the sizer has no mismatch relation for {figure}")
-        return self.relation(design, corner).offset_sigma_mv(vdd, self.avt)
+        return self.figures(design, corner, vdd, inp=(conditions or {}).get("inp"))[FIGURES_OF_ROWS[figure]]
 
 
 def design_text(design, evaluator):
     """The design file: sizes, bench conditions, the margins aimed at and the predicted figures at every point."""
-    from aresize.blocks import miller
-    lines = ["# Generated by `aresize size folded_cascode` from aresize's tables and signoff/folded_cascode.toml; "
-             "rerun it rather than edit.",
-             f'cell = "{design.cell}"',
-             "ports = [" + ", ".join(f'"{port}"' for port in design.ports) + "]",
-             "nets = [" + ", ".join(f'"{net}"' for net in design.nets) + "]",
-             "",
-             *miller.bench_lines(bench(design))]
-    for device in design.devices.values():
-        lines += sizing.device_text(device) + [""]
+    lines = opamp.design_lines(design, bench(design), ROWS)
     lines += ["[sizing]",
               'objective = "least area of gates and MIM that meets every binding row with its margin"',
               'rows = "the binding rows of signoff/folded_cascode.limits.toml at every corner, the supply current at '
@@ -1253,7 +1132,7 @@ def design_text(design, evaluator):
             lines += [f"{key} = {figures[key]:.5g}" for key in ("gain_db", "ugb_khz", "pm_deg", "idd_ua")]
             lines.append("")
         for vdd, inp in high_output:
-            figures = evaluator.model.figures(design, corner, vdd, inp)
+            figures = evaluator.model.figures(design, corner, vdd, inp=inp)
             lines += ["[[predicted]]", f'corner = "{corner}"', f"vdd = {vdd:g}", f"inp = {inp:g}",
                       f"gain_db = {figures['gain_db']:.5g}", ""]
     corner, vdd = evaluator.corners[0]
@@ -1382,15 +1261,6 @@ PREDICTIONS = Path("doc/predictions_folded_cascode.md")
 PREDICT_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 PREDICT_JOBS = 2                    # corners at once, each running its two decks in turn, because cores are shared
 POLES = {"pole_f1_mhz": "f1", "pole_f2_mhz": "f2", "pole_d1_mhz": "d1"}
-TOLERANCES = {
-    "gain_db": ("absolute", 1.5),
-    "ugb_khz": ("relative", 0.10),
-    "pm_deg": ("absolute", 5.0),
-    "idd_ua": ("relative", 0.03),
-    "pole_f1_mhz": ("relative", 0.20),
-    "pole_f2_mhz": ("relative", 0.20),
-    "pole_d1_mhz": ("relative", 0.20),
-}
 FIGURE_NAMES = {"gain_db": "loop gain (dB)", "ugb_khz": "unity-gain frequency (kHz)", "pm_deg": "phase margin (deg)",
                 "idd_ua": "supply current (uA)", "pole_f1_mhz": "folding pole at f1 (MHz)",
                 "pole_f2_mhz": "folding pole at f2 (MHz)", "pole_d1_mhz": "mirror pole at d1 (MHz)"}
@@ -1398,23 +1268,8 @@ ERROR_UNITS = {"gain_db": "dB", "pm_deg": "deg"}
 FORMATS = {"ugb_khz": ".1f", "idd_ua": ".4f", "pole_f1_mhz": ".2f", "pole_f2_mhz": ".2f", "pole_d1_mhz": ".3f"}
 
 
-@dataclass(frozen=True)
-class Item:
-    cell: str
-    kind: str                       # the schematic; the op-amp is not laid out
-    path: Path
-    load: Path                      # the follower's netlist, the op-amp's load in both decks
-    root: Path
-
-
 def predict_items(root):
-    root = Path(root)
-    load_cell = load_of(design_file.load(root / "designs" / f"{NAME}.toml"), root).cell
-    for path in (root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice"):
-        if not path.exists():
-            raise predict.PredictError(f"schematic netlist {path} is missing; run `aresize netlist`")
-        predict.subckt_ports(path.read_text(errors="replace"), path.stem, path)
-    return [Item(NAME, "schematic", root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice", root)]
+    return opamp.predict_items(NAME, root, FoldedCascodeError)
 
 
 def predict_tables(folder, corner_name, root="."):
@@ -1436,7 +1291,7 @@ def predict_deck(corner, vdd, library, items, designs, folder):
     # An earlier run's files would stand in for a run that wrote none
     for name in ("loop_op.raw", "loop_gain.txt"):
         (Path(folder) / name).unlink(missing_ok=True)
-    return {"predict": deck_text(path.read_text(), corner, vdd, library, [item.path, item.load]),
+    return {"predict": opamp.deck_text(path.read_text(), corner, vdd, library, [item.path, item.load]),
             "poles": pole_deck(corner, vdd, library, item.path, item.load, folder, item.root)}
 
 
@@ -1444,19 +1299,9 @@ def simulated(values, items, log):
     """The loop bench's figures and each pole; a run whose operating point leaves the rails, that printed no
     figure or wrote no full sweep is void."""
     folder = Path(log).parent
+    opamp.check_run(folder, log, predict.PredictError)
     try:
-        found = rails.outside(rails.read_voltages(folder / "loop_op.raw"))
-    except rails.RailError as error:
-        raise predict.PredictError(f"{log}: {error}") from None
-    if found:
-        node, value, _ = found[0]
-        raise predict.PredictError(f"{log}: {node} sits at {value:.3f} V, outside the rails, so the run is void")
-    try:
-        loop.check(folder / "loop_gain.txt")
-    except loop.LoopError as error:
-        raise predict.PredictError(str(error)) from None
-    try:
-        figures = {figure: values[figure] for figure in TOLERANCES if figure not in POLES}
+        figures = {figure: values[figure] for figure in LOOP_FIGURES}
     except KeyError as missing:
         raise predict.PredictError(f"{log}: no value {missing} for {items[0].cell}") from None
     try:

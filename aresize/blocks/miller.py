@@ -9,9 +9,8 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from aresize import benches, corners, design as design_file, fit as body_fit, loop, predict, rails, sizing
-from aresize import spice, tables
-from aresize.blocks import follower
+from aresize import benches, corners, design as design_file, fit as body_fit, predict, sizing, spice, tables
+from aresize.blocks import follower, opamp
 from aresize.errors import BlockError
 from aresize.design import Design, Device
 from aresize.views import symbol
@@ -38,43 +37,13 @@ class MillerError(BlockError):
 
 # BENCH CONDITIONS
 STEP = 0.01                         # V, the small step on inp
-
-
-@dataclass(frozen=True)
-class Bench:
-    inp: float                      # V on inp
-    iref: float                     # A out of bp
-    load: Path                      # design file of the follower that the op-amp drives
-    cload: float                    # F on the follower's out
-
-
-BENCH = Bench(inp=1.2, iref=1e-6, load=Path("designs/follower.toml"), cload=1e-12)
-BENCH_KEYS = tuple(field.name for field in dataclasses.fields(Bench))
-
-
-def bench_lines(conditions):
-    return ["[bench]",
-            f"inp = {conditions.inp:g}                          # V on inp, so that the follower's gate sits near "
-            "2.0 V",
-            f"iref = {conditions.iref:g}                       # A out of bp",
-            f'load = "{conditions.load.as_posix()}"     # the follower as the load, with its own reference on bn',
-            f"cload = {conditions.cload:g}                      # F on the follower's out",
-            ""]
+BENCH = opamp.BENCH
+bench_lines = opamp.bench_lines
 
 
 def bench(design):
     """The bench conditions in the design file's [bench] table."""
-    table = design.bench
-    for key in table:
-        if key not in BENCH_KEYS:
-            raise MillerError(f"{design.path}: unknown key '{key}' in [bench] (known: {', '.join(BENCH_KEYS)})")
-    try:
-        found = Bench(float(table["inp"]), float(table["iref"]), Path(table["load"]), float(table["cload"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise MillerError(f"{design.path}: the [bench] table needs inp, iref, load and cload ({error!r})") from None
-    if found.iref <= 0 or found.cload <= 0:
-        raise MillerError(f"{design.path}: the [bench] table holds a reference or load that cannot be")
-    return found
+    return opamp.bench(design, MillerError)
 
 
 # BENCH DECKS
@@ -106,12 +75,10 @@ def scale(device, table):
 # OVERLAP CAPACITANCES FROM THE KIT
 # The tables hold BSIM4's intrinsic capacitances only, so the gate's overlap with source and drain is read from the
 # kit's model cards and taken at each device's bias by BSIM4's capMod 2 expression.
-FET_MODELS = Path("continuous") / "models_fet.spice"
-FET_GLOBALS = Path("continuous") / "models_global.spice"
+FET_MODELS, FET_GLOBALS, _NUMBER = opamp.FET_MODELS, opamp.FET_GLOBALS, opamp.NUMBER
 OVERLAP_PARAMETERS = ("cgso", "cgdo", "cgsl", "cgdl", "cf", "ckappas", "ckappad", "dwc", "xpart")
 OVERLAP_SMOOTHING = 0.02            # V, BSIM4's DELTA_1 in the bias-dependent overlap
 DRAIN_SHARE = 0.4                   # of the channel charge in saturation, the kit's 40/60 partition at xpart = 0
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 @dataclass(frozen=True)
@@ -142,10 +109,7 @@ class Overlap:
 
 
 def _kit_text(path):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise MillerError(f"the kit's model file {path} is missing") from None
+    return opamp.kit_text(path, MillerError)
 
 
 @functools.lru_cache(maxsize=None)
@@ -449,37 +413,17 @@ class Relations:
 
 def threshold_mismatch(library=None):
     """{kind: Pelgrom coefficient of the threshold, V um} of both 5 V devices, from the kit's mismatch parameters."""
-    text = (Path(library or corners.library()).parent / "continuous" / "models_global.spice").read_text()
-    try:
-        return {"pmos": follower.threshold_mismatch(text, PMOS), "nmos": follower.threshold_mismatch(text, NMOS)}
-    except follower.FollowerError as error:
-        raise MillerError(str(error)) from None
+    return opamp.threshold_mismatch(MillerError, library)
 
 
 def load_of(design, root="."):
     """The follower's design file that [bench] load names, relative to the project's root."""
-    path = Path(root) / bench(design).load
-    try:
-        return design_file.load(path)
-    except design_file.DesignError as error:
-        raise MillerError(f"{design.path}: [bench] load: {error}") from None
+    return opamp.load_of(design, root, MillerError)
 
 
 def relations(design, tables_folder, corner_name, root=".", entry=None, warm=False):
-    """The relations of a design at one corner, with its load from the design file that [bench] names.
-
-    entry gives (process, temperature, res, cap) for a corner that crosses the passives' corners with the
-    transistors' own; a table corner's passives are nominal. warm puts Rz's body at the kit's tc1 and tc2.
-    """
-    load_design = load_of(design, root)
-    process, temp, res, cap = entry or (corners.corner(corner_name).process, corners.corner(corner_name).temp,
-                                        "nominal", "nominal")
-    table_corner = corners.table_corner(process, temp)
-    nfet = tables.load(tables_folder, "nfet", table_corner)
-    pfet = tables.load(tables_folder, "pfet", table_corner)
-    passives = tables.PassiveCorner(tables.passives(tables_folder, table_corner), res, cap, warm)
-    load_fit = body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb)
-    return Relations(design, nfet, pfet, passives, load_design, load_fit)
+    """The relations of a design at one corner (opamp.relations); warm puts Rz's body at the kit's tc1 and tc2."""
+    return opamp.relations(Relations, design, tables_folder, corner_name, root, entry, warm, MillerError)
 
 
 # PREDICT STIMULUS
@@ -492,31 +436,15 @@ def loop_deck(corner, vdd, library, netlists, root="."):
     path = Path(root) / LOOP_DECK
     if not path.exists():
         raise MillerError(f"loop bench {path} not found; run `aresize benches miller`")
-    title, _, body = path.read_text().partition("\n")
-    header = [f".lib {library} {corner.process}", f".temp {corner.temp}", f".param vdd={vdd:g}",
-              *[f".include {Path(netlist).resolve()}" for netlist in netlists]]
-    return "\n".join([title, *header, body])
+    return opamp.deck_text(path.read_text(), corner, vdd, library, netlists)
 
 
 def simulate_loop(corner, vdd, netlists, folder, root=".", executable=None):
     """loop.gain_db, ugb_khz, pm_deg and idd_ua from one run of the loop bench; a run off the rails is void."""
     deck = loop_deck(corner, vdd, corners.library(), netlists, root)
     log = spice.run(deck, folder, "loop", executable, raw_file=False)
-    found = rails.outside(rails.read_voltages(Path(folder) / "loop_op.raw"))
-    if found:
-        node, value, _ = found[0]
-        raise MillerError(f"{log}: {node} sits at {value:.3f} V, outside the rails, so the run is void")
-    try:
-        loop.check(Path(folder) / "loop_gain.txt")
-    except loop.LoopError as error:
-        raise MillerError(str(error)) from None
-    values = {}
-    for name in LOOP_FIGURES:
-        numbers = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)
-        if not numbers:
-            raise MillerError(f"{log}: no value of {name}")
-        values[name] = float(numbers[-1])
-    return values
+    opamp.check_run(folder, log, MillerError)
+    return opamp.printed(log, LOOP_FIGURES, MillerError)
 
 
 # SIZING
@@ -525,15 +453,15 @@ def simulate_loop(corner, vdd, netlists, folder, root=".", executable=None):
 # the offset sigma, a first-order Pelgrom sum whose 40-sample measure scatters by about 11%, gets 25%.
 ROWS = Path("signoff/miller.toml")
 STRETCH = True
-MARGINS = {
-    "loop.gain_db": ("offset", 1.5),
-    "loop.ugb_khz": ("value", 0.10),
-    "loop.pm_deg": ("offset", 5.0),
-    "loop_warm.pm_deg": ("offset", 5.0),
-    "loop.idd_ua": ("value", 0.03),
-    "offset.offset_mv": ("value", 0.25),
+TOLERANCES = {
+    "gain_db": ("absolute", 1.5),
+    "ugb_khz": ("relative", 0.10),
+    "pm_deg": ("absolute", 5.0),
+    "idd_ua": ("relative", 0.03),
 }
-FIGURES = {"loop.gain_db": "gain_db", "loop.ugb_khz": "ugb_khz", "loop.pm_deg": "pm_deg", "loop.idd_ua": "idd_ua"}
+MARGINS = opamp.margins(TOLERANCES, 0.25)
+MARGINS["loop_warm.pm_deg"] = MARGINS["loop.pm_deg"]
+FIGURES = {f"loop.{figure}": figure for figure in TOLERANCES}
 WARM_FIGURES = {"loop_warm.pm_deg": "pm_deg"}    # with Rz's body at the kit's tc1 and tc2, which ngspice leaves out
 ROW_ORDER = ("offset.offset_mv", "loop_warm.pm_deg", "loop.pm_deg", "loop.ugb_khz", "loop.gain_db", "loop.idd_ua")
 SIZING_BATCH = 4096                 # candidates a process judges between looks for a pass, of 142,560 in all
@@ -588,8 +516,7 @@ def candidate_design(branches, pair, mirror, second, cc_side, rz_length, width, 
 
 def conditions(root="."):
     """The bench conditions that sizing keeps: the design file's [bench] where it exists, else the defaults."""
-    path = Path(root) / "designs" / f"{NAME}.toml"
-    return bench(design_file.load(path)) if path.exists() else BENCH
+    return opamp.kept_conditions(NAME, root, MillerError)
 
 
 def candidates(width, kept=None):
@@ -601,70 +528,20 @@ def candidates(width, kept=None):
                                             RZ_LENGTHS)]
 
 
-class Model:
+class Model(opamp.Model):
     """The op-amp's relations at every corner that the sizer asks for, tables and load read once."""
-
-    def __init__(self, tables_folder, corner_entries, root="."):
-        self.root = Path(root)
-        self.corners = {}
-        for name, (process, temp, res, cap) in corner_entries.items():
-            table_corner = corners.table_corner(process, temp)
-            measured = tables.passives(tables_folder, table_corner)
-            self.corners[name] = (tables.load(tables_folder, "nfet", table_corner),
-                                  tables.load(tables_folder, "pfet", table_corner),
-                                  tables.PassiveCorner(measured, res, cap),
-                                  tables.PassiveCorner(measured, res, cap, warm=True))
-        self.width = next(iter(self.corners.values()))[0].width
-        self.avt = threshold_mismatch()
-        self._figures = {}
-        self._loads = {}
-
-    def _load(self, design, corner):
-        """The load that the design's own [bench] names, its fit and its operating points, kept per corner."""
-        path = bench(design).load
-        if path not in self._loads:
-            self._loads[path] = (load_of(design, self.root), {})
-        load_design, fits = self._loads[path]
-        if corner not in fits:
-            nfet = self.corners[corner][0]
-            fits[corner] = (body_fit.fit_table(nfet, load_design.devices["m1"].length, load_design.fit_vsb), {}, {})
-        return load_design, fits[corner]
-
-    def relation(self, design, corner, warm=False):
-        nfet, pfet, flat, heated = self.corners[corner]
-        passives = heated if warm else flat
-        load_design, (fit, load_points, operating_points) = self._load(design, corner)
-        return Relations(design, nfet, pfet, passives, load_design, fit, load_points, operating_points)
-
-    def figures(self, design, corner, vdd, warm=False):
-        key = (corner, vdd, warm, tuple((name, device.model, device.width, device.length, device.count)
-                                        for name, device in design.devices.items()))
-        if key not in self._figures:
-            self._figures[key] = self.relation(design, corner, warm).figures(vdd)
-        return self._figures[key]
+    RELATIONS = Relations
+    ERROR = MillerError
 
     def value(self, design, corner, vdd, figure):
         if figure in WARM_FIGURES:
             return self.figures(design, corner, vdd, warm=True)[WARM_FIGURES[figure]]
         return self.figures(design, corner, vdd)[FIGURES[figure]]
 
-    def mismatch(self, design, corner, vdd, figure):
-        if figure != "offset.offset_mv":
-            raise MillerError(f"the sizer has no mismatch relation for {figure}")
-        return self.relation(design, corner).offset_sigma_mv(vdd, self.avt)
-
 
 def design_text(design, evaluator):
     """The design file: sizes, bench conditions, the margins aimed at and the predicted figures at every point."""
-    lines = ["# Generated by `aresize size miller` from aresize's tables and signoff/miller.toml; rerun it rather "
-             "than edit.",
-             f'cell = "{design.cell}"',
-             "ports = [" + ", ".join(f'"{port}"' for port in design.ports) + "]",
-             "nets = [" + ", ".join(f'"{net}"' for net in design.nets) + "]",
-             "",
-             *bench_lines(bench(design))]
-    for device in design.devices.values():
-        lines += sizing.device_text(device) + [""]
+    lines = opamp.design_lines(design, bench(design), ROWS)
     lines += ["[sizing]",
               'objective = "least area of gates, MIM and resistor that meets every row with its margin"',
               'rows = "the stretch rows of signoff/miller.limits.toml, which has no binding row, and our own rows in '
@@ -694,37 +571,14 @@ def outputs(design, evaluator):
 # PREDICTIONS
 PREDICTIONS = Path("doc/predictions_miller.md")
 PREDICT_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
-TOLERANCES = {
-    "gain_db": ("absolute", 1.5),
-    "ugb_khz": ("relative", 0.10),
-    "pm_deg": ("absolute", 5.0),
-    "idd_ua": ("relative", 0.03),
-}
 FIGURE_NAMES = {"gain_db": "loop gain (dB)", "ugb_khz": "unity-gain frequency (kHz)", "pm_deg": "phase margin (deg)",
                 "idd_ua": "supply current (uA)"}
 ERROR_UNITS = {"gain_db": "dB", "pm_deg": "deg"}
 FORMATS = {"ugb_khz": ".1f", "idd_ua": ".4f"}
 
 
-@dataclass(frozen=True)
-class Item:
-    cell: str
-    kind: str                       # the schematic; the op-amp is not laid out
-    path: Path
-    load: Path                      # the follower's netlist, the op-amp's load in the loop bench
-    root: Path
-
-
 def predict_items(root):
-    root = Path(root)
-    conditions = bench(design_file.load(root / "designs" / f"{NAME}.toml"))
-    load_cell = design_file.load(root / conditions.load).cell
-    found = []
-    for path in (root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice"):
-        if not path.exists():
-            raise predict.PredictError(f"schematic netlist {path} is missing; run `aresize netlist`")
-        predict.subckt_ports(path.read_text(errors="replace"), path.stem, path)
-    return [Item(NAME, "schematic", root / "cells" / f"{NAME}.spice", root / "cells" / f"{load_cell}.spice", root)]
+    return opamp.predict_items(NAME, root, MillerError)
 
 
 def predict_tables(folder, corner_name, root="."):
@@ -742,17 +596,7 @@ def predict_deck(corner, vdd, library, items, designs, folder):
 
 def simulated(values, items, log):
     """The loop bench's figures; a run whose operating point leaves the rails, or that printed none, is void."""
-    try:
-        found = rails.outside(rails.read_voltages(Path(log).parent / "loop_op.raw"))
-    except rails.RailError as error:
-        raise predict.PredictError(f"{log}: {error}") from None
-    if found:
-        node, value, _ = found[0]
-        raise predict.PredictError(f"{log}: {node} sits at {value:.3f} V, outside the rails, so the run is void")
-    try:
-        loop.check(Path(log).parent / "loop_gain.txt")
-    except loop.LoopError as error:
-        raise predict.PredictError(str(error)) from None
+    opamp.check_run(Path(log).parent, log, predict.PredictError)
     try:
         return [{figure: values[figure] for figure in TOLERANCES}]
     except KeyError as missing:
@@ -799,7 +643,7 @@ REVISIONS = [
     "design of 806.5 um^2.",
     "Second release, sized again at 559.3 um^2 against 507.3. The loop bench measures the loop gain by double "
     "injection, which read the first release's margin 0.67 degrees lower at tt than the inductor and capacitor break "
-    "did. The relation now holds the overlap capacitances and each saturated drain's charge, and the sizer holds the "
+    "did (tests/test_miller_loop_break.py, 2026-12-25). The relation now holds the overlap capacitances and each saturated drain's charge, and the sizer holds the "
     "phase margin both with Rz flat in temperature, as ngspice 45 simulates it, and with Rz at the kit's coefficients. "
     "The second stage runs at 1 uA and the tail at 0.25 uA, so the supply current falls from 3.0 to 2.26 uA.",
 ]
