@@ -104,7 +104,7 @@ def _size(arguments):
         raise sizing.SizingError(f"the block {block.NAME} has no candidates to size from yet")
     rows = arguments.limits or getattr(block, "ROWS", block.LIMITS)
 
-    # Sizing takes a minute or more, so the output is checked first
+    # Sizing takes half a minute, so the output is checked first
     output.check([arguments.out / f"{cell}.toml" for cell in block.CELLS])
     jobs = arguments.jobs or os.cpu_count() or 1
     chosen, verdicts, evaluator, tried = sizing.size(block, arguments.tables, rows, jobs)

@@ -76,7 +76,7 @@ The plan was read against the specification before the first layout, and seven f
      - medium
      - The folding poles cost about 1 degree (3 degrees at 50 fF) and the mirror's doublet 4.5 to 4.9 degrees, so dropping either from the relation stays inside the prediction's 5 degree tolerance and dropped_folding_pole cannot be caught.
      - Each pole's frequency is compared on its own with ngspice (the transfer from inp to f1, f2 and d1) within 20%. The 5 degree tolerance stays.
-     - `aresize predict folded_cascode` compares the poles at f1, f2 and d1, each read from its node's own admittance in a pole deck, with the relation at five corners within 20% (worst 5.9%, d1 at ss_cold, on the sized design). The dropped_folding_pole fault leaves the margin 2.37 degrees high, inside 5, and is caught by the f1 and f2 comparisons at every corner (signoff/folded_cascode.toml, [[fault]]).
+     - `aresize predict folded_cascode` compares the poles at f1, f2 and d1, each read from its node's own admittance in a pole deck, with the relation at five corners within 20% (worst 5.9%, d1 at ss_cold, on the sized design in doc/predictions_folded_cascode.md of 2026-12-25). The dropped_folding_pole fault leaves the margin 2.37 degrees high, inside 5, and is caught by the f1 and f2 comparisons at every corner (signoff/folded_cascode.toml, [[fault]]).
    * - R14
      - low
      - The plan's relation for the highest output (vdd - Vsd9 - Vsd7,sat) ignores the input's ceiling, which limits first when cold: at sf -40 C with out at 2.60 V the tail source keeps 25 mV against 0.25 V on M8.

@@ -134,6 +134,8 @@ The specification tables are locked copies in signoff/ (follower.limits.toml, mi
 
 The stretch row gain_grounded_bulk is missed, as the plan expects of a follower with its bulk on ground: the sign-off run of 2026-12-25 gave 0.788 at fs_hot against 0.95. signoff prints the miss as a note on every run. It cannot stand in signoff/pending, because a stretch row gates nothing and signoff refuses a pending row under which nothing fails.
 
+The folded cascode is not laid out yet. Its rows stand in signoff/pending, each as folded_cascode:spec:ROW, because each fails for want of the extracted netlist. Its layout checks (drc, lvs, pex, lef) print N/A, its stretch row area is printed as not measured, and the plan's fault pair_not_centroid and the `aresize check-centroid` check that it guards are not built. None of these can stand in signoff/pending, because signoff refuses a pending row under which nothing fails; they are the work of the next issues.
+
 ## Listed misses
 
 These test cases fail and stay in the suite as expected failures, so that CI runs them and prints them without failing.

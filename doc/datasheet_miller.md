@@ -39,7 +39,7 @@ Stretch rows gate nothing in signoff, so a [[goal]] on the worst figure of each 
 ## Revision notes
 
 - First release, sized by `aresize size miller` and held at schematic level. It replaces the hand-written starting design of 806.5 um^2.
-- Second release, sized again at 559.3 um^2 against 507.3. The loop bench measures the loop gain by double injection, which read the first release's margin 0.67 degrees lower at tt than the inductor and capacitor break did. The relation now holds the overlap capacitances and each saturated drain's charge, and the sizer holds the phase margin both with Rz flat in temperature, as ngspice 45 simulates it, and with Rz at the kit's coefficients. The second stage runs at 1 uA and the tail at 0.25 uA, so the supply current falls from 3.0 to 2.26 uA.
+- Second release, sized again at 559.3 um^2 against 507.3. The loop bench measures the loop gain by double injection, which read the first release's margin 0.67 degrees lower at tt than the inductor and capacitor break did (tests/test_miller_loop_break.py, 2026-12-25). The relation now holds the overlap capacitances and each saturated drain's charge, and the sizer holds the phase margin both with Rz flat in temperature, as ngspice 45 simulates it, and with Rz at the kit's coefficients. The second stage runs at 1 uA and the tail at 0.25 uA, so the supply current falls from 3.0 to 2.26 uA.
 
 ## Predictions
 
