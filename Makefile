@@ -1,8 +1,9 @@
 PYTHON ?= python3
 DESIGNS := designs/follower.toml designs/follower_gb.toml
 NETLISTS := $(DESIGNS) designs/miller.toml designs/folded_cascode.toml
+LAYOUTS := $(DESIGNS) designs/folded_cascode.toml
 
-.PHONY: all netlist benches rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction miller-study folded-cascode-study check-ring signoff signoff-miller signoff-folded-cascode test clean
+.PHONY: all netlist benches rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction check-centroid miller-study folded-cascode-study check-ring signoff signoff-miller signoff-folded-cascode test clean
 
 all: netlist layout
 
@@ -25,7 +26,7 @@ rebuilt: layout
 	$(PYTHON) -m aresize views folded_cascode --cells build/cells
 
 layout:
-	$(PYTHON) -m aresize layout $(DESIGNS)
+	$(PYTHON) -m aresize layout $(LAYOUTS)
 
 tables:
 	$(PYTHON) -m aresize tables
@@ -69,6 +70,9 @@ datasheet:
 
 check-ring: layout
 	$(PYTHON) -m aresize check-ring follower follower_gb
+
+check-centroid: layout
+	$(PYTHON) -m aresize check-centroid folded_cascode
 
 # Outside CI: the corner crossings of the shortest bench
 crossings:

@@ -174,6 +174,15 @@ def _check_ring(arguments):
         raise ring.RingError("check-ring: the guard ring check failed")
 
 
+def _check_centroid(arguments):
+    from aresize import centroid
+
+    result = centroid.check_block(arguments.block, arguments.gds)
+    for line in result.lines():
+        print(line)
+    return 0 if result.passed else 1
+
+
 def _views(arguments):
     block = blocks.load(arguments.block)
     if not hasattr(block, "views"):
@@ -299,6 +308,11 @@ def main(argv=None):
     command.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder that holds CELL.gds")
     command.set_defaults(run=_check_ring)
 
+    command = commands.add_parser("check-centroid", help="check that the input pair of a block shares one centroid")
+    command.add_argument("block", help="folded_cascode")
+    command.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder that holds BLOCK.gds")
+    command.set_defaults(run=_check_centroid)
+
     command = commands.add_parser("views", help="write the hand-over views of a block")
     command.add_argument("block", help=", ".join(blocks.NAMES))
     command.add_argument("--cells", type=Path, default=Path("cells"), help="for the model and the symbols")
@@ -316,6 +330,7 @@ def main(argv=None):
     arguments.argv = argv
     from aresize.benches import BenchError
     from aresize.benchmark import BenchmarkError
+    from aresize.centroid import CentroidError
     from aresize.fit import FitError
     from aresize.predict import PredictError
     from aresize.ring import RingError
@@ -331,7 +346,7 @@ def main(argv=None):
         code = arguments.run(arguments)
     except (design_file.DesignError, corners.CornerError, TableError, FitError, SpiceError, blocks.BlockError,
             PredictError, SizingError, ModelError, DatasheetError, LefError, SymbolError, RingError,
-            BenchmarkError, BenchError, output.OutputError) as error:
+            BenchmarkError, BenchError, CentroidError, output.OutputError) as error:
         print(f"aresize: {error}", file=sys.stderr)
         return 2
     except OSError as error:

@@ -21,8 +21,9 @@ KIND_TERMINALS = {
 
 
 # KEYS THAT A DESIGN FILE MAY HOLD
-TOP_KEYS = ("cell", "ports", "nets", "pattern", "fit_vsb", "device", "bench", "sizing", "predicted",
+TOP_KEYS = ("cell", "ports", "nets", "pattern", "fit_vsb", "device", "array", "bench", "sizing", "predicted",
             "predicted_mismatch")
+ROW_BREAK = "/"
 KIT_PREFIX = "sky130_fd_"
 
 
@@ -95,10 +96,23 @@ class Design:
     path: Path
     nets: tuple = ()                # internal nets, beside the ports
     bench: dict = field(default_factory=dict, compare=False)    # the [bench] table, read by the block
+    arrays: dict = field(default_factory=dict)                  # name: Array, in the file's order
 
     @property
     def mirror(self):
         return [device for device in self.devices.values() if device.letter]
+
+
+@dataclass(frozen=True)
+class Array:
+    """Units placed by a pattern of rows, with a dummy at each end of every row on the units' body net."""
+    name: str
+    rows: tuple                     # one string a row, top row first, one letter a unit
+    letters: dict                   # letter: device name
+    split: tuple = ()               # devices whose series units stand apart, one letter each
+
+    def dummy_name(self, index):
+        return f"{self.name}_dummy_{index}"
 
 
 def _number(table, key, where, integer=False):
@@ -242,7 +256,63 @@ def load(path):
     conditions = data.get("bench", {})
     if not isinstance(conditions, dict):
         raise DesignError(f"{where}: 'bench' must be a table of bench conditions")
-    return Design(cell, ports, pattern, tuple(fit_vsb) if fit_vsb else None, devices, path, nets, conditions)
+    arrays = _arrays(data.get("array", {}), devices, where)
+    return Design(cell, ports, pattern, tuple(fit_vsb) if fit_vsb else None, devices, path, nets, conditions, arrays)
+
+
+# ARRAYS
+def _arrays(tables, devices, where):
+    """[array.NAME] tables: pattern = "ABBA/BAAB" and one key a letter naming its device.
+
+    A letter stands for one finger, drawn as its series units on shared diffusion, or, where the pattern holds it
+    fingers x series times, for one series unit standing apart, which the router joins to the next."""
+    if not isinstance(tables, dict) or not all(isinstance(table, dict) for table in tables.values()):
+        raise DesignError(f"{where}: 'array' must hold [array.NAME] tables")
+    arrays, placed = {}, {}
+    instances = {f"{name}_{index}".lower() for name, device in devices.items()
+                 for index in range(1, device.count * device.series + 1)}
+    for name, table in tables.items():
+        here = f"{where} [array.{name}]"
+        pattern = _text(table, "pattern", here)
+        rows = tuple(pattern.split(ROW_BREAK))
+        if any(not row for row in rows):
+            raise DesignError(f"{here}: pattern '{pattern}' has an empty row")
+        letters = {}
+        for key, value in table.items():
+            if key == "pattern":
+                continue
+            if len(key) != 1 or key == ROW_BREAK or not isinstance(value, str):
+                raise DesignError(f"{here}: unknown key '{key}' (known here: pattern, and one letter a device)")
+            if value not in devices:
+                raise DesignError(f"{here}: letter '{key}' names no device '{value}'")
+            if devices[value].kind not in ("nmos", "pmos"):
+                raise DesignError(f"{here}: letter '{key}' names [device.{value}], which is not a transistor")
+            if value in placed:
+                raise DesignError(f"{here}: [device.{value}] is placed in [array.{placed[value]}] already")
+            placed[value] = name
+            letters[key] = value
+        for letter in sorted(set(pattern) - set(letters) - {ROW_BREAK}):
+            raise DesignError(f"{here}: pattern letter '{letter}' names no device")
+        split = []
+        for letter, device_name in letters.items():
+            device, count = devices[device_name], pattern.count(letter)
+            if count == device.count * device.series and device.series > 1:
+                split.append(device_name)
+            elif count != device.count:
+                allowed = f"{device.count}" + (f" or {device.count * device.series}" if device.series > 1 else "")
+                raise DesignError(f"{here}: pattern holds {count} '{letter}' units, [device.{device_name}] "
+                                  f"needs {allowed}")
+        kinds = {devices[device_name].kind for device_name in letters.values()}
+        bodies = {devices[device_name].nets["body"] for device_name in letters.values()}
+        if len(kinds) > 1 or len(bodies) > 1:
+            raise DesignError(f"{here}: every unit of an array shares one kind and one body net, "
+                              f"not {sorted(kinds)} on {sorted(bodies)}")
+        array = Array(name, rows, letters, tuple(split))
+        for index in range(1, 2 * len(rows) + 1):
+            if array.dummy_name(index).lower() in instances:
+                raise DesignError(f"{here}: dummy {array.dummy_name(index)} clashes with a device's instance")
+        arrays[name] = array
+    return arrays
 
 
 # MIRROR ROW

@@ -8,11 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
-
 from aresize import corners, spice
 from aresize.predict import net as _net
-from aresize.layout import rules
+from aresize.layout import nets as tracing
 
 CELL = "follower"
 GDS = Path("build/gds/follower.gds")
@@ -22,6 +20,12 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches" / "junction"
 FOLDER = Path("build/junction")
 RECORD = Path("doc/junction.md")
 COMMAND = "python3 -m aresize.junction"
+READ_ERRORS = {
+    tracing.MISSING: "layout {path} not found; run `make layout`",
+    tracing.NOT_GDS: "{path}: not a readable GDS (not a GDSII stream)",
+    tracing.UNREADABLE: "{path}: not a readable GDS ({detail})",
+    tracing.NO_CELL: "{path}: no cell '{cell}'",
+}
 
 JOBS = 2                            # ngspice processes at once
 MAGIC_OVERLAP = 120e-18             # F/um^2, p-well over deep n-well in Magic's sky130A.tech
@@ -72,22 +76,12 @@ class Record:
 # GEOMETRY
 def geometry(gds=GDS, cell=CELL):
     """Area (um^2) and perimeter (um) of the isolated p-well: the deep n-well less the n-well ring over it."""
-    gds = Path(gds)
-    if not gds.exists():
-        raise JunctionError(f"layout {gds} not found; run `make layout`")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise JunctionError(f"{gds}: not a readable GDS ({error})") from None
-    if not layout.has_cell(cell):
-        raise JunctionError(f"{gds}: no cell '{cell}'")
-    top = layout.cell(cell)
+        layout, top = tracing.read(gds, cell)
+    except tracing.GdsError as error:
+        raise JunctionError(error.worded(READ_ERRORS)) from None
 
-    def region(name):
-        return db.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS[name]))).merged()
-
-    dnwell, nwell = region("dnwell"), region("nwell")
+    dnwell, nwell = tracing.drawn(layout, top, "dnwell"), tracing.drawn(layout, top, "nwell")
     if dnwell.is_empty():
         raise JunctionError(f"{gds}: cell '{cell}' has no deep n-well")
     well = dnwell - nwell

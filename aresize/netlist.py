@@ -18,6 +18,23 @@ def instances(design):
                 nets = " ".join([drain, device.nets["gate"], source, device.nets["body"]])
                 yield f"X{device.name}_{index}", nets, device.model, device.sizes()
 
+    # DUMMIES AT BOTH ENDS OF EVERY ARRAY ROW, EVERY TERMINAL ON THE UNITS' BODY NET
+    for array in design.arrays.values():
+        for index, device in enumerate(dummies(design, array), start=1):
+            body = device.nets["body"]
+            yield f"X{array.dummy_name(index)}", " ".join([body] * 4), device.model, dummy_sizes(device)
+
+
+def dummies(design, array):
+    """The device beside each dummy, row by row, left end first."""
+    for row in array.rows:
+        for letter in (row[0], row[-1]):
+            yield design.devices[array.letters[letter]]
+
+
+def dummy_sizes(device):
+    return f"w={device.width:g} l={device.length:g}"
+
 
 def subcircuit(design):
     source = design.path.as_posix()

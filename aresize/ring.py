@@ -5,15 +5,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from aresize.layout import rules as r
+from aresize.layout.nets import GdsError, Nets, inner_point, read
 
-GDS_HEADER = b"\x00\x06\x00\x02"    # HEADER record that opens every GDSII stream
 GAP_CLOSING = (100, 250, 500, 1000, 2000)   # nm, half-widths tried when looking for the gap of an open ring
 SHOWN = 4                           # coordinates listed in one message
 CONTACT_CHAIN = ("licon", "li", "mcon", "met1")
-CONNECTIONS = [("poly", "licon"), ("sd", "licon"), ("ptap", "licon"), ("ntap", "licon"), ("licon", "li"),
-               ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
-DRAWN = ("diff", "tap", "psdm", "poly", "licon", "li", "mcon", "met1", "via", "met2")
 
 
 class RingError(Exception):
@@ -39,25 +35,24 @@ class Loop:
 
 def check_ring(gds_path, cell):
     """Judges the p+ guard ring around the mirror row of cell in the GDS at gds_path."""
-    layout, top = _read(Path(gds_path), cell)
+    try:
+        layout, top = read(gds_path, cell)
+    except GdsError as error:
+        raise RingError(str(error)) from None
     um = _Units(layout.dbu)
-    labels = _labels(layout, top)
-    top.flatten(True)
-    nets = _Nets(layout, top)
+    nets = Nets(layout, top)
 
     # PORTS
-    ports = {}
-    for text, metal, point in labels:
-        ports.setdefault(text, []).append(nets.at(metal, point))
+    ports = nets.ports()
     in_nets = {found.cluster_id for found in ports.get("in", []) if found}
     if not in_nets:
-        raise RingError(f"{gds_path}: no 'in' label on met1 or met2 in cell {cell}, "
+        raise RingError(f"{gds_path}: no 'in' label on metal in cell {cell}, "
                         "so M1 cannot be told from the mirror")
 
     # DEVICES
     m1, mirror = [], []
     for gate in nets.flat["gate"].each():
-        found = nets.at("poly", _inner_point(gate))
+        found = nets.at("poly", inner_point(gate))
         (m1 if found and found.cluster_id in in_nets else mirror).append(gate)
     if not m1:
         raise RingError(f"{gds_path}: no gate lies on the net of port 'in', so M1 cannot be told from the mirror")
@@ -98,76 +93,6 @@ def _fullest(loops):
     return max(loops, key=lambda item: len(item[1]))
 
 
-# INPUT
-def _read(path, cell):
-    if not path.is_file():
-        raise RingError(f"no GDS at {path}")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise RingError(f"{path} is not a GDSII stream")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path} cannot be read: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        names = sorted(each.name for each in layout.each_cell())
-        raise RingError(f"{path} has no cell {cell} (cells: {', '.join(names) or 'none'})")
-    return layout, top
-
-
-def _labels(layout, top):
-    """(text, metal, point) of every label in the top cell itself."""
-    found = []
-    for metal, number in r.LABELS.items():
-        index = layout.find_layer(*number)
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found.append((shape.text.string, metal, db.Point(shape.text.x, shape.text.y)))
-    return found
-
-
-class _Nets:
-    """Connectivity of the flattened top cell through the sky130 stack from diffusion and poly to met2."""
-
-    def __init__(self, layout, top):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.deep, self.flat = {}, {}
-        for name in DRAWN:
-            index = layout.find_layer(*r.LAYERS[name])
-            if index is None:
-                index = layout.layer(*r.LAYERS[name])
-            self.deep[name] = self.l2n.make_layer(index, name)
-            self.flat[name] = db.Region(top.begin_shapes_rec(index)).merged()
-
-        # DERIVED LAYERS
-        derived = {
-            "ptap": lambda layers: layers["tap"] & layers["psdm"],
-            "ntap": lambda layers: layers["tap"] - layers["psdm"],
-            "gate": lambda layers: layers["poly"] & layers["diff"],
-            "sd": lambda layers: layers["diff"] - layers["poly"],
-        }
-        for name, rule in derived.items():
-            self.deep[name] = rule(self.deep)
-            self.l2n.register(self.deep[name], name)
-            self.flat[name] = rule(self.flat).merged()
-
-        for name in self.deep:
-            self.l2n.connect(self.deep[name])
-        for lower, upper in CONNECTIONS:
-            self.l2n.connect(self.deep[lower], self.deep[upper])
-        self.l2n.extract_netlist()
-
-    def at(self, layer, point):
-        return self.l2n.probe_net(self.deep[layer], point)
-
-    def shapes(self, found, layer):
-        return self.l2n.shapes_of_net(found, self.deep[layer], True)
-
-
 # GEOMETRY
 class _Units:
     def __init__(self, dbu):
@@ -190,13 +115,6 @@ class _Units:
         points = [self.point(gate.bbox().center()) for gate in gates[:SHOWN]]
         more = f" and {len(gates) - SHOWN} more" if len(gates) > SHOWN else ""
         return ", ".join(points) + more
-
-
-def _inner_point(polygon):
-    """A point inside polygon, which its bounding box centre need not be."""
-    piece = polygon.decompose_trapezoids()[0]
-    points = list(piece.each_point())
-    return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
 
 
 def _loops(ptap):
@@ -274,7 +192,7 @@ def _contacts(um, nets, loop, inside):
         if not side.is_empty() and (nets.flat["licon"] & side).is_empty():
             problems.append(f"{where} has no licon on its {name} side at {um.point(side.bbox().center())}")
 
-    found = nets.at("ptap", _inner_point(loop.polygon))
+    found = nets.at("ptap", inner_point(loop.polygon))
     for lower, upper in zip(CONTACT_CHAIN, CONTACT_CHAIN[1:]):
         if nets.shapes(found, upper).is_empty():
             problems.append(f"{where} is contacted up to {lower} only, with no {upper} above it")
@@ -289,7 +207,7 @@ def _tie(um, nets, loop, ports):
     vss = {found.cluster_id for found in ports["vss"] if found}
     if not vss:
         return [f"{where} cannot be tied to vss: no vss label lies on metal"]
-    found = nets.at("ptap", _inner_point(loop.polygon))
+    found = nets.at("ptap", inner_point(loop.polygon))
     if found.cluster_id in vss:
         return []
     names = sorted(name for name, places in ports.items()

@@ -8,11 +8,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 from scipy.optimize import brentq
 
 from aresize import benches, corners, design as design_file, fit as body_fit, predict, sizing, spice, tables
 from aresize.blocks import follower, opamp
+from aresize.layout import arrays as layout_arrays, channel, primitives, rules as r
 from aresize.errors import BlockError
 from aresize.views import symbol
 
@@ -1109,9 +1111,48 @@ class Model(opamp.Model):
         return self.figures(design, corner, vdd, inp=(conditions or {}).get("inp"))[FIGURES_OF_ROWS[figure]]
 
 
+# ARRAYS
+# The pair is a cross-quad in two rows. The sinks and the mirror sources stand apart unit by unit in a common-centroid
+# order, the bias stacks keep their series units on shared diffusion, and the vcp stack's units stand apart so that
+# its row is no longer than the others.
+def interleaved(first, second, count):
+    """count units of each letter in the order ABBA ABBA ..., cut to 2 x count."""
+    return ((first + second * 2 + first) * count)[:2 * count]
+
+
+def cross_quad(first, second, count):
+    """Two rows of count units, each letter count times: ABBA... over BAAB..."""
+    top = ((first + second * 2 + first) * count)[:count]
+    return top + design_file.ROW_BREAK + top.translate(str.maketrans(first + second, second + first))
+
+
+def arrays(design):
+    """{array: (pattern, {letter: device})} of the floorplan for the design's unit counts."""
+    devices = design.devices
+    units = {name: device.count * device.series for name, device in devices.items()}
+    references = "P" * (devices["mref"].count // 2)
+    bias = "F" + references + "T" + "P" * (devices["mref"].count - len(references))
+    mirror = interleaved("K", "L", units["m9"])
+    return {
+        "pair": (cross_quad("A", "B", devices["m1"].count), {"A": "m1", "B": "m2"}),
+        "nmos": (interleaved("A", "B", units["m3"]) + "/RS/CNE",
+                 {"A": "m3", "B": "m4", "R": "mbn", "S": "msink", "C": "m5", "E": "m6", "N": "mcn"}),
+        "pmos": (bias + "/G" + mirror + "H/" + "Q" * units["mcp"],
+                 {"F": "mfeed", "P": "mref", "T": "m0", "G": "m7", "K": "m9", "L": "m10", "H": "m8", "Q": "mcp"}),
+    }
+
+
+def array_lines(design):
+    lines = []
+    for name, (pattern, letters) in arrays(design).items():
+        lines += [f"[array.{name}]", f'pattern = "{pattern}"']
+        lines += [f'{letter} = "{device}"' for letter, device in letters.items()] + [""]
+    return lines
+
+
 def design_text(design, evaluator):
     """The design file: sizes, bench conditions, the margins aimed at and the predicted figures at every point."""
-    lines = opamp.design_lines(design, bench(design), ROWS)
+    lines = opamp.design_lines(design, bench(design), ROWS) + array_lines(design)
     lines += ["[sizing]",
               'objective = "least area of gates and MIM that meets every binding row with its margin"',
               'rows = "the binding rows of signoff/folded_cascode.limits.toml at every corner, the supply current at '
@@ -1336,3 +1377,168 @@ def report_intro(designs):
             "vcn, bn, vcp and bp by 1 F each and moves each driver's drain (M1, M2 and M5) onto a 0 V source into "
             "its node (f1, f2 and d1). The pole is the first frequency above 1 MHz where the node's admittance "
             "turns from conductive to capacitive.")
+
+
+# FLOORPLAN
+# From the bottom: the NMOS array in the lower room of a p+ ladder on vss, the pair's n-well island on tail and Cout
+# in its upper room, and the PMOS array in an n-well on vdd above the ladder. Every array brings its terminals to
+# the channels inside its own ring, and met3 trunks join the channels.
+SIDE = 600                          # a ring's inner edge to the first diffusion beside it
+MIM_SIDE = 2000                     # the pair's n-well to Cout's bottom plate
+STRAP_TOP = 600                     # met4 from Cout's top plate to the out trunk
+GUARD_SIDES = ("nmos", "pair")      # the arrays that the ladder holds
+
+
+@dataclass
+class Floorplan:
+    stacks: dict
+    ladder: list                    # p+ rings on vss, the lower room first
+    wells: dict                     # array: n-well island
+    mim: object
+    routed: object
+
+
+def floorplan_clearances():
+    return {
+        "ring to the first diffusion": (SIDE, max(r.NDIFF_TO_PTAP_MV, primitives.WELL_GAP)),
+        "Cout's bottom plate to other met3": (MIM_SIDE, r.CAPM_TO_MET3),
+    }
+
+
+def draw(design, canvas):
+    for name in ("pair", "nmos", "pmos"):
+        if name not in design.arrays:
+            raise FoldedCascodeError(f"{design.path}: the floorplan needs [array.{name}]")
+    planned = {name: layout_arrays.plan(design, array) for name, array in design.arrays.items()}
+    required = wired_terminals(design)
+
+    # ROOMS ACROSS
+    well_margin = primitives.ptap_to_nwell()
+    probe = primitives.nwell_island(_scratch(), db.Box(0, 0, 10000, 10000), "probe")
+    well_edge = probe.nwell.right - 10000
+    pair_left = well_margin + well_edge + SIDE
+    stacks = {"nmos": layout_arrays.Stack(planned["nmos"], SIDE),
+              "pair": layout_arrays.Stack(planned["pair"], pair_left),
+              "pmos": layout_arrays.Stack(planned["pmos"], SIDE)}
+    capacitor = design.devices[CAPACITOR[0]]
+    side, length = r.nm(capacitor.width), r.nm(capacitor.length)
+    pair_well_right = stacks["pair"].right + SIDE + well_edge
+
+    # Cout's via2 column stands over the ladder's right side, so that its strap lands on the ring's met1.
+    reach = r.CAPM_TO_VIA2 + r.VIA2 // 2 - primitives.TAP // 2
+    inner_right = r.snap(max(stacks["nmos"].right + SIDE, pair_well_right + MIM_SIDE + side + reach))
+    capm_left = inner_right - reach - side
+    keepout = [db.Box(capm_left - r.CAPM_TO_MET3 - channel.TRUNK_PITCH, -10**9, 10**9, 10**9)]
+    span = (0, inner_right)
+
+    def channels():
+        found = []
+        for stack in stacks.values():
+            for name, pins in stack.pins(0, 0).items():
+                found.append(channel.Channel(name, pins))
+        return found
+
+    first = channel.plan(channels(), required, span, keepout)
+
+    # ROOMS UP THE CELL
+    ladder = []
+    lower_bottom = primitives.TAP
+    content, nmos_bounds = stacks["nmos"].place(canvas, first, lower_bottom)
+    lower = db.Box(0, lower_bottom, inner_right, content.top)
+    pair_bottom = lower.top + primitives.TAP + well_margin + well_edge
+    pair_content, pair_bounds = stacks["pair"].place(canvas, first, pair_bottom)
+    upper_top = max(pair_content.top + well_edge + well_margin, lower.top + primitives.TAP + length + 2 * MIM_SIDE)
+    upper = db.Box(0, lower.top + primitives.TAP, inner_right, r.snap(upper_top))
+    ladder.append(primitives.ring(canvas, lower, "p"))
+    ladder.append(primitives.ring(canvas, upper, "p"))
+    wells = {"pair": primitives.nwell_island(canvas, _widened(pair_content, SIDE), "tail")}
+    pmos_bottom = max(upper.top + primitives.TAP + well_margin + well_edge,
+                      wells["pair"].nwell.top + primitives.nwell_spacing() + well_edge)
+    pmos_content, pmos_bounds = stacks["pmos"].place(canvas, first, r.snap(pmos_bottom))
+    wells["pmos"] = primitives.nwell_island(canvas, _widened(pmos_content, SIDE), "vdd")
+
+    # COUT BESIDE THE PAIR, ITS BOTTOM PLATE STRAPPED TO THE LADDER'S RIGHT SIDE
+    mim = primitives.mim(canvas, capm_left, r.snap((upper.bottom + upper.top - length) // 2), side, length,
+                         strap="right")
+
+    # ROUTES WITH THE DRAWN PINS
+    bounds = {**nmos_bounds, **pair_bounds, **pmos_bounds}
+    rings = {"nmos": (lower, ladder[0]), "pair": (wells["pair"].ring.inner, wells["pair"].ring),
+             "pmos": (wells["pmos"].ring.inner, wells["pmos"].ring)}
+    final = []
+    for name, stack in stacks.items():
+        inner, ring = rings[name]
+        for channel_name, pins in stack.pins(ring.met1("top").center().y, ring.met1("bottom").center().y).items():
+            final.append(channel.Channel(channel_name, pins))
+    second = channel.plan(final, required, span, keepout)
+    routed = channel.draw(canvas, second, bounds)
+    _strap_mim(canvas, mim, routed, ladder[1])
+
+    # PORT LABELS ON METAL
+    for net in ("inp", "inn"):
+        _label_track(canvas, routed, net, stacks["pair"].names[0])
+    _label_track(canvas, routed, "bp", stacks["pmos"].names[0])
+    vss = ladder[0].met1("bottom").center()
+    canvas.label("met1", r.snap(vss.x), r.snap(vss.y), "vss")
+    vdd = wells["pmos"].ring.met1("top").center()
+    canvas.label("met1", r.snap(vdd.x), r.snap(vdd.y), "vdd")
+
+    # THICK OXIDE OVER EVERYTHING
+    canvas.box("hvi", primitives.grown(canvas.bbox("diff", "tap", "poly", "nwell"), r.HVI_OVER_DIFF))
+    return Floorplan(stacks, ladder, wells, mim, routed)
+
+
+def _scratch():
+    layout = db.Layout()
+    layout.dbu = r.DBU
+    return primitives.Canvas(layout, layout.create_cell("scratch"))
+
+
+def _widened(box, side):
+    return db.Box(box.left - side, box.bottom, box.right + side, box.top)
+
+
+def _label_track(canvas, routed, net, channel_name):
+    left, right = routed.segment(net, channel_name)
+    canvas.label("met2", r.snap((left + right) // 2), routed.track(net, channel_name), net)
+
+
+def _strap_mim(canvas, mim, routed, ring):
+    """Cout's top plate on met4 to the out trunk, and its bottom plate's met2 strap onto the ring's met1."""
+    x = routed.trunk("out")
+    if x is None:
+        raise FoldedCascodeError("out has no met3 trunk for Cout's top plate to reach")
+    y = r.snap(mim.top.center().y)
+    half = STRAP_TOP // 2
+    canvas.rect("met4", x - half, y - half, mim.top.left + half, y + half)
+    pad = r.VIA3 // 2 + r.MET3_OVER_VIA3
+    canvas.rect("met3", x - pad, y - pad, x + pad, y + pad)
+    canvas.rect("via3", x - r.VIA3 // 2, y - r.VIA3 // 2, x + r.VIA3 // 2, y + r.VIA3 // 2)
+    canvas.label("met3", x, y, "out")
+
+    strip = ring.met1("right")
+    x = strip.center().x
+    half = (r.VIA + 2 * r.MET1_OVER_VIA_ONE_WAY) // 2
+    for y in primitives.spread(mim.strap.bottom + half, mim.strap.top - half, r.VIA, 2 * half + r.MET1_SPACE):
+        centre = y + r.VIA // 2
+        canvas.rect("via", x - r.VIA // 2, y, x + r.VIA // 2, y + r.VIA)
+        canvas.rect("met1", x - half, centre - half, x + half, centre + half)
+        canvas.rect("met2", x - half, centre - half, x + half, centre + half)
+
+
+def wired_terminals(design):
+    """{(device, instance, terminal): net} of every terminal that a route must reach; the inner nodes of a stack
+    drawn on shared diffusion are wired by the diffusion."""
+    found = {}
+    split = {name for array in design.arrays.values() for name in array.split}
+    for device in design.devices.values():
+        if device.kind not in ("nmos", "pmos"):
+            continue
+        for finger in layout_arrays.instances_of(device):
+            groups = [[number] for number in finger] if device.name in split else [finger]
+            for numbers in groups:
+                unit = layout_arrays._unit("", device, numbers)
+                found[(device.name, numbers[0], "gate")] = unit.gate.net
+                for column in (unit.columns[0], unit.columns[-1]):
+                    found[column.owner] = column.net
+    return found

@@ -17,12 +17,21 @@ STRIP_MET1 = r.MCON + 2 * r.MET1_OVER_MCON_ONE_WAY
 UNIT_GAP = 500                      # diffusion to diffusion in the mirror row
 NWELL_RING_INSIDE = r.NWELL_OVER_DNWELL_INSIDE + 100
 NWELL_RING_OUTSIDE = r.NWELL_OVER_DNWELL_OUTSIDE + 100
+NWELL_OVER_RING = max(r.NWELL_OVER_NTAP_MV, r.NWELL_OVER_PDIFF_MV)
+WELL_GAP = 300                      # island ring to a PMOS outline in the content
+MIM_VIA3_PITCH = r.VIA3 + r.VIA3_SPACE
+MIM_VIA2_PITCH = r.VIA2 + r.VIA2_SPACE
+MIM_TOP_INSET = r.CAPM_OVER_VIA3 - r.MET4_OVER_VIA3
+MIM_LEDGE = r.CAPM_TO_VIA2 + r.VIA2 + r.MET3_OVER_VIA2
+MIM_MET3_CLEAR = max(r.BOTTOM_PLATE_TO_MET3, r.CAPM_TO_MET3 - r.MET3_OVER_CAPM)
 
 
 def clearances():
     """{name: (drawn, least allowed)} for the dimensions above."""
     poly_cut = GATE_BAR_GAP + (GATE_BAR - r.LICON) // 2       # diffusion to the poly contacts
     ntap_inset = (NWELL_RING_INSIDE + NWELL_RING_OUTSIDE - TAP) // 2
+    strap_cuts = ((r.CAPM_WIDTH - r.VIA2) // MIM_VIA2_PITCH) * MIM_VIA2_PITCH + r.VIA2
+    strap_area = (strap_cuts + 2 * r.MET2_OVER_VIA2) * (r.VIA2 + 2 * r.MET2_OVER_VIA2)
     return {
         "column contact to gate": ((SOURCE_DRAIN - r.LICON) // 2, r.LICON_TO_GATE),
         "diffusion past the gate": (SOURCE_DRAIN, r.DIFF_PAST_GATE),
@@ -49,6 +58,27 @@ def clearances():
         "n-well ring width": (NWELL_RING_INSIDE + NWELL_RING_OUTSIDE, r.NWELL_WIDTH),
         "n-well around the n+ ring": (ntap_inset, r.NWELL_OVER_NTAP_MV),
         "n+ ring to the p+ ring": (r.PTAP_TO_NWELL_MV + ntap_inset, r.NTAP_TO_PTAP_MV),
+        "poly contact to a PMOS diffusion": (poly_cut, r.POLY_LICON_TO_PDIFF),
+        "poly contact to a PMOS psdm": (poly_cut - r.IMPLANT_OVER_DIFF, r.POLY_LICON_TO_PSDM),
+        "island ring to a PMOS diffusion": (WELL_GAP, r.PDIFF_TO_NTAP_MV),
+        "island ring to a PMOS poly": (WELL_GAP, r.POLY_TO_TAP),
+        "island ring's nsdm to a PMOS psdm": (WELL_GAP - 2 * r.IMPLANT_OVER_DIFF, 0),
+        "n-well around the island ring": (NWELL_OVER_RING, r.NWELL_OVER_NTAP_MV),
+        "n-well around a PMOS diffusion": (WELL_GAP + TAP + NWELL_OVER_RING, r.NWELL_OVER_PDIFF_MV),
+        "island n-well to a p+ tap": (ptap_to_nwell(), r.PTAP_TO_NWELL_MV),
+        "island ring to a p+ tap": (NWELL_OVER_RING + ptap_to_nwell(), r.NTAP_TO_PTAP_MV),
+        "n-wells on different nets": (nwell_spacing(), r.NWELL_SPACE_HV),
+        "met3 around a via3": (r.MET3_OVER_CAPM + r.CAPM_OVER_VIA3, r.MET3_OVER_VIA3),
+        "met4 around a via3": (r.CAPM_OVER_VIA3 - MIM_TOP_INSET, r.MET4_OVER_VIA3),
+        "met4 top plate of the least capm": (r.CAPM_WIDTH - 2 * MIM_TOP_INSET, r.MET4_WIDTH),
+        "via3 pitch": (MIM_VIA3_PITCH - r.VIA3, r.VIA3_SPACE),
+        "via2 pitch": (MIM_VIA2_PITCH - r.VIA2, r.VIA2_SPACE),
+        "strap via2 to the capm": (MIM_LEDGE - r.VIA2 - r.MET3_OVER_VIA2, r.CAPM_TO_VIA2),
+        "met3 ledge around its via2": (min(MIM_LEDGE - r.CAPM_TO_VIA2 - r.VIA2, r.MET3_OVER_CAPM), r.MET3_OVER_VIA2),
+        "met2 strap width": (r.VIA2 + 2 * r.MET2_OVER_VIA2, r.MET2_WIDTH),
+        "met2 strap area of the least capm": (strap_area, r.MET2_AREA),
+        "met3 keep-out around the bottom plate": (MIM_MET3_CLEAR, r.BOTTOM_PLATE_TO_MET3),
+        "met3 keep-out around the capm": (MIM_MET3_CLEAR + r.MET3_OVER_CAPM, r.CAPM_TO_MET3),
     }
 
 
@@ -112,6 +142,10 @@ def contact_row(canvas, xs, ys, cut="licon"):
 
 
 # TRANSISTOR
+IMPLANTS = {"n": (("nsdm", r.IMPLANT_OVER_DIFF), ("hvntm", r.HVNTM_OVER_DIFF)),
+            "p": (("psdm", r.IMPLANT_OVER_DIFF),)}
+
+
 @dataclass
 class Mos:
     diff: db.Box
@@ -119,23 +153,33 @@ class Mos:
     columns: list                   # (terminal, met1 strip), left to right
     gate_bar: db.Box                # met1 over the poly contacts
     outline: db.Box
+    kind: str = "n"
 
     def strips(self, terminal):
-        return [strip for kind, strip in self.columns if kind == terminal]
+        return [strip for name, strip in self.columns if name == terminal]
 
 
-def nmos(canvas, x, y, width, length, fingers, first="source"):
-    """Thick-oxide NMOS with shared diffusion and its poly contacts above the diffusion."""
+def mos(canvas, kind, x, y, width, length, terminals):
+    """Thick-oxide NMOS ('n') or PMOS ('p') gates on one diffusion, its contacted columns named by terminals.
+
+    Inner columns may be nodes of their own, as in a series stack (["drain", "m3_1_1", "source"]).
+    The n-well of a PMOS is drawn by the region around it.
+    """
+    if kind not in IMPLANTS:
+        raise ValueError(f"transistor kind {kind!r} is neither 'n' nor 'p'")
     if width < r.GATE_WIDTH_MIN or length < r.GATE_LENGTH_MV:
         raise ValueError(f"an {width}/{length} nm gate is below the kit's minimum")
+    if len(terminals) < 2:
+        raise ValueError(f"terminals {terminals} name fewer than the two columns of one gate")
     pitch = length + SOURCE_DRAIN
-    diff = canvas.rect("diff", x, y, x + fingers * pitch + SOURCE_DRAIN, y + width)
+    gate_count = len(terminals) - 1
+    diff = canvas.rect("diff", x, y, x + gate_count * pitch + SOURCE_DRAIN, y + width)
 
     # GATES AND POLY BAR
     bar_bottom = diff.top + GATE_BAR_GAP
     bar_top = bar_bottom + GATE_BAR
     gates = []
-    for index in range(fingers):
+    for index in range(gate_count):
         left = x + SOURCE_DRAIN + index * pitch
         canvas.rect("poly", left, diff.bottom - ENDCAP, left + length, bar_bottom)
         gates.append(db.Box(left, diff.bottom, left + length, diff.top))
@@ -148,22 +192,27 @@ def nmos(canvas, x, y, width, length, fingers, first="source"):
     canvas.box("npc", grown(cuts, r.NPC_OVER_POLY_LICON))
     gate_bar = canvas.box("met1", grown(cuts, r.MET1_OVER_MCON_ONE_WAY))
 
-    # SOURCE AND DRAIN COLUMNS
+    # SOURCE, DRAIN AND INNER COLUMNS
     ys = spread(diff.bottom + COLUMN_INSET, diff.top - COLUMN_INSET, r.LICON)
-    kinds = (first, "drain" if first == "source" else "source")
     columns = []
-    for index in range(fingers + 1):
+    for index, terminal in enumerate(terminals):
         left = x + index * pitch + (SOURCE_DRAIN - r.LICON) // 2
         cuts = contact_row(canvas, [left], ys)
         canvas.box("li", grown(cuts, r.LI_OVER_LICON))
-        columns.append((kinds[index % 2], canvas.box("met1", grown(cuts, r.MET1_OVER_MCON_ONE_WAY))))
+        columns.append((terminal, canvas.box("met1", grown(cuts, r.MET1_OVER_MCON_ONE_WAY))))
 
     # IMPLANTS
-    canvas.box("nsdm", grown(diff, r.IMPLANT_OVER_DIFF))
-    canvas.box("hvntm", grown(diff, r.HVNTM_OVER_DIFF))
+    for implant, over in IMPLANTS[kind]:
+        canvas.box(implant, grown(diff, over))
     outline = db.Box(diff.left, diff.bottom - ENDCAP, diff.right, bar_top)
     canvas.box("hvi", grown(outline, r.HVI_OVER_DIFF))
-    return Mos(diff, gates, columns, gate_bar, outline)
+    return Mos(diff, gates, columns, gate_bar, outline, kind)
+
+
+def nmos(canvas, x, y, width, length, fingers, first="source"):
+    """Thick-oxide NMOS fingers whose columns alternate between first and the other of source and drain."""
+    other = "drain" if first == "source" else "source"
+    return mos(canvas, "n", x, y, width, length, [(first, other)[index % 2] for index in range(fingers + 1)])
 
 
 # TAPS
@@ -242,6 +291,87 @@ def frame(outer, inner):
             db.Box(outer.left, inner.top, outer.right, outer.top),
             db.Box(outer.left, inner.bottom, inner.left, inner.top),
             db.Box(inner.right, inner.bottom, outer.right, inner.top)]
+
+
+# N-WELL ISLAND
+@dataclass
+class Well:
+    ring: Ring                      # n+ ring just outside the content
+    nwell: db.Box
+    net: str
+    outline: db.Box
+
+
+def nwell_island(canvas, content, net):
+    """One n-well on net over content and the n+ ring around it. PMOS outlines keep WELL_GAP from content's edge."""
+    if content.empty() or content.width() <= 0 or content.height() <= 0:
+        raise ValueError(f"n-well island content {content} is empty")
+    if not net:
+        raise ValueError("an n-well island needs the name of its net")
+    tie = ring(canvas, content, "n")
+    nwell = canvas.box("nwell", grown(tie.outer, NWELL_OVER_RING))
+    canvas.box("hvi", nwell)
+    return Well(tie, nwell, net, nwell)
+
+
+def nwell_spacing():
+    """Least gap between the n-wells of two islands on different nets."""
+    return max(r.NWELL_SPACE, r.NWELL_SPACE_HV, r.HVI_SPACE)
+
+
+def ptap_to_nwell():
+    """Least gap from an island's n-well to a p+ tap outside it.
+
+    The hvi of the well and of the tap then stand closer than hvi.2a allows, so the caller fills the gap with hvi.
+    """
+    return max(r.PTAP_TO_NWELL_MV, r.NTAP_TO_PTAP_MV - NWELL_OVER_RING)
+
+
+# MIM CAPACITOR
+@dataclass
+class Mim:
+    capm: db.Box
+    bottom: db.Box                  # met3 plate with its ledge
+    top: db.Box                     # met4 over the via3 array
+    strap: db.Box                   # met2 under the ledge's via2 row
+    outline: db.Box
+    keepout: db.Box                 # met3 of other nets stays outside
+
+
+def mim(canvas, x, y, width, length, strap="left"):
+    """sky130_fd_pr__cap_mim_m3_1 with a capm of width along x and length along y, its bottom plate led out on met2."""
+    if min(width, length) < r.CAPM_WIDTH:
+        raise ValueError(f"a {width} x {length} nm capm is below the kit's {r.CAPM_WIDTH} nm")
+    if strap not in ("left", "right", "bottom", "top"):
+        raise ValueError(f"strap side {strap!r} is none of left, right, bottom and top")
+    capm = canvas.rect("capm", x, y, x + width, y + length)
+
+    # TOP PLATE
+    inside = grown(capm, -r.CAPM_OVER_VIA3)
+    canvas.squares("via3", r.VIA3, spread(inside.left, inside.right, r.VIA3, MIM_VIA3_PITCH),
+                   spread(inside.bottom, inside.top, r.VIA3, MIM_VIA3_PITCH))
+    top = canvas.box("met4", grown(capm, -MIM_TOP_INSET))
+
+    # BOTTOM PLATE AND ITS STRAP
+    plate = grown(capm, r.MET3_OVER_CAPM)
+    ledge = {"left": db.Box(capm.left - MIM_LEDGE, plate.bottom, plate.right, plate.top),
+             "right": db.Box(plate.left, plate.bottom, capm.right + MIM_LEDGE, plate.top),
+             "bottom": db.Box(plate.left, capm.bottom - MIM_LEDGE, plate.right, plate.top),
+             "top": db.Box(plate.left, plate.bottom, plate.right, capm.top + MIM_LEDGE)}[strap]
+    bottom = canvas.box("met3", ledge)
+    reach = r.CAPM_TO_VIA2 + r.VIA2
+    if strap in ("left", "right"):
+        cuts_x = [capm.left - reach if strap == "left" else capm.right + r.CAPM_TO_VIA2]
+        cuts_y = spread(capm.bottom, capm.top, r.VIA2, MIM_VIA2_PITCH)
+    else:
+        cuts_x = spread(capm.left, capm.right, r.VIA2, MIM_VIA2_PITCH)
+        cuts_y = [capm.bottom - reach if strap == "bottom" else capm.top + r.CAPM_TO_VIA2]
+    canvas.squares("via2", r.VIA2, cuts_x, cuts_y)
+    cuts = db.Box(min(cuts_x), min(cuts_y), max(cuts_x) + r.VIA2, max(cuts_y) + r.VIA2)
+    strap_box = canvas.box("met2", grown(cuts, r.MET2_OVER_VIA2))
+
+    outline = bottom + strap_box
+    return Mim(capm, bottom, top, strap_box, outline, grown(bottom, MIM_MET3_CLEAR))
 
 
 # COMMON-CENTROID MIRROR ROW

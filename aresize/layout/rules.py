@@ -23,14 +23,21 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5)}
-PINS = {"met1": (68, 16), "met2": (69, 16)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 # WELLS
 NWELL_OVER_DNWELL_OUTSIDE = 400     # nwell.5a (Magic)
 NWELL_OVER_DNWELL_INSIDE = 1030     # nwell.6
 NWELL_WIDTH = 840                   # nwell.1
+NWELL_SPACE = 1270                  # nwell.2a
+NWELL_SPACE_HV = 2000               # nwell.8 (Magic, for HV n-wells; the KLayout decks check nwell.2a only)
 
 # DIFFUSION AND TAP
 GATE_WIDTH_MIN = 420                # diff/tap.2 (Magic)
@@ -40,6 +47,8 @@ NTAP_TO_PTAP_MV = 760               # diff/tap.20 (Magic)
 NWELL_OVER_NTAP_MV = 330            # diff/tap.19 (Magic)
 NDIFF_TO_NWELL_MV = 430             # hvdifftap.18 (Magic's diff/tap.9 checks 340)
 PTAP_TO_NWELL_MV = 430              # hvdifftap.20 (Magic's diff/tap.11 checks 130)
+NWELL_OVER_PDIFF_MV = 330           # diff/tap.17 (Magic; sky130A.lydrc's difftap.8 checks 180)
+PDIFF_TO_NTAP_MV = 270              # diff/tap.3 (Magic, MV diffusion to MV tap)
 
 # IMPLANTS AND THICK OXIDE
 IMPLANT_WIDTH = 380                 # nsdm.2, psdm.2
@@ -47,6 +56,7 @@ IMPLANT_OVER_DIFF = 125             # nsd.5a, psd.5a
 HVI_OVER_DIFF = 185                 # diff/tap.22 asks 180, Magic grows HVI by 185
 HVNTM_OVER_DIFF = 185               # hvntm.3
 HVNTM_WIDTH = 700                   # hvntm.1
+HVI_SPACE = 700                     # hvi.2a
 
 # POLY
 GATE_LENGTH_MV = 500                # poly.13 (Magic)
@@ -64,6 +74,7 @@ LICON_IN_POLY = 80                  # licon.8a (Magic)
 LICON_TO_GATE = 55                  # licon.11 (Magic)
 POLY_LICON_TO_DIFF = 190            # licon.14 (Magic)
 POLY_LICON_TO_PSDM = 110            # licon.9
+POLY_LICON_TO_PDIFF = 235           # licon.9 + psdm.5a (Magic)
 NPC_OVER_POLY_LICON = 100           # licon.15
 NPC_TO_DIFF_LICON = 90              # licon.4
 NPC_WIDTH = 270                     # npc.1
@@ -80,11 +91,36 @@ MET1_SPACE = 140                    # m1.2
 MET1_AREA = 83000                   # m1.6
 MET1_OVER_MCON_ONE_WAY = 60         # m1.5
 VIA = 150                           # via.1a
+VIA_SPACE = 170                     # via.2
 MET1_OVER_VIA_ONE_WAY = 85          # via.5a
 MET2_WIDTH = 140                    # m2.1
 MET2_SPACE = 140                    # m2.2
 MET2_AREA = 67600                   # m2.6
 MET2_OVER_VIA_ONE_WAY = 85          # m2.5
+
+# VIA2, METAL 3, VIA3 AND METAL 4
+VIA2 = 200                          # via2.1a
+VIA2_SPACE = 200                    # via2.2
+MET2_OVER_VIA2 = 85                 # via2.4 asks 40; Magic asks 85 on two adjacent sides
+MET3_OVER_VIA2 = 85                 # via2.5
+MET3_WIDTH = 300                    # m3.1
+MET3_SPACE = 300                    # m3.2
+MET3_AREA = 240000                  # m3.6
+VIA3 = 200                          # via3.1
+VIA3_SPACE = 200                    # via3.2
+MET3_OVER_VIA3 = 90                 # via3.5
+MET4_OVER_VIA3 = 65                 # m4.3
+MET4_WIDTH = 300                    # m4.1
+MET4_SPACE = 300                    # m4.2
+MET4_AREA = 240000                  # m4.4a
+
+# MIM CAPACITOR
+CAPM_WIDTH = 1000                   # capm.1
+MET3_OVER_CAPM = 140                # capm.3
+CAPM_OVER_VIA3 = 140                # capm.4
+CAPM_TO_MET3 = 1340                 # capm.11 (Magic: unrelated metal3; the KLayout deck asks 500)
+CAPM_TO_VIA2 = 140                  # capm.8 (Magic checks 100 past via2.4)
+BOTTOM_PLATE_TO_MET3 = 1200         # capm.2b_a
 
 # MAGIC EXTRACTION
 # Magic draws p-well only this close around a diffusion or tap and closes gaps below MAGIC_PWELL_CLOSE (cifinput).

@@ -3,20 +3,23 @@ from pathlib import Path
 
 import klayout.db as db
 
+from aresize.layout import nets as tracing
 from aresize.layout import rules as r
 
 LEF_VERSION = "5.8"
 
-# ROUTING LAYERS AND THEIR CUTS
-METALS = {"li1": r.LAYERS["li"], "met1": r.LAYERS["met1"], "met2": r.LAYERS["met2"]}
-CUTS = {"mcon": (r.LAYERS["mcon"], "li1", "met1"), "via": (r.LAYERS["via"], "met1", "met2")}
-LABELS = {"met1": r.LABELS["met1"], "met2": r.LABELS["met2"]}
+# ROUTING LAYERS, BY THEIR LEF NAMES
+METALS = {"li1": "li", "met1": "met1", "met2": "met2"}
 PIN_METALS = ("met1", "met2")
 
 # ANTENNA TRACE, FROM THE PIN METAL DOWN TO POLY AND DIFFUSION
 DEVICE_LAYERS = ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via", "met2")
-DEVICE_CONNECTIONS = [("licon", "poly"), ("licon", "source_drain"), ("licon", "tap"), ("licon", "li"),
-                      ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+READ_ERRORS = {
+    tracing.MISSING: "{path}: no such layout; draw it first with 'aresize layout'",
+    tracing.NOT_GDS: "{path}: not a readable layout (not a GDSII stream)",
+    tracing.UNREADABLE: "{path}: not a readable layout ({detail})",
+    tracing.NO_CELL: "{path}: no cell {cell} (cells: {detail})",
+}
 
 class LefError(Exception):
     pass
@@ -66,45 +69,24 @@ def lef_text(gds_path, cell, ports, directions):
 
 
 def _read(gds_path, cell):
-    if not gds_path.is_file():
-        raise LefError(f"{gds_path}: no such layout; draw it first with 'aresize layout'")
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise LefError(f"{gds_path}: not a readable layout ({error})") from None
-    if not layout.has_cell(cell):
-        names = ", ".join(sorted(each.name for each in layout.each_cell())) or "none"
-        raise LefError(f"{gds_path}: no cell {cell} (cells: {names})")
-    top = layout.cell(cell)
+        layout, top = tracing.read(gds_path, cell)
+    except tracing.GdsError as error:
+        raise LefError(error.worded(READ_ERRORS)) from None
     if top.bbox().empty():
         raise LefError(f"{gds_path}: cell {cell} is empty")
     return layout, top
 
 
 def _net_metal(layout, top):
-    """{layer: {net name: region}} of the cell's metal, flattened and joined through mcon and via."""
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    for name, (number, datatype) in METALS.items():
-        layers[name] = extractor.make_layer(layout.layer(number, datatype), name)
-        extractor.connect(layers[name])
-    for name, ((number, datatype), below, above) in CUTS.items():
-        cut = extractor.make_layer(layout.layer(number, datatype), name)
-        extractor.connect(cut)
-        extractor.connect(layers[below], cut)
-        extractor.connect(cut, layers[above])
-    for name, (number, datatype) in LABELS.items():
-        labels = extractor.make_text_layer(layout.layer(number, datatype), f"{name}_labels")
-        extractor.connect(layers[name], labels)
-    extractor.extract_netlist()
+    """{layer: {net name: region}} of the cell's metal, flattened and joined through the wiring only."""
+    nets = tracing.Nets(layout, top, devices=False)
 
     # Unlabelled nets get names like $12 and the labels of one net are joined with commas, so neither matches a port.
-    circuit = extractor.netlist().circuit_by_name(top.name)
     metal = {name: {} for name in METALS}
-    for net in circuit.each_net():
-        for name, layer in layers.items():
-            region = extractor.shapes_of_net(net, layer, True)
+    for net in nets.nets():
+        for name, layer in METALS.items():
+            region = nets.shapes(net, layer)
             if not region.is_empty():
                 key = net.expanded_name()
                 metal[name][key] = metal[name].get(key, db.Region()) + region
@@ -119,34 +101,19 @@ def _antennas(gds_path, layout, top, ports):
     if missing:
         raise LefError(f"{gds_path}: cell {top.name} has no {', '.join(missing)} to trace the antenna areas through")
 
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_layer(index, name) for name, index in indices.items()}
-
-    # A gate splits its diffusion, so that the source and the drain are nets of their own.
-    layers["source_drain"] = layers["diff"] - layers["poly"]
-    extractor.register(layers["source_drain"], "source_drain")
-    for name, layer in layers.items():
-        if name != "diff":
-            extractor.connect(layer)
-    for lower, upper in DEVICE_CONNECTIONS:
-        extractor.connect(layers[lower], layers[upper])
-    for name, (number, datatype) in LABELS.items():
-        labels = extractor.make_text_layer(layout.layer(number, datatype), f"{name}_labels")
-        extractor.connect(layers[name], labels)
-    extractor.extract_netlist()
+    nets = tracing.Nets(layout, top)
 
     # Tap diffusion is left out of the diffusion area. Counting only sources and drains under-states the path that
     # discharges a pin, which can only make the router's antenna check stricter.
-    diff = db.Region(top.begin_shapes_rec(indices["diff"]))
     antennas = {port: (0, 0) for port in ports}
-    for net in extractor.netlist().circuit_by_name(top.name).each_net():
+    for net in nets.nets():
         named = sorted({name for name in net.expanded_name().split(",") if name in antennas})
         if len(named) > 1:
             raise LefError(f"{gds_path}: ports {', '.join(named)} of {top.name} are joined through poly or diffusion")
         if named:
             gate, source_drain = antennas[named[0]]
-            gate += (extractor.shapes_of_net(net, layers["poly"], True) & diff).area()
-            source_drain += extractor.shapes_of_net(net, layers["source_drain"], True).area()
+            gate += (nets.shapes(net, "poly") & nets.flat["diff"]).area()
+            source_drain += nets.shapes(net, "sd").area()
             antennas[named[0]] = (gate, source_drain)
     return antennas
 
