@@ -268,11 +268,15 @@ def _arrays(tables, devices, where):
     fingers x series times, for one series unit standing apart, which the router joins to the next."""
     if not isinstance(tables, dict) or not all(isinstance(table, dict) for table in tables.values()):
         raise DesignError(f"{where}: 'array' must hold [array.NAME] tables")
-    arrays, placed = {}, {}
+    arrays, placed, folded = {}, {}, {}
     instances = {f"{name}_{index}".lower() for name, device in devices.items()
                  for index in range(1, device.count * device.series + 1)}
     for name, table in tables.items():
         here = f"{where} [array.{name}]"
+        if name.lower() in folded:
+            raise DesignError(f"{here}: [array.{folded[name.lower()]}] and [array.{name}] differ only in case, "
+                              "and SPICE reads their dummies as one instance")
+        folded[name.lower()] = name
         pattern = _text(table, "pattern", here)
         rows = tuple(pattern.split(ROW_BREAK))
         if any(not row for row in rows):

@@ -186,7 +186,8 @@ def clear_x(net, left, right, above, pitch=None):
     pitch = pitch or channel.PIN_PITCH
     middle = r.snap((left + right) // 2)
     others = [pin.x for pin in above if pin.net != net]
-    candidates = sorted(range(r.snap(left), right + 1, r.GRID), key=lambda x: (abs(x - middle), x))
+    first = -(-left // r.GRID) * r.GRID
+    candidates = sorted(range(first, right + 1, r.GRID), key=lambda x: (abs(x - middle), x))
     for x in candidates:
         if all(abs(x - other) >= pitch for other in others):
             return x

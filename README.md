@@ -39,13 +39,13 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | sizing | `make size` | designs/follower.toml, designs/follower_gb.toml, designs/miller.toml, designs/folded_cascode.toml (committed, generated) |
 | bench decks | `make benches` | benches/*.sp, benches/junction/follower.sp, benches/miller/*.sp, benches/folded_cascode/*.sp (committed, generated from benches/templates/ and the design files' [bench] tables) |
 | netlist | `make netlist` | cells/NAME.spice of every design file (committed, generated) |
-| layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds (never committed) |
+| layout | `make layout` | build/gds/follower.gds, build/gds/follower_gb.gds, build/gds/folded_cascode.gds (never committed) |
 | extraction | `make extract` | build/extracted/follower.spice, build/extracted/follower_gb.spice |
 | predictions | `make predict` | doc/predictions.md (committed, generated) |
 | views | `make views` | cells/follower.va, cells/NAME.sym, lef/NAME.lef (committed, generated) |
 | sign-off | `make signoff` | build/signoff/follower/report.json |
 | Miller sign-off | `make signoff-miller` | build/signoff/miller/report.json, at schematic level |
-| folded-cascode sign-off | `make signoff-folded-cascode` | build/signoff/folded_cascode/report.json, at schematic level |
+| folded-cascode sign-off | `make signoff-folded-cascode` | build/signoff/folded_cascode/report.json, on the rc extraction of its layout |
 | datasheet | `make datasheet` | doc/datasheet_follower.md (committed, generated from the last sign-off run) |
 | Miller study, outside CI | `make miller-study` | the loop, step and input-sweep benches at the op-amp's crossings (doc/miller.md) |
 | folded-cascode study, outside CI | `make folded-cascode-study` | the loop, input-sweep and start-up benches at the op-amp's crossings (doc/folded_cascode.md) |
@@ -120,7 +120,13 @@ The second block is a two-stage Miller op-amp (`miller`) that drives the followe
 
 ## Folded-cascode op-amp
 
-The third block, `folded_cascode`, will take the Miller op-amp's place in the buffer and be laid out whole, so the rows of its locked table are binding. It is held at schematic level for now. designs/folded_cascode.toml is written by `aresize size folded_cascode`; the starting design written by hand from the plan, which the study ran on, is kept as tests/cases/folded_cascode_start.toml. The circuit has a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly. range.sp sweeps inp, and startup.sp ramps the supply from 0 V and prints each bias node's final value against the operating point at full supply, both for the study (benches/folded_cascode/study.toml). The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml runs both at the table's 15 corners and both supplies and holds the schematic to every binding row through the items ROW/schematic. Each row itself waits for the layout and extraction in signoff/pending, so the run ends SIGNOFF OPEN. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1) must fail phase_margin/schematic and dc_gain/schematic. `aresize size folded_cascode` writes designs/folded_cascode.toml from candidates of the pair, the units in series of the sinks and the mirror sources, the cascodes' length, the reference's units and Cout, holding every binding row and our own gain rows at 3.6 V (which the study showed were needed) with the prediction tolerances as margins. `aresize relations folded_cascode --corner C` prints its operating point and terms. `aresize predict folded_cascode` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at five corners within 1.5 dB, 10%, 5 degrees and 3%, and the poles at f1, f2 and d1, each from its node's own admittance, within 20%; it writes doc/predictions_folded_cascode.md and exits 1 on any miss. The faults dropped_cascode_gain and dropped_folding_pole must make it miss. doc/folded_cascode.md gives the circuit, its figures and the study.
+The third block, `folded_cascode`, takes the Miller op-amp's place in the buffer and is laid out whole, so the rows of its locked table are binding. designs/folded_cascode.toml is written by `aresize size folded_cascode`; the starting design written by hand from the plan, which the study ran on, is kept as tests/cases/folded_cascode_start.toml. The circuit has a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly. range.sp sweeps inp, and startup.sp ramps the supply from 0 V and prints each bias node's final value against the operating point at full supply, both for the study (benches/folded_cascode/study.toml). The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml draws nothing itself: it judges build/gds/folded_cascode.gds in DRC (the kit's KLayout deck and Magic) and LVS, extracts it with wire resistance and runs both benches on the extracted netlist at the table's 15 corners and both supplies, and the run ends SIGNOFF PASS. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1), each drawn again, must fail phase_margin and dc_gain, and pair_not_centroid (the pair drawn AABB in both rows) must make `aresize check-centroid folded_cascode` fail. `aresize size folded_cascode` writes designs/folded_cascode.toml from candidates of the pair, the units in series of the sinks and the mirror sources, the cascodes' length, the reference's units and Cout, holding every binding row and our own gain rows at 3.6 V (which the study showed were needed) with the prediction tolerances as margins. `aresize relations folded_cascode --corner C` prints its operating point and terms. `aresize predict folded_cascode` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at five corners within 1.5 dB, 10%, 5 degrees and 3%, and the poles at f1, f2 and d1, each from its node's own admittance, within 20%; it writes doc/predictions_folded_cascode.md and exits 1 on any miss. The faults dropped_cascode_gain and dropped_folding_pole must make it miss. doc/folded_cascode.md gives the circuit, its figures, the layout and the study.
+
+### Layout parts
+
+The layout is drawn from the design file by parts in aresize/layout that serve any block: one thick-oxide transistor for both kinds with its gates side by side and any number of them in series on shared diffusion (primitives.mos), p+ and n+ tap rings, an n-well island on a named net with its n+ ring, the kit's MIM with a via3 array to met4 and its bottom plate strapped to met2, pattern arrays with a dummy at each end of every row (arrays.py, from the design file's [array.NAME] tables, which the netlist writer reads too), and a channel router of our own (channel.py): each row brings its gates and its sources and drains to met1 stubs at the edges of the channels above and below it, the left-edge algorithm gives each net a met2 track in each channel, ordered where pins from both edges stand too close, and a net in several channels gets a met3 trunk. Each rule comes once from the kit's KLayout deck or Magic's tech file, with its name, in rules.py. The follower keeps its own floorplan of these and older parts, and its GDS is unchanged.
+
+`aresize check-centroid folded_cascode` reads build/gds/folded_cascode.gds, finds every gate on inp and on inn inside the n-well that holds both, and passes only with their area-weighted centroids within 5 nm of each other in x and in y. It exits 1 on a miss, and 2 on a missing, garbled or empty GDS, a missing cell, label or gate. The GDS reading and net tracing of the ring check, the LEF's antenna areas, the junction study and the centroid check stand once, in aresize/layout/nets.py.
 
 Where sinks or bias diodes need more length than one device, a device in the design file takes `series = N`: each finger is then N units in series from drain to source, each a repeated instance on inner nets NAME_FINGER_LEVEL, and the area counts every unit.
 
@@ -134,7 +140,7 @@ The specification tables are locked copies in signoff/ (follower.limits.toml, mi
 
 The stretch row gain_grounded_bulk is missed, as the plan expects of a follower with its bulk on ground: the sign-off run of 2026-12-25 gave 0.788 at fs_hot against 0.95. signoff prints the miss as a note on every run. It cannot stand in signoff/pending, because a stretch row gates nothing and signoff refuses a pending row under which nothing fails.
 
-The folded cascode is not laid out yet. Its rows stand in signoff/pending, each as folded_cascode:spec:ROW, because each fails for want of the extracted netlist. Its layout checks (drc, lvs, pex, lef) print N/A, its stretch row area is printed as not measured, and the plan's fault pair_not_centroid and the `aresize check-centroid` check that it guards are not built. None of these can stand in signoff/pending, because signoff refuses a pending row under which nothing fails; they are the work of the next issues.
+The folded cascode's stretch row area is missed: the sign-off run of 2026-12-25 measured 4291 um^2 against at most 2000 um^2, printed as a note on every run. Its lef check prints N/A, because the block has no LEF yet.
 
 ## Listed misses
 

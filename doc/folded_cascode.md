@@ -4,7 +4,7 @@ The folded-cascode op-amp takes the Miller op-amp's place in the buffer with the
 
 The 1 uA reference out of bp runs through Mref, a PMOS diode of two units, and M0 and Mfeed copy it at one unit each. Mfeed feeds the NMOS stack of Mcn over Mbn, which gives bn to the sinks and vcn, one VGS higher, to the NMOS cascodes. Msink copies bn into Mcp, a PMOS diode of four units in series, whose low W/L sets vcp low enough to leave M9 and M10 about 0.3 V.
 
-The op-amp is held at schematic level. designs/folded_cascode.toml is written by `aresize size folded_cascode`. The starting design, written by hand from the review's sizing, is kept as tests/cases/folded_cascode_start.toml. The two differ only in the input pair and Cout. No layout is drawn.
+designs/folded_cascode.toml is written by `aresize size folded_cascode`. The starting design, written by hand from the review's sizing, is kept as tests/cases/folded_cascode_start.toml. The two differ only in the input pair and Cout. The cell is laid out whole (Layout, below) and signed off on its extracted netlist.
 
 ## Ports
 
@@ -37,7 +37,7 @@ Every transistor unit is one 4 um finger of the kit's 5 V devices. Parallel unit
 | Mcp | PMOS diode for vcp | 1 x 4/8, 4 in series | 1 x 4/8, 4 in series | vcp, vcp, vdd, vdd |
 | Cout | MIM, sky130_fd_pr__cap_mim_m3_1 | 20 x 20 | 22.2 x 22.2 | top plate on out, bottom on vss |
 
-The gates take 800 um^2 in both designs, because the pair's 8 x 4/2 um has the area of 4 x 4/4 um. Cout takes 400 um^2 against 493 um^2, so the sized design takes 1200 um^2 of gates and MIM against 1293 um^2. The relations put 812 fF on Cout at tt. No layout exists, so the area row stands unmeasured.
+The gates take 800 um^2 in both designs, because the pair's 8 x 4/2 um has the area of 4 x 4/4 um. Cout takes 400 um^2 against 493 um^2, so the sized design takes 1200 um^2 of gates and MIM against 1293 um^2. The relations put 812 fF on Cout at tt. The drawn cell takes 4291 um^2 (Layout, below).
 
 ## Budget
 
@@ -57,25 +57,47 @@ The reference sets 0.5 uA in each unit of Mref, and every one-unit copy of bp or
 
 The loop bench prints 2.9933 uA at tt for the same point. Channel-length modulation raises the current with the supply, to at most 3.017 uA at 3.6 V (ff 85 C), against the 4 uA of the supply_current row. M9 and M10 keep 0.32 V from source to drain at tt, 0.35 V at ff and fs 85 C and 0.276 to 0.277 V at ss and sf -40 C, read from the operating points of the same run.
 
-## Sign-off at schematic level
+## Sign-off
 
-`signoff run signoff/folded_cascode.toml` on the sized design on 2026-12-25 ended SIGNOFF OPEN, with rebuilt 6 of 6 and faults 2 of 2. It ran the table's 15 corners at their supply (3.3 V at tt, 3.0 V elsewhere), the supply-current row and our two own rows again at 3.6 V, and the offset row over 40 mismatch samples at tt. Every row holds on the extracted netlist, so each stands in signoff/pending until the layout exists, and its item ROW/schematic holds the schematic to the row's limit. Every ROW/schematic item was met. The table adds the sizer's worst prediction for each row and the starting design's worst figure from its own sign-off run of the same day.
+`signoff run signoff/folded_cascode.toml` on 2026-12-25 (after the layout below) ended SIGNOFF PASS, with drc, lvs (56 devices and 6 ports), pex, rebuilt 6 of 6, spec 9 of 9 and faults 5 of 5. signoff extracts the drawn cell with wire resistance (parasitics = "rc", 515.2 fF and 1524 resistors of wiring) and runs every bench on that netlist, with the follower's schematic netlist as the load. It ran the table's 15 corners at their supply (3.3 V at tt, 3.0 V elsewhere), the supply-current row and our two own rows again at 3.6 V, and the offset row over 40 mismatch samples at tt. The table gives the worst extracted figure of each row beside the worst on the schematic from the schematic-level run of the same day, before the layout existed, and the sizer's worst prediction.
 
-| row | limit | worst on the schematic | where | range | sizer's prediction | starting design |
+| row | limit | worst extracted | where | range | worst on the schematic | sizer's prediction |
 | --- | --- | ---: | --- | --- | ---: | ---: |
-| dc_gain | at least 70 dB | 97.00 dB | ss_hot | 97.00 to 99.25 dB | 97.03 dB | 99.39 dB (fs_hot) |
-| unity_gain_bandwidth | at least 200 kHz | 722.34 kHz | ss_hot_hh | 722.34 to 1198.5 kHz | 731.6 kHz | 524.64 kHz |
-| phase_margin | at least 60 deg | 65.98 deg | ff_hot_ll | 65.98 to 72.03 deg | 67.27 deg | 72.31 deg |
+| dc_gain | at least 70 dB | 97.01 dB | ss_hot | 97.01 to 99.25 dB | 97.00 dB | 97.03 dB |
+| unity_gain_bandwidth | at least 200 kHz | 675.28 kHz | ss_hot_hh | 675.28 to 1098.5 kHz | 722.34 kHz | 731.6 kHz |
+| phase_margin | at least 60 deg | 63.46 deg | ff_hot_ll | 63.46 to 69.64 deg | 65.98 deg | 67.27 deg |
 | supply_current | at most 4 uA | 3.017 uA | ff_hot, 3.6 V | 2.960 to 3.017 uA | 3.017 uA | 3.017 uA |
-| gain_high_output | at least 70 dB | 96.70 dB | ss_hot, inp = 1.4 V | 96.70 to 98.85 dB | 96.65 dB | 98.21 dB (fs_hot) |
-| offset_sigma | at most 4 mV | 3.420 mV | tt, sigma of 40 samples | | 2.95 mV | 3.589 mV |
-| dc_gain_high_supply | at least 70 dB | 98.04 dB | ss_hot, 3.6 V | 98.04 to 100.23 dB | 98.14 dB | not a row then |
-| gain_high_output_high_supply | at least 70 dB | 98.56 dB | ss_hot, inp = 1.4 V, 3.6 V | 98.56 to 100.62 dB | 98.65 dB | not a row then |
+| gain_high_output | at least 70 dB | 96.71 dB | ss_hot, inp = 1.4 V | 96.71 to 98.87 dB | 96.70 dB | 96.65 dB |
+| offset_sigma | at most 4 mV | 3.009 mV | tt, sigma of 40 samples | | 3.420 mV | 2.95 mV |
+| dc_gain_high_supply | at least 70 dB | 98.04 dB | ss_hot, 3.6 V | 98.04 to 100.24 dB | 98.04 dB | 98.14 dB |
+| gain_high_output_high_supply | at least 70 dB | 98.56 dB | ss_hot, inp = 1.4 V, 3.6 V | 98.56 to 100.64 dB | 98.56 dB | 98.65 dB |
 
-The sizer's predictions of the gain rows lie within 0.1 dB of the runs. Its unity-gain frequency is 1.3% and its margin 1.29 degrees high, and its offset sigma 13.7% low, each inside the margin that the sizer holds for it (below). At tt and 3.3 V the loop gives 99.25 dB, 925.0 kHz, 68.85 degrees of margin and 2.993 uA, with a phase of -0.055 degrees at DC, which confirms the inputs' sense. Both planted faults, written against the sized design file, are caught:
+The wiring costs 2.5 degrees of margin at ff_hot_ll and 6.5% of unity-gain frequency at ss_hot_hh, and leaves the gain and current where they were. The offset's two 40-sample runs draw different samples, because the extracted netlist holds the dummies and other instance names, and their 3.009 and 3.420 mV lie within the scatter of a 40-sample estimate (about 11%). The sizer's predictions were made for the schematic, so its margin and unity-gain frequency are 3.8 degrees and 8.3% above the extracted figures. The stretch row area is missed and printed as a note (4291 um^2 against at most 2000 um^2). The planted faults are caught:
 
-- small_cout (Cout at a ninth of its area, 6.67 x 6.67 um) fails phase_margin/schematic with -5.77 degrees at ff_hot_ll.
-- self_biased_mirror (M7 and M8 gated from d1) fails dc_gain/schematic with 65.25 dB at fs_hot.
+- small_cout (Cout at a ninth of its area, 6.67 x 6.67 um, drawn again) fails phase_margin with -1.35 degrees at ff_hot_ll.
+- self_biased_mirror (M7 and M8 gated from d1, drawn again) fails dc_gain with 65.25 dB at fs_hot.
+- pair_not_centroid (the pair drawn AABBAABB in both rows) makes `aresize check-centroid folded_cascode` fail with the centroids 6600 nm apart in x.
+- dropped_cascode_gain and dropped_folding_pole make `aresize predict folded_cascode` miss (Predictions, below).
+
+Before the layout, the same configuration ran the schematic netlist with faults 2 of 2, and small_cout failed phase_margin/schematic with -5.77 degrees at ff_hot_ll.
+
+## Layout
+
+`aresize layout designs/folded_cascode.toml` draws build/gds/folded_cascode.gds, 60.9 x 70.4 um (4291 um^2), from the design file's devices and its three [array] tables. The floorplan is in aresize/blocks/folded_cascode.py and the parts in aresize/layout.
+
+| array | pattern, top row first | units | room |
+| --- | --- | --- | --- |
+| pair | ABBAABBA/BAABBAAB (A = M1, B = M2) | 16 PMOS 4/2 | n-well island on tail with its n+ ring, inside the p+ ladder's upper room |
+| nmos | ABBA/RS/CNE (M3, M4, Mbn, Msink, M5, M6, Mcn) | M3 and M4 unit by unit, Mbn and Msink as stacks of two on shared diffusion | the p+ ladder's lower room on vss |
+| pmos | FPTP/GKLH/QQQQ (Mfeed, Mref, M0, M7, M9, M10, M8, Mcp) | Mcp unit by unit | n-well on vdd with its n+ ring, 2.0 um from the pair's n-well (nwell.8) |
+
+Every row ends in a dummy on each side, of its neighbour's size, with every terminal on the row's body net (tail, vss or vdd). The netlist writer reads the same patterns, so cells/folded_cascode.spice holds the 16 dummies, which LVS drops as shorted. A letter counted fingers times stands for a finger with its series units on shared diffusion, and a letter counted fingers x series times for one series unit, which the router joins to the next through the node between them (m3_1_1 and the like). The pair is a cross-quad, so M1's and M2's gate centroids coincide. M3 and M4 stand as ABBA, and the mirror sources M9 and M10 have one unit each, so they stand side by side and their centroids lie one unit pitch apart.
+
+Each row's gates rise to a channel above it and its sources and drains fall to a channel below it, so a stack of rows alternates rows and channels inside its ring, and the ring's met1 is a pin on the outer channels. In each channel the left-edge algorithm gives each net one met2 track, ordered where a pin from above and a pin from below of different nets stand within 460 nm of each other. A net with pins in several channels gets a met3 trunk at an x of its own, with a via2 on its track in each. The nets come from the design file, so the same description drives the layout and LVS. Cout stands beside the pair in the ladder's upper room, with its top plate strapped on met4 to out's trunk and its bottom plate's met2 strap on the ladder's right side. Every port is labelled on metal in the top cell.
+
+`aresize check-centroid folded_cascode` reads the GDS, finds every gate on inp and on inn inside the n-well that holds both, and requires their area-weighted centroids within 5 nm in x and in y. On the committed design it gives 0.000 nm in both (both at 18.020, 30.695 um). The GDS tracing behind it is the one that the ring check, the LEF's antenna areas and the junction study use (aresize/layout/nets.py).
+
+The cell is 2.15 times the stretch row. Cout's capm alone takes 400 um^2 and the gates 800 um^2. The rest goes to the dummies (16 units, 352 um^2 of gate), the unit gaps, the 4/8 um units laid side by side in rows of equal length, the channels and the rings. No tighter floorplan was tried.
 
 ## Sizing
 
@@ -94,7 +116,7 @@ That gives 1296 candidates. Each row is judged at the corner's supply or at the 
 
 The first sizing chose 1168 um^2, the design above with all four cascodes at 4/2 um. The table's gain rows are judged at each corner's own supply, so none of them asked for the gain at 3.6 V. The study below, run on that design with `make folded-cascode-study FOLDED_CASCODE_OUT=build/signoff/fc_study_sized`, found a loop gain of 58.98 dB at ss -40 C and 3.6 V, and 63.20 dB there with inp = 1.4 V. Every other crossing kept at least 76.19 dB of loop gain. The relations had predicted the point at 58.81 dB (folded_cascode.explain on the first sizing's design file, written under build/ and not kept, at ss_cold and 3.6 V). They give M8, at 4/2 um with 1.19 V from source to drain, an impact-ionisation slope (isub) of 6.47 nS beside its gds of 24.2 nS. That current leaves through the body, so the cascode does not multiply its conductance, and the PMOS side's output resistance falls to 0.154 GOhm against 22.1 GOhm on the NMOS side. At 4/4 um the slope is 2e-10 nS at the same point and the PMOS side holds 33.0 GOhm.
 
-signoff/folded_cascode.toml therefore holds two rows of our own, dc_gain_high_supply and gain_high_output_high_supply, each at least 70 dB at 3.6 V at every corner, the second with inp = 1.4 V. Both are binding, so the sizer judges them, and both stand in signoff/pending with the table's rows. With them the sizer chose the design above at 1200 um^2, with the cascodes at L = 4 um.
+signoff/folded_cascode.toml therefore holds two rows of our own, dc_gain_high_supply and gain_high_output_high_supply, each at least 70 dB at 3.6 V at every corner, the second with inp = 1.4 V. Both are binding, so the sizer judges them. With them the sizer chose the design above at 1200 um^2, with the cascodes at L = 4 um.
 
 `time python3 -m aresize size folded_cascode --jobs 8 --out build/t2` took 18.8 s of wall time and 50 s of user time on 2026-12-25 at 18:00 UTC (one-minute load average about 3.7 from the runs just before). It reported 1200 um^2 after 861 candidates, those of that area or less, and wrote a file equal to designs/folded_cascode.toml. The processes judge 128 candidates each before they look for a pass, so the first round covers 1024, and the rows are judged with the offset and the margin first and the supply current last. Before that order and round size, the same sizing took 30.0 to 37.2 s.
 
@@ -318,7 +340,7 @@ These times were measured on the starting design. A figures() call on a cached o
 
 ## Not run
 
-- Layout and extraction, so no row is met on the extracted netlist and the area row stays unmeasured.
+- The loop bench at the crossings on the extracted netlist, and the predictions on it.
 - The offset at any crossing, and the offset over more than 40 samples.
 - Start-up at 3.6 V, hot, or with the references ideal.
 - The input sweep at any corner other than sf and ss -40 C, and the range bench's low end at fs, ff and ss 85 C.
