@@ -49,6 +49,7 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | datasheet | `make datasheet` | doc/datasheet_follower.md (committed, generated from the last sign-off run) |
 | Miller study, outside CI | `make miller-study` | the loop, step and input-sweep benches at the op-amp's crossings (doc/miller.md) |
 | folded-cascode study, outside CI | `make folded-cascode-study` | the loop, input-sweep and start-up benches at the op-amp's crossings (doc/folded_cascode.md) |
+| folded-cascode crossings, outside CI | `make folded-cascode-crossings` | the loop bench at the op-amp's crossings and the start-up at sf -40 C on the rc extraction of its layout (doc/folded_cascode.md) |
 | junction, outside CI | `make junction` | doc/junction.md (committed, generated): the p-well to deep n-well junction from the kit's diode model and the bandwidth with it |
 
 The tables cover both 5 V devices at the fifteen corners (tt, ss, ff, sf and fs at 27, -40 and 85 C, named as in the specification, with `_cold` and `_hot`). Each corner's deck loads the combined sky130 library once and holds every L (0.5, 1, 2, 4 and 8 um at W = 4 um, the width of every finger and unit, because the models are binned in W) and VSB (0 to 1.8 V in 0.15 V steps) as its own instance under nested DC sweeps of VGS and VDS. Lookups interpolate linearly in log L and in each voltage, and a request outside the table is an error. `make bench-tables` times one corner's deck against one ngspice process for each of 20 bias points. It writes into build/bench_tables (or `--out DIR`), clears only the files that an earlier run of its own left there, and refuses a folder that holds anything else. `aresize tables` and `aresize predict` take `--jobs N`, the number of ngspice processes at once, by default one a core and one a corner; the folded cascode's predictions run two corners at once by default, each with its loop and pole decks in turn.

@@ -99,6 +99,72 @@ Each row's gates rise to a channel above it and its sources and drains fall to a
 
 The cell is 2.15 times the stretch row. Cout's capm alone takes 400 um^2 and the gates 800 um^2. The rest goes to the dummies (16 units, 352 um^2 of gate), the unit gaps, the 4/8 um units laid side by side in rows of equal length, the channels and the rings. No tighter floorplan was tried.
 
+## Crossings on the extracted netlist
+
+We ran the study's loop crossings and the start-up at sf -40 C once more on the extracted netlist, outside CI, before taking the corners as closed. benches/folded_cascode/study.toml names the drawn cell (build/gds/folded_cascode.gds) with parasitics = "rc", so `signoff sim` without --schematic extracts it as the sign-off does (56 devices with the dummies, 1524 resistors and 432 capacitors of wiring) and runs each bench on that netlist with the follower's schematic netlist as the load. The run was `taskset -c 4-5 make -o layout folded-cascode-crossings` on 2026-12-25 in ngspice 45, two runs at a time, which gives these two commands:
+
+```
+signoff sim benches/folded_cascode/study.toml loop -j 2 --out build/signoff/fc_cross_loop
+signoff sim benches/folded_cascode/study.toml startup -j 2 --corner sf_cold --out build/signoff/fc_cross_startup
+```
+
+`-o layout` left the drawn cell as it stood. On the same day it differed from a fresh `aresize layout designs/folded_cascode.toml` only in the GDS's date stamps. For comparison, both commands were run again with --schematic into build/signoff/fc_cross_schematic_loop and build/signoff/fc_cross_schematic_startup, and gave the same figures as the study of the sized design (below).
+
+### Loop
+
+The loop bench ran at every crossing of study.toml at its own supply, with inp at 1.2 V and again at 1.4 V, 30 runs in all. Every run passed the rail check and crossed 0 dB once.
+
+| crossing | process, temperature | supply | res, cap | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) | gain at inp = 1.4 V (dB) |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
+| typical | tt, 27 C | 3.3 V | nominal | 99.25 | 856.91 | 66.31 | 2.993 | 99.61 |
+| slow and cold at high supply | ss, -40 C | 3.6 V | nominal | 99.63 | 992.05 | 67.29 | 2.991 | 99.78 |
+| fast and hot | ff, 85 C | 3.0 V | nominal | 97.58 | 754.34 | 66.11 | 2.993 | 97.75 |
+| fast and hot at high supply | ff, 85 C | 3.6 V | nominal | 98.53 | 762.58 | 65.95 | 3.017 | 99.43 |
+| slow and cold, passives low | ss, -40 C | 3.0 V | low | 98.40 | 1089.4 | 64.96 | 2.960 | 97.53 |
+| slow and hot, passives low | ss, 85 C | 3.0 V | low | 97.01 | 832.42 | 63.34 | 2.986 | 96.71 |
+| fast and cold, passives high | ff, -40 C | 3.0 V | high | 99.03 | 889.64 | 69.78 | 2.969 | 98.59 |
+| fast and hot, passives high | ff, 85 C | 3.0 V | high | 97.58 | 680.67 | 68.42 | 2.993 | 97.75 |
+| sf hot, passives low | sf, 85 C | 3.0 V | low | 97.68 | 832.45 | 63.48 | 2.991 | 97.98 |
+| sf hot, passives high | sf, 85 C | 3.0 V | high | 97.68 | 675.15 | 68.44 | 2.991 | 97.98 |
+| fs hot, passives low | fs, 85 C | 3.0 V | low | 97.40 | 839.97 | 63.30 | 2.988 | 97.08 |
+| fs hot, passives high | fs, 85 C | 3.0 V | high | 97.40 | 681.33 | 68.28 | 2.988 | 97.08 |
+| slow and cold | ss, -40 C | 3.0 V | nominal | 98.40 | 978.68 | 67.46 | 2.960 | 97.53 |
+| sf cold | sf, -40 C | 3.0 V | nominal | 99.17 | 976.86 | 67.62 | 2.967 | 98.87 |
+| fs cold | fs, -40 C | 3.0 V | nominal | 98.74 | 988.94 | 67.43 | 2.962 | 97.65 |
+| row limit | | | | at least 70 | at least 200 | at least 60 | at most 4 | at least 70 |
+
+Every crossing meets every row. The worst figure of each row is given below beside the worst of the schematic run over the same crossings, which fell at the same crossing for every row.
+
+| row | limit | worst extracted | where | range | worst on the schematic |
+| --- | --- | ---: | --- | --- | ---: |
+| dc_gain | at least 70 dB | 97.01 dB | ss_hot_ll | 97.01 to 99.63 dB | 97.00 dB |
+| unity_gain_bandwidth | at least 200 kHz | 675.15 kHz | sf_hot_hh | 675.15 to 1089.4 kHz | 721.63 kHz |
+| phase_margin | at least 60 deg | 63.30 deg | fs_hot_ll | 63.30 to 69.78 deg | 65.91 deg |
+| supply_current | at most 4 uA | 3.017 uA | ff_hot_high_supply | 2.960 to 3.017 uA | 3.017 uA |
+| gain_high_output | at least 70 dB | 96.71 dB | ss_hot_ll, inp = 1.4 V | 96.71 to 99.78 dB | 96.70 dB |
+
+The phase margin is the row with the least room, 3.30 degrees at fs 85 C with low capacitance. That is 0.16 degrees under the sign-off's worst over the table's corners (63.46 degrees at ff_hot_ll), and sf and ss at 85 C with low capacitance lie within 0.2 degrees of it. The least unity-gain frequency, at sf 85 C with high capacitance, is within 0.02% of the sign-off's 675.28 kHz at ss_hot_hh. Against the schematic, the wiring takes 2.3 to 2.7 degrees of margin and 6.4 to 8.5% of unity-gain frequency at every crossing, and moves the gain by at most 0.013 dB and the current by at most 0.3 nA.
+
+At fs -40 C with inp at 1.4 V, ngspice's dynamic gmin stepping failed in each of the run's three analyses, and true gmin stepping then found the operating point. No other run on either netlist needed it.
+
+### Start-up
+
+The start-up bench ran at sf -40 C on both supply ramps, the startup_bias row's ramps. The last column gives the same time on the schematic.
+
+| ramp | largest node difference (mV) | supply current at the end (uA) | difference from the operating point (nA) | fout within 10 mV from (us) | vdd then (V) | on the schematic (us) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| 1 us | 0.00063 (vcp) | 2.967 | 0.0004 | 5.53 | 3.00 | 4.79 |
+| 20 us | 0.000014 (d1) | 2.967 | 0.0004 | 17.61 | 2.64 | 16.99 |
+
+Every bias branch starts on both ramps. Each bias node ends within 0.7 uV of its operating point against the row's 10 mV, the supply current ends at the full 2.967 uA, and the rail check passed on both runs. On the 20 us ramp the buffer follows from 2.64 V of supply, and on the 1 us ramp 4.5 us after the supply is full. The extracted netlist follows 0.74 us later than the schematic on the fast ramp and 0.62 us later on the slow one. We did not look further into that difference, because no row covers the time to follow.
+
+### Not run
+
+- The start-up at fs -40 C, the row's other corner, and at 3.6 V or hot, on the extracted netlist.
+- The range bench and the input sweep on the extracted netlist.
+- The passive crossings at 3.6 V.
+- The offset at any crossing, and `aresize predict folded_cascode` against the extracted figures.
+
 ## Sizing
 
 `aresize size folded_cascode` judges each candidate with the relations (below) at every corner of the table and writes the least area of gates and MIM that meets every binding row. Every current source and bias unit is 4/8 um, and Mcp stays at four units in series. The candidates span:
@@ -340,7 +406,6 @@ These times were measured on the starting design. A figures() call on a cached o
 
 ## Not run
 
-- The loop bench at the crossings on the extracted netlist, and the predictions on it.
 - The offset at any crossing, and the offset over more than 40 samples.
 - Start-up at 3.6 V, hot, or with the references ideal.
 - The input sweep at any corner other than sf and ss -40 C, and the range bench's low end at fs, ff and ss 85 C.
