@@ -3,7 +3,7 @@ DESIGNS := designs/follower.toml designs/follower_gb.toml
 NETLISTS := $(DESIGNS) designs/miller.toml designs/folded_cascode.toml
 LAYOUTS := $(DESIGNS) designs/folded_cascode.toml
 
-.PHONY: all netlist benches rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction check-centroid miller-study folded-cascode-study check-ring signoff signoff-miller signoff-folded-cascode test clean
+.PHONY: all netlist benches rebuilt layout tables fit plots bench-tables size extract predict views datasheet crossings junction check-centroid miller-study folded-cascode-study folded-cascode-crossings check-ring signoff signoff-miller signoff-folded-cascode test clean
 
 all: netlist layout
 
@@ -23,7 +23,7 @@ rebuilt: layout
 	$(PYTHON) -m aresize benches folded_cascode --out build/benches
 	$(PYTHON) -m aresize views follower --cells build/cells --lef build/lef
 	$(PYTHON) -m aresize views miller --cells build/cells
-	$(PYTHON) -m aresize views folded_cascode --cells build/cells
+	$(PYTHON) -m aresize views folded_cascode --cells build/cells --lef build/lef
 
 layout:
 	$(PYTHON) -m aresize layout $(LAYOUTS)
@@ -53,6 +53,7 @@ size:
 
 extract: layout
 	signoff extract signoff/follower.toml follower follower_gb
+	signoff extract signoff/folded_cascode.toml folded_cascode
 
 predict: extract
 	$(PYTHON) -m aresize predict follower
@@ -64,9 +65,19 @@ views: layout
 	$(PYTHON) -m aresize views miller
 	$(PYTHON) -m aresize views folded_cascode
 
-datasheet:
+# Each op-amp's loop plot comes from runs of its own at tt and at the corner of least phase margin in its sign-off,
+# which the datasheet checks against that run
+LOOP_PLOT_MILLER := build/loop_plot_miller/spec/loop
+LOOP_PLOT_FOLDED_CASCODE := build/loop_plot_fc/spec/loop
+
+datasheet: layout
+	signoff sim signoff/miller.toml loop --schematic --corner tt,ff_hot_ll -j 2 --out build/loop_plot_miller
+	$(PYTHON) -m aresize.loop_plot miller $(LOOP_PLOT_MILLER)/tt $(LOOP_PLOT_MILLER)/ff_hot_ll
+	signoff sim signoff/folded_cascode.toml loop --corner tt,ff_hot_ll -j 2 --out build/loop_plot_fc
+	$(PYTHON) -m aresize.loop_plot folded_cascode $(LOOP_PLOT_FOLDED_CASCODE)/tt $(LOOP_PLOT_FOLDED_CASCODE)/ff_hot_ll
 	$(PYTHON) -m aresize datasheet follower
 	$(PYTHON) -m aresize datasheet miller
+	$(PYTHON) -m aresize datasheet folded_cascode
 
 check-ring: layout
 	$(PYTHON) -m aresize check-ring follower follower_gb
@@ -102,6 +113,14 @@ folded-cascode-study:
 	signoff sim $(FOLDED_CASCODE_STUDY) sweep --schematic -j 2 --corner sf_cold,ss_cold --at inp=$(FOLDED_CASCODE_INP) --out $(FOLDED_CASCODE_OUT)/sweep
 	signoff sim $(FOLDED_CASCODE_STUDY) startup --schematic -j 2 --out $(FOLDED_CASCODE_OUT)/startup
 
+# Outside CI: the study's loop crossings and the start-up at sf -40 C again, on the netlist that signoff extracts
+# with wire resistance from the drawn cell
+FOLDED_CASCODE_CROSSINGS_OUT := build/signoff/fc_cross
+
+folded-cascode-crossings: layout
+	signoff sim $(FOLDED_CASCODE_STUDY) loop -j 2 --out $(FOLDED_CASCODE_CROSSINGS_OUT)_loop
+	signoff sim $(FOLDED_CASCODE_STUDY) startup -j 2 --corner sf_cold --out $(FOLDED_CASCODE_CROSSINGS_OUT)_startup
+
 # The predict faults read the tables and the extracted netlists, so both come first
 signoff: tables layout rebuilt extract
 	signoff run signoff/follower.toml
@@ -110,8 +129,8 @@ signoff: tables layout rebuilt extract
 signoff-miller: rebuilt
 	signoff run signoff/miller.toml
 
-# Schematic level, against its binding rows; the rows wait in signoff/pending for the layout
-signoff-folded-cascode: rebuilt
+# On the rc extraction of the drawn cell; the predict faults read build/extracted, so it is extracted first
+signoff-folded-cascode: rebuilt extract
 	signoff run signoff/folded_cascode.toml
 
 test: build/tables/.built

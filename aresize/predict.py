@@ -32,12 +32,66 @@ def subckt_ports(text, cell, path):
     return match.group(1).split()
 
 
+def read_extracted(cell, path, gds, ports, hint):
+    """The text of an extracted netlist that is newer than its layout and holds the cell with the schematic's ports."""
+    path, gds = Path(path), Path(gds)
+    if not path.exists():
+        raise PredictError(f"extracted netlist {path} is missing; run `{hint}`")
+    if not gds.exists():
+        raise PredictError(f"layout {gds} is missing, so the extraction {path} cannot be dated")
+    if path.stat().st_mtime < gds.stat().st_mtime:
+        raise PredictError(f"extracted netlist {path} is older than its layout {gds}; run `{hint}`")
+    text = path.read_text(errors="replace")
+    found = subckt_ports(text, cell, path)
+    if found != list(ports):
+        raise PredictError(f"{path}: ports {' '.join(found)} differ from the schematic's {' '.join(ports)}")
+    return text
+
+
+def wiring(text, nets, path):
+    """{net: F} of every capacitor with a terminal on the net or on one of its pieces, whatever holds the other
+    terminal. A capacitor between two pieces of one net loads nothing and is left out."""
+    found = dict.fromkeys(nets, 0.0)
+    seen = set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][:1] in "*.+":
+            continue
+        if words[0][:1] in "cC":
+            if len(words) < 4:
+                raise PredictError(f"{path}: cannot read the capacitor line '{line.strip()}'")
+            try:
+                value = number(words[3])
+            except PredictError:
+                raise PredictError(f"{path}: cannot read the capacitor line '{line.strip()}'") from None
+            ends = {net(words[1]), net(words[2])}
+            seen |= ends
+            if len(ends) == 2:
+                for end in ends & found.keys():
+                    found[end] += value
+        else:
+            seen |= {net(word) for word in words[1:] if "=" not in word}
+    missing = [name for name in nets if name not in seen]
+    if missing:
+        raise PredictError(f"{path}: no net {', '.join(missing)} in the netlist")
+    return found
+
+
 # SIMULATION
 def simulate(block, corner, vdd, items, designs, folder, executable=None):
     """The block's figures at one corner. A block may give several decks by name, which run in turn in one folder;
-    block.simulated() then gets the values that they all print and the first deck's log."""
-    library = corners.library()
+    block.simulated() then gets the values that they all print and the first deck's log. A block with
+    ITEM_FOLDERS runs each item on its own, in a folder named by its kind, because its decks write files of fixed
+    names."""
     folder = Path(folder) / corner.name
+    if getattr(block, "ITEM_FOLDERS", False):
+        return [found for item in items
+                for found in _simulate(block, corner, vdd, [item], designs, folder / item.kind, executable)]
+    return _simulate(block, corner, vdd, items, designs, folder, executable)
+
+
+def _simulate(block, corner, vdd, items, designs, folder, executable):
+    library = corners.library()
     folder.mkdir(parents=True, exist_ok=True)
     decks = block.predict_deck(corner, vdd, library, items, designs, folder)
     if isinstance(decks, str):

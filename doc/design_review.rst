@@ -61,22 +61,22 @@ The plan was read against the specification before the first layout, and seven f
      - medium
      - The folded cascode's 1 + 1 + 1 + 1 uA has no bias branch for the NMOS sinks and cascodes, and a self-biased PMOS cascode mirror stops its output at 1.61 V at sf -40 C, 3.0 V, where the follower's gate needs about 2.0 V.
      - A wide-swing cascode mirror with its own bias branch, and every bias branch counted in a budget under 4 uA with margin.
-     - The locked table of the folded cascode holds gain_high_output (R12 replaced the planned headroom row) and its supply row at 3.0 and 3.6 V. Not built yet.
+     - The locked table of the folded cascode holds gain_high_output (R12 replaced the planned headroom row) and its supply row at 3.0 and 3.6 V. The sign-off run of 2026-12-25 on the rc extraction of the drawn cell (signoff/folded_cascode.toml, SIGNOFF PASS) gives at worst 96.71 dB of gain_high_output at ss_hot and 3.017 uA at ff_hot and 3.6 V, and the budget's branches sum to 2.993 uA at tt (doc/folded_cascode.md).
    * - R11
      - high
      - With inn on M1, the mirror's diode side, and out on M2's side, inp is the inverting input. The closed-loop operating point at tt 27 C, 3.3 V settles at out 17 uV with 1200 mV between inp and the follower's out, and the loop bench reads -128 dB.
      - M1's gate is inp and M2's is inn. Swapped so, the same circuit gives 1.967 V on out, 87.1 dB, 682 kHz and 74.0 degrees.
-     - tests/test_folded_cascode.py runs the loop and offset benches on the starting design at tt 3.3 V and requires the phase at DC within 1 degree of 0 (-0.099) and the closed-loop offset under 1 mV (-0.0014 mV). With the gates swapped back in a copy, the same benches give 1200 mV of offset and a loop gain that never reaches 0 dB.
+     - tests/test_folded_cascode.py runs the loop and offset benches on the starting design at tt 3.3 V and requires the phase at DC within 1 degree of 0 (-0.099) and the closed-loop offset under 1 mV (-0.0014 mV). With the gates swapped back in a copy, the same benches give 1200 mV of offset and a loop gain that never reaches 0 dB. LVS of the drawn cell (signoff/folded_cascode.toml, run of 2026-12-25) matches inp to M1's gates and inn to M2's, and the sign-off's loop bench on the extraction holds at least 97.01 dB of loop gain at every corner.
    * - R12
      - medium
      - The draft's output_high row (the highest output where the buffer's error moves 1 mV) passes a self-biased mirror (2.53 to 2.79 V) and a stacked-diode mirror (2.13 V at sf -40 C), and passes the correct design with only 25 mV across the tail source, so the self_biased_mirror fault could not fail it.
      - The row was replaced before locking by gain_high_output, a loop gain of at least 70 dB with inp at 1.4 V, where the output sits near 2.2 to 2.3 V. The fault must fail spec:dc_gain (66.0 dB at sf -40 C and 64.5 dB at ff 85 C with low R and C, by the reviewer's hand sizing).
-     - signoff/folded_cascode.toml holds gain_high_output/schematic at every corner (98.21 dB at worst, fs_hot, on the starting design) and the self_biased_mirror [[fault]], which dc_gain/schematic catches at 64.19 dB (fs_hot) in the run of 2026-12-25.
+     - signoff/folded_cascode.toml holds gain_high_output on the rc extraction at every corner (96.71 dB at worst, ss_hot, on the sized and drawn design) and the self_biased_mirror [[fault]], drawn again in its copy, which dc_gain catches at 65.25 dB (fs_hot) in the run of 2026-12-25. On the starting design at schematic level the same row gave 98.21 dB and the fault 64.19 dB.
    * - R13
      - medium
      - The folding poles cost about 1 degree (3 degrees at 50 fF) and the mirror's doublet 4.5 to 4.9 degrees, so dropping either from the relation stays inside the prediction's 5 degree tolerance and dropped_folding_pole cannot be caught.
      - Each pole's frequency is compared on its own with ngspice (the transfer from inp to f1, f2 and d1) within 20%. The 5 degree tolerance stays.
-     - `aresize predict folded_cascode` compares the poles at f1, f2 and d1, each read from its node's own admittance in a pole deck, with the relation at five corners within 20% (worst 5.9%, d1 at ss_cold, on the sized design in doc/predictions_folded_cascode.md of 2026-12-25). The dropped_folding_pole fault leaves the margin 2.37 degrees high, inside 5, and is caught by the f1 and f2 comparisons at every corner (signoff/folded_cascode.toml, [[fault]]).
+     - `aresize predict folded_cascode` compares the poles at f1, f2 and d1, each read from its node's own admittance in a pole deck, with the relation at five corners within 20%, on the schematic (worst 5.9%, d1 at ss_cold) and on the rc extraction with its wiring capacitance added to the relations (worst 6.5%, f1 at fs_hot), on the sized design in doc/predictions_folded_cascode.md of 2026-12-25. The dropped_folding_pole fault leaves the margin 2.37 degrees high, inside 5, and is caught by the f1 and f2 comparisons at every corner (signoff/folded_cascode.toml, [[fault]]).
    * - R14
      - low
      - The plan's relation for the highest output (vdd - Vsd9 - Vsd7,sat) ignores the input's ceiling, which limits first when cold: at sf -40 C with out at 2.60 V the tail source keeps 25 mV against 0.25 V on M8.

@@ -144,7 +144,8 @@ def test_garbled_junction_record_fails_the_datasheet(tmp_path):
 
 
 # A TABLE OF STRETCH ROWS ONLY
-def test_stretch_rows_only_and_an_included_table(tmp_path):
+def test_stretch_rows_only_and_an_included_table(tmp_path, monkeypatch):
+    monkeypatch.delattr(miller, "LOOP_PLOT")        # judged against its own runs in test_opamp_datasheets.py
     (tmp_path / "locked.toml").write_text('[[spec]]\nname = "phase_margin"\nfigure = "loop.pm_deg"\nmin = 60\n'
                                           'unit = "deg"\nabout = "phase margin"\nstretch = true\n')
     (tmp_path / "config.toml").write_text(f'include = "{(tmp_path / "locked.toml").as_posix()}"\n[[spec]]\n'

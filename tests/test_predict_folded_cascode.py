@@ -1,16 +1,20 @@
 import math
+import os
+import re
 import shutil
 
 import pytest
 
-from aresize import predict, spice
-from aresize.blocks import folded_cascode
+from aresize import corners, design, predict, spice
+from aresize.blocks import folded_cascode, opamp
 from aresize.cli import main
 from conftest import CASES, ROOT
 
 POLES = CASES / "folded_cascode_poles.txt"
+EXTRACTED = CASES / "extracted_folded_cascode.spice"
 POLE_FIGURES = ("pole_f1_mhz", "pole_f2_mhz", "pole_d1_mhz")
 LOOP_VALUES = {"gain_db": 94.0, "ugb_khz": 920.0, "pm_deg": 70.0, "idd_ua": 2.99}
+SCHEMATIC = opamp.predict_items(folded_cascode.NAME, ROOT, folded_cascode.FoldedCascodeError)
 
 
 # TOLERANCES
@@ -124,7 +128,7 @@ def run_folder(tmp_path):
 def test_missing_figure_fails(run_folder):
     values = {key: value for key, value in LOOP_VALUES.items() if key != "pm_deg"}
     with pytest.raises(predict.PredictError, match="no value 'pm_deg'"):
-        folded_cascode.simulated(values, folded_cascode.predict_items(ROOT), run_folder / "predict.log")
+        folded_cascode.simulated(values, SCHEMATIC, run_folder / "predict.log")
 
 
 @pytest.mark.parametrize("edit, message", [("missing", "poles.txt is missing"), ("short", "61 rows of 24 columns")])
@@ -132,13 +136,11 @@ def test_missing_or_short_pole_file_fails(run_folder, edit, message):
     if edit == "short":
         shutil.copy(POLES, run_folder / folded_cascode.POLE_FILE)
     with pytest.raises(predict.PredictError, match=message):
-        folded_cascode.simulated(LOOP_VALUES, folded_cascode.predict_items(ROOT), run_folder / "predict.log")
+        folded_cascode.simulated(LOOP_VALUES, SCHEMATIC, run_folder / "predict.log")
 
 
 def test_deck_that_prints_no_figure_exits_2(capsys, monkeypatch, tmp_path):
-    for folder in ("designs", "cells", "signoff", "benches"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    (tmp_path / "build").mkdir()
+    laid_out(tmp_path)
     (tmp_path / "build" / "tables").symlink_to(ROOT / "build" / "tables")
     deck = tmp_path / "benches" / "folded_cascode" / "loop.sp"
     assert deck.read_text().count('echo "pm_deg = $&pm_deg"\n') == 1
@@ -147,3 +149,185 @@ def test_deck_that_prints_no_figure_exits_2(capsys, monkeypatch, tmp_path):
     assert main(["predict", "folded_cascode", "--corners", "tt", "--report", str(tmp_path / "report.md")]) == 2
     assert "no value 'pm_deg'" in capsys.readouterr().err
     assert not (tmp_path / "report.md").exists()
+
+
+# THE EXTRACTION
+def laid_out(root):
+    """A copy of the project's sources under root, with a layout and the hand-written extraction a second newer."""
+    for folder in ("designs", "cells", "signoff", "benches"):
+        shutil.copytree(ROOT / folder, root / folder)
+    gds = root / "build" / "gds" / "folded_cascode.gds"
+    extracted = root / "build" / "extracted" / "folded_cascode.spice"
+    for path in (gds, extracted):
+        path.parent.mkdir(parents=True, exist_ok=True)
+    gds.write_bytes(b"")
+    shutil.copy(EXTRACTED, extracted)
+    os.utime(gds, (1e9, 1e9))
+    os.utime(extracted, (1e9 + 1, 1e9 + 1))
+    return gds, extracted
+
+
+def test_wiring_adds_every_piece_and_coupling_once():
+    found = predict.wiring(EXTRACTED.read_text(), folded_cascode.WIRED, EXTRACTED)
+    expected = {"out": 17e-15, "f1": 5e-15, "f2": 4e-15, "d1": 6e-15}
+    assert found == pytest.approx(expected, rel=1e-9, abs=1e-21)
+
+
+def test_wiring_of_a_net_without_capacitors_is_zero():
+    assert predict.wiring(EXTRACTED.read_text(), ("p2",), EXTRACTED) == {"p2": 0.0}
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("missing net", "no net f3 in the netlist"),
+    ("short line", "cannot read the capacitor line 'Cw5 f2 inn'"),
+    ("bad value", "cannot read the capacitor line 'Cw5 f2 inn 4x-15'"),
+])
+def test_wiring_refuses_a_missing_net_or_garbled_capacitor(edit, message):
+    text, nets = EXTRACTED.read_text(), folded_cascode.WIRED
+    if edit == "missing net":
+        nets = (*nets, "f3")
+    else:
+        assert text.count("Cw5 f2 inn 4e-15") == 1
+        text = text.replace("Cw5 f2 inn 4e-15", "Cw5 f2 inn" if edit == "short line" else "Cw5 f2 inn 4x-15")
+    with pytest.raises(predict.PredictError, match=message):
+        predict.wiring(text, nets, EXTRACTED)
+
+
+def test_items_hold_both_netlists_and_the_extraction_s_wiring(tmp_path):
+    _, extracted = laid_out(tmp_path)
+    schematic, found = folded_cascode.predict_items(tmp_path)
+    assert (schematic.kind, schematic.path, schematic.wiring) == ("schematic", tmp_path / "cells" /
+                                                                 "folded_cascode.spice", {})
+    assert (found.kind, found.path, found.load) == ("extracted", extracted, schematic.load)
+    assert found.wiring["out"] == pytest.approx(17e-15)
+
+
+@pytest.mark.parametrize("older, refused", [(1, True), (0, False)])
+def test_extraction_older_than_its_layout_is_refused(tmp_path, older, refused):
+    gds, extracted = laid_out(tmp_path)
+    os.utime(gds, (1e9 + 1 + older, 1e9 + 1 + older))
+    if refused:
+        with pytest.raises(predict.PredictError, match="older than its layout"):
+            folded_cascode.predict_items(tmp_path)
+    else:
+        assert len(folded_cascode.predict_items(tmp_path)) == 2
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("missing", "extracted netlist .* is missing; run `signoff extract signoff/folded_cascode.toml folded_cascode`"),
+    ("no layout", "layout .* is missing, so the extraction .* cannot be dated"),
+    ("other cell", "no subcircuit 'folded_cascode'"),
+    ("ports", "ports inp inn out bp vdd differ from the schematic's inp inn out bp vdd vss"),
+])
+def test_missing_or_wrong_extraction_exits_2_with_one_line(capsys, monkeypatch, tmp_path, edit, message):
+    gds, extracted = laid_out(tmp_path)
+    text = EXTRACTED.read_text()
+    subckt = ".subckt folded_cascode inp inn out bp vdd vss"
+    assert text.count(subckt) == 1
+    if edit == "missing":
+        extracted.unlink()
+    elif edit == "no layout":
+        gds.unlink()
+    else:
+        extracted.write_text(text.replace(subckt, ".subckt miller inp inn out bp vdd vss" if edit == "other cell"
+                                          else ".subckt folded_cascode inp inn out bp vdd"))
+        os.utime(extracted, (1e9 + 1, 1e9 + 1))
+    monkeypatch.chdir(tmp_path)
+    assert main(["predict", "folded_cascode", "--report", str(tmp_path / "report.md")]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("aresize: ")
+    assert re.search(message, error)
+    assert not (tmp_path / "report.md").exists()
+
+
+# DECKS ON THE EXTRACTION
+@pytest.fixture
+def extracted_decks(tmp_path):
+    laid_out(tmp_path / "root")
+    item = folded_cascode.predict_items(tmp_path / "root")[1]
+    designs = predict.designs_of(folded_cascode, ROOT)
+    item = opamp.Item(item.cell, item.kind, item.path, item.load, ROOT, item.wiring)
+    decks = folded_cascode.predict_deck(corners.corner("tt"), 3.3, corners.library(), [item], designs,
+                                        tmp_path / "run")
+    return item, decks, (tmp_path / "run" / "folded_cascode_probed.spice").read_text()
+
+
+def test_both_decks_take_the_extraction_and_the_follower_s_schematic(extracted_decks):
+    item, decks, probed = extracted_decks
+    assert item.load.name == "follower.spice" and item.load.parent.name == "cells"
+    assert f".include {item.path.resolve()}\n" in decks["predict"]
+    assert probed.splitlines()[:2] == item.path.read_text().splitlines()[:2]
+    assert "X7 bn vcp bn__a_19_18t0 vss " in probed
+    for deck in decks.values():
+        assert f".include {item.load.resolve()}\n" in deck
+        assert "cells/folded_cascode.spice" not in deck
+
+
+def test_probe_on_each_piece_that_a_driver_meets(extracted_decks):
+    _, _, probed = extracted_decks
+    assert "X0 f1_probe inp__label1xt0 " in probed and "X1 tail__w_8_44t2 inp__label1xt1 f1_probe_1 " in probed
+    assert "Vprobe_f1 f1_probe f1__a_10_60t0 0\nVprobe_f1_1 f1_probe_1 f1__a_10_60t1 0\n" in probed
+    assert "X3 f1 vcn__a_12_50t0 d1_probe vss " in probed and "X5 vdd d1 p2_probe vdd " in probed
+
+
+def test_coupled_current_is_counted_with_the_drivers(extracted_decks):
+    _, decks, _ = extracted_decks
+    lines = decks["poles"].splitlines()
+    assert "let probe_f1 = i(v.xdut.vprobe_f1) + i(v.xdut.vprobe_f1_1)" in lines
+    assert "let coupled_f1 = 2e-15*v(xdut.out__label0xt1) + 3e-15*v(xdut.bn__a_19_18t0)" in lines
+    assert "let coupled_f2 = 4e-15*v(fout)" in lines
+    assert "let coupled_d1 = 6e-15*v(vdd)" in lines
+    assert not any(line.startswith("let coupled_p2") for line in lines)
+    assert "Chold0 xdut.vcn 0 1" in lines and "Chold2 xdut.vcp 0 1" in lines
+
+
+@pytest.mark.parametrize("count, lines", [(8, 1), (9, 2)])
+def test_coupled_terms_run_on_eight_a_line(tmp_path, count, lines):
+    text = EXTRACTED.read_text().replace(".ends", "".join(f"Cx{index} f1 inp__label1xn{index} 1e-16\n"
+                                                          for index in range(count - 2)) + ".ends")
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(text)
+    deck = folded_cascode.pole_deck(corners.corner("tt"), 3.3, corners.library(), netlist, EXTRACTED, tmp_path, ROOT)
+    found = [line for line in deck.splitlines() if line.startswith("let coupled_f1 = ")]
+    assert len(found) == lines and sum(line.count("*v(") for line in found) == count
+    assert all(line.startswith("let coupled_f1 = coupled_f1 + ") for line in found[1:])
+
+
+def test_pole_deck_needs_the_op_amp_s_instance(tmp_path):
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    deck = tmp_path / folded_cascode.DECKS["offset"]
+    assert deck.read_text().count("Xdut inp fout out bp vdd 0 folded_cascode\n") == 1
+    deck.write_text(deck.read_text().replace("Xdut inp fout out bp vdd 0 folded_cascode\n",
+                                             "Xamp inp fout out bp vdd 0 folded_cascode\n"))
+    with pytest.raises(folded_cascode.FoldedCascodeError, match="no line 'Xdut ... folded_cascode'"):
+        folded_cascode.pole_deck(corners.corner("tt"), 3.3, corners.library(), EXTRACTED, EXTRACTED,
+                                 tmp_path / "run", tmp_path)
+
+
+# THE WIRING IN THE RELATIONS
+def test_wiring_on_out_lowers_the_unity_gain_frequency_by_the_ratio_of_capacitances():
+    context = folded_cascode.predict_tables(ROOT / "build" / "tables", "tt", ROOT)
+    found = design.load(ROOT / "designs" / "folded_cascode.toml")
+    vdd = predict.corner_vdd(ROOT / folded_cascode.LIMITS)["tt"]
+    bare, wired = (folded_cascode.predicted(found, context, opamp.Item("folded_cascode", "extracted", EXTRACTED,
+                                                                       EXTRACTED, ROOT, wiring), vdd)
+                   for wiring in ({}, {"out": 100e-15}))
+
+    # gm2 / (2 pi C) at a crossing well below every other pole: 100 fF on about 813 fF takes 11% off
+    assert wired["c_total_pf"] == pytest.approx(bare["c_total_pf"] + 0.1, rel=1e-9)
+    ratio = bare["c_total_pf"] / wired["c_total_pf"]
+    assert 0.85 < ratio < 0.93
+    assert wired["ugb_khz"] / bare["ugb_khz"] == pytest.approx(ratio, rel=0.02)
+    assert wired["pole_f1_mhz"] == bare["pole_f1_mhz"]
+
+
+def test_wiring_on_a_folding_node_adds_to_its_capacitance():
+    context = folded_cascode.predict_tables(ROOT / "build" / "tables", "tt", ROOT)
+    found = design.load(ROOT / "designs" / "folded_cascode.toml")
+    vdd = predict.corner_vdd(ROOT / folded_cascode.LIMITS)["tt"]
+    bare, wired = (folded_cascode.predicted(found, context, opamp.Item("folded_cascode", "extracted", EXTRACTED,
+                                                                       EXTRACTED, ROOT, wiring), vdd)
+                   for wiring in ({}, {"f1": 20e-15}))
+    capacitance = bare["poles"]["f1"]["capacitance"]
+    assert wired["pole_f1_mhz"] == pytest.approx(bare["pole_f1_mhz"] * capacitance / (capacitance + 20e-15))
+    assert wired["pole_f2_mhz"] == bare["pole_f2_mhz"] and wired["ugb_khz"] != bare["ugb_khz"]

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from aresize import design as design_file
-from aresize.blocks import follower, miller
+from aresize.blocks import folded_cascode, follower, miller
 from aresize.layout import cells
 from aresize.views.lef import LefError, write_lef
 from aresize.views.symbol import SymbolError, subckt_ports, write_symbol
@@ -108,6 +108,7 @@ def test_symbol_needs_its_netlist(tmp_path):
 @pytest.mark.parametrize("cell, nets", [
     ("follower", TESTBENCH_NETS),
     ("miller", {"inp": "vinp", "inn": "vfb", "bp": "vbp", "out": "vout", "vdd": "vdd", "vss": "GND"}),
+    ("folded_cascode", {"inp": "vinp", "inn": "vfb", "bp": "vbp", "out": "vout", "vdd": "vdd", "vss": "GND"}),
 ])
 def test_testbench_netlists_with_the_subckt_port_order(tmp_path, cell, nets):
     assert shutil.which("xschem"), "xschem is not on PATH"
@@ -133,8 +134,10 @@ def test_testbench_netlists_with_the_subckt_port_order(tmp_path, cell, nets):
     assert words[1:-1] == [nets[port] for port in subckt_ports(ROOT / "cells" / f"{cell}.spice", cell)]
 
 
-def test_committed_miller_symbol_is_rebuilt_exactly(tmp_path, monkeypatch):
+@pytest.mark.parametrize("block", [miller, folded_cascode], ids=lambda block: block.NAME)
+def test_committed_opamp_symbol_is_rebuilt_exactly(tmp_path, monkeypatch, block):
     monkeypatch.chdir(ROOT)
-    directions = {port: entry[:2] for port, entry in miller.PORTS.items()}
-    built = write_symbol(Path("cells") / "miller.spice", "miller", directions, tmp_path / "miller.sym")
-    assert built.read_text() == (ROOT / "cells" / "miller.sym").read_text(), "cells/miller.sym is stale"
+    directions = {port: entry[:2] for port, entry in block.PORTS.items()}
+    cell = block.NAME
+    built = write_symbol(Path("cells") / f"{cell}.spice", cell, directions, tmp_path / f"{cell}.sym")
+    assert built.read_text() == (ROOT / "cells" / f"{cell}.sym").read_text(), f"cells/{cell}.sym is stale"

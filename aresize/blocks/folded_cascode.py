@@ -5,6 +5,7 @@ import functools
 import itertools
 import math
 import re
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +17,7 @@ from aresize import benches, corners, design as design_file, fit as body_fit, pr
 from aresize.blocks import follower, opamp
 from aresize.layout import arrays as layout_arrays, channel, primitives, rules as r
 from aresize.errors import BlockError
-from aresize.views import symbol
+from aresize.views import lef, symbol
 
 NAME = "folded_cascode"
 CELLS = ("folded_cascode",)
@@ -28,7 +29,7 @@ PORTS = {
     "inp": ("INPUT", "SIGNAL", "input", "non-inverting input, gate of M1 on the mirror's diode side"),
     "inn": ("INPUT", "SIGNAL", "input", "inverting input, gate of M2, tied to the follower's out in the buffer"),
     "out": ("OUTPUT", "SIGNAL", "output", "drains of M6 and M8 and the top plate of Cout, to the follower's in"),
-    "bp": ("INPUT", "SIGNAL", "input", "1 uA reference current out of the PMOS bias diode"),
+    "bp": ("INPUT", "SIGNAL", "input", "1 uA reference current out of the PMOS bias diode Mref"),
     "vdd": ("INOUT", "POWER", "supply", "PMOS sources and their n-well"),
     "vss": ("INOUT", "GROUND", "ground", "NMOS sources, substrate and the bottom plate of Cout"),
 }
@@ -67,10 +68,106 @@ def bench_values(root):
 
 # HAND-OVER VIEWS
 def views(cells_folder, lef_folder, gds_folder):
-    """{path: text} of the op-amp's views; it has no layout yet, so no LEF."""
+    """{path: text} of the op-amp's symbol and LEF, both built before either is written."""
     design = design_file.load(Path("designs") / f"{NAME}.toml")
     directions = {port: PORTS[port][:2] for port in design.ports}
-    return {Path(cells_folder) / f"{NAME}.sym": symbol.symbol_text(Path("cells") / f"{NAME}.spice", NAME, directions)}
+    return {Path(cells_folder) / f"{NAME}.sym": symbol.symbol_text(Path("cells") / f"{NAME}.spice", NAME, directions),
+            Path(lef_folder) / f"{NAME}.lef": lef.lef_text(Path(gds_folder) / f"{NAME}.gds", NAME, design.ports,
+                                                          directions)}
+
+
+# DATASHEET
+# HELD names the nodes that the pole deck holds, so the sentence on where the figures hold has a name of its own
+DATASHEET_HELD = ("They hold on the netlist that signoff extracts from the drawn cell with wire resistance (the rc "
+                  "extraction), with the follower's schematic as the load, at every corner of the specification at "
+                  "its own supply, with the supply current also at 3.6 V.")
+STRETCH_NOTE = "Stretch rows gate nothing in signoff. The area is the only one (Layout, below)."
+PREDICTIONS_NOTE = ("aresize predicts loop gain, unity-gain frequency, phase margin and supply current, and the poles "
+                    "at f1, f2 and d1, from its own tables, and compares them with ngspice "
+                    "(doc/predictions_folded_cascode.md).")
+REVISIONS = [
+    "First release, sized by `aresize size folded_cascode`, laid out whole and signed off on its rc extraction.",
+]
+LOOP_PLOT = Path("doc/datasheet_folded_cascode_loop.png")
+LOOP_NETLIST = "extracted"
+LEF = Path("lef/folded_cascode.lef")
+AREA_TOLERANCE = 1e-4               # of the LEF's size against signoff's area, both the bounding box
+
+
+def _units(device):
+    series = f", {device.series} in series," if device.series > 1 else ""
+    return f"{device.count} x {device.width:g}/{device.length:g} um{series}"
+
+
+def datasheet_intro(design):
+    devices, conditions = design.devices, bench(design)
+    unit = conditions.iref / devices["mref"].count
+    tail = unit * devices["m0"].count
+    stack = unit * devices["mfeed"].count
+    sink = stack * devices["m3"].count / devices["mbn"].count
+    vcp = stack * devices["msink"].count / devices["mbn"].count
+    cout = devices["cout"]
+    return [
+        f"The {design.cell} is a folded-cascode op-amp on the 5 V devices for 3.0 to 3.6 V, which drives the follower "
+        f"as a unity-gain buffer. Its PMOS input pair (M1 and M2, {_units(devices['m1'])} each, in one n-well on the "
+        f"tail) folds into the NMOS sinks M3 and M4 ({_units(devices['m3'])} each) under the NMOS cascodes M5 and M6 "
+        f"({_units(devices['m5'])} each). A wide-swing PMOS cascode mirror loads them, with the sources M9 and M10 "
+        f"({_units(devices['m9'])} each) gated from d1 and the cascodes M7 and M8 ({_units(devices['m7'])} each) from "
+        f"vcp. Cout, a {cout.width:g} x {cout.length:g} um MIM capacitor from out to vss, sets the dominant pole.",
+        "",
+        f"The bias diode Mref of {devices['mref'].count} PMOS units takes {conditions.iref * 1e6:g} uA out of bp. The "
+        f"tail carries {tail * 1e6:g} uA, each sink {sink * 1e6:g} uA and each output branch "
+        f"{(sink - tail / 2) * 1e6:g} uA. The vcn and vcp bias stacks take {stack * 1e6:g} and {vcp * 1e6:g} uA.",
+    ]
+
+
+def datasheet_notes():
+    return ["The rows dc_gain_high_supply and gain_high_output_high_supply are our own. Impact ionisation in the PMOS "
+            "cascodes rises with the supply when cold, and the table's gain rows, judged at each corner's own supply, "
+            "leave 3.6 V out.", ""]
+
+
+def _lef_size(path):
+    try:
+        found = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", Path(path).read_text(), re.MULTILINE)
+    except FileNotFoundError:
+        raise FoldedCascodeError(f"{path} not found; write it with 'aresize views {NAME}'") from None
+    if not found:
+        raise FoldedCascodeError(f"{path}: no SIZE statement")
+    return tuple(float(value) for value in found.groups())
+
+
+def datasheet_layout(report, lef_path=LEF, limits_path=LIMITS):
+    """The drawn size from the LEF, checked against the area that the sign-off run measured."""
+    figures = report.get("figures", {})
+    area, wiring = figures.get(f"{NAME}.area_um2"), figures.get(f"{NAME}.wiring_fF")
+    if not isinstance(area, (int, float)) or not isinstance(wiring, (int, float)):
+        raise FoldedCascodeError(f"the sign-off report gives no {NAME}.area_um2 or {NAME}.wiring_fF")
+    width, height = _lef_size(lef_path)
+    if abs(width * height - area) > AREA_TOLERANCE * area:
+        raise FoldedCascodeError(f"{lef_path} is {width:g} x {height:g} um against {area:.1f} um^2 in the sign-off "
+                                 f"run; rerun 'aresize views {NAME}'")
+    limit = {spec["name"]: spec.get("max") for spec in _limits(limits_path)}.get("area")
+    if not isinstance(limit, (int, float)):
+        raise FoldedCascodeError(f"{limits_path} has no row area with a max")
+
+    design = design_file.load(Path("designs") / f"{NAME}.toml")
+    gates = sum(device.count * device.series * device.width * device.length for device in design.devices.values()
+                if device.kind in ("nmos", "pmos"))
+    cout = design.devices["cout"]
+    return [f"The drawn cell measures {width:g} x {height:g} um, the size of its LEF abstract "
+            f"({Path(lef_path).as_posix()}), so it {'misses' if area > limit else 'meets'} the stretch row area. The "
+            f"gates take {gates:g} um^2 and Cout {cout.width * cout.length:g} um^2, and the rest goes to the dummies, "
+            "the gaps between units, the routing channels and the guard rings. The LEF's pins lie on the ports' met1, "
+            "met2 and met3, Cout's met4 strap is an obstruction, and each pin carries the gate and diffusion area that "
+            f"it reaches. The extracted netlist holds {wiring:.1f} fF of wiring capacitance."]
+
+
+def _limits(path):
+    try:
+        return tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise FoldedCascodeError(f"{path}: not a readable limits file ({error})") from None
 
 
 # SIMULATION
@@ -561,9 +658,11 @@ def junctions(process, library=None):
 class Relations:
     """The op-amp with its follower load at one corner: operating point from the tables, then its figures."""
 
-    def __init__(self, design, nfet, pfet, passives, load_design, load_fit, load_points=None, operating_points=None):
+    def __init__(self, design, nfet, pfet, passives, load_design, load_fit, load_points=None, operating_points=None,
+                 wiring=None):
         check_design(design, nfet, pfet)
         self.design, self.nfet, self.pfet, self.passives = design, nfet, pfet, passives
+        self.wiring = dict(wiring or {})   # F of extracted wiring on out and the nodes of poles(), as if grounded
         self.load_points = {} if load_points is None else load_points
         self.operating_points = {} if operating_points is None else operating_points
         self.bench = bench(design)
@@ -810,7 +909,8 @@ class Relations:
         c_drains = (cascode.cdd + self.junction(points, "m6", "drain") + load.cdd
                     + self.junction(points, "m8", "drain"))
         c_follower = follower_m1["cgd"] + (1 - follower_gain) * follower_m1["cgs"]
-        c_total = cout + c_drains + c_follower
+        c_wiring = self.wiring.get("out", 0.0)
+        c_total = cout + c_drains + c_follower + c_wiring
         fu = gm1 / (2 * math.pi * c_total)
         p_out = 1 / (2 * math.pi * r_out * c_total)
 
@@ -866,6 +966,7 @@ class Relations:
             "cout_pf": cout * 1e12,
             "c_drains_ff": c_drains * 1e15,
             "c_follower_ff": c_follower * 1e15,
+            "c_wiring_ff": c_wiring * 1e15,
             "c_total_pf": c_total * 1e12,
             "p_out_hz": p_out,
             "p_follower_mhz": p_follower / 1e6,
@@ -884,6 +985,16 @@ class Relations:
         return self.junctions[device.kind].capacitance(device.width * device.count, reverse)
 
     def poles(self, points):
+        """The devices' poles, each node's wiring added to its capacitance."""
+        found = self.device_poles(points)
+        for node, capacitance in self.wiring.items():
+            if node in found and capacitance:
+                total = found[node]["capacitance"] + capacitance
+                found[node] = {**found[node], "capacitance": total,
+                               "pole": found[node]["conductance"] / (2 * math.pi * total)}
+        return found
+
+    def device_poles(self, points):
         """{node: conductance, capacitance and pole in Hz} of the nodes off the main path.
 
         A folding node is the cascode's source, with the pair's and the sink's drains beside it. d1 is the gates of
@@ -1199,24 +1310,83 @@ POLE_FILE = "poles.txt"
 POLE_FLOOR = 1e6                    # Hz, below which no node's pole is looked for
 
 
-def probed(text):
-    """The op-amp's netlist with each driver's drain moved onto a 0 V source into its node."""
-    lines, moved = [], dict.fromkeys(DRIVERS, 0)
+def _probe(node, index):
+    """The probe's source and the node between it and the driver, for the index-th piece of a node."""
+    suffix = f"_{index}" if index else ""
+    return f"Vprobe_{node}{suffix}", f"{node}_probe{suffix}"
+
+
+def _driven(words):
+    """(node, terminal index) where a line's device is a node's driver: the driver's gate net and a channel terminal
+    on the node. Extraction names drain and source as it finds them, so either channel terminal may be the drain."""
+    if len(words) < 6 or words[0][:1] not in "Xx" or "fet" not in words[5]:
+        return None
+    for node, driver in DRIVERS.items():
+        if predict.net(words[2]) == CIRCUIT[driver][2]:
+            for index in (1, 3):
+                if predict.net(words[index]) == node:
+                    return node, index
+    return None
+
+
+def probe_pieces(text):
+    """{node: pieces}, the pieces of each node that its driver's drains meet, in order of first appearance; a
+    schematic has one piece a node, the node itself."""
+    found = {node: [] for node in DRIVERS}
     for line in text.splitlines():
         words = line.split()
-        device = words[0][1:].rsplit("_", 1)[0] if words and words[0][:1] in "Xx" else None
-        for node, driver in DRIVERS.items():
-            if device == driver and len(words) > 1 and words[1] == node:
-                line = " ".join([words[0], f"{node}_probe", *words[2:]])
-                moved[node] += 1
+        driven = _driven(words)
+        if driven:
+            node, index = driven
+            piece = words[index]
+            if piece not in found[node]:
+                found[node].append(piece)
+    missing = [node for node, pieces in found.items() if not pieces]
+    if missing:
+        raise FoldedCascodeError("the netlist has no " + ", ".join(f"{DRIVERS[node].upper()} draining into {node}"
+                                                                    for node in missing))
+    return found
+
+
+def probed(text):
+    """The op-amp's netlist with each driver's drain moved onto a 0 V source into the piece of its node that it
+    meets."""
+    pieces = probe_pieces(text)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        driven = _driven(words)
+        if driven:
+            node, index = driven
+            words[index] = _probe(node, pieces[node].index(words[index]))[1]
+            line = " ".join(words)
         if line.startswith(".ends"):
-            lines += [f"Vprobe_{node} {node}_probe {node} 0" for node in DRIVERS]
+            lines += [" ".join([*_probe(node, index), piece, "0"])
+                      for node, found in pieces.items() for index, piece in enumerate(found)]
         lines.append(line)
-    missing = [node for node, count in moved.items() if not count]
-    if missing or not any(line.startswith(".ends") for line in lines):
-        raise FoldedCascodeError("the netlist has no " + (", ".join(f"{DRIVERS[node].upper()} draining into {node}"
-                                                                     for node in missing) or ".ends line"))
+    if not any(line.startswith(".ends") for line in lines):
+        raise FoldedCascodeError("the netlist has no .ends line")
     return "\n".join(lines) + "\n"
+
+
+def couplings(text, node):
+    """(F, other end) of each capacitor between a piece of node and another net."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][:1] in "cC":
+            for near, far in ((words[1], words[2]), (words[2], words[1])):
+                if predict.net(near) == node and predict.net(far) != node:
+                    found.append((predict.number(words[3]), far))
+    return found
+
+
+def _piece(text, net):
+    """The node of a net that a deck can name: the net itself, or else its first piece in the netlist."""
+    words = re.findall(rf"(?<!\S)({re.escape(net)}(?:__\S+)?)(?!\S)", text)
+    if not words:
+        raise FoldedCascodeError(f"the netlist has no node {net}")
+    return net if net in words else words[0]
 
 
 def pole_deck(corner, vdd, library, netlist, load, folder, root="."):
@@ -1234,15 +1404,37 @@ def pole_deck(corner, vdd, library, netlist, load, folder, root="."):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / POLE_FILE).unlink(missing_ok=True)
+    text = Path(netlist).read_text()
+    pieces = probe_pieces(text)
     written = (folder / f"{NAME}_probed.spice").resolve()
-    written.write_text(probed(Path(netlist).read_text()))
-    saves = " ".join(f"v(xdut.{node}) i(v.xdut.vprobe_{node})" for node in DRIVERS)
+    written.write_text(probed(text))
+    held = [f"xdut.{_piece(text, node[len('xdut.'):])}" if node.startswith("xdut.") else node for node in HELD]
+    instance = re.search(rf"^Xdut\s+(.+?)\s+{NAME}\s*$", circuit, re.MULTILINE)
+    if instance is None:
+        raise FoldedCascodeError(f"{path}: no line 'Xdut ... {NAME}'")
+    outside = dict(zip(predict.subckt_ports(text, NAME, netlist), instance.group(1).split()))
+
+    # Each node's current is the sum over its probes, one a piece that its driver meets. A wiring capacitor also
+    # feeds the node from its other net, and that current is counted with the driver's, so that the admittance holds
+    # the capacitor as if it were grounded, as the relations take it.
+    currents = []
+    for node, found in pieces.items():
+        currents.append(f"let probe_{node} = " + " + ".join(f"i(v.xdut.{_probe(node, index)[0].lower()})"
+                                                            for index in range(len(found))))
+        terms = [f"{value:.6g}*v({outside.get(far, f'xdut.{far}')})" for value, far in couplings(text, node)
+                 if outside.get(far) != "0"]
+        for start in range(0, len(terms), 8):
+            currents.append(f"let coupled_{node} = " + (f"coupled_{node} + " if start else "")
+                            + " + ".join(terms[start:start + 8]))
+        if terms:
+            currents.append(f"let probe_{node} = probe_{node} + j(2 * pi * frequency * coupled_{node})")
+    saves = " ".join(f"v(xdut.{found[0]}) probe_{node}" for node, found in pieces.items())
     per_decade, start, stop = POLE_SWEEP
     return "\n".join([title, f".lib {library} {corner.process}", f".temp {corner.temp}", f".param vdd={vdd:g}",
                       f".include {written}", f".include {Path(load).resolve()}", circuit,
-                      *[f"Chold{index} {node} 0 1" for index, node in enumerate(HELD)],
-                      ".control", "op", f"ac dec {per_decade} {start:g} {stop:g}", f"wrdata {POLE_FILE} {saves}",
-                      ".endc", ".end"]) + "\n"
+                      *[f"Chold{index} {node} 0 1" for index, node in enumerate(held)],
+                      ".control", "op", f"ac dec {per_decade} {start:g} {stop:g}", *currents,
+                      f"wrdata {POLE_FILE} {saves}", ".endc", ".end"]) + "\n"
 
 
 def node_pole(frequency, admittance, low=POLE_FLOOR):
@@ -1301,6 +1493,8 @@ def simulate_poles(corner, vdd, netlists, folder, root=".", executable=None):
 PREDICTIONS = Path("doc/predictions_folded_cascode.md")
 PREDICT_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 PREDICT_JOBS = 2                    # corners at once, each running its two decks in turn, because cores are shared
+ITEM_FOLDERS = True                 # both decks write files of fixed names, so each netlist runs in its own folder
+WIRED = ("out", "f1", "f2", "d1")   # nodes whose extracted wiring the relations add
 POLES = {"pole_f1_mhz": "f1", "pole_f2_mhz": "f2", "pole_d1_mhz": "d1"}
 FIGURE_NAMES = {"gain_db": "loop gain (dB)", "ugb_khz": "unity-gain frequency (kHz)", "pm_deg": "phase margin (deg)",
                 "idd_ua": "supply current (uA)", "pole_f1_mhz": "folding pole at f1 (MHz)",
@@ -1310,7 +1504,7 @@ FORMATS = {"ugb_khz": ".1f", "idd_ua": ".4f", "pole_f1_mhz": ".2f", "pole_f2_mhz
 
 
 def predict_items(root):
-    return opamp.predict_items(NAME, root, FoldedCascodeError)
+    return opamp.predict_items(NAME, root, FoldedCascodeError, WIRED)
 
 
 def predict_tables(folder, corner_name, root="."):
@@ -1344,7 +1538,7 @@ def simulated(values, items, log):
     try:
         figures = {figure: values[figure] for figure in LOOP_FIGURES}
     except KeyError as missing:
-        raise predict.PredictError(f"{log}: no value {missing} for {items[0].cell}") from None
+        raise predict.PredictError(f"{log}: no value {missing} for {items[0].cell} {items[0].kind}") from None
     try:
         poles = read_poles(folder / POLE_FILE)
     except FoldedCascodeError as error:
@@ -1354,7 +1548,7 @@ def simulated(values, items, log):
 
 def predicted(design, context, item, vdd):
     nfet, pfet, passives, load_design, fit = context
-    figures = Relations(design, nfet, pfet, passives, load_design, fit).figures(vdd)
+    figures = Relations(design, nfet, pfet, passives, load_design, fit, wiring=item.wiring).figures(vdd)
     return {**figures, **{figure: figures["poles"][node]["pole"] / 1e6 for figure, node in POLES.items()}}
 
 
@@ -1367,16 +1561,25 @@ def report_intro(designs):
     return ("Each figure is predicted from aresize's own tables at the operating point that they give, with the "
             f"follower of {conditions.load.as_posix()} as the load, at inp = {conditions.inp:g} V with a "
             f"{conditions.iref * 1e6:g} uA reference and {conditions.cload * 1e12:g} pF on the follower's out, at "
-            "each corner's own supply. ngspice runs two decks on the schematic netlists in the kit's hsa mode. The "
-            f"loop bench ({DECKS['loop'].as_posix()}, the deck that signoff runs) gives loop gain, unity-gain "
-            "frequency, phase margin and supply current. A run whose operating point leaves the rails by more "
-            "than 0.1 V is void.\n\n"
+            "each corner's own supply. ngspice runs two decks in the kit's hsa mode, on the schematic netlist and on "
+            f"the extraction with wire resistance (build/extracted/{NAME}.spice), with the follower's schematic as "
+            f"the load of both. The loop bench ({DECKS['loop'].as_posix()}, the deck that signoff runs) gives loop "
+            "gain, unity-gain frequency, phase margin and supply current. A run whose operating point leaves the "
+            "rails by more than 0.1 V is void.\n\n"
             "Dropping the folding poles moves the margin by less than its 5 degree tolerance, so each pole is also "
             "compared on its own. "
             f"The pole deck takes the closed loop of {DECKS['offset'].as_posix()} with an AC source on inp, holds "
             "vcn, bn, vcp and bp by 1 F each and moves each driver's drain (M1, M2 and M5) onto a 0 V source into "
             "its node (f1, f2 and d1). The pole is the first frequency above 1 MHz where the node's admittance "
-            "turns from conductive to capacitive.")
+            "turns from conductive to capacitive.\n\n"
+            "For the extraction, the relations add the wiring capacitance on out to the output node and that on "
+            "f1, f2 and d1 to the folding and mirror poles. It is the sum of every capacitor with a terminal on the "
+            "net or on one of its pieces, and a capacitor to another net counts whole, as if grounded, whether that "
+            "net is a supply, a held bias or a signal node. A capacitor between two pieces of one net is left out, "
+            "and so are the source and drain areas that the extraction gives the transistors. In the pole deck a "
+            "driver meets an extracted node at several pieces, each through a probe of its own, and the current "
+            "that each wiring capacitor feeds in from its other net is added to the drivers', so that the node's "
+            "admittance holds the capacitor as the relations do.")
 
 
 # FLOORPLAN

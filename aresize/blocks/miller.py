@@ -638,6 +638,8 @@ STRETCH_NOTE = ("Stretch rows gate nothing in signoff, so a [[goal]] on the wors
                 "coefficients are rows of our own.")
 PREDICTIONS_NOTE = ("aresize predicts loop gain, unity-gain frequency, phase margin and supply current from its own "
                     "tables, and compares them with ngspice in the loop bench (doc/predictions_miller.md).")
+LOOP_PLOT = Path("doc/datasheet_miller_loop.png")
+LOOP_NETLIST = "schematic"
 REVISIONS = [
     "First release, sized by `aresize size miller` and held at schematic level. It replaces the hand-written starting "
     "design of 806.5 um^2.",

@@ -219,18 +219,28 @@ def margins(tolerances, offset_margin, figures=None):
 @dataclass(frozen=True)
 class Item:
     cell: str
-    kind: str                       # the schematic; the op-amps are not laid out
+    kind: str                       # schematic or extracted
     path: Path
-    load: Path                      # the follower's netlist, the op-amp's load in every deck
+    load: Path                      # the follower's schematic netlist, the op-amp's load in every deck
     root: Path
+    wiring: dict = dataclasses.field(default_factory=dict)   # F on each node, from the extraction
 
 
-def predict_items(name, root, error):
-    """The op-amp's schematic netlist and its load's, both checked to hold their subcircuit."""
+def predict_items(name, root, error, nodes=None):
+    """The op-amp's schematic netlist and its load's, both checked to hold their subcircuit. A laid-out op-amp
+    (nodes given) also has its extraction, with the wiring capacitance that it holds on each of nodes."""
     root = Path(root)
     load_cell = load_of(design_file.load(root / "designs" / f"{name}.toml"), root, error).cell
-    for path in (root / "cells" / f"{name}.spice", root / "cells" / f"{load_cell}.spice"):
+    schematic, load = root / "cells" / f"{name}.spice", root / "cells" / f"{load_cell}.spice"
+    ports = {}
+    for path in (schematic, load):
         if not path.exists():
             raise predict.PredictError(f"schematic netlist {path} is missing; run `aresize netlist`")
-        predict.subckt_ports(path.read_text(errors="replace"), path.stem, path)
-    return [Item(name, "schematic", root / "cells" / f"{name}.spice", root / "cells" / f"{load_cell}.spice", root)]
+        ports[path] = predict.subckt_ports(path.read_text(errors="replace"), path.stem, path)
+    found = [Item(name, "schematic", schematic, load, root)]
+    if nodes is not None:
+        path = root / "build" / "extracted" / f"{name}.spice"
+        text = predict.read_extracted(name, path, root / "build" / "gds" / f"{name}.gds", ports[schematic],
+                                      f"signoff extract signoff/{name}.toml {name}")
+        found.append(Item(name, "extracted", path, load, root, predict.wiring(text, nodes, path)))
+    return found

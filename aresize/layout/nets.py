@@ -18,7 +18,7 @@ MESSAGES = {
 
 # SKY130 STACK
 DEVICE_LAYERS = ("diff", "tap", "psdm", "poly", "licon")
-WIRING_LAYERS = ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
+WIRING_LAYERS = ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "capm")
 DERIVED = {
     "ptap": lambda layers: layers["tap"] & layers["psdm"],
     "ntap": lambda layers: layers["tap"] - layers["psdm"],
@@ -26,7 +26,10 @@ DERIVED = {
     "sd": lambda layers: layers["diff"] - layers["poly"],
 }
 DEVICE_CONNECTIONS = [("poly", "licon"), ("sd", "licon"), ("ptap", "licon"), ("ntap", "licon"), ("licon", "li")]
-WIRING_CONNECTIONS = list(zip(WIRING_LAYERS, WIRING_LAYERS[1:]))
+# A via3 on a MIM's capm joins the top plate to met4 and never touches the met3 bottom plate under it.
+WIRING_CONNECTIONS = [("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"),
+                      ("via2", "met3"), ("met3", "wire_via3"), ("wire_via3", "met4"), ("capm", "plate_via3"),
+                      ("plate_via3", "met4")]
 
 
 class GdsError(Exception):
@@ -125,11 +128,13 @@ class Nets:
         for name in drawn_layers:
             self.deep[name] = self.l2n.make_layer(indices[name], name)
             self.flat[name] = db.Region(cell.begin_shapes_rec(indices[name])).merged()
-        if devices:
-            for name, rule in DERIVED.items():
-                self.deep[name] = rule(self.deep)
-                self.l2n.register(self.deep[name], name)
-                self.flat[name] = rule(self.flat).merged()
+        derived = {**(DERIVED if devices else {}),
+                   "wire_via3": lambda layers: layers["via3"] - layers["capm"],
+                   "plate_via3": lambda layers: layers["via3"] & layers["capm"]}
+        for name, rule in derived.items():
+            self.deep[name] = rule(self.deep)
+            self.l2n.register(self.deep[name], name)
+            self.flat[name] = rule(self.flat).merged()
 
         # CONNECTIONS
         for name in self.deep:

@@ -5,7 +5,11 @@ import re
 import tomllib
 from pathlib import Path
 
-from aresize import design as design_file
+from aresize import design as design_file, loop_plot
+
+PHASE_MARGIN = "loop.pm_deg"        # the figure whose least value picks the loop plot's second corner
+AGREEMENT = 1e-4                    # of a figure, between two prints of one run
+
 
 class DatasheetError(Exception):
     pass
@@ -115,6 +119,51 @@ def _table(entries):
     return lines
 
 
+def loop_lines(block, entries, values, path=None):
+    """The loop plot and the runs that drew it, which must be at tt and at this sign-off's least phase margin."""
+    path = Path(path or block.LOOP_PLOT)
+    try:
+        record = loop_plot.read_record(path)
+    except loop_plot.LoopPlotError as error:
+        raise DatasheetError(str(error)) from None
+    cell = block.CELLS[0]
+    if record.get("cell") != cell:
+        raise DatasheetError(f"{path} plots {record.get('cell')}, not {cell}")
+
+    # THE CORNERS OF THE PLOT AGAINST THE SIGN-OFF RUN
+    margins = [entry for entry in entries if entry["spec"]["figure"] == PHASE_MARGIN]
+    if not margins:
+        raise DatasheetError(f"no row of {cell} holds {PHASE_MARGIN}, so the corner of least margin is unknown")
+    least = margins[0]["place"].split()[0]
+    runs = record["runs"]
+    corners = [run.get("corner") for run in runs]
+    if corners != ["tt", least]:
+        raise DatasheetError(f"{path} shows the loop at {', '.join(map(str, corners))}, where the sign-off run "
+                             f"asks for tt and {least}, its corner of least phase margin; draw it again")
+    signed = {place: value for place, value, _ in values[margins[0]["spec"]["name"]]}
+    for run in runs:
+        if run.get("netlist") != block.LOOP_NETLIST:
+            raise DatasheetError(f"{path}: its {run['corner']} run is on the {run.get('netlist')} netlist, where "
+                                 f"{cell} is signed off on the {block.LOOP_NETLIST} one")
+        found, expected = run.get("pm_deg"), signed.get(run["corner"])
+        if expected is None or abs(found - expected) > AGREEMENT * abs(expected):
+            raise DatasheetError(f"{path}: its {run['corner']} run gives a phase margin of {found} deg, where the "
+                                 f"sign-off run gives {expected}; draw it again from the current design")
+
+    # signoff sim writes each run into OUT/spec/BENCH/CORNER
+    folders = " and ".join(sorted({Path(run["folder"]).parent.parent.parent.as_posix() for run in runs}))
+    written = " and ".join(sorted({run["written"] for run in runs}))
+    shown = " and ".join(f"{run['pm_deg']:.2f}" for run in runs)
+    return [
+        f"![Loop gain and phase of the {cell} at tt and {least}]({path.name})",
+        "",
+        f"The plot gives the loop gain and phase of the loop bench at tt and at {least}, the corner of least phase "
+        f"margin, on the {block.LOOP_NETLIST} netlist. It was drawn by `{record['command']}` from the runs that "
+        f"`signoff sim` wrote into {folders} on {written}, whose margins of {shown} degrees are those of the sign-off "
+        "run.",
+    ]
+
+
 def text(block, limits_path, run_folder, design_path, predictions_path=None, command=None, **notes):
     """The datasheet of a block's first cell from its last sign-off run; notes go to the block's own note lines."""
     command = command or f"aresize datasheet {block.NAME}"
@@ -129,7 +178,8 @@ def text(block, limits_path, run_folder, design_path, predictions_path=None, com
     stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
 
     limits = _limits(limits_path)
-    entries = rows(limits, read_values(run_folder / "spec" / "values.csv"), read_table(run_folder / "spec" / "table.md"))
+    values = read_values(run_folder / "spec" / "values.csv")
+    entries = rows(limits, values, read_table(run_folder / "spec" / "table.md"))
     binding = [entry for entry in entries if not entry["spec"].get("stretch")]
     stretch = [entry for entry in entries if entry["spec"].get("stretch")]
 
@@ -146,7 +196,7 @@ def text(block, limits_path, run_folder, design_path, predictions_path=None, com
         "",
         f"The figures below come from the sign-off run `signoff run signoff/{block.NAME}.toml` (signoff "
         f"{report.get('version', '?')}, verdict {report.get('verdict', '?')}), whose report was written on "
-        f"{stamp:%Y-%m-%d at %H:%M} UTC. {block.HELD}",
+        f"{stamp:%Y-%m-%d at %H:%M} UTC. {getattr(block, 'DATASHEET_HELD', None) or block.HELD}",
         "",
         "## Ports",
         "",
@@ -167,6 +217,10 @@ def text(block, limits_path, run_folder, design_path, predictions_path=None, com
         "",
         *_table(stretch),
     ]
+    if hasattr(block, "datasheet_layout"):
+        lines += ["", "## Layout", "", *block.datasheet_layout(report)]
+    if hasattr(block, "LOOP_PLOT"):
+        lines += ["", "## Loop gain", "", *loop_lines(block, entries, values)]
     lines += ["", "## Revision notes", "", *[f"- {note}" for note in block.REVISIONS]]
     if predictions_path and Path(predictions_path).exists():
         summary = [line for line in Path(predictions_path).read_text().splitlines()

@@ -9,8 +9,8 @@ from aresize.layout import rules as r
 LEF_VERSION = "5.8"
 
 # ROUTING LAYERS, BY THEIR LEF NAMES
-METALS = {"li1": "li", "met1": "met1", "met2": "met2"}
-PIN_METALS = ("met1", "met2")
+METALS = {"li1": "li", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+PIN_METALS = ("met1", "met2", "met3")
 
 # ANTENNA TRACE, FROM THE PIN METAL DOWN TO POLY AND DIFFUSION
 DEVICE_LAYERS = ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via", "met2")
@@ -52,7 +52,8 @@ def lef_text(gds_path, cell, ports, directions):
     for port in ports:
         shapes = {layer: metal[layer].pop(port, db.Region()) for layer in PIN_METALS}
         if all(region.is_empty() for region in shapes.values()):
-            raise LefError(f"{gds_path}: port {port} has no {' or '.join(PIN_METALS)} label on metal in cell {cell}")
+            layers = f"{', '.join(PIN_METALS[:-1])} or {PIN_METALS[-1]}"
+            raise LefError(f"{gds_path}: port {port} has no {layers} label on metal in cell {cell}")
         pins[port] = shapes
 
     antennas = _antennas(gds_path, layout, top, ports)

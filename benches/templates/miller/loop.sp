@@ -36,6 +36,10 @@ let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
 wrdata loop_gain.txt loop_db
+* The whole sweep for the loop plot: frequency, gain and phase under a header line
+set wr_singlescale
+set wr_vecnames
+wrdata loop_sweep.txt loop_db loop_phase
 meas ac gain_db find loop_db at=0.01
 meas ac ugb when loop_db=0 fall=1
 meas ac phase find loop_phase at=ugb

@@ -46,7 +46,7 @@ The sky130A PDK must lie in `$PDK_ROOT`. The project needs the machine's `signof
 | sign-off | `make signoff` | build/signoff/follower/report.json |
 | Miller sign-off | `make signoff-miller` | build/signoff/miller/report.json, at schematic level |
 | folded-cascode sign-off | `make signoff-folded-cascode` | build/signoff/folded_cascode/report.json, on the rc extraction of its layout |
-| datasheet | `make datasheet` | doc/datasheet_follower.md (committed, generated from the last sign-off run) |
+| datasheet | `make datasheet` | doc/datasheet_follower.md, doc/datasheet_miller.md, doc/datasheet_folded_cascode.md (committed, generated from the last sign-off runs), and each op-amp's loop plot doc/datasheet_NAME_loop.png from its loop bench at tt and at its corner of least margin |
 | Miller study, outside CI | `make miller-study` | the loop, step and input-sweep benches at the op-amp's crossings (doc/miller.md) |
 | folded-cascode study, outside CI | `make folded-cascode-study` | the loop, input-sweep and start-up benches at the op-amp's crossings (doc/folded_cascode.md) |
 | folded-cascode crossings, outside CI | `make folded-cascode-crossings` | the loop bench at the op-amp's crossings and the start-up at sf -40 C on the rc extraction of its layout (doc/folded_cascode.md) |
@@ -119,9 +119,11 @@ Each LEF pin that reaches a gate carries ANTENNAGATEAREA, and each that reaches 
 
 The second block is a two-stage Miller op-amp (`miller`) that drives the follower as a unity-gain buffer, held at schematic level. designs/miller.toml is written by `aresize size miller` and replaced the hand-written starting design, which tests/cases/miller_start.toml keeps. cells/miller.spice is generated from it. benches/miller/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs), so that neither the follower's output impedance nor M1's gate loads the break, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg and loop.idd_ua. The predictions and the study run the same deck. tests/test_miller_loop_break.py finds the same figures with the injection moved to the op-amp's out, and 0.67 degrees more margin through the inductor and capacitor break used before, at tt. Its post, `python3 -m aresize.rails && python3 -m aresize.loop check`, voids a run whose operating point puts any node more than 0.1 V above vdd or below ground, or whose loop gain crosses 0 dB other than once. benches/miller/offset.sp closes the loop directly and prints the offset from inp to the follower's out. signoff/miller.toml holds the stretch rows of the locked table and our own rows (the supply current at 3.6 V, the offset sigma over 40 mismatch samples at tt, and phase_margin_warm, the loop bench run by `python3 -m aresize.resistor_temperature` as a command bench with Rz's drawn length scaled by the kit's tc1 and tc2 at each corner, because ngspice 45 applies neither to the xhigh_po body), at the table's corners and at four resistor and capacitor crossings of our own, each row with a [[goal]] on its worst schematic figure, so a miss fails CI. signoff's spec check errors on a table without a binding row, so the run ends SIGNOFF OPEN with only miller:spec:run pending. doc/miller.md gives the figures, the step comparison and the crossings. `aresize relations miller --corner C` prints the op-amp's operating point from the tables and each figure of its rows with its terms (aresize/blocks/miller.py). `aresize predict miller` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at tt, ss_cold, ff_hot, sf_cold and fs_hot, within 1.5 dB, 10%, 5 degrees and 3%, writes doc/predictions_miller.md and exits 1 on any miss. The faults miller_fu_double_cc, miller_rz_dropped, miller_second_stage_dropped and miller_follower_pole_dropped plant a wrong relation each, and the prediction must name the miss. The hand-over views are cells/miller.sym and doc/datasheet_miller.md.
 
+Each op-amp's loop bench also writes its sweep (frequency, loop gain in dB and phase) as loop_sweep.txt in its run folder. `python3 -m aresize.loop_plot CELL RUN_FOLDER...` draws the gain and phase of the runs given into doc/datasheet_CELL_loop.png with a record of each run and its margin, and `make datasheet` runs the loop bench at tt and at the corner of least margin of the sign-off run (the extracted netlist for the folded cascode, the schematic for the Miller op-amp) and draws the plot. CI does not draw it again, but `aresize datasheet` fails unless the committed plot's record names those two corners with the sign-off's margins.
+
 ## Folded-cascode op-amp
 
-The third block, `folded_cascode`, takes the Miller op-amp's place in the buffer and is laid out whole, so the rows of its locked table are binding. designs/folded_cascode.toml is written by `aresize size folded_cascode`; the starting design written by hand from the plan, which the study ran on, is kept as tests/cases/folded_cascode_start.toml. The circuit has a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly. range.sp sweeps inp, and startup.sp ramps the supply from 0 V and prints each bias node's final value against the operating point at full supply, both for the study (benches/folded_cascode/study.toml). The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml draws nothing itself: it judges build/gds/folded_cascode.gds in DRC (the kit's KLayout deck and Magic) and LVS, extracts it with wire resistance and runs both benches on the extracted netlist at the table's 15 corners and both supplies, and the run ends SIGNOFF PASS. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1), each drawn again, must fail phase_margin and dc_gain, and pair_not_centroid (the pair drawn AABB in both rows) must make `aresize check-centroid folded_cascode` fail. `aresize size folded_cascode` writes designs/folded_cascode.toml from candidates of the pair, the units in series of the sinks and the mirror sources, the cascodes' length, the reference's units and Cout, holding every binding row and our own gain rows at 3.6 V (which the study showed were needed) with the prediction tolerances as margins. `aresize relations folded_cascode --corner C` prints its operating point and terms. `aresize predict folded_cascode` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at five corners within 1.5 dB, 10%, 5 degrees and 3%, and the poles at f1, f2 and d1, each from its node's own admittance, within 20%; it writes doc/predictions_folded_cascode.md and exits 1 on any miss. The faults dropped_cascode_gain and dropped_folding_pole must make it miss. doc/folded_cascode.md gives the circuit, its figures, the layout and the study.
+The third block, `folded_cascode`, takes the Miller op-amp's place in the buffer and is laid out whole, so the rows of its locked table are binding. designs/folded_cascode.toml is written by `aresize size folded_cascode`; the starting design written by hand from the plan, which the study ran on, is kept as tests/cases/folded_cascode_start.toml. The circuit has a PMOS pair (M1 on the mirror's diode side takes inp, M2 takes inn), NMOS sinks and cascodes, a wide-swing PMOS mirror, its bias stacks and Cout as the kit's MIM to vss. cells/folded_cascode.spice and cells/folded_cascode.sym are generated from it. benches/folded_cascode/loop.sp measures the loop gain by double injection at inn (a series voltage and a shunt current, two AC runs, T = (Tv Ti - 1) / (Tv + Ti + 2)), so neither side of the break loads the other, and prints loop.gain_db, loop.ugb_khz, loop.pm_deg, loop.idd_ua and the phase at DC. Its inp is a .param, which the row gain_high_output sets to 1.4 V. benches/folded_cascode/offset.sp closes the loop directly. range.sp sweeps inp, and startup.sp ramps the supply from 0 V and prints each bias node's final value against the operating point at full supply, both for the study (benches/folded_cascode/study.toml). The loop and offset benches keep the Miller's rail check and the loop its single-crossing check. signoff/folded_cascode.toml draws nothing itself: it judges build/gds/folded_cascode.gds in DRC (the kit's KLayout deck and Magic) and LVS, extracts it with wire resistance and runs both benches on the extracted netlist at the table's 15 corners and both supplies, and the run ends SIGNOFF PASS. The faults small_cout (Cout at a ninth of its area) and self_biased_mirror (M7 and M8's gates on d1), each drawn again, must fail phase_margin and dc_gain, and pair_not_centroid (the pair drawn AABB in both rows) must make `aresize check-centroid folded_cascode` fail. `aresize size folded_cascode` writes designs/folded_cascode.toml from candidates of the pair, the units in series of the sinks and the mirror sources, the cascodes' length, the reference's units and Cout, holding every binding row and our own gain rows at 3.6 V (which the study showed were needed) with the prediction tolerances as margins. `aresize relations folded_cascode --corner C` prints its operating point and terms. `aresize predict folded_cascode` compares loop gain, unity-gain frequency, phase margin and supply current with the loop bench at five corners within 1.5 dB, 10%, 5 degrees and 3%, and the poles at f1, f2 and d1, each from its node's own admittance, within 20%, on the schematic and on build/extracted/folded_cascode.spice (`make extract`), where the relations add the wiring capacitance that the extraction puts on out, f1, f2 and d1. It writes doc/predictions_folded_cascode.md and exits 1 on any miss, and 2 when the extraction is missing, older than the GDS or without the subcircuit. The faults dropped_cascode_gain and dropped_folding_pole must make it miss. doc/folded_cascode.md gives the circuit, its figures, the layout and the study. The hand-over views are cells/folded_cascode.sym, lef/folded_cascode.lef (its pins on met1 to met3, antenna areas traced from the drawn GDS, which tests/test_folded_cascode_lef.py compares with hand sums: 64 um^2 of gate on inp and on inn, 128 um^2 on bp) and doc/datasheet_folded_cascode.md.
 
 ### Layout parts
 
@@ -141,7 +143,7 @@ The specification tables are locked copies in signoff/ (follower.limits.toml, mi
 
 The stretch row gain_grounded_bulk is missed, as the plan expects of a follower with its bulk on ground: the sign-off run of 2026-12-25 gave 0.788 at fs_hot against 0.95. signoff prints the miss as a note on every run. It cannot stand in signoff/pending, because a stretch row gates nothing and signoff refuses a pending row under which nothing fails.
 
-The folded cascode's stretch row area is missed: the sign-off run of 2026-12-25 measured 4291 um^2 against at most 2000 um^2, printed as a note on every run. Its lef check prints N/A, because the block has no LEF yet.
+The folded cascode's stretch row area is missed: the sign-off run of 2026-12-25 measured 4291 um^2 against at most 2000 um^2, printed as a note on every run.
 
 ## Listed misses
 

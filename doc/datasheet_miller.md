@@ -3,7 +3,7 @@
 
 The miller is a two-stage Miller op-amp on the 5 V devices for 3.0 to 3.6 V, which drives the follower as a unity-gain buffer. Its PMOS input pair (M1 and M2, 4 fingers of 4/4 um each, every side in its own n-well on the tail) loads an NMOS mirror (2 fingers of 4/4 um each side). The second stage M6 (2 fingers of 4/1 um) drives out against M7. A bias diode of 4 PMOS units takes 1 uA out of bp and sets 0.25 uA in the tail and 1 uA in the second stage. Cc is a 14 x 14 um MIM capacitor and Rz a 28 um length of 0.69 um xhigh_po, from the first stage's output to out.
 
-The figures below come from the sign-off run `signoff run signoff/miller.toml` (signoff 1.6c, verdict OPEN), whose report was written on 2026-12-25 at 16:23 UTC. They hold on the schematic, with the follower's schematic as the load, at every corner of signoff/miller.toml, the kit's resistor and capacitor crossings among them.
+The figures below come from the sign-off run `signoff run signoff/miller.toml` (signoff 1.6c, verdict OPEN), whose report was written on 2026-12-25 at 19:53 UTC. They hold on the schematic, with the follower's schematic as the load, at every corner of signoff/miller.toml, the kit's resistor and capacitor crossings among them.
 
 ## Ports
 
@@ -35,6 +35,12 @@ Stretch rows gate nothing in signoff, so a [[goal]] on the worst figure of each 
 | supply_current_high | op-amp supply current, bias reference included, follower excluded, at vdd = 3.6 V | at most 4 | 2.274 | uA | ff_hot vdd=3.6 | +43.1% | met |
 | offset_sigma | Monte Carlo 1-sigma of inp - the follower's out in the closed loop, at inp = 1.2 V | at most 4 | 2.753 | mV | tt, sigma of 40 samples | +31.2% | met |
 | phase_margin_warm | phase margin with Rz at the kit's temperature coefficients | at least 60 | 64.69 | deg | ff_hot_ll | +7.8% | met |
+
+## Loop gain
+
+![Loop gain and phase of the miller at tt and ff_hot_ll](datasheet_miller_loop.png)
+
+The plot gives the loop gain and phase of the loop bench at tt and at ff_hot_ll, the corner of least phase margin, on the schematic netlist. It was drawn by `python3 -m aresize.loop_plot miller build/loop_plot_miller/spec/loop/tt build/loop_plot_miller/spec/loop/ff_hot_ll` from the runs that `signoff sim` wrote into build/loop_plot_miller on 2026-12-25 at 20:04 UTC, whose margins of 71.71 and 65.71 degrees are those of the sign-off run.
 
 ## Revision notes
 
