@@ -111,7 +111,8 @@ def _size(arguments):
     texts = {arguments.out / f"{cell}.toml": text for cell, text in block.outputs(chosen, evaluator).items()}
     for path in output.write(texts):
         print(f"wrote {path}")
-    print(f"chose the least gate area of {sizing.area(chosen):g} um^2 after {tried} candidates")
+    print(f"chose the least gate area of {getattr(block, 'gate_area', sizing.area)(chosen):g} um^2 after {tried} "
+          "candidates")
     for name, (value, place, slack) in verdicts.items():
         print(f"  {name}: {value:.4g} at {place}, {slack * 100:+.1f}% beyond its margin")
 

@@ -216,7 +216,8 @@ class Evaluator:
 def size(block, tables_folder="build/tables", limits_path=None, jobs=1):
     evaluator = Evaluator(block, tables_folder, limits_path or block.LIMITS)
     options = block.candidates(evaluator.model.width)
-    design, verdicts, tried = choose(options, evaluator.judge, jobs, getattr(block, "SIZING_BATCH", BATCH))
+    design, verdicts, tried = choose(options, evaluator.judge, jobs, getattr(block, "SIZING_BATCH", BATCH),
+                                     getattr(block, "gate_area", area))
     return design, verdicts, evaluator, tried
 
 
@@ -245,18 +246,19 @@ def _judge_indices(indices):
     return found
 
 
-def choose(options, judge, jobs=1, batch=BATCH):
+def choose(options, judge, jobs=1, batch=BATCH, measure=area):
     """(design, verdicts, candidates tried) of the least gate area that passes, in the order of gate area.
 
     judge gives (worst slack, verdicts) for one candidate. Among passing candidates of equal area, the one with
     the most slack wins, and of equal slack the first given. A candidate whose bias point leaves the tables cannot
     be judged and is passed over. jobs processes judge the candidates; the choice is the same for any number.
+    measure gives a candidate's gate area, and a block may count more than its devices' with gate_area(design).
     """
     global _WORK
     if jobs < 1:
         raise SizingError(f"jobs must be at least 1, got {jobs}")
-    ordered = sorted(options, key=area)
-    areas = [area(design) for design in ordered]
+    ordered = sorted(options, key=measure)
+    areas = [measure(design) for design in ordered]
     # Sets in the order in which they first appear, dealt out in turn
     keys = [transistor_key(design) for design in ordered]
     sets = {}

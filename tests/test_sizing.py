@@ -135,6 +135,25 @@ def test_no_passing_candidate_fails_naming_the_closest(order):
         sizing.choose(options, stub_judge(set()))
 
 
+# M1 2 x 4/0.5 um, Mr 1 and Mb 2 units of 4/8 um: 100 um^2 of devices, 164 with a 4/8 um dummy at each end.
+# M1 10 x 4/1 um, Mr 2 and Mb 6 units of 4/2 um: 104 um^2 of devices, 120 with a 4/2 um dummy at each end.
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_measure_orders_the_candidates_in_either_order(order):
+    small = follower.candidate_design("follower", 0.5, 2, 8.0, 1, 2, 4.0, "isolated", "out")
+    large = follower.candidate_design("follower", 1.0, 10, 2.0, 2, 3, 4.0, "isolated", "out")
+    options = [small, large][::order]
+    assert (sizing.area(small), follower.gate_area(small)) == (pytest.approx(100), pytest.approx(164))
+    assert (sizing.area(large), follower.gate_area(large)) == (pytest.approx(104), pytest.approx(120))
+    assert sizing.choose(options, lambda design: (0.1, {}))[0] is small
+    assert sizing.choose(options, lambda design: (0.1, {}), measure=follower.gate_area)[0] is large
+
+
+def test_the_committed_gate_area_counts_the_dummies():
+    chosen = follower.candidate_design("follower", 1.0, 5, 2.0, 2, 2, 4.0, "isolated", "out")
+    assert (sizing.area(chosen), follower.gate_area(chosen)) == (pytest.approx(68), pytest.approx(84))
+    assert "gate_area_um2 = 84 " in (ROOT / "designs" / "follower.toml").read_text()
+
+
 def test_candidate_outside_the_tables_is_passed_over():
     def judge(design):
         if design.devices["m1"].count == 4:
@@ -168,8 +187,9 @@ def test_grounded_variant_moves_only_m1():
     chosen = follower.candidate_design("follower", 1.0, 5, 2.0, 2, 2, 4.0, "isolated", "out")
     variant = follower.grounded(chosen)
     assert variant.devices["m1"].nets["body"] == "vss" and variant.devices["m1"].well == "substrate"
-    assert {name: variant.devices[name] for name in ("mr", "mb", "dummy")} == \
-           {name: chosen.devices[name] for name in ("mr", "mb", "dummy")}
+    assert {name: variant.devices[name] for name in ("mr", "mb")} == \
+           {name: chosen.devices[name] for name in ("mr", "mb")}
+    assert variant.arrays == chosen.arrays
 
 
 # CANDIDATES SPREAD OVER PROCESSES
