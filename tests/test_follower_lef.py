@@ -1,16 +1,19 @@
 import difflib
+import re
 
+import klayout.db as db
 import pytest
 
 from aresize import design as design_file
 from aresize.blocks import follower
-from aresize.layout import cells
+from aresize.layout import cells, channel
+from aresize.layout import rules as r
 from aresize.views.lef import LefError, write_lef
 from conftest import ROOT
 
 CELLS = ["follower", "follower_gb"]
 DIRECTIONS = {port: entry[:2] for port, entry in follower.PORTS.items()}
-SHIFT = 250                         # nm, one route moved by 0.25 um
+SHIFT = 250                         # nm, one route made 0.25 um longer
 
 
 def rebuilt(cell, folder, draw=follower.draw):
@@ -30,26 +33,17 @@ def differences(found, expected):
     return "".join(difflib.unified_diff(expected.splitlines(True), found.splitlines(True), "committed", "rebuilt", n=1))
 
 
-class ShiftedRouter(follower.Router):
-    """The router with the vertical leg of OUT's route, and the label on it, moved to the right."""
+def lengthened(*arguments, **options):
+    """The channel plan with OUT's track, and the label on its middle, reaching SHIFT further right."""
+    found = plan(*arguments, **options)
+    for extents in found.extents.values():
+        if "out" in extents:
+            left, right = extents["out"]
+            extents["out"] = (left, right + SHIFT)
+    return found
 
-    middle = None
 
-    def join(self, net, layer, start, end, bend="x", vias=(False, False)):
-        if net == "out":
-            self.middle = end[0]
-            end = (end[0] + SHIFT, end[1])
-        super().join(net, layer, start, end, bend, vias)
-
-    def wire(self, net, layer, points):
-        super().wire(net, layer, [self._moved(net, point) for point in points])
-
-    def label(self, net, layer, x, y):
-        super().label(net, layer, *self._moved(net, (x, y)))
-
-    def _moved(self, net, point):
-        x, y = point
-        return (x + SHIFT, y) if net == "out" and x == self.middle else point
+plan = channel.plan
 
 
 # AGAINST THE COMMITTED LEF
@@ -59,13 +53,28 @@ def test_rebuilt_lef_equals_the_committed_one(cell, tmp_path):
     assert found == expected, differences(found, expected)
 
 
-# A MOVED ROUTE
+# A LONGER ROUTE
 @pytest.mark.parametrize("cell", CELLS)
-def test_route_moved_by_a_quarter_micron_differs(cell, tmp_path, monkeypatch):
-    monkeypatch.setattr(follower, "Router", ShiftedRouter)
+def test_route_lengthened_by_a_quarter_micron_differs(cell, tmp_path, monkeypatch):
+    monkeypatch.setattr(channel, "plan", lengthened)
     changed = [line for line in differences(rebuilt(cell, tmp_path), committed(cell)).splitlines()
                if line[:1] in "+-" and "RECT" in line]
     assert changed
+
+
+# MET3 TRUNKS
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_met3_trunk_lies_under_a_pin_or_an_obstruction(cell, tmp_path):
+    text = rebuilt(cell, tmp_path)
+    covered = db.Region()
+    for block in re.findall(r"LAYER met3 ;\n((?:\s+RECT .*\n)+)", text):
+        for corners in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block):
+            covered.insert(db.DBox(*map(float, corners)).to_itype(r.DBU))
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{cell}.gds"))
+    drawn = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*r.LAYERS["met3"])))
+    assert not drawn.is_empty()
+    assert (drawn - covered).is_empty()
 
 
 # MISSING INPUTS

@@ -9,8 +9,8 @@ from aresize.layout import rules as r
 LEF_VERSION = "5.8"
 
 # ROUTING LAYERS, BY THEIR LEF NAMES
-METALS = {"li1": "li", "met1": "met1", "met2": "met2"}
-PIN_METALS = ("met1", "met2")
+METALS = {"li1": "li", "met1": "met1", "met2": "met2", "met3": "met3"}
+PIN_METALS = ("met1", "met2", "met3")
 
 # ANTENNA TRACE, FROM THE PIN METAL DOWN TO POLY AND DIFFUSION
 DEVICE_LAYERS = ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via", "met2")
