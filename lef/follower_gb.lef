@@ -8,8 +8,8 @@ END UNITS
 MACRO follower_gb
   CLASS BLOCK ;
   FOREIGN follower_gb ;
-  ORIGIN 1.195 1.595 ;
-  SIZE 38.710 BY 7.140 ;
+  ORIGIN 1.195 0.595 ;
+  SIZE 38.710 BY 8.695 ;
   SYMMETRY X Y ;
   PIN in
     DIRECTION INPUT ;
@@ -17,11 +17,11 @@ MACRO follower_gb
     ANTENNAGATEAREA 20.000000 ;
     PORT
       LAYER met1 ;
-        RECT 3.540 4.215 3.860 4.535 ;
-        RECT 0.495 4.230 6.905 4.520 ;
+        RECT 0.495 6.050 6.905 6.340 ;
+        RECT 3.555 6.340 3.845 7.340 ;
+        RECT 3.540 7.020 3.860 7.340 ;
       LAYER met2 ;
-        RECT 3.540 4.215 3.860 4.535 ;
-        RECT 3.550 4.225 3.850 5.510 ;
+        RECT 3.540 7.020 3.860 7.340 ;
     END
   END in
   PIN out
@@ -30,32 +30,29 @@ MACRO follower_gb
     ANTENNADIFFAREA 11.200000 ;
     PORT
       LAYER met1 ;
-        RECT 5.640 -0.605 5.960 -0.285 ;
-        RECT 0.055 -0.590 5.945 -0.300 ;
-        RECT 0.055 -0.590 0.345 0.380 ;
-        RECT 2.855 -0.590 3.145 0.380 ;
-        RECT 5.655 -0.590 5.945 0.380 ;
-        RECT 0.055 0.235 0.345 3.765 ;
-        RECT 2.855 0.235 3.145 3.765 ;
-        RECT 5.655 0.235 5.945 3.765 ;
-        RECT 16.175 0.235 16.465 3.765 ;
-        RECT 22.775 0.235 23.065 3.765 ;
-        RECT 26.075 0.235 26.365 3.765 ;
-        RECT 32.675 0.235 32.965 3.765 ;
-        RECT 16.160 1.840 16.480 2.160 ;
-        RECT 22.760 1.840 23.080 2.160 ;
-        RECT 26.060 1.840 26.380 2.160 ;
-        RECT 32.660 1.840 32.980 2.160 ;
+        RECT 0.040 1.135 0.360 1.455 ;
+        RECT 0.055 1.135 0.345 2.055 ;
+        RECT 2.840 1.135 3.160 1.455 ;
+        RECT 2.855 1.135 3.145 2.055 ;
+        RECT 5.640 1.135 5.960 1.455 ;
+        RECT 5.655 1.135 5.945 2.055 ;
+        RECT 13.760 1.135 14.080 1.455 ;
+        RECT 13.775 1.135 14.065 2.055 ;
+        RECT 20.360 1.135 20.680 1.455 ;
+        RECT 20.375 1.135 20.665 2.055 ;
+        RECT 23.660 1.135 23.980 1.455 ;
+        RECT 23.675 1.135 23.965 2.055 ;
+        RECT 30.260 1.135 30.580 1.455 ;
+        RECT 30.275 1.135 30.565 2.055 ;
+        RECT 0.055 2.055 0.345 5.585 ;
+        RECT 2.855 2.055 3.145 5.585 ;
+        RECT 5.655 2.055 5.945 5.585 ;
+        RECT 13.775 2.055 14.065 5.585 ;
+        RECT 20.375 2.055 20.665 5.585 ;
+        RECT 23.675 2.055 23.965 5.585 ;
+        RECT 30.275 2.055 30.565 5.585 ;
       LAYER met2 ;
-        RECT 5.640 -0.605 5.960 -0.285 ;
-        RECT 5.650 -0.595 9.060 -0.295 ;
-        RECT 8.760 -0.595 9.060 2.150 ;
-        RECT 16.160 1.840 16.480 2.160 ;
-        RECT 22.760 1.840 23.080 2.160 ;
-        RECT 26.060 1.840 26.380 2.160 ;
-        RECT 32.660 1.840 32.980 2.160 ;
-        RECT 8.760 1.850 16.470 2.150 ;
-        RECT 16.170 1.850 32.970 2.150 ;
+        RECT 0.040 1.135 30.580 1.455 ;
     END
   END out
   PIN bn
@@ -65,33 +62,37 @@ MACRO follower_gb
     ANTENNADIFFAREA 3.200000 ;
     PORT
       LAYER met1 ;
-        RECT 19.475 0.235 19.765 3.765 ;
-        RECT 29.375 0.235 29.665 3.765 ;
-        RECT 19.475 3.620 19.765 4.520 ;
-        RECT 29.375 3.620 29.665 4.520 ;
-        RECT 14.960 4.215 15.280 4.535 ;
-        RECT 18.260 4.215 18.580 4.535 ;
-        RECT 21.560 4.215 21.880 4.535 ;
-        RECT 24.860 4.215 25.180 4.535 ;
-        RECT 28.160 4.215 28.480 4.535 ;
-        RECT 31.460 4.215 31.780 4.535 ;
-        RECT 14.255 4.230 15.985 4.520 ;
-        RECT 17.555 4.230 19.285 4.520 ;
-        RECT 19.140 4.230 19.765 4.520 ;
-        RECT 20.855 4.230 22.585 4.520 ;
-        RECT 24.155 4.230 25.885 4.520 ;
-        RECT 27.455 4.230 29.185 4.520 ;
-        RECT 29.040 4.230 29.665 4.520 ;
-        RECT 30.755 4.230 32.485 4.520 ;
+        RECT 17.060 0.165 17.380 0.485 ;
+        RECT 17.075 0.165 17.365 2.055 ;
+        RECT 26.960 0.165 27.280 0.485 ;
+        RECT 26.975 0.165 27.265 2.055 ;
+        RECT 17.075 2.055 17.365 5.585 ;
+        RECT 26.975 2.055 27.265 5.585 ;
+        RECT 14.255 6.050 15.985 6.340 ;
+        RECT 17.555 6.050 19.285 6.340 ;
+        RECT 20.855 6.050 22.585 6.340 ;
+        RECT 24.155 6.050 25.885 6.340 ;
+        RECT 27.455 6.050 29.185 6.340 ;
+        RECT 30.755 6.050 32.485 6.340 ;
+        RECT 14.975 6.340 15.265 6.855 ;
+        RECT 18.275 6.340 18.565 6.855 ;
+        RECT 21.575 6.340 21.865 6.855 ;
+        RECT 24.875 6.340 25.165 6.855 ;
+        RECT 28.175 6.340 28.465 6.855 ;
+        RECT 31.475 6.340 31.765 6.855 ;
+        RECT 14.960 6.535 15.280 6.855 ;
+        RECT 18.260 6.535 18.580 6.855 ;
+        RECT 21.560 6.535 21.880 6.855 ;
+        RECT 24.860 6.535 25.180 6.855 ;
+        RECT 28.160 6.535 28.480 6.855 ;
+        RECT 31.460 6.535 31.780 6.855 ;
       LAYER met2 ;
-        RECT 14.960 4.215 15.280 4.535 ;
-        RECT 18.260 4.215 18.580 4.535 ;
-        RECT 21.560 4.215 21.880 4.535 ;
-        RECT 24.860 4.215 25.180 4.535 ;
-        RECT 28.160 4.215 28.480 4.535 ;
-        RECT 31.460 4.215 31.780 4.535 ;
-        RECT 14.970 4.225 31.770 4.525 ;
-        RECT 23.310 4.225 23.610 5.510 ;
+        RECT 22.850 0.140 23.220 0.510 ;
+        RECT 17.060 0.165 27.280 0.485 ;
+        RECT 22.850 6.510 23.220 6.880 ;
+        RECT 14.960 6.535 31.780 6.855 ;
+      LAYER met3 ;
+        RECT 22.850 0.140 23.220 6.880 ;
     END
   END bn
   PIN vdd
@@ -100,17 +101,17 @@ MACRO follower_gb
     ANTENNADIFFAREA 4.800000 ;
     PORT
       LAYER met1 ;
-        RECT 1.455 0.235 1.745 3.765 ;
-        RECT 4.255 0.235 4.545 3.765 ;
-        RECT 7.055 0.235 7.345 3.765 ;
-        RECT 1.440 1.840 1.760 2.160 ;
-        RECT 4.240 1.840 4.560 2.160 ;
-        RECT 7.040 1.840 7.360 2.160 ;
+        RECT 1.440 0.650 1.760 0.970 ;
+        RECT 1.455 0.650 1.745 2.055 ;
+        RECT 4.240 0.650 4.560 0.970 ;
+        RECT 4.255 0.650 4.545 2.055 ;
+        RECT 7.040 0.650 7.360 0.970 ;
+        RECT 7.055 0.650 7.345 2.055 ;
+        RECT 1.455 2.055 1.745 5.585 ;
+        RECT 4.255 2.055 4.545 5.585 ;
+        RECT 7.055 2.055 7.345 5.585 ;
       LAYER met2 ;
-        RECT 1.440 1.840 1.760 2.160 ;
-        RECT 4.240 1.840 4.560 2.160 ;
-        RECT 7.040 1.840 7.360 2.160 ;
-        RECT -1.160 1.850 7.350 2.150 ;
+        RECT 1.440 0.650 7.360 0.970 ;
     END
   END vdd
   PIN vss
@@ -120,82 +121,106 @@ MACRO follower_gb
     ANTENNADIFFAREA 16.000000 ;
     PORT
       LAYER met1 ;
-        RECT -0.950 -1.350 8.350 -1.060 ;
-        RECT -0.950 -1.350 -0.660 5.300 ;
-        RECT 8.060 -1.350 8.350 5.300 ;
-        RECT 9.470 -0.950 37.270 -0.660 ;
-        RECT 9.470 -0.950 9.760 5.300 ;
-        RECT 10.475 -0.950 10.765 0.380 ;
-        RECT 12.875 -0.950 13.165 0.380 ;
-        RECT 13.775 -0.950 14.065 0.380 ;
-        RECT 17.075 -0.950 17.365 0.380 ;
-        RECT 20.375 -0.950 20.665 0.380 ;
-        RECT 23.675 -0.950 23.965 0.380 ;
-        RECT 26.975 -0.950 27.265 0.380 ;
-        RECT 30.275 -0.950 30.565 0.380 ;
-        RECT 33.575 -0.950 33.865 0.380 ;
-        RECT 35.975 -0.950 36.265 0.380 ;
-        RECT 36.980 -0.950 37.270 5.300 ;
-        RECT 10.475 0.235 10.765 3.765 ;
-        RECT 12.875 0.235 13.165 3.765 ;
-        RECT 13.775 0.235 14.065 3.765 ;
-        RECT 17.075 0.235 17.365 3.765 ;
-        RECT 20.375 0.235 20.665 3.765 ;
-        RECT 23.675 0.235 23.965 3.765 ;
-        RECT 26.975 0.235 27.265 3.765 ;
-        RECT 30.275 0.235 30.565 3.765 ;
-        RECT 33.575 0.235 33.865 3.765 ;
-        RECT 35.975 0.235 36.265 3.765 ;
-        RECT 10.955 4.230 12.685 4.520 ;
-        RECT 11.675 4.230 11.965 5.300 ;
-        RECT 34.055 4.230 35.785 4.520 ;
-        RECT 34.775 4.230 35.065 5.300 ;
-        RECT 8.060 4.395 9.760 4.685 ;
-        RECT -0.950 5.010 8.350 5.300 ;
-        RECT 9.470 5.010 37.270 5.300 ;
+        RECT -0.950 -0.350 8.350 -0.060 ;
+        RECT -0.950 -0.350 -0.660 7.855 ;
+        RECT 8.060 -0.350 8.350 7.855 ;
+        RECT 9.470 -0.350 37.270 -0.060 ;
+        RECT 9.470 -0.350 9.760 7.855 ;
+        RECT 36.980 -0.350 37.270 7.855 ;
+        RECT 8.060 -0.205 8.350 0.970 ;
+        RECT 10.475 -0.205 10.765 0.970 ;
+        RECT 8.045 0.650 8.365 0.970 ;
+        RECT 10.460 0.650 10.780 0.970 ;
+        RECT 10.475 0.650 10.765 0.970 ;
+        RECT 10.475 0.650 10.765 2.055 ;
+        RECT 12.860 0.650 13.180 0.970 ;
+        RECT 12.875 0.650 13.165 2.055 ;
+        RECT 16.160 0.650 16.480 0.970 ;
+        RECT 16.175 0.650 16.465 2.055 ;
+        RECT 19.460 0.650 19.780 0.970 ;
+        RECT 19.475 0.650 19.765 2.055 ;
+        RECT 22.760 0.650 23.080 0.970 ;
+        RECT 22.775 0.650 23.065 2.055 ;
+        RECT 26.060 0.650 26.380 0.970 ;
+        RECT 26.075 0.650 26.365 2.055 ;
+        RECT 29.360 0.650 29.680 0.970 ;
+        RECT 29.375 0.650 29.665 2.055 ;
+        RECT 32.660 0.650 32.980 0.970 ;
+        RECT 32.675 0.650 32.965 2.055 ;
+        RECT 33.560 0.650 33.880 0.970 ;
+        RECT 33.575 0.650 33.865 2.055 ;
+        RECT 35.960 0.650 36.280 0.970 ;
+        RECT 35.975 0.650 36.265 2.055 ;
+        RECT 10.475 2.055 10.765 5.585 ;
+        RECT 12.875 2.055 13.165 5.585 ;
+        RECT 16.175 2.055 16.465 5.585 ;
+        RECT 19.475 2.055 19.765 5.585 ;
+        RECT 22.775 2.055 23.065 5.585 ;
+        RECT 26.075 2.055 26.365 5.585 ;
+        RECT 29.375 2.055 29.665 5.585 ;
+        RECT 32.675 2.055 32.965 5.585 ;
+        RECT 33.575 2.055 33.865 5.585 ;
+        RECT 35.975 2.055 36.265 5.585 ;
+        RECT 10.955 6.050 12.685 6.340 ;
+        RECT 34.055 6.050 35.785 6.340 ;
+        RECT 11.675 6.340 11.965 7.340 ;
+        RECT 34.775 6.340 35.065 7.340 ;
+        RECT 11.660 7.020 11.980 7.340 ;
+        RECT 11.675 7.020 11.965 7.340 ;
+        RECT 11.675 7.020 11.965 7.710 ;
+        RECT 34.760 7.020 35.080 7.340 ;
+        RECT -0.950 7.565 8.350 7.855 ;
+        RECT 9.470 7.565 37.270 7.855 ;
+      LAYER met2 ;
+        RECT 20.840 0.625 21.210 0.995 ;
+        RECT 8.045 0.650 36.280 0.970 ;
+        RECT 20.840 6.995 21.210 7.365 ;
+        RECT 11.660 7.020 35.080 7.340 ;
+      LAYER met3 ;
+        RECT 20.840 0.625 21.210 7.365 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT -0.970 -1.370 8.370 -1.040 ;
-      RECT -0.970 -1.370 -0.640 5.320 ;
-      RECT 8.040 -1.370 8.370 5.320 ;
-      RECT 9.450 -0.970 37.290 -0.640 ;
-      RECT 9.450 -0.970 9.780 5.320 ;
-      RECT 36.960 -0.970 37.290 5.320 ;
-      RECT 0.035 0.215 0.365 3.785 ;
-      RECT 1.435 0.215 1.765 3.785 ;
-      RECT 2.835 0.215 3.165 3.785 ;
-      RECT 4.235 0.215 4.565 3.785 ;
-      RECT 5.635 0.215 5.965 3.785 ;
-      RECT 7.035 0.215 7.365 3.785 ;
-      RECT 10.455 0.215 10.785 3.785 ;
-      RECT 12.855 0.215 13.185 3.785 ;
-      RECT 13.755 0.215 14.085 3.785 ;
-      RECT 16.155 0.215 16.485 3.785 ;
-      RECT 17.055 0.215 17.385 3.785 ;
-      RECT 19.455 0.215 19.785 3.785 ;
-      RECT 20.355 0.215 20.685 3.785 ;
-      RECT 22.755 0.215 23.085 3.785 ;
-      RECT 23.655 0.215 23.985 3.785 ;
-      RECT 26.055 0.215 26.385 3.785 ;
-      RECT 26.955 0.215 27.285 3.785 ;
-      RECT 29.355 0.215 29.685 3.785 ;
-      RECT 30.255 0.215 30.585 3.785 ;
-      RECT 32.655 0.215 32.985 3.785 ;
-      RECT 33.555 0.215 33.885 3.785 ;
-      RECT 35.955 0.215 36.285 3.785 ;
-      RECT 0.475 4.210 6.925 4.540 ;
-      RECT 10.935 4.210 12.705 4.540 ;
-      RECT 14.235 4.210 16.005 4.540 ;
-      RECT 17.535 4.210 19.305 4.540 ;
-      RECT 20.835 4.210 22.605 4.540 ;
-      RECT 24.135 4.210 25.905 4.540 ;
-      RECT 27.435 4.210 29.205 4.540 ;
-      RECT 30.735 4.210 32.505 4.540 ;
-      RECT 34.035 4.210 35.805 4.540 ;
-      RECT -0.970 4.990 8.370 5.320 ;
-      RECT 9.450 4.990 37.290 5.320 ;
+      RECT -0.970 -0.370 8.370 -0.040 ;
+      RECT -0.970 -0.370 -0.640 7.875 ;
+      RECT 8.040 -0.370 8.370 7.875 ;
+      RECT 9.450 -0.370 37.290 -0.040 ;
+      RECT 9.450 -0.370 9.780 7.875 ;
+      RECT 36.960 -0.370 37.290 7.875 ;
+      RECT 0.035 2.035 0.365 5.605 ;
+      RECT 1.435 2.035 1.765 5.605 ;
+      RECT 2.835 2.035 3.165 5.605 ;
+      RECT 4.235 2.035 4.565 5.605 ;
+      RECT 5.635 2.035 5.965 5.605 ;
+      RECT 7.035 2.035 7.365 5.605 ;
+      RECT 10.455 2.035 10.785 5.605 ;
+      RECT 12.855 2.035 13.185 5.605 ;
+      RECT 13.755 2.035 14.085 5.605 ;
+      RECT 16.155 2.035 16.485 5.605 ;
+      RECT 17.055 2.035 17.385 5.605 ;
+      RECT 19.455 2.035 19.785 5.605 ;
+      RECT 20.355 2.035 20.685 5.605 ;
+      RECT 22.755 2.035 23.085 5.605 ;
+      RECT 23.655 2.035 23.985 5.605 ;
+      RECT 26.055 2.035 26.385 5.605 ;
+      RECT 26.955 2.035 27.285 5.605 ;
+      RECT 29.355 2.035 29.685 5.605 ;
+      RECT 30.255 2.035 30.585 5.605 ;
+      RECT 32.655 2.035 32.985 5.605 ;
+      RECT 33.555 2.035 33.885 5.605 ;
+      RECT 35.955 2.035 36.285 5.605 ;
+      RECT 0.475 6.030 6.925 6.360 ;
+      RECT 10.935 6.030 12.705 6.360 ;
+      RECT 14.235 6.030 16.005 6.360 ;
+      RECT 17.535 6.030 19.305 6.360 ;
+      RECT 20.835 6.030 22.605 6.360 ;
+      RECT 24.135 6.030 25.905 6.360 ;
+      RECT 27.435 6.030 29.205 6.360 ;
+      RECT 30.735 6.030 32.505 6.360 ;
+      RECT 34.035 6.030 35.805 6.360 ;
+      RECT -0.970 7.545 8.370 7.875 ;
+      RECT 9.450 7.545 37.290 7.875 ;
   END
 END follower_gb
 

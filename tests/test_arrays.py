@@ -147,13 +147,12 @@ def test_a_dummy_on_an_isolated_body_takes_that_net(tmp_path):
                             for index in (1, 2)]
 
 
-@pytest.mark.parametrize("name", ["follower", "follower_gb", "miller"])
-def test_a_design_without_arrays_writes_no_dummy(name):
-    loaded = design.load(ROOT / "designs" / f"{name}.toml")
+def test_a_design_without_arrays_writes_no_dummy():
+    loaded = design.load(ROOT / "designs" / "miller.toml")
     text = netlist.subcircuit(loaded)
     assert loaded.arrays == {}
     assert "_dummy_" not in text
-    assert text.splitlines()[1:] == (ROOT / "cells" / f"{name}.spice").read_text().splitlines()[1:]
+    assert text.splitlines()[1:] == (ROOT / "cells" / "miller.spice").read_text().splitlines()[1:]
 
 
 # PLAN

@@ -86,9 +86,9 @@ def test_committed_designs_differ_only_in_m1_body():
 
     assert (tied.devices["m1"].well, grounded.devices["m1"].well) == ("isolated", "substrate")
     assert (tied.devices["m1"].nets["body"], grounded.devices["m1"].nets["body"]) == ("out", "vss")
-    for name in ("mr", "mb", "dummy"):
+    for name in ("mr", "mb"):
         assert tied.devices[name] == grounded.devices[name]
-    assert tied.pattern == grounded.pattern
+    assert tied.arrays == grounded.arrays
 
 
 # MIRROR RATIO AND SYMMETRY

@@ -7,6 +7,7 @@ import pytest
 from aresize import design as design_file
 from aresize import netlist
 from aresize.blocks import follower
+from aresize.layout import arrays as layout_arrays
 from aresize.layout import cells
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
@@ -45,10 +46,20 @@ def centroid(units):
     return x / area, y / area
 
 
-def one_sink_unit():
+def mirror_variant(row, reference=2, sink=4, reference_width=4.0, sink_width=4.0, m1_width=4.0, rows=None):
+    """The committed follower with the mirror's unit counts, widths and row changed, past the design file's checks."""
     design = design_file.load(FOLLOWERS[0])
-    sink = dataclasses.replace(design.devices["mb"], count=1)
-    return dataclasses.replace(design, pattern="DBRD", devices=design.devices | {"mb": sink})
+    devices = design.devices | {
+        "m1": dataclasses.replace(design.devices["m1"], width=m1_width),
+        "mr": dataclasses.replace(design.devices["mr"], count=reference, width=reference_width),
+        "mb": dataclasses.replace(design.devices["mb"], count=sink, width=sink_width),
+    }
+    array = dataclasses.replace(design.arrays["mirror"], rows=tuple(rows or (row,)))
+    return dataclasses.replace(design, devices=devices, arrays={"mirror": array})
+
+
+def drawing_of(design):
+    return follower.draw(design, canvas(design.cell))
 
 
 # RULES AND GRID
@@ -58,15 +69,16 @@ def test_drawn_dimensions_meet_the_rules():
 
 
 def test_every_primitive_lies_on_the_grid():
-    follower = design_file.load(FOLLOWERS[0])
+    design = design_file.load(FOLLOWERS[0])
+    mirror = layout_arrays.plan(design, design.arrays["mirror"])
     drawings = {
-        "nmos": lambda c: p.nmos(c, 0, 0, 5000, 1000, 4),
-        "unit": lambda c: p.nmos(c, 0, 0, 4000, 4000, 1, first="drain"),
+        "m1": lambda c: p.mos(c, "n", 0, 0, 5000, 1000, follower.m1_terminals(design.devices["m1"])),
+        "unit": lambda c: p.mos(c, "n", 0, 0, 4000, 4000, ["drain", "source"]),
         "p_strip": lambda c: p.tap_strip(c, db.Box(0, 0, 3000, p.TAP), "p"),
         "n_strip": lambda c: p.tap_strip(c, db.Box(0, 0, p.TAP, 3000), "n"),
         "ring": lambda c: p.ring(c, db.Box(0, 0, 4000, 3000), "p"),
         "island": lambda c: p.island(c, db.Box(0, 0, 7000, 7000)),
-        "array": lambda c: p.guard_ring(c, p.mirror_array(c, 0, 4000, follower)),
+        "row": lambda c: layout_arrays.draw_row(c, mirror, mirror.rows[0], 4000),
     }
     for name, draw in drawings.items():
         scratch = canvas(name)
@@ -103,20 +115,21 @@ def test_every_port_is_labelled_on_its_metal(path, tmp_path):
 @pytest.mark.parametrize("path", FOLLOWERS, ids=lambda path: path.stem)
 def test_reference_and_sink_share_a_centroid(path):
     design = design_file.load(path)
-    array = follower.draw(design, canvas(design.cell)).array
-    reference = centroid(array.of(design.devices["mr"].letter))
-    sink = centroid(array.of(design.devices["mb"].letter))
+    array = drawing_of(design).array
+    reference = centroid(array.units("R"))
+    sink = centroid(array.units("B"))
     assert reference == pytest.approx(sink, abs=r.GRID)
 
 
 @pytest.mark.parametrize("path", FOLLOWERS, ids=lambda path: path.stem)
 def test_units_drawn_match_the_design_and_the_netlist(path, tmp_path):
     design = design_file.load(path)
-    array = follower.draw(design, canvas(design.cell)).array
+    array = drawing_of(design).array
     names = [name for name, *_ in netlist.instances(design)]
-    for device in design.mirror:
-        listed = sum(name.startswith(f"X{device.name}_") for name in names)
-        assert len(array.of(device.letter)) == device.count == listed, device.name
+    for letter, name in design.arrays["mirror"].letters.items():
+        listed = sum(found.startswith(f"X{name}_") for found in names)
+        assert len(array.units(letter)) == design.devices[name].count == listed, name
+    assert len(array.units("")) == 2 == sum(found.startswith("Xmirror_dummy_") for found in names)
 
     layout = db.Layout()
     layout.read(str(cells.write(design, tmp_path, follower.draw)))
@@ -126,8 +139,69 @@ def test_units_drawn_match_the_design_and_the_netlist(path, tmp_path):
     assert (diff & poly).count() == len(names)
 
 
-def test_a_sink_of_one_unit_draws_one_unit():
-    design = one_sink_unit()
-    array = follower.draw(design, canvas(design.cell)).array
-    assert [unit.letter for unit in array.units] == list("DBRD")
-    assert len(array.of("B")) == 1 == sum(name.startswith("Xmb_") for name, *_ in netlist.instances(design))
+def test_a_reference_of_one_unit_draws_one_unit():
+    design = mirror_variant("BRB", reference=1, sink=2)
+    array = drawing_of(design).array
+    assert [unit.letter for unit in array.units()] == ["", *"BRB", ""]
+    assert len(array.units("R")) == 1 == sum(name.startswith("Xmr_") for name, *_ in netlist.instances(design))
+
+
+def test_a_missing_mirror_array_fails():
+    design = dataclasses.replace(design_file.load(FOLLOWERS[0]), arrays={})
+    with pytest.raises(design_file.DesignError, match=r"needs an \[array.mirror\] table"):
+        drawing_of(design)
+
+
+def test_a_row_without_the_reference_fails():
+    design = mirror_variant("BBBB")
+    array = dataclasses.replace(design.arrays["mirror"], letters={"B": "mb"})
+    with pytest.raises(design_file.DesignError, match="places mr and mb alone, not mb"):
+        drawing_of(dataclasses.replace(design, arrays={"mirror": array}))
+
+
+def test_a_mirror_in_two_rows_fails():
+    with pytest.raises(design_file.DesignError, match="the mirror stands in one row, not 2"):
+        drawing_of(mirror_variant("", rows=("BRB", "BRB")))
+
+
+# R at 0 and 1 and B at 2 to 5 about a centre of 2.5, and the row reversed
+@pytest.mark.parametrize("row, offsets", [("RRBBBB", "B \\+1.00, R -2.00"), ("BBBBRR", "B -1.00, R \\+2.00")])
+def test_a_row_off_the_centre_fails_in_either_direction(row, offsets):
+    with pytest.raises(design_file.DesignError, match=f"not mirror-symmetric.*\\({offsets} unit pitches\\)"):
+        drawing_of(mirror_variant(row))
+
+
+def test_a_sink_one_unit_past_a_whole_multiple_fails():
+    with pytest.raises(design_file.DesignError, match="3 units, not a whole multiple of the 2 units"):
+        drawing_of(mirror_variant("BRBRB", sink=3))
+
+
+@pytest.mark.parametrize("widths", [(4.0, 6.0), (6.0, 4.0)])
+def test_m1_as_wide_as_the_widest_unit_draws(widths):
+    drawing = drawing_of(mirror_variant("BRBBRB", reference_width=widths[0], sink_width=widths[1], m1_width=6.0))
+    assert drawing.m1.diff.top == drawing.array.rows[0].top
+
+
+@pytest.mark.parametrize("widths", [(4.0, 6.0), (6.0, 4.0)])
+def test_m1_one_grid_wider_than_the_widest_unit_fails(widths):
+    with pytest.raises(design_file.DesignError, match="fingers of 6.005 um may be no wider than the row's 6 um units"):
+        drawing_of(mirror_variant("BRBBRB", reference_width=widths[0], sink_width=widths[1], m1_width=6.005))
+
+
+# WIRING
+@pytest.mark.parametrize("path", FOLLOWERS, ids=lambda path: path.stem)
+def test_every_met2_and_met3_shape_is_the_channel_routers(path):
+    design = design_file.load(path)
+    drawn = canvas(design.cell)
+    routed = follower.draw(design, drawn).routed
+    for layer in ("via", "met2", "via2", "met3"):
+        found = db.Region(drawn.cell.shapes(drawn.layers[layer]))
+        expected = db.Region([box for _, kind, box in routed.shapes if kind == layer])
+        assert not found.is_empty(), layer
+        assert (found ^ expected).is_empty(), layer
+
+
+@pytest.mark.parametrize("path", FOLLOWERS, ids=lambda path: path.stem)
+def test_the_shared_nets_cross_the_row_on_trunks(path):
+    routed = drawing_of(design_file.load(path)).routed
+    assert sorted(routed.trunks) == ["bn", "vss"]

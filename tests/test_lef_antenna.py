@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from aresize import design as design_file
+from aresize import netlist
 from aresize.blocks import follower
 from aresize.layout import cells
 from aresize.layout import primitives as p
@@ -104,6 +105,9 @@ def test_every_pin_has_the_gate_area_of_its_own_net(drawn):
     for device in table["device"].values():
         count, width, length = sized(device)
         expected[device["gate"]] += count * width * length
+    for array in design.arrays.values():
+        for neighbour in netlist.dummies(design, array):
+            expected[neighbour.nets["body"]] += neighbour.width * neighbour.length
     found = {pin: figures.get("ANTENNAGATEAREA", 0) for pin, figures in antennas(text).items()}
     assert found == pytest.approx(expected, abs=0.01)
     assert found["bn"] / found["in"] == pytest.approx(48 / 20)

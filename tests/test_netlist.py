@@ -47,7 +47,7 @@ def test_body_nets():
 
     assert follower["m1"] == ("vdd", "in", "out", "out")
     assert grounded["m1"] == ("vdd", "in", "out", "vss")
-    assert follower["dummy"] == ("vss",) * 4
+    assert follower["mirror_dummy"] == ("vss",) * 4
 
 
 def test_committed_netlists_match_designs():
@@ -64,8 +64,10 @@ def test_pattern_units_equal_netlist_counts(name):
     loaded = design.load(ROOT / "designs" / f"{name}.toml")
     _, counts, _ = parse(netlist.subcircuit(loaded))
 
-    for device in loaded.mirror:
-        assert loaded.pattern.count(device.letter) == counts[device.name]
+    mirror = loaded.arrays["mirror"]
+    for letter, device in mirror.letters.items():
+        assert "".join(mirror.rows).count(letter) == counts[device]
+    assert counts["mirror_dummy"] == 2 * len(mirror.rows)
 
 
 def test_sink_half_width_fault_gives_one_to_one(patched):

@@ -61,10 +61,10 @@ class Drawn:
                 shape.text = db.Text(name, db.Trans(db.Vector(x, y)))
 
     def last_gate(self):
-        return self.drawing.array.units[-1].mos.gates[0]
+        return self.drawing.array.units()[-1].mos.gates[0]
 
     def mirror_gates(self):
-        return sum(len(unit.mos.gates) for unit in self.drawing.array.units)
+        return sum(len(unit.mos.gates) for unit in self.drawing.array.units())
 
     def check(self, folder):
         path = Path(folder) / f"{self.design.cell}.gds"
@@ -177,7 +177,7 @@ def redraw_right_side(drawn, right):
 @pytest.mark.parametrize("cell", CELLS)
 def test_a_ring_one_unit_short_fails(cell, tmp_path):
     drawn = Drawn(cell)
-    units = drawn.drawing.array.units
+    units = drawn.drawing.array.units()
     redraw_right_side(drawn, r.snap(units[-2].mos.diff.right + (p.UNIT_GAP - p.TAP) // 2))
     text = problems(drawn.check(tmp_path))
     assert f"leaves out 1 of {drawn.mirror_gates()} mirror devices" in text
@@ -212,7 +212,7 @@ def test_a_ring_cut_off_from_vss_fails(cell, tmp_path):
     inner = drawn.guard.inner
     drawn.cut("met1", db.Box(inner.left, inner.bottom, inner.right, inner.bottom + 200))
     drawn.cut("met1", db.Box(inner.left, inner.top - 200, inner.right, inner.top))
-    source = drawn.drawing.array.of("R")[0].mos.strips("source")[0].center()
+    source = drawn.drawing.array.units("R")[0].mos.strips("vss")[0].center()
     drawn.move_label("vss", source.x, source.y)
     text = problems(drawn.check(tmp_path))
     assert "is on an unlabelled net, not tied to vss" in text

@@ -8,13 +8,12 @@ from pathlib import Path
 import klayout.db as db
 from scipy.optimize import brentq
 
-from aresize import benches, corners, design as design_file, fit as body_fit, junction, predict, sizing, spice
-from aresize import tables
+from aresize import benches, corners, design as design_file, fit as body_fit, junction, netlist, predict, sizing
+from aresize import spice, tables
 from aresize.errors import BlockError
 from aresize.design import Design, Device, DesignError
-from aresize.layout import primitives as p
-from aresize.layout import rules as r
-from aresize.layout.router import PAD, WIDTH, Router
+from aresize.layout import arrays as layout_arrays, channel, primitives as p, rules as r
+from aresize.layout.channel import Pin
 from aresize.views import datasheet, lef, symbol, verilog_a
 
 NAME = "follower"
@@ -119,6 +118,30 @@ def check_sizes(design, table):
         if not any(abs(device.length - length) < 1e-9 for length in table.axes["length"]):
             raise FollowerError(f"{design.path} [device.{device.name}]: L = {device.length:g} um is not one of the "
                                 f"tables' lengths")
+
+
+# MIRROR ROW
+def mirror_row(design):
+    """The one row of [array.mirror], once it places Mr and Mb alone, mirror-symmetric, with the sink in whole
+    multiples of the reference."""
+    where = f"{design.path} [array.{MIRROR}]"
+    array = design.arrays.get(MIRROR)
+    if array is None:
+        raise DesignError(f"{design.path}: the follower's mirror needs an [array.{MIRROR}] table")
+    if sorted(array.letters.values()) != ["mb", "mr"]:
+        raise DesignError(f"{where}: the row places mr and mb alone, not {', '.join(sorted(array.letters.values()))}")
+    if len(array.rows) != 1:
+        raise DesignError(f"{where}: the mirror stands in one row, not {len(array.rows)}")
+    row = array.rows[0]
+    if row != row[::-1]:
+        offsets = ", ".join(f"{letter} {offset:+.2f}" for letter, offset in design_file.centroids(row).items())
+        raise DesignError(f"{where}: pattern {row} is not mirror-symmetric, so the centroids leave the row's centre "
+                          f"({offsets} unit pitches)")
+    reference, sink = design.devices["mr"], design.devices["mb"]
+    if sink.count % reference.count:
+        raise DesignError(f"{where}: [device.mb] has {sink.count} units, not a whole multiple of the "
+                          f"{reference.count} units of the reference [device.mr]")
+    return row
 
 
 # OPERATING POINT
@@ -296,7 +319,7 @@ M1_FINGERS = range(2, 11)
 SINK_LENGTHS = (2.0, 4.0, 8.0)
 REFERENCE_UNITS = (1, 2)
 RATIOS = (1, 2, 3)                  # sink units for each reference unit
-DUMMIES = 2
+MIRROR = "mirror"                   # the array of Mr (R) and Mb (B), one row with a dummy at each end
 
 
 def candidate_design(cell, m1_length, fingers, sink_length, reference_units, ratio, width, well, body,
@@ -306,16 +329,22 @@ def candidate_design(cell, m1_length, fingers, sink_length, reference_units, rat
         "m1": Device("m1", MODEL, width, m1_length, fingers,
                      {"drain": "vdd", "gate": "in", "source": "out", "body": body}, well=well),
         "mr": Device("mr", MODEL, width, sink_length, reference_units,
-                     {"drain": "bn", "gate": "bn", "source": "vss", "body": "vss"}, letter="R"),
+                     {"drain": "bn", "gate": "bn", "source": "vss", "body": "vss"}),
         "mb": Device("mb", MODEL, width, sink_length, sink_units,
-                     {"drain": "out", "gate": "bn", "source": "vss", "body": "vss"}, letter="B"),
-        "dummy": Device("dummy", MODEL, width, sink_length, DUMMIES,
-                        {"drain": "vss", "gate": "vss", "source": "vss", "body": "vss"}, letter="D"),
+                     {"drain": "out", "gate": "bn", "source": "vss", "body": "vss"}),
     }
+    row = sizing.pattern(reference_units, sink_units, dummies=0)
     table = {"vin": conditions.vin, "iref": conditions.iref, "cload": conditions.cload,
              "sweep_vout": list(conditions.sweep_vout)}
-    return Design(cell, ("in", "out", "bn", "vdd", "vss"), sizing.pattern(reference_units, sink_units, DUMMIES),
-                  (0.0, 1.8), devices, Path(f"designs/{cell}.toml"), bench=table)
+    return Design(cell, ("in", "out", "bn", "vdd", "vss"), "", (0.0, 1.8), devices, Path(f"designs/{cell}.toml"),
+                  bench=table, arrays={MIRROR: design_file.Array(MIRROR, (row,), {"R": "mr", "B": "mb"})})
+
+
+def gate_area(design):
+    """Gate area with the array's dummies, by which the sizer orders the candidates, since each dummy is drawn at the
+    size of its neighbour."""
+    return sizing.area(design) + sum(device.width * device.length for array in design.arrays.values()
+                                     for device in netlist.dummies(design, array))
 
 
 def candidates(width):
@@ -329,7 +358,7 @@ def grounded(design):
     m1 = design.devices["m1"]
     variant = Device(m1.name, m1.model, m1.width, m1.length, m1.count, m1.nets | {"body": "vss"}, well="substrate")
     return Design("follower_gb", design.ports, design.pattern, design.fit_vsb, design.devices | {"m1": variant},
-                  Path("designs/follower_gb.toml"), bench=design.bench)
+                  Path("designs/follower_gb.toml"), bench=design.bench, arrays=design.arrays)
 
 
 def topology(design):
@@ -388,17 +417,19 @@ def design_text(design, evaluator):
              "rerun it rather than edit.",
              f'cell = "{design.cell}"',
              'ports = ["in", "out", "bn", "vdd", "vss"]',
-             f'pattern = "{design.pattern}"      # mirror row, one letter a unit',
              f"fit_vsb = [{design.fit_vsb[0]:g}, {design.fit_vsb[1]:g}]   # V, body-effect fit range that the cell uses",
              ""]
     for device in design.devices.values():
         lines += sizing.device_text(device) + [""]
+    array = design.arrays[MIRROR]
+    lines += [f"[array.{MIRROR}]", f'pattern = "{mirror_row(design)}"      # one letter a unit, a dummy at each end']
+    lines += [f'{letter} = "{name}"' for letter, name in array.letters.items()] + [""]
     lines += bench_lines(bench(design))
 
     lines += ["[sizing]",
               'objective = "least gate area that meets every binding row with its margin"',
               f"table_width = {model.width:g}   # um, every finger and unit",
-              f"gate_area_um2 = {sizing.area(design):g}",
+              f"gate_area_um2 = {gate_area(design):g}   # the dummies included",
               "margins = { " + ", ".join(f'"{figure}" = {margin:g}' for figure, (_, margin) in MARGINS.items()) + " }",
               'why = "predict tolerance of each figure plus 5% for parasitics; 5% for leakage on the supply '
               'current; 25% on the Pelgrom shift sigma, whose 40-sample estimate scatters by about 11%"',
@@ -580,93 +611,145 @@ def report_intro(designs):
 
 
 # FLOORPLAN
-FOLLOWER_SIDE = 600                 # M1's diffusion to its p+ ring
-FOLLOWER_BOTTOM = 1000              # M1's diffusion to its p+ ring, below the source bar
-FOLLOWER_TOP = 400                  # M1's poly bar to its p+ ring
-SOURCE_BAR = 300                    # M1's diffusion to its source bar
-ARRAY_GAP = 1000                    # M1's well or ring to the guard ring
+# M1 on the left, in its deep n-well island (follower) or in a p+ ring on vss (follower_gb), and the mirror row on the
+# right in its p+ guard ring on vss. M1 stands level with the mirror's row and shares its two channels, mirror_0 over
+# the gates and mirror_1 under the sources and drains, whose met2 tracks cross the sides of the rings between them.
+SIDE = 600                          # a ring's inner edge to the diffusion beside it
+RING_GAP = 1000                     # M1's island or ring to the guard ring
+SCRATCH = 100000                    # half the height of the rooms that give M1's pins their x
+LABELLED = {"in": 0, "bn": 0, "out": -1, "vdd": -1}     # port: its track's channel, counted from the top
 
 
 @dataclass
 class Drawing:
     m1: p.Mos
-    array: p.Array
-    guard: p.Ring
+    array: object                   # aresize.layout.arrays.Array, its units drawn
+    guard: p.Ring                   # p+ ring on vss around the mirror row
     body: p.Ring                    # p+ ring around M1
     island: p.Island                # deep n-well, None in the substrate
-    router: Router
+    routed: object                  # aresize.layout.channel.Routed
 
 
 def clearances():
-    """{name: (drawn, least allowed)} for the spacings chosen here and in the primitives."""
-    return p.clearances() | {
-        "M1 diffusion to its p+ ring": (min(FOLLOWER_SIDE, FOLLOWER_BOTTOM), r.NDIFF_TO_PTAP_MV),
-        "Magic's p-well closing over M1's gap to its ring": (
-            r.MAGIC_PWELL_CLOSE,
-            max(FOLLOWER_SIDE, FOLLOWER_BOTTOM, p.GATE_BAR_GAP + p.GATE_BAR + FOLLOWER_TOP) - 2 * r.MAGIC_PWELL_HALO + r.GRID),
-        "source bar to the p+ ring's met1": (FOLLOWER_BOTTOM - SOURCE_BAR - p.STRIP_MET1 + (p.TAP - p.STRIP_MET1) // 2,
-                                             r.MET1_SPACE),
-        "source bar to the diffusion's cuts": (SOURCE_BAR + p.COLUMN_INSET - r.MET1_OVER_MCON_ONE_WAY, r.MET1_SPACE),
-        "M1 diffusion to the n-well": (FOLLOWER_SIDE + p.TAP + r.PTAP_TO_NWELL_MV, r.NDIFF_TO_NWELL_MV),
-        "poly to the p+ rings": (FOLLOWER_TOP, r.POLY_TO_TAP),
-        "poly contact to the rings' psdm": (FOLLOWER_TOP + (p.GATE_BAR - r.LICON) // 2 - r.IMPLANT_OVER_DIFF,
-                                            r.POLY_LICON_TO_PSDM),
-        "guard ring to the n-well": (ARRAY_GAP, r.PTAP_TO_NWELL_MV),
-        "met1 wire": (WIDTH["met1"], r.MET1_WIDTH),
-        "met2 wire": (WIDTH["met2"], r.MET2_WIDTH),
-        "met1 via pad": (PAD * PAD, r.MET1_AREA),
-        "met2 via pad": (PAD * PAD, r.MET2_AREA),
+    """{name: (drawn, least allowed)} for the spacings chosen here, in the primitives and in the channels."""
+    least = 2 * channel.EDGE        # height of a channel of one track
+    return p.clearances() | channel.clearances() | {
+        "M1 diffusion to its p+ ring": (SIDE, r.NDIFF_TO_PTAP_MV),
+        "Magic's p-well closing over M1's sides to its ring": (r.MAGIC_PWELL_CLOSE,
+                                                               SIDE - 2 * r.MAGIC_PWELL_HALO + r.GRID),
+        "M1 diffusion to the n-well": (SIDE + p.TAP + r.PTAP_TO_NWELL_MV, r.NDIFF_TO_NWELL_MV),
+        "diffusion to a p+ ring across a channel": (p.ENDCAP + least, r.NDIFF_TO_PTAP_MV),
+        "poly to a p+ ring across a channel": (least, r.POLY_TO_TAP),
+        "poly contact to a ring's psdm across a channel": (least + (p.GATE_BAR - r.LICON) // 2 - r.IMPLANT_OVER_DIFF,
+                                                           r.POLY_LICON_TO_PSDM),
+        "guard ring to the n-well": (RING_GAP, r.PTAP_TO_NWELL_MV),
     }
 
 
 def draw(design, canvas):
-    ground = _check(design)
+    _check(design)
     m1 = design.devices["m1"]
-    router = Router(canvas)
+    array = layout_arrays.plan(design, design.arrays[MIRROR])
+    terminals = m1_terminals(m1)
+    required = wired_terminals(design)
 
-    # M1
-    mos = p.nmos(canvas, 0, 0, r.nm(m1.width), r.nm(m1.length), m1.count)
-    content = db.Box(mos.diff.left - FOLLOWER_SIDE, mos.diff.bottom - FOLLOWER_BOTTOM,
-                     mos.diff.right + FOLLOWER_SIDE, mos.outline.top + FOLLOWER_TOP)
-    if m1.well == "isolated":
-        island = p.island(canvas, content)
-        body, footprint = island.body, island.outline
-    else:
-        island = None
-        body = p.ring(canvas, content, "p")
-        footprint = body.outer
-    bar_y = _m1_wiring(m1.nets, router, mos, body, island, footprint)
+    # ROOMS ACROSS
+    # M1 and its rings are drawn once in a scratch layout, which gives its pins their x before any height is known.
+    mos, body, island = _draw_m1(_scratch(), m1, terminals, -SCRATCH, SCRATCH, 0)
+    footprint = island.outline if island else body.outer
+    stack = layout_arrays.Stack(array, footprint.right + RING_GAP + p.TAP + SIDE)
 
-    # MIRROR ROW
-    left = footprint.right + ARRAY_GAP + p.TAP + FOLLOWER_SIDE
-    array = p.mirror_array(canvas, left, max(r.nm(device.width) for device in design.mirror), design)
-    guard = p.guard_ring(canvas, array, FOLLOWER_SIDE, FOLLOWER_TOP)
-    track = _array_wiring(router, array, guard, ground)
+    # Stack.right counts the row's offset twice, so the units' own extent sets the guard ring's right side.
+    guard_left, guard_right = stack.left - SIDE, array.width + SIDE
+    span = (body.inner.left, guard_right)
+    first = channel.plan(_channels(stack.pins(0, 0), _m1_pins(stack.names, m1, mos, body, island)), required, span)
 
-    # OUT, FROM M1'S SOURCE BAR TO THE SINK'S DRAINS
-    source = m1.nets["source"]
-    start = (mos.strips("source")[-1].center().x, bar_y)
-    middle = footprint.right + ARRAY_GAP // 2
-    router.join(source, "met2", start, (middle, track), bend="x", vias=(True, False))
-    sinks = [unit for unit in array.units if unit.device.nets["drain"] == source]
-    if sinks:
-        router.wire(source, "met2", [(middle, track), (sinks[0].mos.strips("drain")[0].center().x, track)])
-    router.label(source, "met2", middle, r.snap((bar_y + track) // 2))
+    # ROW, CHANNELS AND RINGS
+    content, bounds = stack.place(canvas, first, 0)
+    mos, body, island = _draw_m1(canvas, m1, terminals, content.bottom, content.top, array.rows[0].top)
+    guard = p.ring(canvas, db.Box(guard_left, content.bottom, guard_right, content.top), "p")
 
-    # GROUND
-    if m1.well == "substrate":
-        y = min(body.outer.top, guard.outer.top) - 2 * p.TAP
-        router.wire(ground, "met1", [(body.met1("right").center().x, y), (guard.met1("left").center().x, y)])
+    # ROUTES WITH THE DRAWN PINS
+    pins = stack.pins(guard.met1("top").center().y, guard.met1("bottom").center().y)
+    second = channel.plan(_channels(pins, _m1_pins(stack.names, m1, mos, body, island)), required, span)
+    routed = channel.draw(canvas, second, bounds)
+
+    # PORT LABELS ON METAL
+    for net, index in LABELLED.items():
+        left, right = routed.segment(net, stack.names[index])
+        canvas.label("met2", r.snap((left + right) // 2), routed.track(net, stack.names[index]), net)
     vss = guard.met1("bottom").center()
-    router.label(ground, "met1", vss.x, vss.y)
+    canvas.label("met1", r.snap(vss.x), r.snap(vss.y), array.body)
 
     # THICK OXIDE OVER EVERYTHING
     canvas.box("hvi", p.grown(canvas.bbox("diff", "tap", "poly", "nwell"), r.HVI_OVER_DIFF))
-    return Drawing(mos, array, guard, body, island, router)
+    return Drawing(mos, array, guard, body, island, routed)
+
+
+def m1_terminals(device):
+    """M1's columns from the left, alternating from a source."""
+    return [("source", "drain")[index % 2] for index in range(device.count + 1)]
+
+
+def wired_terminals(design):
+    """{(device, instance, terminal): net} that the routes must reach. A column of M1 is owned by the instance on its
+    left, the first by the instance on its right."""
+    found = {}
+    for name in design.arrays[MIRROR].letters.values():
+        device = design.devices[name]
+        for finger in layout_arrays.instances_of(device):
+            found[(name, finger[0], "gate")] = device.nets["gate"]
+            found[(name, finger[0], "drain")] = device.nets["drain"]
+            found[(name, finger[-1], "source")] = device.nets["source"]
+    m1 = design.devices["m1"]
+    found[("m1", 1, "gate")] = m1.nets["gate"]
+    for index, terminal in enumerate(m1_terminals(m1)):
+        found[("m1", max(index, 1), terminal)] = m1.nets[terminal]
+    return found
+
+
+def _draw_m1(canvas, device, terminals, bottom, top, row_top):
+    """(transistor, p+ ring, island or None) of M1, its diffusion top at row_top and its ring's inner edges at bottom
+    and top."""
+    width = r.nm(device.width)
+    mos = p.mos(canvas, "n", 0, row_top - width, width, r.nm(device.length), terminals)
+    inner = db.Box(mos.diff.left - SIDE, bottom, mos.diff.right + SIDE, top)
+    if device.well == "isolated":
+        island = p.island(canvas, inner)
+        return mos, island.body, island
+    return mos, p.ring(canvas, inner, "p"), None
+
+
+def _m1_pins(names, device, mos, body, island):
+    """{channel: pins} of M1's columns and gate, and of the rings around it, each ring joined at its right side."""
+    nets = device.nets
+    below = [Pin(nets[terminal], strip.center().x, "top", strip.bottom, ("m1", max(index, 1), terminal))
+             for index, (terminal, strip) in enumerate(mos.columns)]
+    below.append(Pin(nets["body"], body.met1("right").center().x, "bottom", body.met1("bottom").center().y))
+    if island:
+        well = island.well
+        below.append(Pin(design_file.SUPPLY, well.met1("right").center().x, "bottom", well.met1("bottom").center().y))
+    x = layout_arrays.clear_x(nets["gate"], mos.gate_bar.left + channel.STUB // 2,
+                              mos.gate_bar.right - channel.STUB // 2, [])
+    return {names[0]: [Pin(nets["gate"], x, "bottom", mos.gate_bar.top, ("m1", 1, "gate"))], names[-1]: below}
+
+
+def _channels(*groups):
+    pins = {}
+    for group in groups:
+        for name, found in group.items():
+            pins.setdefault(name, []).extend(found)
+    return [channel.Channel(name, found) for name, found in pins.items()]
+
+
+def _scratch():
+    layout = db.Layout()
+    layout.dbu = r.DBU
+    return p.Canvas(layout, layout.create_cell("scratch"))
 
 
 def _check(design):
-    """The mirror's ground net, once the design is one that this floorplan can draw."""
+    """Refuses a design that this floorplan cannot draw."""
     where = f"{design.path}"
     for device in design.devices.values():
         for size in (device.width, device.length):
@@ -674,101 +757,12 @@ def _check(design):
                 r.nm(size)
             except ValueError as error:
                 raise DesignError(f"{where} [device.{device.name}]: {error}") from None
-    grounds = {device.nets["body"] for device in design.mirror}
-    if len(grounds) != 1:
-        raise DesignError(f"{where}: the mirror units must share one body net, not {sorted(grounds)}")
-    ground = grounds.pop()
-    if any(device.nets["source"] != ground for device in design.mirror):
-        raise DesignError(f"{where}: every mirror unit must have its source on {ground}")
-    if len({device.nets["gate"] for device in design.mirror} - {ground}) > 1:
-        raise DesignError(f"{where}: the mirror row has room for one gate bus")
-    if len({device.nets["drain"] for device in design.mirror} - {ground} - {device.nets["gate"] for device in design.mirror}) > 1:
-        raise DesignError(f"{where}: the mirror row has room for one drain track")
+    mirror_row(design)
     m1 = design.devices["m1"]
-    if m1.well == "substrate" and m1.nets["body"] != ground:
-        raise DesignError(f"{where}: M1 in the substrate must have its body on {ground}, the only net that taps it")
-    return ground
-
-
-def _m1_wiring(nets, router, mos, body, island, footprint):
-    """Wires M1 and returns the height of its source bar."""
-
-    # SOURCES TO A BAR BELOW THE DIFFUSION
-    sources = [strip.center().x for strip in mos.strips("source")]
-    bar_y = mos.diff.bottom - SOURCE_BAR - p.STRIP_MET1 // 2
-    for x, strip in zip(sources, mos.strips("source")):
-        router.wire(nets["source"], "met1", [(x, strip.bottom), (x, bar_y)])
-    router.wire(nets["source"], "met1", [(min(sources), bar_y), (max(sources), bar_y)])
-    if island:
-        x = mos.diff.center().x
-        router.wire(nets["body"], "met1", [(x, bar_y), (x, body.met1("bottom").center().y)])
-
-    # DRAINS ON MET2 ACROSS THE MIDDLE, OUT TO THE LEFT
-    y = mos.diff.center().y
-    drains = [strip.center().x for strip in mos.strips("drain")]
-    for x in drains:
-        router.via(nets["drain"], x, y)
-    end = island.well.met1("left").center().x if island else footprint.left
-    router.wire(nets["drain"], "met2", [(end, y), (max(drains), y)])
-    if island:
-        router.via(nets["drain"], end, y)
-    router.label(nets["drain"], "met2", end, y)
-
-    # GATE UP TO THE TOP EDGE
-    gate = mos.gate_bar.center()
-    router.via(nets["gate"], gate.x, gate.y)
-    router.wire(nets["gate"], "met2", [(gate.x, gate.y), (gate.x, footprint.top)])
-    router.label(nets["gate"], "met2", gate.x, footprint.top)
-    return bar_y
-
-
-def _array_wiring(router, array, guard, ground):
-    """Wires the mirror row and returns the height of its drain track."""
-    bottom = guard.met1("bottom").center().y
-    top = guard.met1("top").center().y
-    buses = {}
-    for unit in array.units:
-        nets, mos = unit.device.nets, unit.mos
-        gate = mos.gate_bar.center()
-
-        # GROUNDED TERMINALS TO THE GUARD RING
-        for terminal in ("source", "drain"):
-            if nets[terminal] == ground:
-                for strip in mos.strips(terminal):
-                    x = strip.center().x
-                    router.wire(ground, "met1", [(x, strip.bottom), (x, bottom)])
-        if nets["gate"] == ground:
-            router.wire(ground, "met1", [(gate.x, gate.y), (gate.x, top)])
-        else:
-            router.via(nets["gate"], gate.x, gate.y)
-            buses.setdefault(nets["gate"], []).append(gate.x)
-
-        # DIODE OVER THE POLY BAR
-        if nets["drain"] == nets["gate"] != ground:
-            for strip in mos.strips("drain"):
-                x = strip.center().x
-                router.join(nets["gate"], "met1", (x, strip.top), (mos.gate_bar.right, gate.y), bend="y")
-
-    # GATE BUS AND ITS PIN
-    for net, xs in buses.items():
-        y = array.units[0].mos.gate_bar.center().y
-        router.wire(net, "met2", [(min(xs), y), (max(xs), y)])
-        pin = min(max(router.track((min(xs) + max(xs)) // 2), min(xs)), max(xs))
-        router.wire(net, "met2", [(pin, y), (pin, guard.outer.top)])
-        router.label(net, "met2", pin, guard.outer.top)
-
-    # DRAIN TRACK ON MET2
-    y = r.snap((max(unit.mos.diff.bottom for unit in array.units) + min(unit.mos.diff.top for unit in array.units)) // 2)
-    tracks = {}
-    for unit in array.units:
-        net = unit.device.nets["drain"]
-        if net not in (ground, unit.device.nets["gate"]):
-            for strip in unit.mos.strips("drain"):
-                router.via(net, strip.center().x, y)
-                tracks.setdefault(net, []).append(strip.center().x)
-    for net, xs in tracks.items():
-        router.wire(net, "met2", [(min(xs), y), (max(xs), y)])
-    return y
+    widest = max(design.devices[name].width for name in design.arrays[MIRROR].letters.values())
+    if m1.width > widest:
+        raise DesignError(f"{where} [device.m1]: M1 stands in the mirror's row, so its fingers of {m1.width:g} um "
+                          f"may be no wider than the row's {widest:g} um units")
 
 
 # VERILOG-A MODEL
@@ -898,6 +892,9 @@ JUNCTION = Path("doc/junction.md")
 
 # Revision notes, newest first
 REVISIONS = [
+    "The cell was redrawn on the layout parts that the folded cascode uses: M1 on the shared transistor primitive, "
+    "the mirror row as the pattern array [array.mirror] with a dummy at each end, and every wire by the channel "
+    "router. Its bounding box went from 482.3 to 548.9 um^2, and that of follower_gb from 276.4 to 336.6 um^2.",
     "The mirror row was D B B R R B B D, whose second moments about the centre differ by 4.0 unit pitches squared "
     "(4.25 for Mb against 0.25 for Mr). It is now placed in the symmetric order of least difference, which cancels "
     "a quadratic gradient better with the same area and wiring.",
@@ -910,7 +907,9 @@ REVISIONS = [
 def datasheet_intro(design):
     m1, mr, mb = (design.devices[name] for name in ("m1", "mr", "mb"))
     conditions = bench(design)
-    moments = design_file.second_moments(design.pattern)
+    row = mirror_row(design)
+    letters = {name: letter for letter, name in design.arrays[MIRROR].letters.items()}
+    moments = design_file.second_moments(row)
     return [
         f"The {design.cell} is an NMOS source follower on the 5 V devices for 3.0 to 3.6 V. M1 "
         f"({m1.count} fingers of {m1.width:g}/{m1.length:g} um) sits in its own isolated p-well, tied to "
@@ -918,9 +917,10 @@ def datasheet_intro(design):
         f"copies it as the {mb.count // mr.count * conditions.iref * 1e6:g} uA sink ({mr.count} and {mb.count} units "
         f"of {mb.width:g}/{mb.length:g} um).",
         "",
-        f"The mirror row is placed as {' '.join(design.pattern)}, with a dummy (D) at each end. It is mirror-symmetric, "
-        f"so both centroids lie on the row's centre, and the second moments about that centre are "
-        f"{moments['B']:.2f} unit pitches squared for Mb (B) and {moments['R']:.2f} for Mr (R).",
+        f"The mirror row is placed as {' '.join(row)}, with a dummy at each end. It is mirror-symmetric, so both "
+        f"centroids lie on the row's centre, and the second moments about that centre are "
+        f"{moments[letters['mb']]:.2f} unit pitches squared for Mb ({letters['mb']}) and "
+        f"{moments[letters['mr']]:.2f} for Mr ({letters['mr']}).",
     ]
 
 
