@@ -17,7 +17,8 @@ def imported(path):
 
 # Blocks sit above sizing and layout, so neither may import them
 @pytest.mark.parametrize("path", ["aresize/sizing.py", "aresize/errors.py", "aresize/output.py",
-                                  *[f"aresize/layout/{name}.py" for name in ("cells", "primitives", "router", "rules")]])
+                                  *[f"aresize/layout/{name}.py" for name in ("arrays", "cells", "channel", "primitives",
+                                                                             "rules")]])
 def test_lower_modules_do_not_import_the_blocks(path):
     found = {name for name in imported(ROOT / path) if name == "aresize.blocks" or name.startswith("aresize.blocks.")}
     assert not found, f"{path} imports {sorted(found)}"

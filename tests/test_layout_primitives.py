@@ -76,17 +76,6 @@ def test_a_garbled_transistor_is_refused(kind, terminals):
         p.mos(canvas(), kind, 0, 0, 1000, 1000, terminals)
 
 
-@pytest.mark.parametrize("fingers, first", [(5, "source"), (1, "drain"), (4, "drain")])
-def test_nmos_draws_the_shapes_of_mos(fingers, first):
-    old, new = canvas("old"), canvas("new")
-    other = "drain" if first == "source" else "source"
-    wrapped = p.nmos(old, 0, 0, 4000, 1000, fingers, first)
-    direct = p.mos(new, "n", 0, 0, 4000, 1000, [(first, other)[index % 2] for index in range(fingers + 1)])
-    assert wrapped == direct
-    for layer in r.LAYERS:
-        assert (region(old, layer) ^ region(new, layer)).is_empty(), layer
-
-
 # N-WELL ISLAND
 def test_the_island_well_encloses_its_ring_by_the_rule():
     drawn = canvas()

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -209,12 +209,6 @@ def mos(canvas, kind, x, y, width, length, terminals):
     return Mos(diff, gates, columns, gate_bar, outline, kind)
 
 
-def nmos(canvas, x, y, width, length, fingers, first="source"):
-    """Thick-oxide NMOS fingers whose columns alternate between first and the other of source and drain."""
-    other = "drain" if first == "source" else "source"
-    return mos(canvas, "n", x, y, width, length, [(first, other)[index % 2] for index in range(fingers + 1)])
-
-
 # TAPS
 @dataclass
 class Strip:
@@ -372,51 +366,3 @@ def mim(canvas, x, y, width, length, strap="left"):
 
     outline = bottom + strap_box
     return Mim(capm, bottom, top, strap_box, outline, grown(bottom, MIM_MET3_CLEAR))
-
-
-# COMMON-CENTROID MIRROR ROW
-@dataclass
-class Unit:
-    letter: str
-    device: object                  # aresize.design.Device
-    mos: Mos
-
-
-@dataclass
-class Array:
-    units: list = field(default_factory=list)
-    outline: db.Box = None
-
-    def of(self, letter):
-        return [unit for unit in self.units if unit.letter == letter]
-
-
-def mirror_array(canvas, x, top, design):
-    """One row of single-finger units in the order of design.pattern, diffusion tops aligned at top."""
-    devices = {device.letter: device for device in design.mirror}
-    array, cursor = Array(), x
-    for letter in design.pattern:
-        device = devices[letter]
-        width = r.nm(device.width)
-        mos = nmos(canvas, cursor, top - width, width, r.nm(device.length), 1)
-        array.units.append(Unit(letter, device, mos))
-        cursor = mos.diff.right + UNIT_GAP
-
-    # The units sit closer than the implant and hvntm spacing rules allow, so one shape covers the row.
-    diffs = db.Box()
-    for unit in array.units:
-        diffs += unit.mos.diff
-    canvas.box("nsdm", grown(diffs, r.IMPLANT_OVER_DIFF))
-    canvas.box("hvntm", grown(diffs, r.HVNTM_OVER_DIFF))
-    array.outline = db.Box()
-    for unit in array.units:
-        array.outline += unit.mos.outline
-    canvas.box("hvi", grown(array.outline, r.HVI_OVER_DIFF))
-    return array
-
-
-def guard_ring(canvas, array, side=600, top=400):
-    """p+ ring around the mirror row, side from the diffusion and top from the poly bar."""
-    inner = db.Box(array.outline.left - side, array.outline.bottom + ENDCAP - side,
-                   array.outline.right + side, array.outline.top + top)
-    return ring(canvas, inner, "p")
