@@ -77,7 +77,7 @@ Each block is one module in aresize/blocks/ (follower.py, miller.py, folded_casc
 
 The gain is held on its loss 1 - Av, because Av lies within 0.3% of one. The shift sigma is predicted as the hypotenuse of M1's own threshold spread and the mirror's current error referred to the input through (gm/ID)b / (gm/ID)1, with the threshold coefficient of 8.2 mV um that the kit's mismatch parameter gives. The design file records the margins, and the predicted figures at every point.
 
-The mirror row has a dummy at each end. Among the mirror-symmetric orders of the reference (R) and sink (B) units, the sizer takes the one whose mean second moments about the row's centre differ least, so that a quadratic gradient moves the two as little apart as the counts allow. A linear gradient cancels in every symmetric order. For two and four units that is D B R B B R B D (3.25 and 2.25 unit pitches squared for B and R), where D B B R R B B D gives 4.25 and 0.25. The design loader refuses a sink count that is not a whole multiple of the reference count, and a pattern that is not mirror-symmetric, whose centroids would leave the row's centre.
+The mirror row has a dummy at each end. Among the mirror-symmetric orders of the reference (R) and sink (B) units, the sizer takes the one whose mean second moments about the row's centre differ least, so that a quadratic gradient moves the two as little apart as the counts allow. A linear gradient cancels in every symmetric order. For two and four units that is B R B B R B between the dummies (3.25 and 2.25 unit pitches squared for B and R), where B B R R B B gives 4.25 and 0.25. The design file holds the row as the table [array.mirror], and the follower's floorplan and datasheet refuse a sink count that is not a whole multiple of the reference count, a second row, and a row that is not mirror-symmetric, whose centroids would leave the row's centre. The sizer orders the candidates by gate area with the two dummies, which stand at the sink's size.
 
 `aresize size miller` sizes the op-amp the same way, on the least area of gates, MIM and resistor. Its candidates are the pair's fingers and length, the mirror's fingers and length, the second stage's fingers and length, the units of the bias diode, tail and load (the branch currents as ratios of the reference), Cc as a square MIM and Rz as a length of xhigh_po, 142,560 in all. The locked table has stretch rows only, so it aims at them and at our own rows of signoff/miller.toml, at every corner of it, the kit's resistor and capacitor crossings among them. Its margins are the tolerances of the Miller predictions: 1.5 dB, 10% of unity-gain frequency, 5 degrees and 3% of supply current, and 25% on the offset sigma, a Pelgrom sum of the pair's and the mirror's threshold mismatch referred to the input. The phase margin is held twice, with Rz flat in temperature as ngspice 45 simulates it and with Rz's body at the kit's tc1 and tc2 (`tables.PassiveCorner(..., warm=True)`). `aresize size` spreads the candidates over processes (`--jobs N`, one a core by default), each process taking every candidate of one set of transistors, and chooses the same design for any N (doc/miller.md gives the time).
 
@@ -124,7 +124,7 @@ The third block, `folded_cascode`, takes the Miller op-amp's place in the buffer
 
 ### Layout parts
 
-The layout is drawn from the design file by parts in aresize/layout that serve any block: one thick-oxide transistor for both kinds with its gates side by side and any number of them in series on shared diffusion (primitives.mos), p+ and n+ tap rings, an n-well island on a named net with its n+ ring, the kit's MIM with a via3 array to met4 and its bottom plate strapped to met2, pattern arrays with a dummy at each end of every row (arrays.py, from the design file's [array.NAME] tables, which the netlist writer reads too), and a channel router of our own (channel.py): each row brings its gates and its sources and drains to met1 stubs at the edges of the channels above and below it, the left-edge algorithm gives each net a met2 track in each channel, ordered where pins from both edges stand too close, and a net in several channels gets a met3 trunk. Each rule comes once from the kit's KLayout deck or Magic's tech file, with its name, in rules.py. The follower keeps its own floorplan of these and older parts, and its GDS is unchanged.
+The layout is drawn from the design file by parts in aresize/layout that serve any block: one thick-oxide transistor for both kinds with its gates side by side and any number of them in series on shared diffusion (primitives.mos), p+ and n+ tap rings, an n-well island on a named net with its n+ ring, the kit's MIM with a via3 array to met4 and its bottom plate strapped to met2, pattern arrays with a dummy at each end of every row (arrays.py, from the design file's [array.NAME] tables, which the netlist writer reads too), and a channel router of our own (channel.py): each row brings its gates and its sources and drains to met1 stubs at the edges of the channels above and below it, the left-edge algorithm gives each net a met2 track in each channel, ordered where pins from both edges stand too close, and a net in several channels gets a met3 trunk. Each rule comes once from the kit's KLayout deck or Magic's tech file, with its name, in rules.py. The follower is drawn by the same parts: M1 on primitives.mos stands level with the mirror's row, which is the array [array.mirror] in a p+ guard ring on vss, and both share the row's two channels, whose met2 tracks cross the rings between them. Only M1's deep n-well island (primitives.island) is the follower's own, because no shared part draws an isolated p-well. The LEF abstracts carry met3 for the trunks.
 
 `aresize check-centroid folded_cascode` reads build/gds/folded_cascode.gds, finds every gate on inp and on inn inside the n-well that holds both, and passes only with their area-weighted centroids within 5 nm of each other in x and in y. It exits 1 on a miss, and 2 on a missing, garbled or empty GDS, a missing cell, label or gate. The GDS reading and net tracing of the ring check, the LEF's antenna areas, the junction study and the centroid check stand once, in aresize/layout/nets.py.
 

@@ -3,9 +3,9 @@
 
 The follower is an NMOS source follower on the 5 V devices for 3.0 to 3.6 V. M1 (5 fingers of 4/1 um) sits in its own isolated p-well, tied to its source, so the body effect drops out. Mr takes the 1 uA reference on bn, and Mb copies it as the 2 uA sink (2 and 4 units of 4/2 um).
 
-The mirror row is placed as D B R B B R B D, with a dummy (D) at each end. It is mirror-symmetric, so both centroids lie on the row's centre, and the second moments about that centre are 3.25 unit pitches squared for Mb (B) and 2.25 for Mr (R).
+The mirror row is placed as B R B B R B, with a dummy at each end. It is mirror-symmetric, so both centroids lie on the row's centre, and the second moments about that centre are 3.25 unit pitches squared for Mb (B) and 2.25 for Mr (R).
 
-The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff 1.6c, verdict PASS), whose report was written on 2026-12-25 at 13:54 UTC. They hold on the extracted netlist at every corner of the specification.
+The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff 1.6c, verdict PASS), whose report was written on 2026-12-25 at 19:56 UTC. They hold on the extracted netlist at every corner of the specification.
 
 ## Ports
 
@@ -26,9 +26,9 @@ The margin is the share of the limit left between it and the worst figure.
 | supply_current | total current from vdd, 1 uA reference included, at Vin = 2.0 V | at most 3.6 | 3.034 | uA | sf_hot vdd=3.6 | +15.7% | met |
 | gain | small-signal gain at Vin = 2.0 V, 1 kHz, 1 pF load | at least 0.95 | 0.9961 | V/V | ff_hot vdd=3.0 | +4.9% | met |
 | rout | output resistance at 1 kHz, Vin = 2.0 V | at most 40 | 32.11 | kOhm | fs_hot vdd=3.6 | +19.7% | met |
-| bandwidth | -3 dB bandwidth into 1 pF, Vin = 2.0 V | at least 2 | 4.561 | MHz | fs_hot vdd=3.6 | +128.0% | met |
+| bandwidth | -3 dB bandwidth into 1 pF, Vin = 2.0 V | at least 2 | 4.547 | MHz | fs_hot vdd=3.6 | +127.3% | met |
 | incremental_gain | least dVout/dVin over Vout 0.4 to 1.8 V at a 3.0 V supply | at least 0.9 | 0.9927 | V/V | fs_hot vdd=3.0 | +10.3% | met |
-| shift_sigma | Monte Carlo 1-sigma of Vin - Vout at Vin = 2.0 V | at most 4 | 3.142 | mV | tt, sigma of 40 samples | +21.4% | met |
+| shift_sigma | Monte Carlo 1-sigma of Vin - Vout at Vin = 2.0 V | at most 4 | 3.089 | mV | tt, sigma of 40 samples | +22.8% | met |
 
 The junction of M1's isolated p-well to the deep n-well is 17.8 to 37.3 fF on out in the kit's diode model, where the extraction holds only its area term. With the kit's value the least bandwidth is 4.457 MHz at fs_hot vdd=3.6, against 4.561 MHz extracted (doc/junction.md, run `python3 -m aresize.junction` on 2026-12-25).
 
@@ -40,10 +40,11 @@ These rows gate nothing. The grounded-bulk variant shows what the isolated p-wel
 | --- | --- | --- | ---: | --- | --- | ---: | --- |
 | psrr | supply rejection at 1 kHz, Vin = 2.0 V | at least 40 | 51.29 | dB | ff_hot | +28.2% | met |
 | gain_grounded_bulk | small-signal gain of the grounded-bulk variant at Vin = 2.0 V, 1 kHz, 1 pF load | at least 0.95 | 0.7878 | V/V | fs_hot | -17.1% | missed |
-| area | follower.area_um2 | at most 1500 | 482.3 | um^2 | the bounding box of follower | +67.8% | met |
+| area | follower.area_um2 | at most 1500 | 548.9 | um^2 | the bounding box of follower | +63.4% | met |
 
 ## Revision notes
 
+- The cell was redrawn on the layout parts that the folded cascode uses: M1 on the shared transistor primitive, the mirror row as the pattern array [array.mirror] with a dummy at each end, and every wire by the channel router. Its bounding box went from 482.3 to 548.9 um^2, and that of follower_gb from 276.4 to 336.6 um^2.
 - The mirror row was D B B R R B B D, whose second moments about the centre differ by 4.0 unit pitches squared (4.25 for Mb against 0.25 for Mr). It is now placed in the symmetric order of least difference, which cancels a quadratic gradient better with the same area and wiring.
 - Every ngspice run of aresize now uses the kit's compatibility mode (ngbehavior=hsa), as sign-off does, so that M1 at L = 1 um and the mirror at L = 2 um get the same model bins in the predictions as in sign-off.
 - The LEF pins carry ANTENNAGATEAREA and ANTENNADIFFAREA from the drawn layout.
@@ -57,5 +58,5 @@ aresize predicts gain loss, shift, Rout and bandwidth from its own tables, and c
 - gain loss 1 - Av: worst +0.5% at follower, schematic, sf_cold
 - shift (mV): worst +1.25 mV at follower, schematic, sf_cold
 - Rout (kOhm): worst +2.3% at follower_gb, schematic, ss_cold
-- bandwidth (MHz): worst +2.3% at follower, extracted, ff_hot
+- bandwidth (MHz): worst +2.2% at follower, extracted, ff_hot
 - VTH of M1 (mV): worst +0.35 mV at follower_gb, extracted, sf_cold

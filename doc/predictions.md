@@ -8,7 +8,7 @@ Each figure is predicted from aresize's own tables and body-effect fit at the bi
 - gain loss 1 - Av: worst +0.5% at follower, schematic, sf_cold
 - shift (mV): worst +1.25 mV at follower, schematic, sf_cold
 - Rout (kOhm): worst +2.3% at follower_gb, schematic, ss_cold
-- bandwidth (MHz): worst +2.3% at follower, extracted, ff_hot
+- bandwidth (MHz): worst +2.2% at follower, extracted, ff_hot
 - VTH of M1 (mV): worst +0.35 mV at follower_gb, extracted, sf_cold
 
 | cell | netlist | corner | figure | predicted | simulated | error | tolerance | verdict |
@@ -17,55 +17,55 @@ Each figure is predicted from aresize's own tables and body-effect fit at the bi
 | follower | schematic | tt | shift (mV) | 767.67 | 766.73 | +0.94 mV | 10 mV | met |
 | follower | schematic | tt | Rout (kOhm) | 27.15 | 26.95 | +0.7% | 10% | met |
 | follower | schematic | tt | bandwidth (MHz) | 5.65 | 5.64 | +0.3% | 20% | met |
-| follower | extracted | tt | gain loss 1 - Av | 0.003277 | 0.003263 | +0.4% | 10% | met |
-| follower | extracted | tt | shift (mV) | 767.67 | 766.77 | +0.90 mV | 10 mV | met |
+| follower | extracted | tt | gain loss 1 - Av | 0.003277 | 0.003262 | +0.4% | 10% | met |
+| follower | extracted | tt | shift (mV) | 767.67 | 766.76 | +0.90 mV | 10 mV | met |
 | follower | extracted | tt | Rout (kOhm) | 27.15 | 26.97 | +0.7% | 10% | met |
-| follower | extracted | tt | bandwidth (MHz) | 5.52 | 5.44 | +1.6% | 20% | met |
+| follower | extracted | tt | bandwidth (MHz) | 5.50 | 5.42 | +1.5% | 20% | met |
 | follower_gb | schematic | tt | gain loss 1 - Av | 0.2084 | 0.2083 | +0.0% | 10% | met |
 | follower_gb | schematic | tt | shift (mV) | 1063.56 | 1063.02 | +0.54 mV | 10 mV | met |
 | follower_gb | schematic | tt | Rout (kOhm) | 19.85 | 19.62 | +1.1% | 10% | met |
 | follower_gb | schematic | tt | bandwidth (MHz) | 7.72 | 7.75 | -0.4% | 20% | met |
 | follower_gb | schematic | tt | VTH of M1 (mV) | 1102.36 | 1102.13 | +0.23 mV | 5 mV | met |
 | follower_gb | extracted | tt | gain loss 1 - Av | 0.2084 | 0.2083 | +0.0% | 10% | met |
-| follower_gb | extracted | tt | shift (mV) | 1063.56 | 1063.05 | +0.51 mV | 10 mV | met |
+| follower_gb | extracted | tt | shift (mV) | 1063.56 | 1063.04 | +0.52 mV | 10 mV | met |
 | follower_gb | extracted | tt | Rout (kOhm) | 19.85 | 19.64 | +1.1% | 10% | met |
-| follower_gb | extracted | tt | bandwidth (MHz) | 7.64 | 7.56 | +1.0% | 20% | met |
+| follower_gb | extracted | tt | bandwidth (MHz) | 7.63 | 7.56 | +0.9% | 20% | met |
 | follower_gb | extracted | tt | VTH of M1 (mV) | 1102.36 | 1102.13 | +0.23 mV | 5 mV | met |
 | follower | schematic | ss_cold | gain loss 1 - Av | 0.002979 | 0.002977 | +0.1% | 10% | met |
 | follower | schematic | ss_cold | shift (mV) | 899.13 | 898.29 | +0.84 mV | 10 mV | met |
 | follower | schematic | ss_cold | Rout (kOhm) | 21.18 | 21.16 | +0.1% | 10% | met |
 | follower | schematic | ss_cold | bandwidth (MHz) | 7.23 | 7.18 | +0.8% | 20% | met |
 | follower | extracted | ss_cold | gain loss 1 - Av | 0.002979 | 0.002977 | +0.1% | 10% | met |
-| follower | extracted | ss_cold | shift (mV) | 899.13 | 898.34 | +0.79 mV | 10 mV | met |
-| follower | extracted | ss_cold | Rout (kOhm) | 21.18 | 21.17 | +0.0% | 10% | met |
-| follower | extracted | ss_cold | bandwidth (MHz) | 7.07 | 6.92 | +2.2% | 20% | met |
+| follower | extracted | ss_cold | shift (mV) | 899.13 | 898.33 | +0.81 mV | 10 mV | met |
+| follower | extracted | ss_cold | Rout (kOhm) | 21.18 | 21.18 | +0.0% | 10% | met |
+| follower | extracted | ss_cold | bandwidth (MHz) | 7.04 | 6.89 | +2.1% | 20% | met |
 | follower_gb | schematic | ss_cold | gain loss 1 - Av | 0.2105 | 0.2104 | +0.1% | 10% | met |
 | follower_gb | schematic | ss_cold | shift (mV) | 1163.88 | 1162.99 | +0.89 mV | 10 mV | met |
 | follower_gb | schematic | ss_cold | Rout (kOhm) | 15.84 | 15.48 | +2.3% | 10% | met |
 | follower_gb | schematic | ss_cold | bandwidth (MHz) | 9.66 | 9.82 | -1.7% | 20% | met |
 | follower_gb | schematic | ss_cold | VTH of M1 (mV) | 1190.82 | 1190.55 | +0.27 mV | 5 mV | met |
 | follower_gb | extracted | ss_cold | gain loss 1 - Av | 0.2105 | 0.2104 | +0.1% | 10% | met |
-| follower_gb | extracted | ss_cold | shift (mV) | 1163.88 | 1163.02 | +0.86 mV | 10 mV | met |
+| follower_gb | extracted | ss_cold | shift (mV) | 1163.88 | 1163.01 | +0.87 mV | 10 mV | met |
 | follower_gb | extracted | ss_cold | Rout (kOhm) | 15.84 | 15.49 | +2.3% | 10% | met |
-| follower_gb | extracted | ss_cold | bandwidth (MHz) | 9.56 | 9.57 | -0.1% | 20% | met |
+| follower_gb | extracted | ss_cold | bandwidth (MHz) | 9.55 | 9.57 | -0.2% | 20% | met |
 | follower_gb | extracted | ss_cold | VTH of M1 (mV) | 1190.82 | 1190.54 | +0.28 mV | 5 mV | met |
 | follower | schematic | ff_hot | gain loss 1 - Av | 0.003863 | 0.00386 | +0.1% | 10% | met |
 | follower | schematic | ff_hot | shift (mV) | 648.64 | 647.83 | +0.80 mV | 10 mV | met |
 | follower | schematic | ff_hot | Rout (kOhm) | 31.86 | 31.84 | +0.0% | 10% | met |
 | follower | schematic | ff_hot | bandwidth (MHz) | 4.82 | 4.77 | +1.1% | 20% | met |
 | follower | extracted | ff_hot | gain loss 1 - Av | 0.003863 | 0.00386 | +0.1% | 10% | met |
-| follower | extracted | ff_hot | shift (mV) | 648.64 | 647.88 | +0.76 mV | 10 mV | met |
+| follower | extracted | ff_hot | shift (mV) | 648.64 | 647.87 | +0.76 mV | 10 mV | met |
 | follower | extracted | ff_hot | Rout (kOhm) | 31.86 | 31.86 | -0.0% | 10% | met |
-| follower | extracted | ff_hot | bandwidth (MHz) | 4.71 | 4.61 | +2.3% | 20% | met |
+| follower | extracted | ff_hot | bandwidth (MHz) | 4.69 | 4.59 | +2.2% | 20% | met |
 | follower_gb | schematic | ff_hot | gain loss 1 - Av | 0.207 | 0.2069 | +0.0% | 10% | met |
 | follower_gb | schematic | ff_hot | shift (mV) | 973.31 | 972.89 | +0.43 mV | 10 mV | met |
 | follower_gb | schematic | ff_hot | Rout (kOhm) | 23.29 | 23.09 | +0.9% | 10% | met |
 | follower_gb | schematic | ff_hot | bandwidth (MHz) | 6.58 | 6.59 | -0.1% | 20% | met |
 | follower_gb | schematic | ff_hot | VTH of M1 (mV) | 1021.77 | 1021.58 | +0.19 mV | 5 mV | met |
 | follower_gb | extracted | ff_hot | gain loss 1 - Av | 0.207 | 0.2069 | +0.0% | 10% | met |
-| follower_gb | extracted | ff_hot | shift (mV) | 973.31 | 972.92 | +0.40 mV | 10 mV | met |
+| follower_gb | extracted | ff_hot | shift (mV) | 973.31 | 972.91 | +0.40 mV | 10 mV | met |
 | follower_gb | extracted | ff_hot | Rout (kOhm) | 23.29 | 23.11 | +0.8% | 10% | met |
-| follower_gb | extracted | ff_hot | bandwidth (MHz) | 6.52 | 6.44 | +1.2% | 20% | met |
+| follower_gb | extracted | ff_hot | bandwidth (MHz) | 6.51 | 6.43 | +1.1% | 20% | met |
 | follower_gb | extracted | ff_hot | VTH of M1 (mV) | 1021.77 | 1021.58 | +0.19 mV | 5 mV | met |
 | follower | schematic | sf_cold | gain loss 1 - Av | 0.003 | 0.002985 | +0.5% | 10% | met |
 | follower | schematic | sf_cold | shift (mV) | 785.64 | 784.39 | +1.25 mV | 10 mV | met |
@@ -74,32 +74,32 @@ Each figure is predicted from aresize's own tables and body-effect fit at the bi
 | follower | extracted | sf_cold | gain loss 1 - Av | 0.003 | 0.002985 | +0.5% | 10% | met |
 | follower | extracted | sf_cold | shift (mV) | 785.64 | 784.43 | +1.21 mV | 10 mV | met |
 | follower | extracted | sf_cold | Rout (kOhm) | 21.25 | 21.06 | +0.9% | 10% | met |
-| follower | extracted | sf_cold | bandwidth (MHz) | 7.05 | 6.98 | +1.0% | 20% | met |
+| follower | extracted | sf_cold | bandwidth (MHz) | 7.02 | 6.95 | +1.0% | 20% | met |
 | follower_gb | schematic | sf_cold | gain loss 1 - Av | 0.2049 | 0.2048 | +0.0% | 10% | met |
 | follower_gb | schematic | sf_cold | shift (mV) | 1072.57 | 1071.79 | +0.78 mV | 10 mV | met |
 | follower_gb | schematic | sf_cold | Rout (kOhm) | 15.73 | 15.41 | +2.1% | 10% | met |
 | follower_gb | schematic | sf_cold | bandwidth (MHz) | 9.73 | 9.86 | -1.4% | 20% | met |
 | follower_gb | schematic | sf_cold | VTH of M1 (mV) | 1100.32 | 1099.98 | +0.34 mV | 5 mV | met |
 | follower_gb | extracted | sf_cold | gain loss 1 - Av | 0.2049 | 0.2048 | +0.0% | 10% | met |
-| follower_gb | extracted | sf_cold | shift (mV) | 1072.57 | 1071.82 | +0.75 mV | 10 mV | met |
+| follower_gb | extracted | sf_cold | shift (mV) | 1072.57 | 1071.81 | +0.76 mV | 10 mV | met |
 | follower_gb | extracted | sf_cold | Rout (kOhm) | 15.73 | 15.42 | +2.0% | 10% | met |
-| follower_gb | extracted | sf_cold | bandwidth (MHz) | 9.63 | 9.65 | -0.2% | 20% | met |
+| follower_gb | extracted | sf_cold | bandwidth (MHz) | 9.62 | 9.64 | -0.3% | 20% | met |
 | follower_gb | extracted | sf_cold | VTH of M1 (mV) | 1100.32 | 1099.97 | +0.35 mV | 5 mV | met |
 | follower | schematic | fs_hot | gain loss 1 - Av | 0.003833 | 0.003818 | +0.4% | 10% | met |
 | follower | schematic | fs_hot | shift (mV) | 763.74 | 763.05 | +0.68 mV | 10 mV | met |
 | follower | schematic | fs_hot | Rout (kOhm) | 32.15 | 32.01 | +0.4% | 10% | met |
 | follower | schematic | fs_hot | bandwidth (MHz) | 4.78 | 4.75 | +0.6% | 20% | met |
 | follower | extracted | fs_hot | gain loss 1 - Av | 0.003833 | 0.003818 | +0.4% | 10% | met |
-| follower | extracted | fs_hot | shift (mV) | 763.74 | 763.10 | +0.64 mV | 10 mV | met |
-| follower | extracted | fs_hot | Rout (kOhm) | 32.15 | 32.03 | +0.4% | 10% | met |
-| follower | extracted | fs_hot | bandwidth (MHz) | 4.67 | 4.57 | +2.2% | 20% | met |
+| follower | extracted | fs_hot | shift (mV) | 763.74 | 763.10 | +0.63 mV | 10 mV | met |
+| follower | extracted | fs_hot | Rout (kOhm) | 32.15 | 32.02 | +0.4% | 10% | met |
+| follower | extracted | fs_hot | bandwidth (MHz) | 4.65 | 4.56 | +2.1% | 20% | met |
 | follower_gb | schematic | fs_hot | gain loss 1 - Av | 0.2123 | 0.2122 | +0.0% | 10% | met |
 | follower_gb | schematic | fs_hot | shift (mV) | 1065.27 | 1064.87 | +0.40 mV | 10 mV | met |
 | follower_gb | schematic | fs_hot | Rout (kOhm) | 23.39 | 23.19 | +0.8% | 10% | met |
 | follower_gb | schematic | fs_hot | bandwidth (MHz) | 6.56 | 6.56 | -0.1% | 20% | met |
 | follower_gb | schematic | fs_hot | VTH of M1 (mV) | 1112.29 | 1112.14 | +0.15 mV | 5 mV | met |
 | follower_gb | extracted | fs_hot | gain loss 1 - Av | 0.2123 | 0.2122 | +0.0% | 10% | met |
-| follower_gb | extracted | fs_hot | shift (mV) | 1065.27 | 1064.90 | +0.37 mV | 10 mV | met |
-| follower_gb | extracted | fs_hot | Rout (kOhm) | 23.39 | 23.21 | +0.8% | 10% | met |
-| follower_gb | extracted | fs_hot | bandwidth (MHz) | 6.49 | 6.39 | +1.6% | 20% | met |
+| follower_gb | extracted | fs_hot | shift (mV) | 1065.27 | 1064.89 | +0.38 mV | 10 mV | met |
+| follower_gb | extracted | fs_hot | Rout (kOhm) | 23.39 | 23.20 | +0.8% | 10% | met |
+| follower_gb | extracted | fs_hot | bandwidth (MHz) | 6.48 | 6.39 | +1.5% | 20% | met |
 | follower_gb | extracted | fs_hot | VTH of M1 (mV) | 1112.29 | 1112.13 | +0.16 mV | 5 mV | met |
