@@ -9,7 +9,7 @@ MACRO folded_cascode
   CLASS BLOCK ;
   FOREIGN folded_cascode ;
   ORIGIN 0.925 0.185 ;
-  SIZE 60.935 BY 70.425 ;
+  SIZE 59.165 BY 70.425 ;
   SYMMETRY X Y ;
   PIN inp
     DIRECTION INPUT ;
@@ -152,9 +152,9 @@ MACRO folded_cascode
     ANTENNADIFFAREA 30.400000 ;
     PORT
       LAYER met1 ;
-        RECT -0.350 47.265 57.450 47.555 ;
+        RECT -0.350 47.265 56.850 47.555 ;
         RECT -0.350 47.265 -0.060 69.665 ;
-        RECT 57.160 47.265 57.450 69.665 ;
+        RECT 56.560 47.265 56.850 69.665 ;
         RECT 0.655 47.410 0.945 49.070 ;
         RECT 0.640 48.750 0.960 49.070 ;
         RECT 0.655 48.750 0.945 49.070 ;
@@ -236,7 +236,7 @@ MACRO folded_cascode
         RECT 4.855 68.830 5.145 69.150 ;
         RECT 4.855 68.830 5.145 69.520 ;
         RECT 51.340 68.830 51.660 69.150 ;
-        RECT -0.350 69.375 57.450 69.665 ;
+        RECT -0.350 69.375 56.850 69.665 ;
       LAYER met2 ;
         RECT 26.130 48.725 26.500 49.095 ;
         RECT 0.640 48.750 55.860 49.070 ;
@@ -257,9 +257,9 @@ MACRO folded_cascode
     ANTENNADIFFAREA 25.600000 ;
     PORT
       LAYER met1 ;
-        RECT -0.350 0.060 59.765 0.350 ;
+        RECT -0.350 0.060 57.995 0.350 ;
         RECT -0.350 0.060 -0.060 21.975 ;
-        RECT 59.475 0.060 59.765 21.975 ;
+        RECT 57.705 0.060 57.995 21.975 ;
         RECT 0.655 0.205 0.945 2.350 ;
         RECT 0.640 2.030 0.960 2.350 ;
         RECT 0.655 2.030 0.945 2.350 ;
@@ -330,53 +330,53 @@ MACRO folded_cascode
         RECT 4.855 21.140 5.145 21.460 ;
         RECT 4.855 21.140 5.145 21.830 ;
         RECT 51.340 21.140 51.660 21.460 ;
-        RECT -0.350 21.685 59.765 21.975 ;
+        RECT -0.350 21.685 57.995 21.975 ;
         RECT -0.350 21.685 -0.060 46.385 ;
-        RECT 59.475 21.685 59.765 46.385 ;
-        RECT 59.460 24.215 59.780 24.535 ;
-        RECT 59.460 24.675 59.780 24.995 ;
-        RECT 59.460 25.135 59.780 25.455 ;
-        RECT 59.460 25.595 59.780 25.915 ;
-        RECT 59.460 26.055 59.780 26.375 ;
-        RECT 59.460 26.515 59.780 26.835 ;
-        RECT 59.460 26.975 59.780 27.295 ;
-        RECT 59.460 27.435 59.780 27.755 ;
-        RECT 59.460 27.895 59.780 28.215 ;
-        RECT 59.460 28.355 59.780 28.675 ;
-        RECT 59.460 28.815 59.780 29.135 ;
-        RECT 59.460 29.275 59.780 29.595 ;
-        RECT 59.460 29.735 59.780 30.055 ;
-        RECT 59.460 30.195 59.780 30.515 ;
-        RECT 59.460 30.655 59.780 30.975 ;
-        RECT 59.460 31.115 59.780 31.435 ;
-        RECT 59.460 31.575 59.780 31.895 ;
-        RECT 59.460 32.035 59.780 32.355 ;
-        RECT 59.460 32.495 59.780 32.815 ;
-        RECT 59.460 32.955 59.780 33.275 ;
-        RECT 59.460 33.415 59.780 33.735 ;
-        RECT 59.460 33.875 59.780 34.195 ;
-        RECT 59.460 34.335 59.780 34.655 ;
-        RECT 59.460 34.795 59.780 35.115 ;
-        RECT 59.460 35.255 59.780 35.575 ;
-        RECT 59.460 35.715 59.780 36.035 ;
-        RECT 59.460 36.175 59.780 36.495 ;
-        RECT 59.460 36.635 59.780 36.955 ;
-        RECT 59.460 37.095 59.780 37.415 ;
-        RECT 59.460 37.555 59.780 37.875 ;
-        RECT 59.460 38.015 59.780 38.335 ;
-        RECT 59.460 38.475 59.780 38.795 ;
-        RECT 59.460 38.935 59.780 39.255 ;
-        RECT 59.460 39.395 59.780 39.715 ;
-        RECT 59.460 39.855 59.780 40.175 ;
-        RECT 59.460 40.315 59.780 40.635 ;
-        RECT 59.460 40.775 59.780 41.095 ;
-        RECT 59.460 41.235 59.780 41.555 ;
-        RECT 59.460 41.695 59.780 42.015 ;
-        RECT 59.460 42.155 59.780 42.475 ;
-        RECT 59.460 42.615 59.780 42.935 ;
-        RECT 59.460 43.075 59.780 43.395 ;
-        RECT 59.460 43.535 59.780 43.855 ;
-        RECT -0.350 46.095 59.765 46.385 ;
+        RECT 57.705 21.685 57.995 46.385 ;
+        RECT 57.690 24.215 58.010 24.535 ;
+        RECT 57.690 24.675 58.010 24.995 ;
+        RECT 57.690 25.135 58.010 25.455 ;
+        RECT 57.690 25.595 58.010 25.915 ;
+        RECT 57.690 26.055 58.010 26.375 ;
+        RECT 57.690 26.515 58.010 26.835 ;
+        RECT 57.690 26.975 58.010 27.295 ;
+        RECT 57.690 27.435 58.010 27.755 ;
+        RECT 57.690 27.895 58.010 28.215 ;
+        RECT 57.690 28.355 58.010 28.675 ;
+        RECT 57.690 28.815 58.010 29.135 ;
+        RECT 57.690 29.275 58.010 29.595 ;
+        RECT 57.690 29.735 58.010 30.055 ;
+        RECT 57.690 30.195 58.010 30.515 ;
+        RECT 57.690 30.655 58.010 30.975 ;
+        RECT 57.690 31.115 58.010 31.435 ;
+        RECT 57.690 31.575 58.010 31.895 ;
+        RECT 57.690 32.035 58.010 32.355 ;
+        RECT 57.690 32.495 58.010 32.815 ;
+        RECT 57.690 32.955 58.010 33.275 ;
+        RECT 57.690 33.415 58.010 33.735 ;
+        RECT 57.690 33.875 58.010 34.195 ;
+        RECT 57.690 34.335 58.010 34.655 ;
+        RECT 57.690 34.795 58.010 35.115 ;
+        RECT 57.690 35.255 58.010 35.575 ;
+        RECT 57.690 35.715 58.010 36.035 ;
+        RECT 57.690 36.175 58.010 36.495 ;
+        RECT 57.690 36.635 58.010 36.955 ;
+        RECT 57.690 37.095 58.010 37.415 ;
+        RECT 57.690 37.555 58.010 37.875 ;
+        RECT 57.690 38.015 58.010 38.335 ;
+        RECT 57.690 38.475 58.010 38.795 ;
+        RECT 57.690 38.935 58.010 39.255 ;
+        RECT 57.690 39.395 58.010 39.715 ;
+        RECT 57.690 39.855 58.010 40.175 ;
+        RECT 57.690 40.315 58.010 40.635 ;
+        RECT 57.690 40.775 58.010 41.095 ;
+        RECT 57.690 41.235 58.010 41.555 ;
+        RECT 57.690 41.695 58.010 42.015 ;
+        RECT 57.690 42.155 58.010 42.475 ;
+        RECT 57.690 42.615 58.010 42.935 ;
+        RECT 57.690 43.075 58.010 43.395 ;
+        RECT 57.690 43.535 58.010 43.855 ;
+        RECT -0.350 46.095 57.995 46.385 ;
       LAYER met2 ;
         RECT 24.120 2.005 24.490 2.375 ;
         RECT 0.640 2.030 30.560 2.350 ;
@@ -386,60 +386,60 @@ MACRO folded_cascode
         RECT 0.640 15.255 55.860 15.575 ;
         RECT 24.120 21.115 24.490 21.485 ;
         RECT 4.840 21.140 51.660 21.460 ;
-        RECT 59.435 24.050 59.805 44.020 ;
-        RECT 59.460 24.215 59.780 24.535 ;
-        RECT 59.460 24.675 59.780 24.995 ;
-        RECT 59.460 25.135 59.780 25.455 ;
-        RECT 59.460 25.595 59.780 25.915 ;
-        RECT 59.460 26.055 59.780 26.375 ;
-        RECT 59.460 26.515 59.780 26.835 ;
-        RECT 59.460 26.975 59.780 27.295 ;
-        RECT 59.460 27.435 59.780 27.755 ;
-        RECT 59.460 27.895 59.780 28.215 ;
-        RECT 59.460 28.355 59.780 28.675 ;
-        RECT 59.460 28.815 59.780 29.135 ;
-        RECT 59.460 29.275 59.780 29.595 ;
-        RECT 59.460 29.735 59.780 30.055 ;
-        RECT 59.460 30.195 59.780 30.515 ;
-        RECT 59.460 30.655 59.780 30.975 ;
-        RECT 59.460 31.115 59.780 31.435 ;
-        RECT 59.460 31.575 59.780 31.895 ;
-        RECT 59.460 32.035 59.780 32.355 ;
-        RECT 59.460 32.495 59.780 32.815 ;
-        RECT 59.460 32.955 59.780 33.275 ;
-        RECT 59.460 33.415 59.780 33.735 ;
-        RECT 59.460 33.875 59.780 34.195 ;
-        RECT 59.460 34.335 59.780 34.655 ;
-        RECT 59.460 34.795 59.780 35.115 ;
-        RECT 59.460 35.255 59.780 35.575 ;
-        RECT 59.460 35.715 59.780 36.035 ;
-        RECT 59.460 36.175 59.780 36.495 ;
-        RECT 59.460 36.635 59.780 36.955 ;
-        RECT 59.460 37.095 59.780 37.415 ;
-        RECT 59.460 37.555 59.780 37.875 ;
-        RECT 59.460 38.015 59.780 38.335 ;
-        RECT 59.460 38.475 59.780 38.795 ;
-        RECT 59.460 38.935 59.780 39.255 ;
-        RECT 59.460 39.395 59.780 39.715 ;
-        RECT 59.460 39.855 59.780 40.175 ;
-        RECT 59.460 40.315 59.780 40.635 ;
-        RECT 59.460 40.775 59.780 41.095 ;
-        RECT 59.460 41.235 59.780 41.555 ;
-        RECT 59.460 41.695 59.780 42.015 ;
-        RECT 59.460 42.155 59.780 42.475 ;
-        RECT 59.460 42.615 59.780 42.935 ;
-        RECT 59.460 43.075 59.780 43.395 ;
-        RECT 59.460 43.535 59.780 43.855 ;
+        RECT 57.665 24.050 58.035 44.020 ;
+        RECT 57.690 24.215 58.010 24.535 ;
+        RECT 57.690 24.675 58.010 24.995 ;
+        RECT 57.690 25.135 58.010 25.455 ;
+        RECT 57.690 25.595 58.010 25.915 ;
+        RECT 57.690 26.055 58.010 26.375 ;
+        RECT 57.690 26.515 58.010 26.835 ;
+        RECT 57.690 26.975 58.010 27.295 ;
+        RECT 57.690 27.435 58.010 27.755 ;
+        RECT 57.690 27.895 58.010 28.215 ;
+        RECT 57.690 28.355 58.010 28.675 ;
+        RECT 57.690 28.815 58.010 29.135 ;
+        RECT 57.690 29.275 58.010 29.595 ;
+        RECT 57.690 29.735 58.010 30.055 ;
+        RECT 57.690 30.195 58.010 30.515 ;
+        RECT 57.690 30.655 58.010 30.975 ;
+        RECT 57.690 31.115 58.010 31.435 ;
+        RECT 57.690 31.575 58.010 31.895 ;
+        RECT 57.690 32.035 58.010 32.355 ;
+        RECT 57.690 32.495 58.010 32.815 ;
+        RECT 57.690 32.955 58.010 33.275 ;
+        RECT 57.690 33.415 58.010 33.735 ;
+        RECT 57.690 33.875 58.010 34.195 ;
+        RECT 57.690 34.335 58.010 34.655 ;
+        RECT 57.690 34.795 58.010 35.115 ;
+        RECT 57.690 35.255 58.010 35.575 ;
+        RECT 57.690 35.715 58.010 36.035 ;
+        RECT 57.690 36.175 58.010 36.495 ;
+        RECT 57.690 36.635 58.010 36.955 ;
+        RECT 57.690 37.095 58.010 37.415 ;
+        RECT 57.690 37.555 58.010 37.875 ;
+        RECT 57.690 38.015 58.010 38.335 ;
+        RECT 57.690 38.475 58.010 38.795 ;
+        RECT 57.690 38.935 58.010 39.255 ;
+        RECT 57.690 39.395 58.010 39.715 ;
+        RECT 57.690 39.855 58.010 40.175 ;
+        RECT 57.690 40.315 58.010 40.635 ;
+        RECT 57.690 40.775 58.010 41.095 ;
+        RECT 57.690 41.235 58.010 41.555 ;
+        RECT 57.690 41.695 58.010 42.015 ;
+        RECT 57.690 42.155 58.010 42.475 ;
+        RECT 57.690 42.615 58.010 42.935 ;
+        RECT 57.690 43.075 58.010 43.395 ;
+        RECT 57.690 43.535 58.010 43.855 ;
       LAYER met3 ;
         RECT 24.120 2.005 24.490 21.485 ;
-        RECT 39.240 23.895 59.805 44.175 ;
+        RECT 37.470 23.895 58.035 44.175 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT -0.370 0.040 59.785 0.370 ;
+      RECT -0.370 0.040 58.015 0.370 ;
       RECT -0.370 0.040 -0.040 21.995 ;
-      RECT 59.455 0.040 59.785 21.995 ;
+      RECT 57.685 0.040 58.015 21.995 ;
       RECT 0.635 2.930 0.965 6.500 ;
       RECT 5.035 2.930 5.365 6.500 ;
       RECT 5.935 2.930 6.265 6.500 ;
@@ -487,12 +487,12 @@ MACRO folded_cascode
       RECT 28.955 20.150 36.845 20.480 ;
       RECT 38.255 20.150 46.145 20.480 ;
       RECT 47.555 20.150 55.445 20.480 ;
-      RECT -0.370 21.665 59.785 21.995 ;
+      RECT -0.370 21.665 58.015 21.995 ;
       RECT -0.370 21.665 -0.040 46.405 ;
-      RECT 59.455 21.665 59.785 46.405 ;
-      RECT 0.800 22.835 37.010 23.165 ;
+      RECT 57.685 21.665 58.015 46.405 ;
+      RECT 0.800 22.835 35.240 23.165 ;
       RECT 0.800 22.835 1.130 38.905 ;
-      RECT 36.680 22.835 37.010 38.905 ;
+      RECT 34.910 22.835 35.240 38.905 ;
       RECT 1.805 25.240 2.135 28.810 ;
       RECT 4.205 25.240 4.535 28.810 ;
       RECT 5.105 25.240 5.435 28.810 ;
@@ -553,11 +553,11 @@ MACRO folded_cascode
       RECT 25.385 36.575 27.155 36.905 ;
       RECT 28.685 36.575 30.455 36.905 ;
       RECT 31.985 36.575 33.755 36.905 ;
-      RECT 0.800 38.575 37.010 38.905 ;
-      RECT -0.370 46.075 59.785 46.405 ;
-      RECT -0.370 47.245 57.470 47.575 ;
+      RECT 0.800 38.575 35.240 38.905 ;
+      RECT -0.370 46.075 58.015 46.405 ;
+      RECT -0.370 47.245 56.870 47.575 ;
       RECT -0.370 47.245 -0.040 69.685 ;
-      RECT 57.140 47.245 57.470 69.685 ;
+      RECT 56.540 47.245 56.870 69.685 ;
       RECT 0.635 49.650 0.965 53.220 ;
       RECT 9.035 49.650 9.365 53.220 ;
       RECT 9.935 49.650 10.265 53.220 ;
@@ -612,7 +612,7 @@ MACRO folded_cascode
       RECT 28.955 67.840 36.845 68.170 ;
       RECT 38.255 67.840 46.145 68.170 ;
       RECT 47.555 67.840 55.445 68.170 ;
-      RECT -0.370 69.355 57.470 69.685 ;
+      RECT -0.370 69.355 56.870 69.685 ;
     LAYER met1 ;
       RECT 11.240 0.575 11.560 0.895 ;
       RECT 11.255 0.575 11.545 2.950 ;
@@ -682,9 +682,9 @@ MACRO folded_cascode
       RECT 23.440 20.655 23.760 20.975 ;
       RECT 32.740 20.655 33.060 20.975 ;
       RECT 42.040 20.655 42.360 20.975 ;
-      RECT 0.820 22.855 36.990 23.145 ;
+      RECT 0.820 22.855 35.220 23.145 ;
       RECT 0.820 22.855 1.110 38.885 ;
-      RECT 36.700 22.855 36.990 38.885 ;
+      RECT 34.930 22.855 35.220 38.885 ;
       RECT 1.825 23.000 2.115 24.660 ;
       RECT 8.410 23.370 8.730 23.690 ;
       RECT 8.425 23.370 8.715 25.260 ;
@@ -821,7 +821,7 @@ MACRO folded_cascode
       RECT 3.025 38.050 3.315 38.370 ;
       RECT 3.025 38.050 3.315 38.740 ;
       RECT 32.710 38.050 33.030 38.370 ;
-      RECT 0.820 38.595 36.990 38.885 ;
+      RECT 0.820 38.595 35.220 38.885 ;
       RECT 18.340 47.780 18.660 48.100 ;
       RECT 18.355 47.780 18.645 49.670 ;
       RECT 19.240 47.780 19.560 48.100 ;
@@ -957,8 +957,8 @@ MACRO folded_cascode
       RECT 23.450 7.890 23.820 62.805 ;
       RECT 18.090 24.315 18.460 62.320 ;
     LAYER met4 ;
-      RECT 39.455 24.110 59.305 43.960 ;
-      RECT 25.345 33.735 39.755 34.335 ;
+      RECT 37.685 24.110 57.535 43.960 ;
+      RECT 25.345 33.735 37.985 34.335 ;
   END
 END folded_cascode
 

@@ -265,3 +265,14 @@ def test_an_off_grid_span_keeps_the_stub_inside_or_fails():
     except arrays.ArrayError:
         return
     assert 3 <= x <= 1003
+
+
+# A STACK'S EDGES
+@pytest.mark.parametrize("x", [0, 1000, 2705])
+def test_a_stack_spans_its_units_from_where_it_is_placed(x):
+    loaded = design.load(CASE)
+    width = arrays.plan(loaded, loaded.arrays["n"]).width
+    stack = arrays.Stack(arrays.plan(loaded, loaded.arrays["n"]), x)
+    assert (stack.left, stack.right) == (x, x + width)
+    assert min(unit.x for unit in stack.array.units()) == x
+    assert max(unit.x + unit.extent for unit in stack.array.units()) == x + width

@@ -659,8 +659,7 @@ def draw(design, canvas):
     footprint = island.outline if island else body.outer
     stack = layout_arrays.Stack(array, footprint.right + RING_GAP + p.TAP + SIDE)
 
-    # Stack.right counts the row's offset twice, so the units' own extent sets the guard ring's right side.
-    guard_left, guard_right = stack.left - SIDE, array.width + SIDE
+    guard_left, guard_right = stack.left - SIDE, stack.right + SIDE
     span = (body.inner.left, guard_right)
     first = channel.plan(_channels(stack.pins(0, 0), _m1_pins(stack.names, m1, mos, body, island)), required, span)
 

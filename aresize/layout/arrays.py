@@ -207,7 +207,7 @@ class Stack:
             for unit in row.units:
                 unit.x += x
         self.left = x
-        self.right = x + array.width
+        self.right = array.width
         self.row_height = height(array)
         self.names = [f"{array.name}_{index}" for index in range(len(array.rows) + 1)]
         self.content = None

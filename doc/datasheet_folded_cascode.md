@@ -5,7 +5,7 @@ The folded_cascode is a folded-cascode op-amp on the 5 V devices for 3.0 to 3.6 
 
 The bias diode Mref of 2 PMOS units takes 1 uA out of bp. The tail carries 0.5 uA, each sink 0.5 uA and each output branch 0.25 uA. The vcn and vcp bias stacks take 0.5 and 0.5 uA.
 
-The figures below come from the sign-off run `signoff run signoff/folded_cascode.toml` (signoff 1.6c, verdict PASS), whose report was written on 2026-12-25 at 20:03 UTC. They hold on the netlist that signoff extracts from the drawn cell with wire resistance (the rc extraction), with the follower's schematic as the load, at every corner of the specification at its own supply, with the supply current also at 3.6 V.
+The figures below come from the sign-off run `signoff run signoff/folded_cascode.toml` (signoff 1.6c, verdict PASS), whose report was written on 2026-12-25 at 20:48 UTC. They hold on the netlist that signoff extracts from the drawn cell with wire resistance (the rc extraction), with the follower's schematic as the load, at every corner of the specification at its own supply, with the supply current also at 3.6 V.
 
 ## Ports
 
@@ -25,11 +25,11 @@ The margin is the share of the limit left between it and the worst figure.
 | row | figure | limit | worst | unit | where | margin | status |
 | --- | --- | --- | ---: | --- | --- | ---: | --- |
 | dc_gain | open-loop DC gain with the follower as load | at least 70 | 97.01 | dB | ss_hot | +38.6% | met |
-| unity_gain_bandwidth | open-loop unity-gain frequency with the follower as load | at least 200 | 675.3 | kHz | ss_hot_hh | +237.6% | met |
-| phase_margin | phase margin at the unity-gain frequency | at least 60 | 63.46 | deg | ff_hot_ll | +5.8% | met |
+| unity_gain_bandwidth | open-loop unity-gain frequency with the follower as load | at least 200 | 675.5 | kHz | ss_hot_hh | +237.8% | met |
+| phase_margin | phase margin at the unity-gain frequency | at least 60 | 63.44 | deg | ff_hot_ll | +5.7% | met |
 | supply_current | op-amp supply current, bias reference included, follower excluded | at most 4 | 3.017 | uA | ff_hot vdd=3.6 | +24.6% | met |
 | gain_high_output | open-loop DC gain with inp at 1.4 V, where the op-amp's output sits near 2.2 to 2.3 V to hold the follower's out at 1.4 V | at least 70 | 96.71 | dB | ss_hot inp=1.4 vdd=3.0 | +38.2% | met |
-| offset_sigma | Monte Carlo 1-sigma of inp minus the follower's out in the closed-loop buffer at inp = 1.2 V | at most 4 | 3.009 | mV | tt, sigma of 40 samples | +24.8% | met |
+| offset_sigma | Monte Carlo 1-sigma of inp minus the follower's out in the closed-loop buffer at inp = 1.2 V | at most 4 | 3.384 | mV | tt, sigma of 40 samples | +15.4% | met |
 | dc_gain_high_supply | open-loop DC gain with the follower as load, at vdd = 3.6 V | at least 70 | 98.04 | dB | ss_hot vdd=3.6 | +40.1% | met |
 | gain_high_output_high_supply | open-loop DC gain with inp at 1.4 V, at vdd = 3.6 V | at least 70 | 98.56 | dB | ss_hot inp=1.4 vdd=3.6 | +40.8% | met |
 
@@ -41,17 +41,17 @@ Stretch rows gate nothing in signoff. The area is the only one (Layout, below).
 
 | row | figure | limit | worst | unit | where | margin | status |
 | --- | --- | --- | ---: | --- | --- | ---: | --- |
-| area | folded_cascode.area_um2 | at most 2000 | 4291 | um^2 | the bounding box of folded_cascode | -114.6% | missed |
+| area | folded_cascode.area_um2 | at most 2000 | 4167 | um^2 | the bounding box of folded_cascode | -108.3% | missed |
 
 ## Layout
 
-The drawn cell measures 60.935 x 70.425 um, the size of its LEF abstract (lef/folded_cascode.lef), so it misses the stretch row area. The gates take 800 um^2 and Cout 400 um^2, and the rest goes to the dummies, the gaps between units, the routing channels and the guard rings. The LEF's pins lie on the ports' met1, met2 and met3, Cout's met4 strap is an obstruction, and each pin carries the gate and diffusion area that it reaches. The extracted netlist holds 515.2 fF of wiring capacitance.
+The drawn cell measures 59.165 x 70.425 um, the size of its LEF abstract (lef/folded_cascode.lef), so it misses the stretch row area. The gates take 800 um^2 and Cout 400 um^2, and the rest goes to the dummies, the gaps between units, the routing channels and the guard rings. The LEF's pins lie on the ports' met1, met2 and met3, Cout's met4 strap is an obstruction, and each pin carries the gate and diffusion area that it reaches. The extracted netlist holds 509.4 fF of wiring capacitance.
 
 ## Loop gain
 
 ![Loop gain and phase of the folded_cascode at tt and ff_hot_ll](datasheet_folded_cascode_loop.png)
 
-The plot gives the loop gain and phase of the loop bench at tt and at ff_hot_ll, the corner of least phase margin, on the extracted netlist. It was drawn by `python3 -m aresize.loop_plot folded_cascode build/loop_plot_fc/spec/loop/tt build/loop_plot_fc/spec/loop/ff_hot_ll` from the runs that `signoff sim` wrote into build/loop_plot_fc on 2026-12-25 at 20:04 UTC, whose margins of 66.31 and 63.46 degrees are those of the sign-off run.
+The plot gives the loop gain and phase of the loop bench at tt and at ff_hot_ll, the corner of least phase margin, on the extracted netlist. It was drawn by `python3 -m aresize.loop_plot folded_cascode build/loop_plot_fc/spec/loop/tt build/loop_plot_fc/spec/loop/ff_hot_ll` from the runs that `signoff sim` wrote into build/loop_plot_fc on 2026-12-25 at 20:50 UTC, whose margins of 66.30 and 63.44 degrees are those of the sign-off run.
 
 ## Revision notes
 
@@ -64,8 +64,8 @@ aresize predicts loop gain, unity-gain frequency, phase margin and supply curren
 70 comparisons, 0 misses. Worst error of each figure against its tolerance:
 
 - loop gain (dB): worst -0.14 dB at folded_cascode, extracted, ss_cold
-- unity-gain frequency (kHz): worst +2.1% at folded_cascode, extracted, ss_cold
-- phase margin (deg): worst +1.98 deg at folded_cascode, extracted, ff_hot
+- unity-gain frequency (kHz): worst +2.0% at folded_cascode, extracted, ss_cold
+- phase margin (deg): worst +1.99 deg at folded_cascode, extracted, ff_hot
 - supply current (uA): worst -0.0% at folded_cascode, schematic, ss_cold
 - folding pole at f1 (MHz): worst +6.5% at folded_cascode, extracted, fs_hot
 - folding pole at f2 (MHz): worst +6.1% at folded_cascode, extracted, fs_hot

@@ -5,7 +5,7 @@ The follower is an NMOS source follower on the 5 V devices for 3.0 to 3.6 V. M1 
 
 The mirror row is placed as B R B B R B, with a dummy at each end. It is mirror-symmetric, so both centroids lie on the row's centre, and the second moments about that centre are 3.25 unit pitches squared for Mb (B) and 2.25 for Mr (R).
 
-The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff 1.6c, verdict PASS), whose report was written on 2026-12-25 at 19:56 UTC. They hold on the extracted netlist at every corner of the specification.
+The figures below come from the sign-off run `signoff run signoff/follower.toml` (signoff 1.6c, verdict PASS), whose report was written on 2026-12-25 at 20:51 UTC. They hold on the extracted netlist at every corner of the specification.
 
 ## Ports
 
@@ -30,7 +30,7 @@ The margin is the share of the limit left between it and the worst figure.
 | incremental_gain | least dVout/dVin over Vout 0.4 to 1.8 V at a 3.0 V supply | at least 0.9 | 0.9927 | V/V | fs_hot vdd=3.0 | +10.3% | met |
 | shift_sigma | Monte Carlo 1-sigma of Vin - Vout at Vin = 2.0 V | at most 4 | 3.089 | mV | tt, sigma of 40 samples | +22.8% | met |
 
-The junction of M1's isolated p-well to the deep n-well is 17.8 to 37.3 fF on out in the kit's diode model, where the extraction holds only its area term. With the kit's value the least bandwidth is 4.457 MHz at fs_hot vdd=3.6, against 4.561 MHz extracted (doc/junction.md, run `python3 -m aresize.junction` on 2026-12-25).
+The junction of M1's isolated p-well to the deep n-well is 20.7 to 43.5 fF on out in the kit's diode model, where the extraction holds only its area term. With the kit's value the least bandwidth is 4.427 MHz at fs_hot vdd=3, against 4.557 MHz extracted (doc/junction.md, run `python3 -m aresize.junction` on 2026-12-25).
 
 ## Stretch rows
 

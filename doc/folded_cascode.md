@@ -37,7 +37,7 @@ Every transistor unit is one 4 um finger of the kit's 5 V devices. Parallel unit
 | Mcp | PMOS diode for vcp | 1 x 4/8, 4 in series | 1 x 4/8, 4 in series | vcp, vcp, vdd, vdd |
 | Cout | MIM, sky130_fd_pr__cap_mim_m3_1 | 20 x 20 | 22.2 x 22.2 | top plate on out, bottom on vss |
 
-The gates take 800 um^2 in both designs, because the pair's 8 x 4/2 um has the area of 4 x 4/4 um. Cout takes 400 um^2 against 493 um^2, so the sized design takes 1200 um^2 of gates and MIM against 1293 um^2. The relations put 812 fF on Cout at tt. The drawn cell takes 4291 um^2 (Layout, below).
+The gates take 800 um^2 in both designs, because the pair's 8 x 4/2 um has the area of 4 x 4/4 um. Cout takes 400 um^2 against 493 um^2, so the sized design takes 1200 um^2 of gates and MIM against 1293 um^2. The relations put 812 fF on Cout at tt. The drawn cell takes 4167 um^2 (Layout, below).
 
 ## Budget
 
@@ -59,22 +59,22 @@ The loop bench prints 2.9933 uA at tt for the same point. Channel-length modulat
 
 ## Sign-off
 
-`signoff run signoff/folded_cascode.toml` on 2026-12-25 (after the layout below) ended SIGNOFF PASS, with drc, lvs (56 devices and 6 ports), pex, rebuilt 6 of 6, spec 9 of 9 and faults 5 of 5. signoff extracts the drawn cell with wire resistance (parasitics = "rc", 515.2 fF and 1524 resistors of wiring) and runs every bench on that netlist, with the follower's schematic netlist as the load. It ran the table's 15 corners at their supply (3.3 V at tt, 3.0 V elsewhere), the supply-current row and our two own rows again at 3.6 V, and the offset row over 40 mismatch samples at tt. The table gives the worst extracted figure of each row beside the worst on the schematic from the schematic-level run of the same day, before the layout existed, and the sizer's worst prediction.
+`signoff run signoff/folded_cascode.toml` on 2026-12-25 (after the layout below) ended SIGNOFF PASS, with drc, lvs (56 devices and 6 ports), pex, lef, rebuilt 7 of 7, spec 9 of 9 and faults 5 of 5. signoff extracts the drawn cell with wire resistance (parasitics = "rc", 509.4 fF and 1352 resistors of wiring) and runs every bench on that netlist, with the follower's schematic netlist as the load. It ran the table's 15 corners at their supply (3.3 V at tt, 3.0 V elsewhere), the supply-current row and our two own rows again at 3.6 V, and the offset row over 40 mismatch samples at tt. The table gives the worst extracted figure of each row beside the worst on the schematic from the schematic-level run of the same day, before the layout existed, and the sizer's worst prediction.
 
 | row | limit | worst extracted | where | range | worst on the schematic | sizer's prediction |
 | --- | --- | ---: | --- | --- | ---: | ---: |
 | dc_gain | at least 70 dB | 97.01 dB | ss_hot | 97.01 to 99.25 dB | 97.00 dB | 97.03 dB |
-| unity_gain_bandwidth | at least 200 kHz | 675.28 kHz | ss_hot_hh | 675.28 to 1098.5 kHz | 722.34 kHz | 731.6 kHz |
-| phase_margin | at least 60 deg | 63.46 deg | ff_hot_ll | 63.46 to 69.64 deg | 65.98 deg | 67.27 deg |
+| unity_gain_bandwidth | at least 200 kHz | 675.50 kHz | ss_hot_hh | 675.50 to 1099.0 kHz | 722.34 kHz | 731.6 kHz |
+| phase_margin | at least 60 deg | 63.44 deg | ff_hot_ll | 63.44 to 69.63 deg | 65.98 deg | 67.27 deg |
 | supply_current | at most 4 uA | 3.017 uA | ff_hot, 3.6 V | 2.960 to 3.017 uA | 3.017 uA | 3.017 uA |
 | gain_high_output | at least 70 dB | 96.71 dB | ss_hot, inp = 1.4 V | 96.71 to 98.87 dB | 96.70 dB | 96.65 dB |
-| offset_sigma | at most 4 mV | 3.009 mV | tt, sigma of 40 samples | | 3.420 mV | 2.95 mV |
+| offset_sigma | at most 4 mV | 3.384 mV | tt, sigma of 40 samples | | 3.420 mV | 2.95 mV |
 | dc_gain_high_supply | at least 70 dB | 98.04 dB | ss_hot, 3.6 V | 98.04 to 100.24 dB | 98.04 dB | 98.14 dB |
 | gain_high_output_high_supply | at least 70 dB | 98.56 dB | ss_hot, inp = 1.4 V, 3.6 V | 98.56 to 100.64 dB | 98.56 dB | 98.65 dB |
 
-The wiring costs 2.5 degrees of margin at ff_hot_ll and 6.5% of unity-gain frequency at ss_hot_hh, and leaves the gain and current where they were. The offset's two 40-sample runs draw different samples, because the extracted netlist holds the dummies and other instance names, and their 3.009 and 3.420 mV lie within the scatter of a 40-sample estimate (about 11%). The sizer's predictions were made for the schematic, so its margin and unity-gain frequency are 3.8 degrees and 8.3% above the extracted figures. The stretch row area is missed and printed as a note (4291 um^2 against at most 2000 um^2). The planted faults are caught:
+The wiring costs 2.5 degrees of margin at ff_hot_ll and 6.5% of unity-gain frequency at ss_hot_hh, and leaves the gain and current where they were. The offset's two 40-sample runs draw different samples, because the extracted netlist holds the dummies and other instance names. Their 3.384 and 3.420 mV lie within the scatter of a 40-sample estimate (about 11%), and an extraction of the same cell drawn 1.8 um wider, earlier the same day, gave 3.009 mV. The sizer's predictions were made for the schematic, so its margin and unity-gain frequency are 3.8 degrees and 8.3% above the extracted figures. The stretch row area is missed and printed as a note (4167 um^2 against at most 2000 um^2). The planted faults are caught:
 
-- small_cout (Cout at a ninth of its area, 6.67 x 6.67 um, drawn again) fails phase_margin with -1.35 degrees at ff_hot_ll.
+- small_cout (Cout at a ninth of its area, 6.67 x 6.67 um, drawn again) fails phase_margin with -1.59 degrees at ff_hot_ll.
 - self_biased_mirror (M7 and M8 gated from d1, drawn again) fails dc_gain with 65.25 dB at fs_hot.
 - pair_not_centroid (the pair drawn AABBAABB in both rows) makes `aresize check-centroid folded_cascode` fail with the centroids 6600 nm apart in x.
 - dropped_cascode_gain and dropped_folding_pole make `aresize predict folded_cascode` miss (Predictions, below).
@@ -83,7 +83,7 @@ Before the layout, the same configuration ran the schematic netlist with faults 
 
 ## Layout
 
-`aresize layout designs/folded_cascode.toml` draws build/gds/folded_cascode.gds, 60.9 x 70.4 um (4291 um^2), from the design file's devices and its three [array] tables. The floorplan is in aresize/blocks/folded_cascode.py and the parts in aresize/layout.
+`aresize layout designs/folded_cascode.toml` draws build/gds/folded_cascode.gds, 59.2 x 70.4 um (4167 um^2), from the design file's devices and its three [array] tables. The floorplan is in aresize/blocks/folded_cascode.py and the parts in aresize/layout.
 
 | array | pattern, top row first | units | room |
 | --- | --- | --- | --- |
@@ -97,11 +97,11 @@ Each row's gates rise to a channel above it and its sources and drains fall to a
 
 `aresize check-centroid folded_cascode` reads the GDS, finds every gate on inp and on inn inside the n-well that holds both, and requires their area-weighted centroids within 5 nm in x and in y. On the committed design it gives 0.000 nm in both (both at 18.020, 30.695 um). The GDS tracing behind it is the one that the ring check, the LEF's antenna areas and the junction study use (aresize/layout/nets.py).
 
-The cell is 2.15 times the stretch row. Cout's capm alone takes 400 um^2 and the gates 800 um^2. The rest goes to the dummies (16 units, 352 um^2 of gate), the unit gaps, the 4/8 um units laid side by side in rows of equal length, the channels and the rings. No tighter floorplan was tried.
+The cell is 2.08 times the stretch row. Cout's capm alone takes 400 um^2 and the gates 800 um^2. The rest goes to the dummies (16 units, 352 um^2 of gate), the unit gaps, the 4/8 um units laid side by side in rows of equal length, the channels and the rings. No tighter floorplan was tried.
 
 ## Crossings on the extracted netlist
 
-We ran the study's loop crossings and the start-up at sf -40 C once more on the extracted netlist, outside CI, before taking the corners as closed. benches/folded_cascode/study.toml names the drawn cell (build/gds/folded_cascode.gds) with parasitics = "rc", so `signoff sim` without --schematic extracts it as the sign-off does (56 devices with the dummies, 1524 resistors and 432 capacitors of wiring) and runs each bench on that netlist with the follower's schematic netlist as the load. The run was `taskset -c 4-5 make -o layout folded-cascode-crossings` on 2026-12-25 in ngspice 45, two runs at a time, which gives these two commands:
+We ran the study's loop crossings and the start-up at sf -40 C once more on the extracted netlist of the committed layout, outside CI, before taking the corners as closed. benches/folded_cascode/study.toml names the drawn cell (build/gds/folded_cascode.gds) with parasitics = "rc", so `signoff sim` without --schematic extracts it as the sign-off does (56 devices with the dummies, 1352 resistors and 433 capacitors of wiring) and runs each bench on that netlist with the follower's schematic netlist as the load. The run was `taskset -c 4-5 make -o layout folded-cascode-crossings` on 2026-12-25 in ngspice 45, two runs at a time, which gives these two commands:
 
 ```
 signoff sim benches/folded_cascode/study.toml loop -j 2 --out build/signoff/fc_cross_loop
@@ -116,21 +116,21 @@ The loop bench ran at every crossing of study.toml at its own supply, with inp a
 
 | crossing | process, temperature | supply | res, cap | DC gain (dB) | unity-gain frequency (kHz) | phase margin (deg) | supply current (uA) | gain at inp = 1.4 V (dB) |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| typical | tt, 27 C | 3.3 V | nominal | 99.25 | 856.91 | 66.31 | 2.993 | 99.61 |
-| slow and cold at high supply | ss, -40 C | 3.6 V | nominal | 99.63 | 992.05 | 67.29 | 2.991 | 99.78 |
-| fast and hot | ff, 85 C | 3.0 V | nominal | 97.58 | 754.34 | 66.11 | 2.993 | 97.75 |
-| fast and hot at high supply | ff, 85 C | 3.6 V | nominal | 98.53 | 762.58 | 65.95 | 3.017 | 99.43 |
-| slow and cold, passives low | ss, -40 C | 3.0 V | low | 98.40 | 1089.4 | 64.96 | 2.960 | 97.53 |
-| slow and hot, passives low | ss, 85 C | 3.0 V | low | 97.01 | 832.42 | 63.34 | 2.986 | 96.71 |
-| fast and cold, passives high | ff, -40 C | 3.0 V | high | 99.03 | 889.64 | 69.78 | 2.969 | 98.59 |
-| fast and hot, passives high | ff, 85 C | 3.0 V | high | 97.58 | 680.67 | 68.42 | 2.993 | 97.75 |
-| sf hot, passives low | sf, 85 C | 3.0 V | low | 97.68 | 832.45 | 63.48 | 2.991 | 97.98 |
-| sf hot, passives high | sf, 85 C | 3.0 V | high | 97.68 | 675.15 | 68.44 | 2.991 | 97.98 |
-| fs hot, passives low | fs, 85 C | 3.0 V | low | 97.40 | 839.97 | 63.30 | 2.988 | 97.08 |
-| fs hot, passives high | fs, 85 C | 3.0 V | high | 97.40 | 681.33 | 68.28 | 2.988 | 97.08 |
-| slow and cold | ss, -40 C | 3.0 V | nominal | 98.40 | 978.68 | 67.46 | 2.960 | 97.53 |
-| sf cold | sf, -40 C | 3.0 V | nominal | 99.17 | 976.86 | 67.62 | 2.967 | 98.87 |
-| fs cold | fs, -40 C | 3.0 V | nominal | 98.74 | 988.94 | 67.43 | 2.962 | 97.65 |
+| typical | tt, 27 C | 3.3 V | nominal | 99.25 | 857.24 | 66.30 | 2.993 | 99.61 |
+| slow and cold at high supply | ss, -40 C | 3.6 V | nominal | 99.63 | 992.43 | 67.28 | 2.991 | 99.78 |
+| fast and hot | ff, 85 C | 3.0 V | nominal | 97.58 | 754.62 | 66.10 | 2.993 | 97.75 |
+| fast and hot at high supply | ff, 85 C | 3.6 V | nominal | 98.53 | 762.86 | 65.94 | 3.017 | 99.43 |
+| slow and cold, passives low | ss, -40 C | 3.0 V | low | 98.40 | 1089.9 | 64.94 | 2.960 | 97.53 |
+| slow and hot, passives low | ss, 85 C | 3.0 V | low | 97.01 | 832.79 | 63.32 | 2.986 | 96.71 |
+| fast and cold, passives high | ff, -40 C | 3.0 V | high | 99.03 | 889.93 | 69.77 | 2.969 | 98.59 |
+| fast and hot, passives high | ff, 85 C | 3.0 V | high | 97.58 | 680.89 | 68.41 | 2.993 | 97.75 |
+| sf hot, passives low | sf, 85 C | 3.0 V | low | 97.68 | 832.82 | 63.47 | 2.991 | 97.98 |
+| sf hot, passives high | sf, 85 C | 3.0 V | high | 97.68 | 675.37 | 68.43 | 2.991 | 97.98 |
+| fs hot, passives low | fs, 85 C | 3.0 V | low | 97.40 | 840.33 | 63.28 | 2.988 | 97.08 |
+| fs hot, passives high | fs, 85 C | 3.0 V | high | 97.40 | 681.55 | 68.28 | 2.988 | 97.08 |
+| slow and cold | ss, -40 C | 3.0 V | nominal | 98.40 | 979.06 | 67.44 | 2.960 | 97.53 |
+| sf cold | sf, -40 C | 3.0 V | nominal | 99.17 | 977.24 | 67.61 | 2.967 | 98.87 |
+| fs cold | fs, -40 C | 3.0 V | nominal | 98.74 | 989.32 | 67.42 | 2.962 | 97.65 |
 | row limit | | | | at least 70 | at least 200 | at least 60 | at most 4 | at least 70 |
 
 Every crossing meets every row. The worst figure of each row is given below beside the worst of the schematic run over the same crossings, which fell at the same crossing for every row.
@@ -138,12 +138,12 @@ Every crossing meets every row. The worst figure of each row is given below besi
 | row | limit | worst extracted | where | range | worst on the schematic |
 | --- | --- | ---: | --- | --- | ---: |
 | dc_gain | at least 70 dB | 97.01 dB | ss_hot_ll | 97.01 to 99.63 dB | 97.00 dB |
-| unity_gain_bandwidth | at least 200 kHz | 675.15 kHz | sf_hot_hh | 675.15 to 1089.4 kHz | 721.63 kHz |
-| phase_margin | at least 60 deg | 63.30 deg | fs_hot_ll | 63.30 to 69.78 deg | 65.91 deg |
+| unity_gain_bandwidth | at least 200 kHz | 675.37 kHz | sf_hot_hh | 675.37 to 1089.9 kHz | 721.63 kHz |
+| phase_margin | at least 60 deg | 63.28 deg | fs_hot_ll | 63.28 to 69.77 deg | 65.91 deg |
 | supply_current | at most 4 uA | 3.017 uA | ff_hot_high_supply | 2.960 to 3.017 uA | 3.017 uA |
 | gain_high_output | at least 70 dB | 96.71 dB | ss_hot_ll, inp = 1.4 V | 96.71 to 99.78 dB | 96.70 dB |
 
-The phase margin is the row with the least room, 3.30 degrees at fs 85 C with low capacitance. That is 0.16 degrees under the sign-off's worst over the table's corners (63.46 degrees at ff_hot_ll), and sf and ss at 85 C with low capacitance lie within 0.2 degrees of it. The least unity-gain frequency, at sf 85 C with high capacitance, is within 0.02% of the sign-off's 675.28 kHz at ss_hot_hh. Against the schematic, the wiring takes 2.3 to 2.7 degrees of margin and 6.4 to 8.5% of unity-gain frequency at every crossing, and moves the gain by at most 0.013 dB and the current by at most 0.3 nA.
+The phase margin is the row with the least room, 3.28 degrees at fs 85 C with low capacitance. That is 0.16 degrees under the sign-off's worst over the table's corners (63.44 degrees at ff_hot_ll), and sf and ss at 85 C with low capacitance lie within 0.2 degrees of it. The least unity-gain frequency, at sf 85 C with high capacitance, is within 0.02% of the sign-off's at ss_hot_hh. Against the schematic, the wiring takes 2.3 to 2.7 degrees of margin and 6.4 to 8.4% of unity-gain frequency at every crossing, and moves the gain by at most 0.013 dB and the current by at most 0.3 nA.
 
 At fs -40 C with inp at 1.4 V, ngspice's dynamic gmin stepping failed in each of the run's three analyses, and true gmin stepping then found the operating point. No other run on either netlist needed it.
 
@@ -153,17 +153,17 @@ The start-up bench ran at sf -40 C on both supply ramps, the startup_bias row's 
 
 | ramp | largest node difference (mV) | supply current at the end (uA) | difference from the operating point (nA) | fout within 10 mV from (us) | vdd then (V) | on the schematic (us) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| 1 us | 0.00063 (vcp) | 2.967 | 0.0004 | 5.53 | 3.00 | 4.79 |
+| 1 us | 0.00068 (vcp) | 2.967 | 0.0004 | 5.51 | 3.00 | 4.79 |
 | 20 us | 0.000014 (d1) | 2.967 | 0.0004 | 17.61 | 2.64 | 16.99 |
 
-Every bias branch starts on both ramps. Each bias node ends within 0.7 uV of its operating point against the row's 10 mV, the supply current ends at the full 2.967 uA, and the rail check passed on both runs. On the 20 us ramp the buffer follows from 2.64 V of supply, and on the 1 us ramp 4.5 us after the supply is full. The extracted netlist follows 0.74 us later than the schematic on the fast ramp and 0.62 us later on the slow one. We did not look further into that difference, because no row covers the time to follow.
+Every bias branch starts on both ramps. Each bias node ends within 0.7 uV of its operating point against the row's 10 mV, the supply current ends at the full 2.967 uA, and the rail check passed on both runs. On the 20 us ramp the buffer follows from 2.64 V of supply, and on the 1 us ramp 4.5 us after the supply is full. The extracted netlist follows 0.72 us later than the schematic on the fast ramp and 0.62 us later on the slow one. We did not look further into that difference, because no row covers the time to follow.
 
 ### Not run
 
 - The start-up at fs -40 C, the row's other corner, and at 3.6 V or hot, on the extracted netlist.
 - The range bench and the input sweep on the extracted netlist.
 - The passive crossings at 3.6 V.
-- The offset at any crossing, and `aresize predict folded_cascode` against the extracted figures.
+- The offset at any crossing.
 
 ## Sizing
 
@@ -402,7 +402,7 @@ These times were measured on the starting design. A figures() call on a cached o
 
 ## Predictions
 
-`aresize predict folded_cascode` holds the relations to ngspice corner by corner and writes each figure with its tolerance and verdict to doc/predictions_folded_cascode.md. The comparison under Relations was run once for this note, and that file is the standing record.
+`aresize predict folded_cascode` holds the relations to ngspice corner by corner and writes each figure with its tolerance and verdict to doc/predictions_folded_cascode.md. The comparison under Relations was run once for this note, and that file is the standing record. The same command now also runs on the rc extraction of the drawn cell, with the wiring capacitance that the extraction puts on out, f1, f2 and d1 added to the relations (52 fF on out and 27 to 28 fF on each of the others). In its run of 2026-12-25 all 70 comparisons were met. The worst errors were -0.13 dB of gain, +1.3% of unity-gain frequency and +1.10 degrees of margin on the schematic, and -0.14 dB, +2.0% and +1.99 degrees on the extraction. The poles were within 5.9% on the schematic (d1 at ss_cold) and 6.5% on the extraction (f1 at fs_hot). The wiring roughly halves the folding poles, from 38.1 MHz to 17.4 MHz at f1 at tt.
 
 ## Not run
 
