@@ -21,8 +21,7 @@ KIND_TERMINALS = {
 
 
 # KEYS THAT A DESIGN FILE MAY HOLD
-TOP_KEYS = ("cell", "ports", "nets", "pattern", "fit_vsb", "device", "array", "bench", "sizing", "predicted",
-            "predicted_mismatch")
+TOP_KEYS = ("cell", "ports", "nets", "fit_vsb", "device", "array", "bench", "sizing", "predicted", "predicted_mismatch")
 ROW_BREAK = "/"
 KIT_PREFIX = "sky130_fd_"
 
@@ -62,7 +61,6 @@ class Device:
     length: float
     count: int       # units or fingers; one for a passive
     nets: dict
-    letter: str = ""
     well: str = "substrate"
     series: int = 1  # units in series in each finger, each unit a repeated instance
 
@@ -90,17 +88,12 @@ class Device:
 class Design:
     cell: str
     ports: tuple
-    pattern: str
     fit_vsb: tuple
     devices: dict
     path: Path
     nets: tuple = ()                # internal nets, beside the ports
     bench: dict = field(default_factory=dict, compare=False)    # the [bench] table, read by the block
     arrays: dict = field(default_factory=dict)                  # name: Array, in the file's order
-
-    @property
-    def mirror(self):
-        return [device for device in self.devices.values() if device.letter]
 
 
 @dataclass(frozen=True)
@@ -150,8 +143,7 @@ def _device(name, table, nets, where):
         raise DesignError(f"{where}: {error}") from None
     sizes = {"capacitor": ("w", "l"), "resistor": ("l",)}.get(device_kind)
     if sizes is None:
-        sizes = ("letter", "unit_w", "unit_l", "units") if "letter" in table else ("finger_w", "l", "fingers", "series",
-                                                                                     "well")
+        sizes = ("finger_w", "l", "fingers", "series", "well")
     refuse_unknown(table, ("model", *sizes, *KIND_TERMINALS[device_kind]), where)
     terminals = {terminal: _text(table, terminal, where) for terminal in KIND_TERMINALS[device_kind]}
     for terminal, net in terminals.items():
@@ -170,12 +162,6 @@ def _device(name, table, nets, where):
     if device_kind == "nmos" and body == SUPPLY or device_kind == "pmos" and body == GROUND:
         raise DesignError(f"{where}: the body of {'an NMOS' if device_kind == 'nmos' else 'a PMOS'} on '{body}' "
                           "reverse-biases no junction")
-    if "letter" in table:
-        letter = _text(table, "letter", where)
-        if len(letter) != 1:
-            raise DesignError(f"{where}: 'letter' must be one character")
-        return Device(name, model, _number(table, "unit_w", where), _number(table, "unit_l", where),
-                      _number(table, "units", where, integer=True), terminals, letter=letter)
     width, length = _number(table, "finger_w", where), _number(table, "l", where)
     fingers = _number(table, "fingers", where, integer=True)
     series = _number(table, "series", where, integer=True) if "series" in table else 1
@@ -217,9 +203,6 @@ def load(path):
     nets = _names(data, "nets", where, required=False)
     for net in set(ports) & set(nets):
         raise DesignError(f"{where}: net '{net}' is declared as a port and as an internal net")
-    pattern = data.get("pattern", "")
-    if not isinstance(pattern, str):
-        raise DesignError(f"{where}: 'pattern' must be a string")
     fit_vsb = data.get("fit_vsb")
     if fit_vsb is not None and not (isinstance(fit_vsb, list) and len(fit_vsb) == 2
                                     and all(isinstance(value, (int, float)) for value in fit_vsb)
@@ -241,23 +224,11 @@ def load(path):
         for net in {net for finger in device.series_nets() for net in finger} & (set(ports) | set(nets)):
             raise DesignError(f"{where}: net '{net}' is also a node between the series units of [device.{device.name}]")
 
-    # PATTERN AGAINST UNIT COUNTS
-    letters = {device.letter: device for device in devices.values() if device.letter}
-    if letters and not pattern:
-        raise DesignError(f"{where}: devices with a letter need a 'pattern'")
-    for letter in set(pattern) - set(letters):
-        raise DesignError(f"{where}: pattern letter '{letter}' names no device")
-    for letter, device in letters.items():
-        if pattern.count(letter) != device.count:
-            raise DesignError(f"{where}: pattern holds {pattern.count(letter)} '{letter}' units, "
-                              f"[device.{device.name}] has units = {device.count}")
-    if letters:
-        _check_mirror(letters, pattern, where)
     conditions = data.get("bench", {})
     if not isinstance(conditions, dict):
         raise DesignError(f"{where}: 'bench' must be a table of bench conditions")
     arrays = _arrays(data.get("array", {}), devices, where)
-    return Design(cell, ports, pattern, tuple(fit_vsb) if fit_vsb else None, devices, path, nets, conditions, arrays)
+    return Design(cell, ports, tuple(fit_vsb) if fit_vsb else None, devices, path, nets, conditions, arrays)
 
 
 # ARRAYS
@@ -333,19 +304,3 @@ def second_moments(pattern):
     return {letter: sum((index - centre) ** 2 for index, found in enumerate(pattern) if found == letter)
             / pattern.count(letter) for letter in sorted(set(pattern))}
 
-
-def _check_mirror(letters, pattern, where):
-    """Sinks in whole multiples of the reference, and every device's centroid on the row's centre."""
-    references = [device for device in letters.values()
-                  if device.nets["drain"] == device.nets["gate"] != device.nets["source"]]
-    for reference in references:
-        for device in letters.values():
-            if device is reference or device.nets["gate"] != reference.nets["gate"]:
-                continue
-            if device.count % reference.count:
-                raise DesignError(f"{where}: [device.{device.name}] has {device.count} units, not a whole multiple "
-                                  f"of the {reference.count} units of the reference [device.{reference.name}]")
-    if pattern != pattern[::-1]:
-        offsets = ", ".join(f"{letter} {offset:+.2f}" for letter, offset in centroids(pattern).items())
-        raise DesignError(f"{where}: pattern {pattern} is not mirror-symmetric, so the centroids leave the row's "
-                          f"centre ({offsets} unit pitches)")

@@ -149,13 +149,12 @@ def least_spread(orders):
     return min(orders, key=lambda order: (moment_spread(order), order))
 
 
-def pattern(reference_units, sink_units, dummies=2):
-    """Mirror row with the dummies split between its ends, symmetric, and the least spread of second moments."""
+def pattern(reference_units, sink_units):
+    """Mirror row, symmetric, with the least spread of second moments."""
     orders = symmetric_orders(reference_units, sink_units)
     if not orders:
         raise SizingError(f"{reference_units} reference and {sink_units} sink units have no mirror-symmetric order")
-    ends = "D" * (dummies // 2)
-    return ends + least_spread(orders) + ends
+    return least_spread(orders)
 
 
 def area(design):
@@ -323,14 +322,11 @@ def device_text(device):
         lines += [f"w = {device.width:g}", f"l = {device.length:g}"]
     elif device.kind == "resistor":
         lines.append(f"l = {device.length:g}")
-    elif device.letter:
-        lines += [f'letter = "{device.letter}"', f"unit_w = {device.width:g}", f"unit_l = {device.length:g}",
-                  f"units = {device.count}"]
     else:
         lines += [f"finger_w = {device.width:g}", f"l = {device.length:g}", f"fingers = {device.count}"]
         if device.series > 1:
             lines.append(f"series = {device.series}")
     lines += [f'{terminal} = "{device.nets[terminal]}"' for terminal in device.terminals]
-    if device.kind in ("nmos", "pmos") and not device.letter:
+    if device.kind in ("nmos", "pmos"):
         lines.append(f'well = "{device.well}"')
     return lines

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from aresize import design
+from aresize.blocks import follower
 from aresize.cli import main
 from conftest import CASES, ROOT
 
@@ -32,15 +33,15 @@ def test_cli_reports_garbled_file(capsys, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("pattern, held", [("DBRBBD", 3), ("DBRD", 1)])
+@pytest.mark.parametrize("pattern, held", [("BRBB", 3), ("BR", 1)])
 def test_pattern_count_disagreement_fails(tmp_path, pattern, held):
-    path = rewrite(tmp_path, 'pattern = "DBRBD"', f'pattern = "{pattern}"')
+    path = rewrite(tmp_path, 'pattern = "BRB"', f'pattern = "{pattern}"')
     with pytest.raises(design.DesignError, match=f"{held} 'B' units"):
         design.load(path)
 
 
 def test_unknown_pattern_letter_fails(tmp_path):
-    path = rewrite(tmp_path, 'pattern = "DBRBD"', 'pattern = "DBRBDX"')
+    path = rewrite(tmp_path, 'pattern = "BRB"', 'pattern = "BRBX"')
     with pytest.raises(design.DesignError, match="'X' names no device"):
         design.load(path)
 
@@ -52,15 +53,15 @@ def test_net_outside_ports_fails(tmp_path):
 
 
 @pytest.mark.parametrize("value", ["0", "-4.0", '"4"', "true"])
-def test_bad_unit_width_fails(tmp_path, value):
-    path = rewrite(tmp_path, "unit_w = 4.0", f"unit_w = {value}")
-    with pytest.raises(design.DesignError, match="unit_w"):
+def test_bad_finger_width_fails(tmp_path, value):
+    path = rewrite(tmp_path, "finger_w = 4.0", f"finger_w = {value}")
+    with pytest.raises(design.DesignError, match=r"\[device.mr\]: 'finger_w'"):
         design.load(path)
 
 
-def test_fractional_unit_count_fails(tmp_path):
-    path = rewrite(tmp_path, "units = 1", "units = 1.5")
-    with pytest.raises(design.DesignError, match="positive integer"):
+def test_fractional_finger_count_fails(tmp_path):
+    path = rewrite(tmp_path, "fingers = 1", "fingers = 1.5")
+    with pytest.raises(design.DesignError, match=r"\[device.mr\]: 'fingers' must be a positive integer"):
         design.load(path)
 
 
@@ -68,6 +69,26 @@ def test_isolated_well_needs_body_on_source(tmp_path):
     path = rewrite(tmp_path, 'body = "out"', 'body = "vss"')
     with pytest.raises(design.DesignError, match="isolated well"):
         design.load(path)
+
+
+# KEYS OF THE OLD MIRROR-ROW FORMAT
+MIRROR_UNIT = '[device.mr]\nmodel = "sky130_fd_pr__nfet_g5v0d10v5"\n'
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("fit_vsb = [0.0, 1.8]", 'pattern = "DBRBD"\nfit_vsb = [0.0, 1.8]', "pattern"),
+    (MIRROR_UNIT, MIRROR_UNIT + 'letter = "R"\n', "letter"),
+], ids=["top-level pattern", "device letter"])
+def test_old_mirror_row_key_fails_as_unknown(capsys, tmp_path, old, new, key):
+    path = rewrite(tmp_path, old, new)
+    with pytest.raises(design.DesignError, match=f"unknown key '{key}'") as raised:
+        design.load(path)
+    assert "\n" not in str(raised.value)
+
+    out = tmp_path / "out"
+    assert main(["netlist", "--out", str(out), str(path)]) == 2
+    assert capsys.readouterr().err.splitlines() == [f"aresize: {raised.value}"]
+    assert not out.exists()
 
 
 # SEPARATE MIRROR FIELDS
@@ -78,6 +99,7 @@ def test_mirror_devices_are_independent():
     assert (mr.count, mb.count) == (1, 2)
     assert (mr.width, mr.length) == (mb.width, mb.length) == (4.0, 4.0)
     assert loaded.devices["m1"].well == "isolated"
+    assert loaded.arrays["mirror"].rows == ("BRB",) and loaded.arrays["mirror"].letters == {"R": "mr", "B": "mb"}
 
 
 def test_committed_designs_differ_only_in_m1_body():
@@ -95,21 +117,20 @@ def test_committed_designs_differ_only_in_m1_body():
 @pytest.mark.parametrize("case, sink, reference", [("mirror_three_to_two", 3, 2), ("mirror_two_to_three", 2, 3)])
 def test_sink_not_a_whole_multiple_of_the_reference_fails(case, sink, reference):
     with pytest.raises(design.DesignError, match=f"{sink} units, not a whole multiple of the {reference} units"):
-        design.load(CASES / f"{case}.toml")
+        follower.mirror_row(design.load(CASES / f"{case}.toml"))
 
 
 def test_cli_refuses_a_three_to_two_mirror(capsys, tmp_path):
-    assert main(["netlist", "--out", str(tmp_path), str(CASES / "mirror_three_to_two.toml")]) == 2
+    assert main(["layout", "--out", str(tmp_path), str(CASES / "mirror_three_to_two.toml")]) == 2
     assert "not a whole multiple" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("pattern, offsets", [("DRBBD", "B \\+0.50, D \\+0.00, R -1.00"),
-                                              ("DBBRD", "B -0.50, D \\+0.00, R \\+1.00")])
+@pytest.mark.parametrize("pattern, offsets", [("RBB", "B \\+0.50, R -1.00"), ("BBR", "B -0.50, R \\+1.00")])
 def test_pattern_off_the_centre_fails_in_either_direction(tmp_path, pattern, offsets):
-    path = rewrite(tmp_path, 'pattern = "DBRBD"', f'pattern = "{pattern}"')
+    path = rewrite(tmp_path, 'pattern = "BRB"', f'pattern = "{pattern}"')
     with pytest.raises(design.DesignError, match=f"not mirror-symmetric.*\\({offsets} unit pitches\\)"):
-        design.load(path)
+        follower.mirror_row(design.load(path))
 
 
 def test_second_moments_by_hand():
@@ -145,7 +166,7 @@ def test_miller_devices_by_kind():
     assert loaded.nets == ("tail", "mirror", "first", "zero")
     assert loaded.devices["m1"].nets["body"] == "tail" and loaded.devices["m1"].well == "nwell"
     assert loaded.devices["rz"].width == pytest.approx(0.69) and loaded.devices["rz"].nets["sub"] == "vss"
-    assert loaded.pattern == "" and loaded.fit_vsb is None
+    assert loaded.arrays == {} and loaded.fit_vsb is None
 
 
 def test_net_declared_twice_fails(tmp_path):

@@ -27,9 +27,8 @@ def antennas(text):
 
 
 def sized(device):
-    """Count, width and length of a device table, whether it has fingers or units."""
-    return (device.get("fingers", device.get("units")), device.get("finger_w", device.get("unit_w")),
-            device.get("l", device.get("unit_l")))
+    """Fingers, finger width and length of a device table."""
+    return device["fingers"], device["finger_w"], device["l"]
 
 
 @pytest.fixture(scope="module", params=CELLS)

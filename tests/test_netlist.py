@@ -29,8 +29,8 @@ def test_total_widths_by_hand():
     widths, counts, _ = parse(text)
 
     assert widths == {"m1": pytest.approx(7.5), "mr": pytest.approx(6.0),
-                      "mb": pytest.approx(12.0), "dummy": pytest.approx(6.0)}
-    assert counts == {"m1": 3, "mr": 2, "mb": 4, "dummy": 2}
+                      "mb": pytest.approx(12.0), "mirror_dummy": pytest.approx(6.0)}
+    assert counts == {"m1": 3, "mr": 2, "mb": 4, "mirror_dummy": 2}
     assert text.splitlines()[1] == ".subckt mirror_case in out bn vdd vss"
 
 

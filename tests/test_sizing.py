@@ -73,8 +73,8 @@ def test_worst_point_of_nothing_fails():
 
 
 # MIRROR PATTERN
-@pytest.mark.parametrize("reference, sink, expected", [(1, 2, "DBRBD"), (2, 4, "DBRBBRBD"), (1, 4, "DBBRBBD"),
-                                                        (2, 2, "DBRRBD")])
+@pytest.mark.parametrize("reference, sink, expected", [(1, 2, "BRB"), (2, 4, "BRBBRB"), (1, 4, "BBRBB"),
+                                                        (2, 2, "BRRB")])
 def test_pattern_shares_the_centroid(reference, sink, expected):
     pattern = sizing.pattern(reference, sink)
     assert pattern == expected

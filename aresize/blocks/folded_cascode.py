@@ -1195,7 +1195,7 @@ def candidate_design(reference_units, pair, sink_series, mirror_series, cascode_
                                        well="")
     table = {"inp": conditions.inp, "iref": conditions.iref, "load": conditions.load.as_posix(),
              "cload": conditions.cload}
-    return design_file.Design(NAME, tuple(PORTS), "", None, devices, Path(f"designs/{NAME}.toml"), NETS, table)
+    return design_file.Design(NAME, tuple(PORTS), None, devices, Path(f"designs/{NAME}.toml"), NETS, table)
 
 
 def conditions(root="."):

@@ -122,8 +122,8 @@ def check_sizes(design, table):
 
 # MIRROR ROW
 def mirror_row(design):
-    """The one row of [array.mirror], once it places Mr and Mb alone, mirror-symmetric, with the sink in whole
-    multiples of the reference."""
+    """The one row of [array.mirror], once it places Mr and Mb alone, with the sink in whole multiples of the
+    reference, and mirror-symmetric."""
     where = f"{design.path} [array.{MIRROR}]"
     array = design.arrays.get(MIRROR)
     if array is None:
@@ -132,15 +132,15 @@ def mirror_row(design):
         raise DesignError(f"{where}: the row places mr and mb alone, not {', '.join(sorted(array.letters.values()))}")
     if len(array.rows) != 1:
         raise DesignError(f"{where}: the mirror stands in one row, not {len(array.rows)}")
+    reference, sink = design.devices["mr"], design.devices["mb"]
+    if sink.count % reference.count:
+        raise DesignError(f"{where}: [device.mb] has {sink.count} units, not a whole multiple of the "
+                          f"{reference.count} units of the reference [device.mr]")
     row = array.rows[0]
     if row != row[::-1]:
         offsets = ", ".join(f"{letter} {offset:+.2f}" for letter, offset in design_file.centroids(row).items())
         raise DesignError(f"{where}: pattern {row} is not mirror-symmetric, so the centroids leave the row's centre "
                           f"({offsets} unit pitches)")
-    reference, sink = design.devices["mr"], design.devices["mb"]
-    if sink.count % reference.count:
-        raise DesignError(f"{where}: [device.mb] has {sink.count} units, not a whole multiple of the "
-                          f"{reference.count} units of the reference [device.mr]")
     return row
 
 
@@ -333,10 +333,10 @@ def candidate_design(cell, m1_length, fingers, sink_length, reference_units, rat
         "mb": Device("mb", MODEL, width, sink_length, sink_units,
                      {"drain": "out", "gate": "bn", "source": "vss", "body": "vss"}),
     }
-    row = sizing.pattern(reference_units, sink_units, dummies=0)
+    row = sizing.pattern(reference_units, sink_units)
     table = {"vin": conditions.vin, "iref": conditions.iref, "cload": conditions.cload,
              "sweep_vout": list(conditions.sweep_vout)}
-    return Design(cell, ("in", "out", "bn", "vdd", "vss"), "", (0.0, 1.8), devices, Path(f"designs/{cell}.toml"),
+    return Design(cell, ("in", "out", "bn", "vdd", "vss"), (0.0, 1.8), devices, Path(f"designs/{cell}.toml"),
                   bench=table, arrays={MIRROR: design_file.Array(MIRROR, (row,), {"R": "mr", "B": "mb"})})
 
 
@@ -357,7 +357,7 @@ def grounded(design):
     """The grounded-bulk variant: the same sizes with M1 in the substrate."""
     m1 = design.devices["m1"]
     variant = Device(m1.name, m1.model, m1.width, m1.length, m1.count, m1.nets | {"body": "vss"}, well="substrate")
-    return Design("follower_gb", design.ports, design.pattern, design.fit_vsb, design.devices | {"m1": variant},
+    return Design("follower_gb", design.ports, design.fit_vsb, design.devices | {"m1": variant},
                   Path("designs/follower_gb.toml"), bench=design.bench, arrays=design.arrays)
 
 

@@ -511,7 +511,7 @@ def candidate_design(branches, pair, mirror, second, cc_side, rz_length, width, 
     }
     table = {"inp": conditions.inp, "iref": conditions.iref, "load": conditions.load.as_posix(),
              "cload": conditions.cload}
-    return Design(NAME, tuple(PORTS), "", None, devices, Path(f"designs/{NAME}.toml"), NETS, table)
+    return Design(NAME, tuple(PORTS), None, devices, Path(f"designs/{NAME}.toml"), NETS, table)
 
 
 def conditions(root="."):

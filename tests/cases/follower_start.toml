@@ -1,7 +1,6 @@
 # Starting sizes of the plan (M1 20/1 um in four fingers, mirror units 4/4 um), kept as a test input for the design loader.
 cell = "follower"
 ports = ["in", "out", "bn", "vdd", "vss"]
-pattern = "DBRBD"      # mirror row, one letter a unit
 fit_vsb = [0.0, 1.8]   # V, body-effect fit range that the cell uses
 
 [device.m1]
@@ -17,33 +16,27 @@ well = "isolated"      # p-well in deep n-well, tied to source
 
 [device.mr]
 model = "sky130_fd_pr__nfet_g5v0d10v5"
-letter = "R"
-unit_w = 4.0
-unit_l = 4.0
-units = 1
+finger_w = 4.0
+l = 4.0
+fingers = 1
 drain = "bn"
 gate = "bn"
 source = "vss"
 body = "vss"
+well = "substrate"
 
 [device.mb]
 model = "sky130_fd_pr__nfet_g5v0d10v5"
-letter = "B"
-unit_w = 4.0
-unit_l = 4.0
-units = 2
+finger_w = 4.0
+l = 4.0
+fingers = 2
 drain = "out"
 gate = "bn"
 source = "vss"
 body = "vss"
+well = "substrate"
 
-[device.dummy]
-model = "sky130_fd_pr__nfet_g5v0d10v5"
-letter = "D"
-unit_w = 4.0
-unit_l = 4.0
-units = 2
-drain = "vss"
-gate = "vss"
-source = "vss"
-body = "vss"
+[array.mirror]
+pattern = "BRB"      # mirror row, one letter a unit, a dummy at each end
+R = "mr"
+B = "mb"

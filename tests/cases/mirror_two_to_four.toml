@@ -1,6 +1,5 @@
 cell = "mirror_case"
 ports = ["in", "out", "bn", "vdd", "vss"]
-pattern = "DBBRRBBD"
 fit_vsb = [0.0, 1.8]
 
 [device.m1]
@@ -16,33 +15,27 @@ well = "isolated"
 
 [device.mr]
 model = "sky130_fd_pr__nfet_g5v0d10v5"
-letter = "R"
-unit_w = 3.0
-unit_l = 2.0
-units = 2
+finger_w = 3.0
+l = 2.0
+fingers = 2
 drain = "bn"
 gate = "bn"
 source = "vss"
 body = "vss"
+well = "substrate"
 
 [device.mb]
 model = "sky130_fd_pr__nfet_g5v0d10v5"
-letter = "B"
-unit_w = 3.0
-unit_l = 2.0
-units = 4
+finger_w = 3.0
+l = 2.0
+fingers = 4
 drain = "out"
 gate = "bn"
 source = "vss"
 body = "vss"
+well = "substrate"
 
-[device.dummy]
-model = "sky130_fd_pr__nfet_g5v0d10v5"
-letter = "D"
-unit_w = 3.0
-unit_l = 2.0
-units = 2
-drain = "vss"
-gate = "vss"
-source = "vss"
-body = "vss"
+[array.mirror]
+pattern = "BBRRBB"
+R = "mr"
+B = "mb"
