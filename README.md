@@ -135,7 +135,7 @@ Where sinks or bias diodes need more length than one device, a device in the des
 
 ## Design files
 
-The design files in designs/ hold the sizes. A design file lists its ports and, under `nets`, its internal nets, and each device names its model and a net for every terminal: the 5 V NMOS and PMOS (drain, gate, source, body), the MIM capacitor sky130_fd_pr__cap_mim_m3_1 (c0, the top plate, then c1, with w and l) and the xhigh_po resistors sky130_fd_pr__res_xhigh_po_0p35 to _5p73 (r0, r1 and sub, with l). The loader refuses a net that is neither a port nor declared, an unknown model, a missing, zero or negative size or unit count (fingers, series), an NMOS body on vdd, a PMOS body on vss, an NMOS in the substrate whose body is not on vss, units in series whose drain and source share a net or that sit in an isolated well, a declared net named like a node between series units, any key that it does not know (m= among them, because parallel devices are repeated instances), a cell named like a kit device, and two devices whose names differ only in case. The netlists in cells/ are generated from the design files and committed beside their generator, aresize/netlist.py. The benches in benches/ are plain ngspice decks that signoff runs at every corner of the specification, on the follower's extracted netlists and on the op-amps' schematics.
+The design files in designs/ hold the sizes. A design file lists its ports and, under `nets`, its internal nets, and each device names its model and a net for every terminal: the 5 V NMOS and PMOS (drain, gate, source, body), the MIM capacitor sky130_fd_pr__cap_mim_m3_1 (c0, the top plate, then c1, with w and l) and the xhigh_po resistors sky130_fd_pr__res_xhigh_po_0p35 to _5p73 (r0, r1 and sub, with l). The loader refuses a net that is neither a port nor declared, an unknown model, a missing, zero or negative size or unit count (fingers, series), an NMOS body on vdd, a PMOS body on vss, an NMOS in the substrate whose body is not on vss, units in series whose drain and source share a net or that sit in an isolated well, a declared net named like a node between series units, any key that it does not know (m= among them, because parallel devices are repeated instances), a cell named like a kit device, and two devices or two arrays whose names differ only in case. A table [array.NAME] places transistors by a pattern of rows ("ABBA/BAAB", one letter a unit, each letter a key naming its device), and the loader refuses a letter that names no transistor, a device placed twice, a count that is neither the device's fingers nor its fingers times its units in series, and units of two kinds or two body nets in one array. The netlist writer adds a dummy at each end of every row, so the netlists and the layouts hold the same units. The netlists in cells/ are generated from the design files and committed beside their generator, aresize/netlist.py. The benches in benches/ are plain ngspice decks that signoff runs at every corner of the specification, on the extracted netlists of the follower and the folded cascode and on the Miller op-amp's schematic.
 
 ## Specification
 
