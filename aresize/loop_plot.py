@@ -1,7 +1,6 @@
 import argparse
 import datetime
 import json
-import re
 import shlex
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image
 
-from aresize import loop
+from aresize import loop, spice
 
 SWEEP_FILE = "loop_sweep.txt"
 SWEEP_COLUMNS = ["frequency", "loop_db", "loop_phase"]
@@ -22,7 +21,6 @@ RUN_TEXTS = ("corner", "folder", "conditions", "netlist", "written")
 RECORD_KEY = "Source"               # PNG text chunk that names the runs behind the plot
 SIZE = (7.0, 5.6)                   # inches, at DPI
 DPI = 90
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class LoopPlotError(Exception):
@@ -54,17 +52,6 @@ def read_sweep(path):
     return frequency, gain, phase
 
 
-def _printed(log, names):
-    text = log.read_text() if log.is_file() else ""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
-        if not found:
-            raise LoopPlotError(f"{log}: no value of {name}; the run did not finish")
-        values[name] = float(found[-1])
-    return values
-
-
 def _netlist(folder, cell):
     """'extracted' or 'schematic', from the title of the cells that signoff wrote into the run folder."""
     path = folder / "cells.spice"
@@ -92,7 +79,7 @@ def read_run(folder, cell):
         "conditions": title.removeprefix("* run at "),
         "netlist": _netlist(folder, cell),
         "written": f"{written:%Y-%m-%d at %H:%M} UTC" if written else "",
-        **_printed(log, FIGURES),
+        **spice.printed(log, FIGURES, LoopPlotError),
         "sweep": read_sweep(folder / SWEEP_FILE),
     }
 

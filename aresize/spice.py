@@ -10,6 +10,7 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|unknow
                    re.IGNORECASE | re.MULTILINE)
 
 COMPATIBILITY = "hsa"               # ngbehavior of the kit's spinit
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SpiceError(Exception):
@@ -53,3 +54,17 @@ def run(deck, folder, name, executable=None, raw_file=True):
         reason = "; ".join(fatal) or (f"exit code {code}" if code else "no raw file or log written")
         raise SpiceError(f"ngspice failed on {netlist}: {reason} (log {log})")
     return raw if raw_file else log
+
+
+def printed(log, names, error):
+    """{name: the last value that a log prints as 'name = number'}; a missing log or a name printed nowhere raises
+    error."""
+    log = Path(log)
+    text = log.read_text() if log.is_file() else ""
+    values = {}
+    for name in names:
+        numbers = re.findall(rf"^{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+        if not numbers:
+            raise error(f"{log}: no value of {name}")
+        values[name] = float(numbers[-1])
+    return values

@@ -70,3 +70,27 @@ def test_plain_mode_would_pick_the_bin_below(signoff_bin, tmp_path, monkeypatch)
 def test_log_without_showmod_fails():
     with pytest.raises(AssertionError, match="no showmod output"):
         chosen_bin("gds_us = 4.9\n")
+
+
+# PRINTED FIGURES
+class Unprinted(Exception):
+    pass
+
+
+def test_the_last_print_of_each_figure_counts(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("gain_db = 97.5\npm_deg = 6.1e+01\ngain_db = -9.75e1\n")
+    assert spice.printed(log, ("gain_db", "pm_deg"), Unprinted) == {"gain_db": -97.5, "pm_deg": 61.0}
+
+
+@pytest.mark.parametrize("text", ["", "pm_deg = 61\n", "gain_db = 97.5.1\n", "gain_db = nan\n", "gain_db =\n"])
+def test_a_figure_not_printed_as_a_number_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(Unprinted, match="no value of gain_db"):
+        spice.printed(log, ("gain_db",), Unprinted)
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(Unprinted, match="no value of gain_db"):
+        spice.printed(tmp_path / "run.log", ("gain_db",), Unprinted)

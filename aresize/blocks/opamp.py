@@ -1,9 +1,8 @@
 import dataclasses
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from aresize import corners, design as design_file, fit as body_fit, loop, predict, rails, sizing, tables
+from aresize import corners, design as design_file, fit as body_fit, loop, predict, rails, sizing, spice, tables
 from aresize.blocks import follower
 
 # BENCH CONDITIONS
@@ -110,14 +109,7 @@ def check_run(folder, log, error, loop_gain=True):
 
 def printed(log, names, error):
     """{name: the last value that the log prints as 'name = number'}; a name printed nowhere fails."""
-    text = Path(log).read_text()
-    values = {}
-    for name in names:
-        numbers = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
-        if not numbers:
-            raise error(f"{log}: no value of {name}")
-        values[name] = float(numbers[-1])
-    return values
+    return spice.printed(log, names, error)
 
 
 # RELATIONS AT ONE CORNER
