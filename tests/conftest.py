@@ -44,3 +44,11 @@ def edge(headroom, values):
     index = crossings[0]
     share = headroom[index] / (headroom[index] - headroom[index + 1])
     return values[index] + share * (values[index + 1] - values[index])
+
+
+def garbled(gds, path):
+    """A copy of gds at path with 2000 bytes zeroed a third of the way in."""
+    data = Path(gds).read_bytes()
+    middle = len(data) // 3
+    Path(path).write_bytes(data[:middle] + bytes(2000) + data[middle + 2000:])
+    return Path(path)

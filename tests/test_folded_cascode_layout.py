@@ -7,7 +7,7 @@ import pytest
 
 from aresize import design, netlist
 from aresize.blocks import folded_cascode as fc
-from aresize.layout import cells
+from aresize.layout import arrays, cells
 from aresize.layout import rules as r
 from conftest import ROOT
 
@@ -55,6 +55,12 @@ def test_every_candidate_places_each_transistor_in_exactly_one_array(references,
     assert counted == {name: 1 for name in transistors(candidate)}
 
 
+# DRAWN DIMENSIONS
+def test_every_drawn_dimension_meets_its_rule():
+    short = {name: pair for name, pair in fc.clearances().items() if pair[0] < pair[1]}
+    assert not short
+
+
 # TERMINALS THE ROUTER MUST REACH
 def test_wired_terminals_are_every_terminal_but_what_a_stack_joins():
     loaded = design.load(DESIGN)
@@ -77,7 +83,7 @@ def test_wired_terminals_are_every_terminal_but_what_a_stack_joins():
         if device_name in split or (number - 1) % device.series == 0:
             expected[(device_name, number, "gate")] = gate
     assert shared == {"mbn_1_1", "msink_1_1"}
-    assert fc.wired_terminals(loaded) == expected
+    assert arrays.wired_terminals(loaded) == expected
 
 
 # DRAWN FLOORPLAN
@@ -160,3 +166,13 @@ def test_the_floorplan_refuses_a_design_without_an_array(tmp_path, table):
     with pytest.raises(fc.FoldedCascodeError, match=re.escape(f"the floorplan needs [array.{table}]")):
         cells.write(loaded, tmp_path, fc.draw)
     assert not (tmp_path / "folded_cascode.gds").exists()
+
+
+def test_the_trunks_keep_clear_of_cout(drawn):
+    _, _, layout = drawn
+    capm, met3 = region(layout, "capm"), region(layout, "met3")
+    plate = met3.interacting(capm)
+    trunks = met3 - plate
+    assert capm.count() == 1 and plate.count() == 1 and not trunks.is_empty()
+    assert trunks.separation_check(capm, r.CAPM_TO_MET3).is_empty()
+    assert trunks.separation_check(plate, r.BOTTOM_PLATE_TO_MET3).is_empty()

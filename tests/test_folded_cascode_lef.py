@@ -9,7 +9,7 @@ from aresize.layout import cells, nets
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
 from aresize.views import lef
-from conftest import ROOT
+from conftest import ROOT, garbled
 from test_follower_lef import differences
 from test_lef_antenna import antennas
 from test_views import parse_lef
@@ -151,10 +151,6 @@ def test_missing_layout_fails(tmp_path):
 
 def test_garbled_layout_fails(drawn, tmp_path):
     design, _, gds, _ = drawn
-    data = gds.read_bytes()
-    middle = len(data) // 3
-    garbled = tmp_path / gds.name
-    garbled.write_bytes(data[:middle] + bytes(2000) + data[middle + 2000:])
     with pytest.raises(lef.LefError, match="not a readable layout"):
-        lef.write_lef(garbled, design.cell, design.ports, DIRECTIONS, tmp_path / "garbled.lef")
+        lef.write_lef(garbled(gds, tmp_path / gds.name), design.cell, design.ports, DIRECTIONS, tmp_path / "garbled.lef")
     assert not (tmp_path / "garbled.lef").exists()

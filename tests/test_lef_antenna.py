@@ -11,7 +11,7 @@ from aresize.layout import cells
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
 from aresize.views.lef import LefError, write_lef
-from conftest import ROOT
+from conftest import ROOT, garbled
 
 CELLS = ["follower", "follower_gb"]
 DIRECTIONS = {port: entry[:2] for port, entry in follower.PORTS.items()}
@@ -145,10 +145,6 @@ def test_layout_without_poly_fails(drawn, tmp_path):
 
 def test_garbled_layout_fails(drawn, tmp_path):
     design, _, gds, _ = drawn
-    data = gds.read_bytes()
-    middle = len(data) // 3
-    garbled = tmp_path / gds.name
-    garbled.write_bytes(data[:middle] + bytes(2000) + data[middle + 2000:])
     with pytest.raises(LefError, match="not a readable layout"):
-        write_lef(garbled, design.cell, design.ports, DIRECTIONS, tmp_path / "garbled.lef")
+        write_lef(garbled(gds, tmp_path / gds.name), design.cell, design.ports, DIRECTIONS, tmp_path / "garbled.lef")
     assert not (tmp_path / "garbled.lef").exists()

@@ -305,13 +305,17 @@ def test_pole_deck_needs_the_op_amp_s_instance(tmp_path):
 
 
 # THE WIRING IN THE RELATIONS
-def test_wiring_on_out_lowers_the_unity_gain_frequency_by_the_ratio_of_capacitances():
+def bare_and_wired(wiring):
+    """The predicted figures at tt without wiring and with the wiring given."""
     context = folded_cascode.predict_tables(ROOT / "build" / "tables", "tt", ROOT)
     found = design.load(ROOT / "designs" / "folded_cascode.toml")
     vdd = predict.corner_vdd(ROOT / folded_cascode.LIMITS)["tt"]
-    bare, wired = (folded_cascode.predicted(found, context, opamp.Item("folded_cascode", "extracted", EXTRACTED,
-                                                                       EXTRACTED, ROOT, wiring), vdd)
-                   for wiring in ({}, {"out": 100e-15}))
+    return (folded_cascode.predicted(found, context, opamp.Item("folded_cascode", "extracted", EXTRACTED, EXTRACTED,
+                                                                ROOT, each), vdd) for each in ({}, wiring))
+
+
+def test_wiring_on_out_lowers_the_unity_gain_frequency_by_the_ratio_of_capacitances():
+    bare, wired = bare_and_wired({"out": 100e-15})
 
     # gm2 / (2 pi C) at a crossing well below every other pole: 100 fF on about 813 fF takes 11% off
     assert wired["c_total_pf"] == pytest.approx(bare["c_total_pf"] + 0.1, rel=1e-9)
@@ -322,12 +326,7 @@ def test_wiring_on_out_lowers_the_unity_gain_frequency_by_the_ratio_of_capacitan
 
 
 def test_wiring_on_a_folding_node_adds_to_its_capacitance():
-    context = folded_cascode.predict_tables(ROOT / "build" / "tables", "tt", ROOT)
-    found = design.load(ROOT / "designs" / "folded_cascode.toml")
-    vdd = predict.corner_vdd(ROOT / folded_cascode.LIMITS)["tt"]
-    bare, wired = (folded_cascode.predicted(found, context, opamp.Item("folded_cascode", "extracted", EXTRACTED,
-                                                                       EXTRACTED, ROOT, wiring), vdd)
-                   for wiring in ({}, {"f1": 20e-15}))
+    bare, wired = bare_and_wired({"f1": 20e-15})
     capacitance = bare["poles"]["f1"]["capacitance"]
     assert wired["pole_f1_mhz"] == pytest.approx(bare["pole_f1_mhz"] * capacitance / (capacitance + 20e-15))
     assert wired["pole_f2_mhz"] == bare["pole_f2_mhz"] and wired["ugb_khz"] != bare["ugb_khz"]

@@ -1587,9 +1587,9 @@ def report_intro(designs):
 # in its upper room, and the PMOS array in an n-well on vdd above the ladder. Every array brings its terminals to
 # the channels inside its own ring, and met3 trunks join the channels.
 SIDE = 600                          # a ring's inner edge to the first diffusion beside it
-MIM_SIDE = 2000                     # the pair's n-well to Cout's bottom plate
+MIM_SIDE = 2000                     # the pair's n-well to Cout's capm, and Cout's capm to the upper room's ends
 STRAP_TOP = 600                     # met4 from Cout's top plate to the out trunk
-GUARD_SIDES = ("nmos", "pair")      # the arrays that the ladder holds
+TRUNK_CLEAR = channel.TRUNK_PITCH   # met3 keep-out beyond Cout's own, a trunk's pitch to spare
 
 
 @dataclass
@@ -1601,10 +1601,13 @@ class Floorplan:
     routed: object
 
 
-def floorplan_clearances():
-    return {
+def clearances():
+    """{name: (drawn, least allowed)} for the spacings chosen here, in the primitives and in the channels."""
+    trunk = primitives.MIM_MET3_CLEAR + TRUNK_CLEAR + r.MET3_SPACE - (r.VIA3 + 2 * r.MET3_OVER_VIA3 - channel.TRUNK) // 2
+    return primitives.clearances() | channel.clearances() | {
         "ring to the first diffusion": (SIDE, max(r.NDIFF_TO_PTAP_MV, primitives.WELL_GAP)),
-        "Cout's bottom plate to other met3": (MIM_SIDE, r.CAPM_TO_MET3),
+        "a met3 trunk or its via3 pad to Cout's bottom plate": (trunk, r.BOTTOM_PLATE_TO_MET3),
+        "a met3 trunk or its via3 pad to Cout's capm": (trunk + r.MET3_OVER_CAPM, r.CAPM_TO_MET3),
     }
 
 
@@ -1613,11 +1616,11 @@ def draw(design, canvas):
         if name not in design.arrays:
             raise FoldedCascodeError(f"{design.path}: the floorplan needs [array.{name}]")
     planned = {name: layout_arrays.plan(design, array) for name, array in design.arrays.items()}
-    required = wired_terminals(design)
+    required = layout_arrays.wired_terminals(design)
 
     # ROOMS ACROSS
     well_margin = primitives.ptap_to_nwell()
-    probe = primitives.nwell_island(_scratch(), db.Box(0, 0, 10000, 10000), "probe")
+    probe = primitives.nwell_island(primitives.scratch(), db.Box(0, 0, 10000, 10000), "probe")
     well_edge = probe.nwell.right - 10000
     pair_left = well_margin + well_edge + SIDE
     stacks = {"nmos": layout_arrays.Stack(planned["nmos"], SIDE),
@@ -1631,7 +1634,8 @@ def draw(design, canvas):
     reach = r.CAPM_TO_VIA2 + r.VIA2 // 2 - primitives.TAP // 2
     inner_right = r.snap(max(stacks["nmos"].right + SIDE, pair_well_right + MIM_SIDE + side + reach))
     capm_left = inner_right - reach - side
-    keepout = [db.Box(capm_left - r.CAPM_TO_MET3 - channel.TRUNK_PITCH, -10**9, 10**9, 10**9)]
+    clear = primitives.mim(primitives.scratch(), capm_left, 0, side, length, strap="right").keepout
+    keepout = [db.Box(clear.left - TRUNK_CLEAR, -10**9, 10**9, 10**9)]
     span = (0, inner_right)
 
     def channels():
@@ -1666,11 +1670,10 @@ def draw(design, canvas):
 
     # ROUTES WITH THE DRAWN PINS
     bounds = {**nmos_bounds, **pair_bounds, **pmos_bounds}
-    rings = {"nmos": (lower, ladder[0]), "pair": (wells["pair"].ring.inner, wells["pair"].ring),
-             "pmos": (wells["pmos"].ring.inner, wells["pmos"].ring)}
+    rings = {"nmos": ladder[0], "pair": wells["pair"].ring, "pmos": wells["pmos"].ring}
     final = []
     for name, stack in stacks.items():
-        inner, ring = rings[name]
+        ring = rings[name]
         for channel_name, pins in stack.pins(ring.met1("top").center().y, ring.met1("bottom").center().y).items():
             final.append(channel.Channel(channel_name, pins))
     second = channel.plan(final, required, span, keepout)
@@ -1679,8 +1682,8 @@ def draw(design, canvas):
 
     # PORT LABELS ON METAL
     for net in ("inp", "inn"):
-        _label_track(canvas, routed, net, stacks["pair"].names[0])
-    _label_track(canvas, routed, "bp", stacks["pmos"].names[0])
+        channel.label_track(canvas, routed, net, stacks["pair"].names[0])
+    channel.label_track(canvas, routed, "bp", stacks["pmos"].names[0])
     vss = ladder[0].met1("bottom").center()
     canvas.label("met1", r.snap(vss.x), r.snap(vss.y), "vss")
     vdd = wells["pmos"].ring.met1("top").center()
@@ -1691,19 +1694,8 @@ def draw(design, canvas):
     return Floorplan(stacks, ladder, wells, mim, routed)
 
 
-def _scratch():
-    layout = db.Layout()
-    layout.dbu = r.DBU
-    return primitives.Canvas(layout, layout.create_cell("scratch"))
-
-
 def _widened(box, side):
     return db.Box(box.left - side, box.bottom, box.right + side, box.top)
-
-
-def _label_track(canvas, routed, net, channel_name):
-    left, right = routed.segment(net, channel_name)
-    canvas.label("met2", r.snap((left + right) // 2), routed.track(net, channel_name), net)
 
 
 def _strap_mim(canvas, mim, routed, ring):
@@ -1728,20 +1720,3 @@ def _strap_mim(canvas, mim, routed, ring):
         canvas.rect("met1", x - half, centre - half, x + half, centre + half)
         canvas.rect("met2", x - half, centre - half, x + half, centre + half)
 
-
-def wired_terminals(design):
-    """{(device, instance, terminal): net} of every terminal that a route must reach; the inner nodes of a stack
-    drawn on shared diffusion are wired by the diffusion."""
-    found = {}
-    split = {name for array in design.arrays.values() for name in array.split}
-    for device in design.devices.values():
-        if device.kind not in ("nmos", "pmos"):
-            continue
-        for finger in layout_arrays.instances_of(device):
-            groups = [[number] for number in finger] if device.name in split else [finger]
-            for numbers in groups:
-                unit = layout_arrays._unit("", device, numbers)
-                found[(device.name, numbers[0], "gate")] = unit.gate.net
-                for column in (unit.columns[0], unit.columns[-1]):
-                    found[column.owner] = column.net
-    return found

@@ -655,7 +655,7 @@ def draw(design, canvas):
 
     # ROOMS ACROSS
     # M1 and its rings are drawn once in a scratch layout, which gives its pins their x before any height is known.
-    mos, body, island = _draw_m1(_scratch(), m1, terminals, -SCRATCH, SCRATCH, 0)
+    mos, body, island = _draw_m1(p.scratch(), m1, terminals, -SCRATCH, SCRATCH, 0)
     footprint = island.outline if island else body.outer
     stack = layout_arrays.Stack(array, footprint.right + RING_GAP + p.TAP + SIDE)
 
@@ -675,8 +675,7 @@ def draw(design, canvas):
 
     # PORT LABELS ON METAL
     for net, index in LABELLED.items():
-        left, right = routed.segment(net, stack.names[index])
-        canvas.label("met2", r.snap((left + right) // 2), routed.track(net, stack.names[index]), net)
+        channel.label_track(canvas, routed, net, stack.names[index])
     vss = guard.met1("bottom").center()
     canvas.label("met1", r.snap(vss.x), r.snap(vss.y), array.body)
 
@@ -693,13 +692,7 @@ def m1_terminals(device):
 def wired_terminals(design):
     """{(device, instance, terminal): net} that the routes must reach. A column of M1 is owned by the instance on its
     left, the first by the instance on its right."""
-    found = {}
-    for name in design.arrays[MIRROR].letters.values():
-        device = design.devices[name]
-        for finger in layout_arrays.instances_of(device):
-            found[(name, finger[0], "gate")] = device.nets["gate"]
-            found[(name, finger[0], "drain")] = device.nets["drain"]
-            found[(name, finger[-1], "source")] = device.nets["source"]
+    found = layout_arrays.wired_terminals(design, design.arrays[MIRROR].letters.values())
     m1 = design.devices["m1"]
     found[("m1", 1, "gate")] = m1.nets["gate"]
     for index, terminal in enumerate(m1_terminals(m1)):
@@ -739,12 +732,6 @@ def _channels(*groups):
         for name, found in group.items():
             pins.setdefault(name, []).extend(found)
     return [channel.Channel(name, found) for name, found in pins.items()]
-
-
-def _scratch():
-    layout = db.Layout()
-    layout.dbu = r.DBU
-    return p.Canvas(layout, layout.create_cell("scratch"))
 
 
 def _check(design):

@@ -2,12 +2,12 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from aresize.layout import channel
 from aresize.layout import primitives as p
 from aresize.layout import rules as r
 from aresize.layout.channel import Pin
 
 UNIT_GAP = p.UNIT_GAP               # diffusion to diffusion between units of a row
-STUB = p.STRIP_MET1                 # met1 stub width
 KINDS = {"nmos": "n", "pmos": "p"}
 
 
@@ -46,7 +46,7 @@ class Unit:
     def gate_span(self):
         """Where a gate stub can stand on the drawn met1 gate bar."""
         bar = self.mos.gate_bar
-        return bar.left + STUB // 2, bar.right - STUB // 2
+        return bar.left + channel.STUB // 2, bar.right - channel.STUB // 2
 
 
 @dataclass
@@ -101,6 +101,24 @@ def _dummy(neighbour, body):
                 neighbour.width, neighbour.length)
 
 
+def wired_terminals(design, names=None):
+    """{(device, instance, terminal): net} of every terminal of the named transistors (all by default) that a route
+    must reach: each unit's gate and its outer columns. The inner nodes of a stack on shared diffusion are wired by
+    the diffusion, and its later gates by the poly bar."""
+    split = {name for array in design.arrays.values() for name in array.split}
+    found = {}
+    for device in design.devices.values():
+        if device.kind not in KINDS or names is not None and device.name not in names:
+            continue
+        for finger in instances_of(device):
+            for numbers in ([[number] for number in finger] if device.name in split else [finger]):
+                unit = _unit("", device, numbers)
+                found[unit.gate.owner] = unit.gate.net
+                for column in (unit.columns[0], unit.columns[-1]):
+                    found[column.owner] = column.net
+    return found
+
+
 def plan(design, array):
     """The array's rows with every unit's nets and x, a dummy at each end of every row, left edges at 0."""
     devices = {letter: design.devices[name] for letter, name in array.letters.items()}
@@ -152,11 +170,6 @@ def draw_row(canvas, array, row, top):
     return row
 
 
-def height(array):
-    """Height of one drawn row: the tallest unit, from the poly's lower end to the poly bar's top."""
-    return max(unit.width for row in array.rows for unit in row.units) + p.ENDCAP + p.GATE_BAR_GAP + p.GATE_BAR
-
-
 def column_pins(row):
     """Source, drain and inner columns of a drawn row as pins on the top edge of the channel below it."""
     pins = []
@@ -182,7 +195,6 @@ def gate_pins(row, above):
 
 def clear_x(net, left, right, above, pitch=None):
     """The x in [left, right], nearest the middle, that keeps the least pin pitch from every pin on another net."""
-    from aresize.layout import channel
     pitch = pitch or channel.PIN_PITCH
     middle = r.snap((left + right) // 2)
     others = [pin.x for pin in above if pin.net != net]
@@ -208,14 +220,10 @@ class Stack:
                 unit.x += x
         self.left = x
         self.right = array.width
-        self.row_height = height(array)
         self.names = [f"{array.name}_{index}" for index in range(len(array.rows) + 1)]
-        self.content = None
 
         # Rows drawn once at y = 0 in a scratch layout give every pin's x before any height is known.
-        scratch = db.Layout()
-        scratch.dbu = r.DBU
-        canvas = p.Canvas(scratch, scratch.create_cell("scratch"))
+        canvas = p.scratch()
         for row in array.rows:
             draw_row(canvas, array, row, 0)
 
@@ -235,13 +243,10 @@ class Stack:
             found[name].append(Pin(body, same[0], edge, y))
         return found
 
-    def heights(self, plan):
-        return [plan.height(name) for name in self.names]
-
     def place(self, canvas, plan, bottom):
         """Draws the rows over bottom with each channel as tall as the plan needs; returns the content box and
         {channel: (bottom, top)}."""
-        channels = self.heights(plan)
+        channels = [plan.height(name) for name in self.names]
         rows = self.array.rows
         y = bottom + channels[-1]
         bounds = {self.names[-1]: (bottom, y)}
@@ -251,5 +256,4 @@ class Stack:
             y = rows[index].outline.top
             bounds[self.names[index]] = (y, y + channels[index])
             y += channels[index]
-        self.content = db.Box(self.left, bottom, self.right, y)
-        return self.content, bounds
+        return db.Box(self.left, bottom, self.right, y), bounds

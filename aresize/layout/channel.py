@@ -320,6 +320,12 @@ def draw(canvas, plan, bounds):
     return routed
 
 
+def label_track(canvas, routed, net, channel_name):
+    """A port label for net in the middle of its met2 track in the channel."""
+    left, right = routed.segment(net, channel_name)
+    canvas.label("met2", r.snap((left + right) // 2), routed.track(net, channel_name), net)
+
+
 def grouped(channel):
     nets = {}
     for pin in sorted(channel.pins, key=lambda pin: (pin.x, EDGES.index(pin.edge), pin.end)):

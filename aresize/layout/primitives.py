@@ -121,6 +121,13 @@ class Canvas:
         return region.bbox()
 
 
+def scratch():
+    """A canvas in a layout of its own, which nothing writes, for drawing a part to learn its geometry."""
+    layout = db.Layout()
+    layout.dbu = r.DBU
+    return Canvas(layout, layout.create_cell("scratch"))
+
+
 def grown(box, dx, dy=None):
     return box.enlarged(dx, dx if dy is None else dy)
 
