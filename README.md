@@ -143,7 +143,7 @@ The specification tables are locked copies in signoff/ (follower.limits.toml, mi
 
 The stretch row gain_grounded_bulk is missed, as the plan expects of a follower with its bulk on ground: the sign-off run of 2026-12-25 gave 0.788 at fs_hot against 0.95. signoff prints the miss as a note on every run. It cannot stand in signoff/pending, because a stretch row gates nothing and signoff refuses a pending row under which nothing fails.
 
-The folded cascode's stretch row area is missed: the sign-off run of 2026-12-25 measured 4167 um^2 against at most 2000 um^2, printed as a note on every run.
+The folded cascode's stretch row area is missed: the sign-off run of 2026-12-25 measured 4167 um^2 against at most 2000 um^2, printed as a note on every run. Like gain_grounded_bulk, it cannot stand in signoff/pending, because a stretch row gates nothing and signoff refuses a pending row under which nothing fails.
 
 ## Listed misses
 

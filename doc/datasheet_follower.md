@@ -44,7 +44,7 @@ These rows gate nothing. The grounded-bulk variant shows what the isolated p-wel
 
 ## Revision notes
 
-- The cell was redrawn on the layout parts that the folded cascode uses: M1 on the shared transistor primitive, the mirror row as the pattern array [array.mirror] with a dummy at each end, and every wire by the channel router. Its bounding box went from 482.3 to 548.9 um^2, and that of follower_gb from 276.4 to 336.6 um^2.
+- The cell was redrawn on the layout parts that the folded cascode uses: M1 on the shared transistor primitive, the mirror row as the pattern array [array.mirror] with a dummy at each end, and every wire by the channel router. Its bounding box went from 482.3 to 548.9 um^2, and that of follower_gb from 276.4 to 336.6 um^2, in the sign-off runs of 2026-12-25 before and after the redraw.
 - The mirror row was D B B R R B B D, whose second moments about the centre differ by 4.0 unit pitches squared (4.25 for Mb against 0.25 for Mr). It is now placed in the symmetric order of least difference, which cancels a quadratic gradient better with the same area and wiring.
 - Every ngspice run of aresize now uses the kit's compatibility mode (ngbehavior=hsa), as sign-off does, so that M1 at L = 1 um and the mirror at L = 2 um get the same model bins in the predictions as in sign-off.
 - The LEF pins carry ANTENNAGATEAREA and ANTENNADIFFAREA from the drawn layout.

@@ -83,7 +83,7 @@ Before the layout, the same configuration ran the schematic netlist with faults 
 
 ## Layout
 
-`aresize layout designs/folded_cascode.toml` draws build/gds/folded_cascode.gds, 59.2 x 70.4 um (4167 um^2), from the design file's devices and its three [array] tables. The floorplan is in aresize/blocks/folded_cascode.py and the parts in aresize/layout.
+`aresize layout designs/folded_cascode.toml` draws build/gds/folded_cascode.gds, 59.2 x 70.4 um (4167 um^2 in the sign-off run above), from the design file's devices and its three [array] tables. The floorplan is in aresize/blocks/folded_cascode.py and the parts in aresize/layout.
 
 | array | pattern, top row first | units | room |
 | --- | --- | --- | --- |
@@ -95,7 +95,7 @@ Every row ends in a dummy on each side, of its neighbour's size, with every term
 
 Each row's gates rise to a channel above it and its sources and drains fall to a channel below it, so a stack of rows alternates rows and channels inside its ring, and the ring's met1 is a pin on the outer channels. In each channel the left-edge algorithm gives each net one met2 track, ordered where a pin from above and a pin from below of different nets stand within 460 nm of each other. A net with pins in several channels gets a met3 trunk at an x of its own, with a via2 on its track in each. The nets come from the design file, so the same description drives the layout and LVS. Cout stands beside the pair in the ladder's upper room, with its top plate strapped on met4 to out's trunk and its bottom plate's met2 strap on the ladder's right side. Every port is labelled on metal in the top cell.
 
-`aresize check-centroid folded_cascode` reads the GDS, finds every gate on inp and on inn inside the n-well that holds both, and requires their area-weighted centroids within 5 nm in x and in y. On the committed design it gives 0.000 nm in both (both at 18.020, 30.695 um). The GDS tracing behind it is the one that the ring check, the LEF's antenna areas and the junction study use (aresize/layout/nets.py).
+`aresize check-centroid folded_cascode` reads the GDS, finds every gate on inp and on inn inside the n-well that holds both, and requires their area-weighted centroids within 5 nm in x and in y. On the committed design, `make check-centroid` on 2026-12-25 gave 0.000 nm in both, with both centroids at (18.020, 30.695) um. The GDS tracing behind it is the one that the ring check, the LEF's antenna areas and the junction study use (aresize/layout/nets.py).
 
 The cell is 2.08 times the stretch row. Cout's capm alone takes 400 um^2 and the gates 800 um^2. The rest goes to the dummies (16 units, 352 um^2 of gate), the unit gaps, the 4/8 um units laid side by side in rows of equal length, the channels and the rings. No tighter floorplan was tried.
 
