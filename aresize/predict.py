@@ -48,28 +48,35 @@ def read_extracted(cell, path, gds, ports, hint):
     return text
 
 
+def capacitors(text, path):
+    """(F, node, node) of every capacitor line of a netlist."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][:1] in "cC":
+            if len(words) < 4:
+                raise PredictError(f"{path}: cannot read the capacitor line '{line.strip()}'")
+            try:
+                found.append((number(words[3]), words[1], words[2]))
+            except PredictError:
+                raise PredictError(f"{path}: cannot read the capacitor line '{line.strip()}'") from None
+    return found
+
+
 def wiring(text, nets, path):
     """{net: F} of every capacitor with a terminal on the net or on one of its pieces, whatever holds the other
     terminal. A capacitor between two pieces of one net loads nothing and is left out."""
     found = dict.fromkeys(nets, 0.0)
     seen = set()
+    for value, first, second in capacitors(text, path):
+        ends = {net(first), net(second)}
+        seen |= ends
+        if len(ends) == 2:
+            for end in ends & found.keys():
+                found[end] += value
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0][:1] in "*.+":
-            continue
-        if words[0][:1] in "cC":
-            if len(words) < 4:
-                raise PredictError(f"{path}: cannot read the capacitor line '{line.strip()}'")
-            try:
-                value = number(words[3])
-            except PredictError:
-                raise PredictError(f"{path}: cannot read the capacitor line '{line.strip()}'") from None
-            ends = {net(words[1]), net(words[2])}
-            seen |= ends
-            if len(ends) == 2:
-                for end in ends & found.keys():
-                    found[end] += value
-        else:
+        if words and words[0][:1] not in "*.+cC":
             seen |= {net(word) for word in words[1:] if "=" not in word}
     missing = [name for name in nets if name not in seen]
     if missing:

@@ -1369,16 +1369,10 @@ def probed(text):
     return "\n".join(lines) + "\n"
 
 
-def couplings(text, node):
+def couplings(text, node, path):
     """(F, other end) of each capacitor between a piece of node and another net."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0][:1] in "cC":
-            for near, far in ((words[1], words[2]), (words[2], words[1])):
-                if predict.net(near) == node and predict.net(far) != node:
-                    found.append((predict.number(words[3]), far))
-    return found
+    return [(value, far) for value, *ends in predict.capacitors(text, path)
+            for near, far in (ends, ends[::-1]) if predict.net(near) == node and predict.net(far) != node]
 
 
 def _piece(text, net):
@@ -1421,7 +1415,7 @@ def pole_deck(corner, vdd, library, netlist, load, folder, root="."):
     for node, found in pieces.items():
         currents.append(f"let probe_{node} = " + " + ".join(f"i(v.xdut.{_probe(node, index)[0].lower()})"
                                                             for index in range(len(found))))
-        terms = [f"{value:.6g}*v({outside.get(far, f'xdut.{far}')})" for value, far in couplings(text, node)
+        terms = [f"{value:.6g}*v({outside.get(far, f'xdut.{far}')})" for value, far in couplings(text, node, netlist)
                  if outside.get(far) != "0"]
         for start in range(0, len(terms), 8):
             currents.append(f"let coupled_{node} = " + (f"coupled_{node} + " if start else "")
